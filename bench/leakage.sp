@@ -1,0 +1,52 @@
+leakage: idle supply current of the macro
+* ----------------------------------------------------------------------------
+* leakage.sp  Idle supply current of the whole macro
+* ----------------------------------------------------------------------------
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../cells/sram_array.spice
+.include ../cells/sram_row_decoder.spice
+.include ../cells/sram_column.spice
+.include ../cells/sram_macro.spice
+.include ic/array_ic.inc
+
+* supplies, the input buffers on their own
+vdd  vdd 0 {vdd}
+vio  vio 0 {vdd}
+
+* clock low and chip deselected, every other input low
+vsrc_clk src_clk 0 0
+vsrc_csb src_csb 0 {vdd}
+vsrc_low src_low 0 0
+xbuf_clk src_clk 0 0 vio vio CLK sky130_fd_sc_hd__buf_4
+xbuf_csb src_csb 0 0 vio vio CSB sky130_fd_sc_hd__buf_2
+xbuf_web src_low 0 0 vio vio WEB sky130_fd_sc_hd__buf_2
+xbuf_a0  src_low 0 0 vio vio A0  sky130_fd_sc_hd__buf_2
+xbuf_a1  src_low 0 0 vio vio A1  sky130_fd_sc_hd__buf_2
+xbuf_a2  src_low 0 0 vio vio A2  sky130_fd_sc_hd__buf_2
+xbuf_a3  src_low 0 0 vio vio A3  sky130_fd_sc_hd__buf_2
+xbuf_a4  src_low 0 0 vio vio A4  sky130_fd_sc_hd__buf_2
+xbuf_a5  src_low 0 0 vio vio A5  sky130_fd_sc_hd__buf_2
+xbuf_d0  src_low 0 0 vio vio D0  sky130_fd_sc_hd__buf_2
+xbuf_d1  src_low 0 0 vio vio D1  sky130_fd_sc_hd__buf_2
+xbuf_d2  src_low 0 0 vio vio D2  sky130_fd_sc_hd__buf_2
+xbuf_d3  src_low 0 0 vio vio D3  sky130_fd_sc_hd__buf_2
+
+xmacro CLK CSB WEB A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 vdd 0 sram_macro
+cload0 Q0 0 20f
+cload1 Q1 0 20f
+cload2 Q2 0 20f
+cload3 Q3 0 20f
+
+* The operating point is not trusted to settle every latch, so the current
+* is taken late in a transient that starts from the typed-out cell states.
+.save v(vdd) i(vdd)
+.tran 100p 40n
+
+.control
+run
+meas tran charge integ i(vdd) from=30n to=40n
+let idd_ua = -charge / 10e-9 * 1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end
