@@ -1,0 +1,114 @@
+* ----------------------------------------------------------------------------
+* sram_control.spice  Access sequencing of precharge, word lines and writes
+* ----------------------------------------------------------------------------
+
+.subckt sram_control CLK CSB WEB SAE RWL PCHB WLEN WREN READ OPEN VDD VSS
+
+* ============================================================================
+* Clock buffer and input complements
+* ============================================================================
+
+* fanout of about 3 per stage into the five gates on CK
+XMPK1    CKB    CLK    VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.64   L=0.15   ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMNK1    CKB    CLK    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.84   L=0.15   ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPK2    CK     CKB    VDD    VDD  sky130_fd_pr__pfet_01v8      W=3.00  L=0.15  ad=0.8700 as=0.8700 pd=6.58 ps=6.58
+XMNK2    CK     CKB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
+
+XMPCS    CSBB   CSB    VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNCS    CSBB   CSB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPWE    WEBB   WEB    VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNWE    WEBB   WEB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSA    SAEB   SAE    VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNSA    SAEB   SAE    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ============================================================================
+* Precharge, PCHB = CK.CSBB + RWL + WREN
+* ============================================================================
+
+* AOI211, the CK and CSBB pull-down pair is the access edge
+* 3x pull-up for three in series
+XMPA1    PA1    CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+XMPA2    PA1    CSBB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+XMPA3    PA2    RWL    PA1    VDD  sky130_fd_pr__pfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+XMPA4    PCHBB  WREN   PA2    VDD  sky130_fd_pr__pfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+XMNA1    PCHBB  CK     NA1    VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
+XMNA2    NA1    CSBB   VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
+XMNA3    PCHBB  RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMNA4    PCHBB  WREN   VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+
+* tapered driver for 52 precharge gates, the replica and 56 um
+* fanout of about 3.5 per stage, the rising edge sized for the access
+XMPP1    PD1    PCHBB  VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
+XMNP1    PD1    PCHBB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.75  L=0.15  ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMPP2    PD2    PD1    VDD    VDD  sky130_fd_pr__pfet_01v8      W=4.50  L=0.15  ad=1.3050 as=1.3050 pd=9.58 ps=9.58
+XMNP2    PD2    PD1    VSS    VSS  sky130_fd_pr__nfet_01v8      W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
+XMPP3    PCHB   PD2    VDD    VDD  sky130_fd_pr__pfet_01v8      W=14.00 L=0.15  ad=4.0600 as=4.0600 pd=28.58 ps=28.58
+XMNP3    PCHB   PD2    VSS    VSS  sky130_fd_pr__nfet_01v8      W=5.00  L=0.15  ad=1.4500 as=1.4500 pd=10.58 ps=10.58
+
+* ============================================================================
+* Word-line enable, WLEN = CK.CSBB.PCHB.SAEB
+* ============================================================================
+
+* NAND4 with PCHB, the last arrival, nearest the output
+* 4x series pull-down
+XMPW1    WLENB  CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPW2    WLENB  CSBB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPW3    WLENB  SAEB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPW4    WLENB  PCHB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNW4    WLENB  PCHB   NW3    VSS  sky130_fd_pr__nfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNW3    NW3    SAEB   NW2    VSS  sky130_fd_pr__nfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNW2    NW2    CSBB   NW1    VSS  sky130_fd_pr__nfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNW1    NW1    CK     VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* driver for 12 NAND3 enable inputs, hvt pull-up off while idle
+XMPWD    WLEN   WLENB  VDD    VDD  sky130_fd_pr__pfet_01v8      W=6.00   L=0.15   ad=1.7400 as=1.7400 pd=12.58 ps=12.58
+XMNWD    WLEN   WLENB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.50   L=0.15   ad=0.4350 as=0.4350 pd=3.58 ps=3.58
+
+* ============================================================================
+* Write enable, WREN = CK.CSBB.PCHB.WEBB
+* ============================================================================
+
+XMPR1    WRENB  CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPR2    WRENB  CSBB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPR3    WRENB  WEBB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPR4    WRENB  PCHB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNR4    WRENB  PCHB   NR3    VSS  sky130_fd_pr__nfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNR3    NR3    WEBB   NR2    VSS  sky130_fd_pr__nfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNR2    NR2    CSBB   NR1    VSS  sky130_fd_pr__nfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNR1    NR1    CK     VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* driver for 4 write drivers and 4 sense-amplifier isolations
+* the fall is sized too, because WREN holds precharge off
+XMPRD    WREN   WRENB  VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=3.00  L=0.15  ad=0.8700 as=0.8700 pd=6.58 ps=6.58
+XMNRD    WREN   WRENB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
+
+* ============================================================================
+* Read flag, READ = CK.CSBB.WEB
+* ============================================================================
+
+XMPD1    READB  CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPD2    READB  CSBB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPD3    READB  WEB    VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMND3    READB  WEB    ND2    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XMND2    ND2    CSBB   ND1    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XMND1    ND1    CK     VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XMPDD    READ   READB  VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMNDD    READ   READB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.50  L=0.15  ad=0.1450 as=0.1450 pd=1.58 ps=1.58
+
+* ============================================================================
+* Latch open, OPEN = not CK and not PCHB
+* ============================================================================
+
+* NOR2, 2x series pull-up
+XMPO1    OPO    CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPO2    OPN    PCHB   OPO    VDD  sky130_fd_pr__pfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNO1    OPN    CK     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNO2    OPN    PCHB   VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* buffer for 12 latch inputs
+XMPO3    OPB    OPN    VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNO3    OPB    OPN    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPO4    OPEN   OPB    VDD    VDD  sky130_fd_pr__pfet_01v8      W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
+XMNO4    OPEN   OPB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.25  L=0.15  ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+
+.ends sram_control

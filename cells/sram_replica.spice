@@ -1,0 +1,113 @@
+* ----------------------------------------------------------------------------
+* sram_replica.spice  Replica word line, replica bitline and SAE driver
+* ----------------------------------------------------------------------------
+
+.subckt sram_replica WLEN PCHB READ SAE RWL VDD VSS
+
+* ============================================================================
+* Replica word line
+* ============================================================================
+
+* predecoder copy, output P0 selected for good by both address inputs low
+xpredecode VSS VSS WLEN RP RPN1 RPN2 RPN3 VDD VSS sram_predecoder
+
+* final gate copy, and three idle final gates to load RP like a P line
+xwl_driver  RP VDD RWL  VDD VSS sram_wl_driver
+xwl_idle1   RP VSS RWLN1 VDD VSS sram_wl_driver
+xwl_idle2   RP VSS RWLN2 VDD VSS sram_wl_driver
+xwl_idle3   RP VSS RWLN3 VDD VSS sram_wl_driver
+
+* estimated wire load, 48 um of P line at 0.15 fF/um
+cwire_rp RP VSS 7.2f
+
+* dummy pass gates, 24 that with the 4 active cells make 32 on RWL
+* Half have their channel at VSS like the side of a cell holding 0, half at
+* VDD like the side holding 1, so RWL sees the gate load of a real word line.
+XMGZ0    VSS    RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGZ1    VSS    RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGZ2    VSS    RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGZ3    VSS    RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGZ4    VSS    RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGZ5    VSS    RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGZ6    VSS    RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGZ7    VSS    RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGZ8    VSS    RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGZ9    VSS    RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGZ10   VSS    RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGZ11   VSS    RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGO0    VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGO1    VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGO2    VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGO3    VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGO4    VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGO5    VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGO6    VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGO7    VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGO8    VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGO9    VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGO10   VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGO11   VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+
+* estimated wire load, 56 um of word line at 0.15 fF/um
+cwire_rwl RWL VSS 8.4f
+
+* ============================================================================
+* Replica bitline
+* ============================================================================
+
+* replica column, 4 active cells set the discharge rate
+xcell0  RBL RWL VDD VSS sram_replica_cell
+xcell1  RBL RWL VDD VSS sram_replica_cell
+xcell2  RBL RWL VDD VSS sram_replica_cell
+xcell3  RBL RWL VDD VSS sram_replica_cell
+xcell4  RBL VSS VDD VSS sram_replica_cell
+xcell5  RBL VSS VDD VSS sram_replica_cell
+xcell6  RBL VSS VDD VSS sram_replica_cell
+xcell7  RBL VSS VDD VSS sram_replica_cell
+xcell8  RBL VSS VDD VSS sram_replica_cell
+xcell9  RBL VSS VDD VSS sram_replica_cell
+xcell10 RBL VSS VDD VSS sram_replica_cell
+xcell11 RBL VSS VDD VSS sram_replica_cell
+xcell12 RBL VSS VDD VSS sram_replica_cell
+xcell13 RBL VSS VDD VSS sram_replica_cell
+xcell14 RBL VSS VDD VSS sram_replica_cell
+xcell15 RBL VSS VDD VSS sram_replica_cell
+
+* estimated wire load, 48 um of bitline at 0.15 fF/um
+cwire_rbl RBL VSS 7.2f
+
+* precharge and read path copies: mux with column 0 on, data lines, write
+* driver and sense amplifier, all idle but for their load on RBL
+xprecharge RBL RBLB PCHB VDD sram_precharge
+xmux       RBL VDD VDD VDD RBLB VDD VDD VDD VDD VSS VSS VSS
++          VSS VDD VDD VDD RDL RDLB VDD VSS sram_colmux
+xwrite     RDL RDLB VSS VSS VDD VSS sram_write_driver
+xsense     RDL RDLB PCHB VSS VSS ROUT ROUTB VDD VSS sram_sense_amp
+
+* estimated wire loads, 14 um of data line at 0.15 fF/um
+cwire_rdl  RDL  VSS 2.1f
+cwire_rdlb RDLB VSS 2.1f
+
+* ============================================================================
+* Sense enable
+* ============================================================================
+
+* detector, trips near VDD/2
+XMPT     TRIP   RBL    VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNT     TRIP   RBL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* NAND2 gate by READ, 2x series pull-down
+XMPG     SAEN   TRIP   VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
+XMPR     SAEN   READ   VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
+XMNG     SAEN   TRIP   SG     VSS  sky130_fd_pr__nfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+XMNR     SG     READ   VSS    VSS  sky130_fd_pr__nfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+
+* driver for 4 sense-amplifier enables, the control and 56 um
+* wide pull-up because the rise starts the sense, hvt as it is off while idle
+XMPS     SAE    SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=8.00   L=0.15   ad=2.3200 as=2.3200 pd=16.58 ps=16.58
+XMNS     SAE    SAEN   VSS    VSS  sky130_fd_pr__nfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+
+* estimated wire load, 56 um of SAE line at 0.15 fF/um
+cwire_sae SAE VSS 8.4f
+
+.ends sram_replica

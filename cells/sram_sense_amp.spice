@@ -1,0 +1,60 @@
+* ----------------------------------------------------------------------------
+* sram_sense_amp.spice  Clocked voltage-latch sense amplifier
+* ----------------------------------------------------------------------------
+
+.subckt sram_sense_amp DL DLB PCHB SAE WREN OUT OUTB VDD VSS
+
+* data line precharge and equalizer
+XMPDL  DL    PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPDLB DLB   PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMEDL  DL    PCHB  DLB   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Isolation is off while SAE or WREN is high. ISO is one gate later than
+* SAE and ahead of the tail, so the latch draws no current through it.
+XMPWB  WRENB WREN  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNWB  WRENB WREN  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPI1  ISO   SAEB  VDD   VDD sky130_fd_pr__pfet_01v8 W=2.50 L=0.15 ad=0.7250 as=0.7250 pd=5.58 ps=5.58
+XMPI2  ISO   WRENB VDD   VDD sky130_fd_pr__pfet_01v8 W=2.50 L=0.15 ad=0.7250 as=0.7250 pd=5.58 ps=5.58
+XMNI1  ISO   SAEB  NI    VSS sky130_fd_pr__nfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMNI2  NI    WRENB VSS   VSS sky130_fd_pr__nfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMIL   DL    ISO   SL    VDD sky130_fd_pr__pfet_01v8 W=3.00 L=0.15 ad=0.8700 as=0.8700 pd=6.58 ps=6.58
+XMIR   DLB   ISO   SLB   VDD sky130_fd_pr__pfet_01v8 W=3.00 L=0.15 ad=0.8700 as=0.8700 pd=6.58 ps=6.58
+
+* latch node precharge and equalizer
+XMPSL  SL    PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPSLB SLB   PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMESL  SL    PCHB  SLB   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Latch pairs of 1 um^2 each hold the offset sigma near 8 mV.
+XMPL   SL    SLB   VDD   VDD sky130_fd_pr__pfet_01v8 W=2.00 L=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+XMPR   SLB   SL    VDD   VDD sky130_fd_pr__pfet_01v8 W=2.00 L=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+XMNL   SL    SLB   TAIL  VSS sky130_fd_pr__nfet_01v8 W=4.00 L=0.25 ad=1.1600 as=1.1600 pd=8.58 ps=8.58
+XMNR   SLB   SL    TAIL  VSS sky130_fd_pr__nfet_01v8 W=4.00 L=0.25 ad=1.1600 as=1.1600 pd=8.58 ps=8.58
+
+* SAE inverter chain. ISO rises at the second stage and the tail turns on
+* at the fourth, so the isolation is off before the latch draws current.
+XMPSE  SAEB   SAE    VDD VDD sky130_fd_pr__pfet_01v8 W=2.00 L=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+XMNSE  SAEB   SAE    VSS VSS sky130_fd_pr__nfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMPD1  SAED   SAEB   VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMND1  SAED   SAEB   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPD2  SAEDB  SAED   VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMND2  SAEDB  SAED   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPD3  TAILEN SAEDB  VDD VDD sky130_fd_pr__pfet_01v8 W=2.00 L=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+XMND3  TAILEN SAEDB  VSS VSS sky130_fd_pr__nfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+
+* tail, off while idle
+XMNT   TAIL   TAILEN VSS VSS sky130_fd_pr__nfet_01v8 W=3.00 L=0.15 ad=0.8700 as=0.8700 pd=6.58 ps=6.58
+
+* Outputs are NOR2 of SAEB and the far latch node, so both stay low while
+* SAE is low. The narrow NMOS sets a low threshold, which the winning
+* node's common-mode dip does not reach.
+XMPO1  NO    SAEB  VDD   VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPO2  OUT   SLB   NO    VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNO1  OUT   SAEB  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNO2  OUT   SLB   VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPOB1 NOB   SAEB  VDD   VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPOB2 OUTB  SL    NOB   VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNOB1 OUTB  SAEB  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNOB2 OUTB  SL    VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends sram_sense_amp

@@ -1,0 +1,102 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  Design review findings and their coverage
+.. ---------------------------------------------------------------------------
+
+=============================
+geomargin-sram design review
+=============================
+
+1. Findings
+===========
+
+The plan was read by reviewers who had only the specification and the plan.
+Each finding below was worked as a concrete case, and the plan carries its
+fix. The last column names the run in this project that covers it. Where that
+run does not exist yet, the entry says so, and signoff/pending lists it.
+
+The findings of the first review are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The replica word line came from WLEN through one driver with 4 gate
+       loads, while a real word line also passes the predecoder and carries
+       32 gates and 56 um of wire. At ss, 1.50 V, RBL tripped before the far
+       word line rose and the differential at SAE was tens of mV.
+     - high
+     - The replica word line passes copies of the predecoder gate and the
+       final gate, each with the real load.
+     - access bench, wl_lag_ps and bl_diff_mv (row bitline_differential,
+       20 points)
+   * - R2
+     - RBL was loaded like one bitline (about 14 fF) while the sensed node
+       also carries the mux, data line, write-driver drain and latch input
+       (about 30 fF). The tracked differential fell to 80 to 120 mV.
+     - high
+     - RBL is loaded by instances of the column mux, write driver and sense
+       amplifier, and replica cells tie QB to VDD.
+     - access bench, bl_diff_mv on the schematic. The extracted slice is not
+       drawn yet (pending).
+   * - R3
+     - A sense-amplifier precharge keyed to SAE clamped the selected
+       bitlines during development and fought the write driver.
+     - high
+     - The sense amplifier precharges only while PCHB is low, and its
+       isolation is off while SAE or WREN is high.
+     - access bench, bl_diff_mv; pattern bench strobes Q in the cycle after
+       every write
+   * - R4
+     - The input latches opened at the falling edge of a write while the word
+       line, WREN and the column select were still on, so a write could land
+       in the next word.
+     - high
+     - The latches close on the raw clock and open only when CLK is low and
+       precharge is back on.
+     - pattern bench, inputs change 0.3 ns after each edge, every storage
+       node compared at the end
+   * - R5
+     - A 3 ns high phase cut off a read that meets 4.0 ns at ss.
+     - medium
+     - The high phase must be 4.5 ns or more, and the access bench runs at
+       that minimum.
+     - access bench, row access_time
+   * - R6
+     - Cells without an initial condition start at their metastable point
+       and each draws tens of uA.
+     - medium
+     - Every storage node gets an initial condition from tools/gen_array.py,
+       and energy is taken from a read one full cycle after a write.
+     - pattern end-state compare, read_energy, leakage
+   * - R7
+     - With equal pull-up and pass gate and a minimum pass gate, the write
+       margin's mean - 3 sigma was about 0 to 0.1 V at fs and 85 C.
+     - high
+     - Cell sized for a mean write trip of 0.45 V or more at fs and 85 C.
+       The margin rows run at -40 C and 85 C at each corner.
+     - rows write_margin and read_snm, 10 points, 50 samples each
+   * - R8
+     - The access budget left out the PCHB driver and its interlock to WLEN
+       and was set at ss alone.
+     - medium
+     - Budget lines for both, set at ss and fs at both temperatures.
+     - row access_time, 10 points
+   * - R9
+     - The CPU budget counted no planted fault and costed the offset search
+       as one process a trial.
+     - medium
+     - The offset bisection runs inside one ngspice run.
+     - offset bench; CI wall time printed by .ci/run
+   * - R10
+     - Kind models runs no DRC or LVS, and the stock flow reads only the
+       typical Liberty.
+     - high
+     - The slice gets its own configuration of kind analog, and the flow is
+       timed at slow and fast Liberty corners with a 5% derate.
+     - not built yet: signoff/sram_column.toml and the flow bench (pending)
