@@ -159,15 +159,15 @@ def expected_q(cycles):
     return result, contents
 
 
-def pattern_deck():
+def pattern_deck(title, name, cycles, high_phase):
+    """A deck that runs the cycles, strobes Q before every edge after the
+    first read and compares every storage node with its expected value."""
     tstep = 0.1
-    cycles = pattern_cycles()
-    stimulus = Stimulus(cycles, high_phase=5.0)
+    stimulus = Stimulus(cycles, high_phase=high_phase)
     q_after, contents = expected_q(cycles)
     cell = "xmacro.xarray.xcell_r{}_c{}"
 
-    lines = ["pattern: checkerboard and inverse through 16 words",
-             HEADER.format(name="pattern.sp")]
+    lines = [title, HEADER.format(name=name)]
     lines += stimulus.sources()
     lines += ["",
               "* outputs and storage nodes only, on the 100 ps grid",
@@ -201,20 +201,42 @@ def pattern_deck():
     for row in range(ROWS):
         terms = []
         for column in range(16):
-            name = cell.format(row, column)
+            node = cell.format(row, column)
             high, low = (".q", ".qb") if contents[(row, column)] else (".qb", ".q")
-            terms.append(f"(v({name}{high})[last] lt half) + (v({name}{low})[last] gt half)")
+            terms.append(f"(v({node}{high})[last] lt half) + (v({node}{low})[last] gt half)")
         lines.append(f"let errors = errors + {' + '.join(terms)}")
 
     lines += ["",
               "if grid_misses eq 0",
               "  echo \"bit_errors = $&errors\"",
               "else",
-              "  echo \"pattern: strobe grid off by more than 1 ps, no figure\"",
+              f"  echo \"{name[:-3]}: strobe grid off by more than 1 ps, no figure\"",
               "end",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n", strobes
+
+
+# ============================================================================
+# Short low phase deck
+# ============================================================================
+
+# The shortest CLK low phase given in the port table of the README. It covers
+# the word-line fall, the precharge of bitlines and data lines, the opening
+# of the input latches and their setup to the next rising edge.
+MIN_LOW_PHASE = 2.0
+
+
+def short_low_cycles():
+    """Two writes to words in different rows and column groups, then both
+    read back, so that a write or read that lands on the word before, or a
+    bitline left unrestored after a write, shows as an error."""
+    first = word_address(0, 0)
+    second = word_address(ROWS - 1, 3)
+    return [("read", first),
+            ("write", first, 0b0110), ("write", second, 0b1001),
+            ("read", first), ("read", second),
+            ("write", second, 0b0110), ("read", second), ("read", first)]
 
 
 # ============================================================================
@@ -239,7 +261,7 @@ def access_deck():
               ".save v(vdd) i(vdd) v(CLK) v(xmacro.sae) v(xmacro.rwl) v(xmacro.wl15) "
               + " ".join(f"v(Q{b})" for b in range(BITS)),
               ".save " + " ".join(f"{dl.format(b)} {dlb.format(b)}" for b in range(BITS)),
-              f".tran 10p {stimulus.stop_time():.1f}n",
+              f".tran 50p {stimulus.stop_time():.1f}n",
               "", ".control", "run",
               "let half = v(vdd)[0] / 2",
               "meas tran vsupply find v(vdd) at=1n",
@@ -281,28 +303,49 @@ def access_deck():
 
     lines += ["", "* supply energy of the last read, one full cycle after a write",
               f"meas tran charge integ i(vdd) from={stimulus.edge(energy_cycle):.3f}n "
-              f"to={stimulus.edge(energy_cycle + 1):.3f}n",
-              "",
+              f"to={stimulus.edge(energy_cycle + 1):.3f}n"]
+    lines += ["",
               "let t_ns = access * 1e9",
               "let diff_mv = differential * 1e3",
               "let lag_ps = lag * 1e12",
               "let energy_pj = -charge * vsupply * 1e12",
-              "echo \"t_access_ns = $&t_ns\"",
-              "echo \"bl_diff_mv = $&diff_mv\"",
-              "echo \"wl_lag_ps = $&lag_ps\"",
-              "echo \"read_energy_pj = $&energy_pj\"",
+              "",
+              "* a failed meas keeps the sentinel: print figures only if none did",
+              "let failed = " + " + ".join(f"({m} gt 1e29)" for m in measured(lines)),
+              "if failed eq 0",
+              "  echo \"t_access_ns = $&t_ns\"",
+              "  echo \"bl_diff_mv = $&diff_mv\"",
+              "  echo \"wl_lag_ps = $&lag_ps\"",
+              "  echo \"read_energy_pj = $&energy_pj\"",
+              "else",
+              "  echo \"access: $&failed measurements failed, no figures\"",
+              "end",
               ".endc",
               ".end"]
+    at = lines.index("run") + 1
+    lines[at:at] = [f"let {m} = 1e30" for m in measured(lines)]
     return "\n".join(lines) + "\n"
 
 
+def measured(lines):
+    """Names of the meas results in a list of deck lines."""
+    return [line.split()[2] for line in lines if line.startswith("meas tran ")]
+
+
 def main():
-    text, strobes = pattern_deck()
+    text, strobes = pattern_deck("pattern: checkerboard and inverse through 16 words",
+                                 "pattern.sp", pattern_cycles(), high_phase=5.0)
     with open(os.path.join(ROOT, "bench", "pattern.sp"), "w") as handle:
         handle.write(text)
+    short, short_strobes = pattern_deck(
+        f"pattern_short: writes and reads with a {MIN_LOW_PHASE:.1f} ns clock low phase",
+        "pattern_short.sp", short_low_cycles(), high_phase=PERIOD - MIN_LOW_PHASE)
+    with open(os.path.join(ROOT, "bench", "pattern_short.sp"), "w") as handle:
+        handle.write(short)
     with open(os.path.join(ROOT, "bench", "access.sp"), "w") as handle:
         handle.write(access_deck())
     print(f"bench/pattern.sp: {len(pattern_cycles())} cycles, {strobes} strobes")
+    print(f"bench/pattern_short.sp: {len(short_low_cycles())} cycles, {short_strobes} strobes")
     print("bench/access.sp")
 
 
