@@ -19,7 +19,7 @@ XMNCS    CSBB   CSB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  
 XMPWE    WEBB   WEB    VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNWE    WEBB   WEB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPSA    SAEB   SAE    VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNSA    SAEB   SAE    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNSA    SAEB   SAE    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ============================================================================
 * Precharge, PCHB = CK.CSBB + RWL + WREN
@@ -36,39 +36,46 @@ XMNA2    NA1    CSBB   VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  
 XMNA3    PCHBB  RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMNA4    PCHBB  WREN   VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 
-* tapered driver for 52 precharge gates, the replica and 56 um
-* fanout of about 3.5 per stage, the rising edge sized for the access
+* tapered driver for about 45 um of precharge gates (16 pairs, 4 sense
+* amplifiers and the replica) and 56 um of wire, fanout of about 3.5 per
+* stage, the rising edge sized for the access
 XMPP1    PD1    PCHBB  VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 XMNP1    PD1    PCHBB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.75  L=0.15  ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMPP2    PD2    PD1    VDD    VDD  sky130_fd_pr__pfet_01v8      W=4.50  L=0.15  ad=1.3050 as=1.3050 pd=9.58 ps=9.58
-XMNP2    PD2    PD1    VSS    VSS  sky130_fd_pr__nfet_01v8      W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
-XMPP3    PCHB   PD2    VDD    VDD  sky130_fd_pr__pfet_01v8      W=14.00 L=0.15  ad=4.0600 as=4.0600 pd=28.58 ps=28.58
-XMNP3    PCHB   PD2    VSS    VSS  sky130_fd_pr__nfet_01v8      W=5.00  L=0.15  ad=1.4500 as=1.4500 pd=10.58 ps=10.58
+XMPP2    PD2    PD1    VDD    VDD  sky130_fd_pr__pfet_01v8      W=3.00  L=0.15  ad=0.8700 as=0.8700 pd=6.58 ps=6.58
+XMNP2    PD2    PD1    VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.60  L=0.15  ad=0.4640 as=0.4640 pd=3.78 ps=3.78
+XMPP3    PCHB   PD2    VDD    VDD  sky130_fd_pr__pfet_01v8      W=9.00 L=0.15  ad=2.6100 as=2.6100 pd=18.58 ps=18.58
+XMNP3    PCHB   PD2    VSS    VSS  sky130_fd_pr__nfet_01v8      W=3.50  L=0.15  ad=1.0150 as=1.0150 pd=7.58 ps=7.58
 
 * ============================================================================
 * Word-line enable, WLEN = CK.CSBB.PCHB.SAEB
 * ============================================================================
 
 * NAND4 with PCHB, the last arrival, nearest the output
-* 4x series pull-down
-XMPW1    WLENB  CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 4x series pull-down; the SAEB and CK pull-ups are doubled because their
+* rise ends the word line, after SAE in a read (bitline swing is read
+* energy) and after CLK falls in a write (the low phase waits for it)
+XMPW1    WLENB  CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMPW2    WLENB  CSBB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPW3    WLENB  SAEB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPW3    WLENB  SAEB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMPW4    WLENB  PCHB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNW4    WLENB  PCHB   NW3    VSS  sky130_fd_pr__nfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMNW3    NW3    SAEB   NW2    VSS  sky130_fd_pr__nfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMNW2    NW2    CSBB   NW1    VSS  sky130_fd_pr__nfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMNW1    NW1    CK     VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* driver for 12 NAND3 enable inputs, hvt pull-up off while idle
+* driver for 8 NAND3 enable inputs (row and replica predecoders), the
+* column decoder and wire; regular-Vt pull-up because the rise is in the
+* access path, wide pull-down because the fall ends the word line
 XMPWD    WLEN   WLENB  VDD    VDD  sky130_fd_pr__pfet_01v8      W=6.00   L=0.15   ad=1.7400 as=1.7400 pd=12.58 ps=12.58
-XMNWD    WLEN   WLENB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.50   L=0.15   ad=0.4350 as=0.4350 pd=3.58 ps=3.58
+XMNWD    WLEN   WLENB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=2.50   L=0.15   ad=0.7250 as=0.7250 pd=5.58 ps=5.58
 
 * ============================================================================
 * Write enable, WREN = CK.CSBB.PCHB.WEBB
 * ============================================================================
 
-XMPR1    WRENB  CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* NAND4, 4x series pull-down, the CK pull-up doubled as its rise ends
+* the write within the low phase
+XMPR1    WRENB  CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMPR2    WRENB  CSBB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPR3    WRENB  WEBB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPR4    WRENB  PCHB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -96,18 +103,23 @@ XMPDD    READ   READB  VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=1.00  L=0.15  
 XMNDD    READ   READB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.50  L=0.15  ad=0.1450 as=0.1450 pd=1.58 ps=1.58
 
 * ============================================================================
-* Latch open, OPEN = not CK and not PCHB
+* Latch open, OPEN = not CK and PCHBB
 * ============================================================================
 
-* NOR2, 2x series pull-up
+* The latches may open once the word lines and WREN are off, which is
+* when the precharge AOI switches (PCHBB high, PD1 low). PD1 is taken
+* rather than PCHB, two stages and about 0.3 ns earlier at ss, 1.50 V,
+* which the minimum clock low phase needs.
+* NOR2, 2x series pull-up, PD1 the last arrival nearest the output
 XMPO1    OPO    CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMPO2    OPN    PCHB   OPO    VDD  sky130_fd_pr__pfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPO2    OPN    PD1    OPO    VDD  sky130_fd_pr__pfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMNO1    OPN    CK     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNO2    OPN    PCHB   VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNO2    OPN    PD1    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* buffer for 12 latch inputs
+* buffer for 12 latch inputs, the OPB fall (OPEN rise) doubled as it
+* opens the latches
 XMPO3    OPB    OPN    VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNO3    OPB    OPN    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNO3    OPB    OPN    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPO4    OPEN   OPB    VDD    VDD  sky130_fd_pr__pfet_01v8      W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
 XMNO4    OPEN   OPB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.25  L=0.15  ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 

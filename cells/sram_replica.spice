@@ -103,7 +103,7 @@ XMNG     SAEN   TRIP   SG     VSS  sky130_fd_pr__nfet_01v8      W=2.00  L=0.15  
 XMNR     SG     READ   VSS    VSS  sky130_fd_pr__nfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 
 * driver for 4 sense-amplifier enables, the control and 56 um
-* wide pull-up because the rise starts the sense, hvt as it is off while idle
+* wide regular-Vt pull-up because the rise starts the sense
 XMPS     SAE    SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=8.00   L=0.15   ad=2.3200 as=2.3200 pd=16.58 ps=16.58
 XMNS     SAE    SAEN   VSS    VSS  sky130_fd_pr__nfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 

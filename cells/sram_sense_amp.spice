@@ -4,26 +4,30 @@
 
 .subckt sram_sense_amp DL DLB PCHB SAE WREN OUT OUTB VDD VSS
 
-* data line precharge and equalizer
-XMPDL  DL    PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPDLB DLB   PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMEDL  DL    PCHB  DLB   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* data line precharge and equalizer, sized to restore about 20 fF of
+* data line within the minimum low phase and no more, as PCHB switches
+* every cycle
+XMPDL  DL    PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMPDLB DLB   PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMEDL  DL    PCHB  DLB   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Isolation is off while SAE or WREN is high. ISO is one gate later than
 * SAE and ahead of the tail, so the latch draws no current through it.
+* The isolation PMOS pass the read differential, which stays near VDD;
+* 2 um keeps SL within a few ps of DL and halves their load on ISO.
 XMPWB  WRENB WREN  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNWB  WRENB WREN  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPI1  ISO   SAEB  VDD   VDD sky130_fd_pr__pfet_01v8 W=2.50 L=0.15 ad=0.7250 as=0.7250 pd=5.58 ps=5.58
-XMPI2  ISO   WRENB VDD   VDD sky130_fd_pr__pfet_01v8 W=2.50 L=0.15 ad=0.7250 as=0.7250 pd=5.58 ps=5.58
-XMNI1  ISO   SAEB  NI    VSS sky130_fd_pr__nfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
-XMNI2  NI    WRENB VSS   VSS sky130_fd_pr__nfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
-XMIL   DL    ISO   SL    VDD sky130_fd_pr__pfet_01v8 W=3.00 L=0.15 ad=0.8700 as=0.8700 pd=6.58 ps=6.58
-XMIR   DLB   ISO   SLB   VDD sky130_fd_pr__pfet_01v8 W=3.00 L=0.15 ad=0.8700 as=0.8700 pd=6.58 ps=6.58
+XMPI1  ISO   SAEB  VDD   VDD sky130_fd_pr__pfet_01v8 W=1.50 L=0.15 ad=0.4350 as=0.4350 pd=3.58 ps=3.58
+XMPI2  ISO   WRENB VDD   VDD sky130_fd_pr__pfet_01v8 W=1.50 L=0.15 ad=0.4350 as=0.4350 pd=3.58 ps=3.58
+XMNI1  ISO   SAEB  NI    VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMNI2  NI    WRENB VSS   VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMIL   DL    ISO   SL    VDD sky130_fd_pr__pfet_01v8 W=2.00 L=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+XMIR   DLB   ISO   SLB   VDD sky130_fd_pr__pfet_01v8 W=2.00 L=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 
-* latch node precharge and equalizer
-XMPSL  SL    PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPSLB SLB   PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMESL  SL    PCHB  SLB   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* latch node precharge and equalizer, minimum for about 10 fF a node
+XMPSL  SL    PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSLB SLB   PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMESL  SL    PCHB  SLB   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Latch pairs of 1 um^2 each hold the offset sigma near 8 mV.
 XMPL   SL    SLB   VDD   VDD sky130_fd_pr__pfet_01v8 W=2.00 L=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
@@ -33,8 +37,8 @@ XMNR   SLB   SL    TAIL  VSS sky130_fd_pr__nfet_01v8 W=4.00 L=0.25 ad=1.1600 as=
 
 * SAE inverter chain. ISO rises at the second stage and the tail turns on
 * at the fourth, so the isolation is off before the latch draws current.
-XMPSE  SAEB   SAE    VDD VDD sky130_fd_pr__pfet_01v8 W=2.00 L=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
-XMNSE  SAEB   SAE    VSS VSS sky130_fd_pr__nfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMPSE  SAEB   SAE    VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XMNSE  SAEB   SAE    VSS VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMPD1  SAED   SAEB   VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMND1  SAED   SAEB   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPD2  SAEDB  SAED   VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -47,13 +51,14 @@ XMNT   TAIL   TAILEN VSS VSS sky130_fd_pr__nfet_01v8 W=3.00 L=0.15 ad=0.8700 as=
 
 * Outputs are NOR2 of SAEB and the far latch node, so both stay low while
 * SAE is low. The narrow NMOS sets a low threshold, which the winning
-* node's common-mode dip does not reach.
-XMPO1  NO    SAEB  VDD   VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMPO2  OUT   SLB   NO    VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* node's common-mode dip does not reach. Pull-ups sized for the output
+* latch's 2.5 um input, not more, as one output switches every read.
+XMPO1  NO    SAEB  VDD   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMPO2  OUT   SLB   NO    VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 XMNO1  OUT   SAEB  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNO2  OUT   SLB   VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPOB1 NOB   SAEB  VDD   VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMPOB2 OUTB  SL    NOB   VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPOB1 NOB   SAEB  VDD   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMPOB2 OUTB  SL    NOB   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 XMNOB1 OUTB  SAEB  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNOB2 OUTB  SL    VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -100,3 +100,42 @@ The findings of the first review are given in the table below.
      - The slice gets its own configuration of kind analog, and the flow is
        timed at slow and fast Liberty corners with a 5% derate.
      - not built yet: signoff/sram_column.toml and the flow bench (pending)
+
+2. Cases of the second review
+=============================
+
+A second reading of the plan raised the cases below. Each was run as the
+shortest simulation that would show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - In ngspice, reset parses the netlist again and redraws the kit's
+       mismatch. If each bisection trial tested a new sense amplifier, the
+       trials near zero would pull the reported sigma down, by about a
+       third for a true sigma of 16 mV.
+     - high
+     - The bench sets the sample's seed again before every reset and writes
+       a mismatch probe (a latch node voltage taken before the input
+       reaches the latch) for each trial; measure/offset.py fails when the
+       probe moves within one sample.
+     - offset bench at tt, 1.50 V: the probe is identical across the
+       trials of a sample and differs between samples;
+       tests/test_offset.py holds a redrawn case that must fail
+   * - S2
+     - The port table bounded only the high phase. With 8 ns high and a
+       short low phase at the slow corner, the input latches open late and
+       the next write lands in the old word, or a bitline is not restored.
+     - high
+     - The port table gives a minimum low phase, and the pattern_short
+       bench runs writes and reads to words in different rows and column
+       groups at that low phase.
+     - row pattern_short_low (project's own), ss and fs at 1.50 V,
+       -40 C and 85 C

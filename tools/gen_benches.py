@@ -224,7 +224,7 @@ def pattern_deck(title, name, cycles, high_phase):
 # The shortest CLK low phase given in the port table of the README. It covers
 # the word-line fall, the precharge of bitlines and data lines, the opening
 # of the input latches and their setup to the next rising edge.
-MIN_LOW_PHASE = 2.0
+MIN_LOW_PHASE = 3.0
 
 
 def short_low_cycles():
