@@ -58,9 +58,11 @@ The findings of the first review are given in the table below.
        in the next word.
      - high
      - The latches close on the raw clock and open only when CLK is low and
-       precharge is back on.
+       the precharge gate has switched, that is once the word lines (seen
+       on RWL) and WREN are off. The gate's first driver stage (PD1) is
+       taken rather than PCHB itself, to keep the low phase short (S2).
      - pattern bench, inputs change 0.3 ns after each edge, every storage
-       node compared at the end
+       node compared at the end; pattern_short at the minimum low phase
    * - R5
      - A 3 ns high phase cut off a read that meets 4.0 ns at ss.
      - medium
@@ -138,4 +140,7 @@ shortest simulation that would show it.
        bench runs writes and reads to words in different rows and column
        groups at that low phase.
      - row pattern_short_low (project's own), ss and fs at 1.50 V,
-       -40 C and 85 C
+       -40 C and 85 C, 3.0 ns low phase. Before the fix a 2.0 ns low phase
+       at ss, 1.50 V, -40 C gave 14 bit errors; after it, 2.5 ns gave none
+       (Design failures, F2). The minimum high phase, 4.5 ns, is the one
+       the access bench runs at.

@@ -2,9 +2,9 @@
 .. failures.rst  Design failures met, with cause and fix
 .. ---------------------------------------------------------------------------
 
-==========================
-geomargin-sram failures
-==========================
+===============================
+geomargin-sram design failures
+===============================
 
 Each entry is one failure met in a simulation of this project: what was
 seen, in which run, its cause, and the fix or the reason there is none yet.
@@ -42,5 +42,47 @@ Attempt 1
 
 Attempt 2
    Column mux PMOS 2.0 to 1.0 um (DL load and SELB load), and the word-line
-   turn-off path widened again (SAEB inverter, WLENB pull-up, WLEN, P-line
-   and word-line pull-downs). Result: see the entry's last line.
+   turn-off path widened again (SAEB inverter 1.68/1.26, WLENB pull-up
+   2.5 um, WLEN pull-down 4.0 um, P-line pull-down 3.0 um, final-gate
+   pull-ups 1.68 um, word-line pull-down 4.0 um). Same run, in a copy with
+   the block ammeters: 4.41 pJ, no better. The word line was on for 0.57 ns
+   instead of 0.65 ns, but at 3.5 V/ns the bitlines still reached 0 V, and
+   the wider gates cost what the shorter pulse saved. The word-line widening
+   was taken back and the mux kept: 4.31 pJ, t_access 1.40 ns, bl_diff
+   534 mV in the same run on the committed netlist.
+
+Analysis
+   At 1.80 V the shortest loop from the word line's rise through the
+   replica, SAE and the five gates back to the word line is about 0.55 ns,
+   and a bitline is empty after about 0.5 ns. No sizing of that loop gives
+   the 0.6 to 1.0 V of swing that the budget assumed, so the bitlines cost
+   about 0.85 pJ, not 1.0 pJ at partial swing but full. The rest must come
+   from the periphery, which is about twice its budget line by line (sense
+   amplifiers 1.08 pJ against 0.4 pJ with the data lines, control and
+   latches 1.29 pJ against 0.6 pJ). The row stays on the pending list with
+   the best figure, 4.31 pJ; a third attempt would shrink the sense
+   amplifier's enable chain and tail and the latches' set-reset gates.
+
+F2. Writes lost at a 2.0 ns clock low phase at the slow corner
+==============================================================
+
+Seen
+   ``signoff sim signoff/sram.toml pattern_short --corner ss --at vdd=1.5
+   --at temp=-40`` with a 2.0 ns low phase: bit_errors = 14.
+
+Cause
+   After CLK fell, the write's word line, then RWL and WREN, had to fall
+   before the precharge AOI switched, and PCHB's driver and the OPEN
+   buffer came after it. OPEN rose 2.07 ns after CLK fell, after the next
+   rising edge, so the input latches never opened and the next write went
+   to the old word. The slow links were the NAND4 pull-ups on CK (0.39 ns
+   for WLENB) and the two PCHB driver stages in front of OPEN.
+
+Fix
+   OPEN is taken from PD1, the first stage after the precharge AOI, rather
+   than from PCHB: the latches open once the word lines and WREN are off,
+   two stages (about 0.3 ns) earlier. The CK pull-ups of the WLEN and WREN
+   NAND4 gates were doubled. The same run at a 2.5 ns low phase gave
+   bit_errors = 0. The port table gives 3.0 ns as the minimum low phase,
+   and pattern_short runs at that minimum at ss and fs, 1.50 V, -40 C and
+   85 C (row pattern_short_low).

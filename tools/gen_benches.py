@@ -34,6 +34,17 @@ HEADER = """\
 .include ../cells/sram_column.spice
 .include ../cells/sram_macro.spice
 .include ic/array_ic.inc
+
+* output latches start holding 0
+.ic v(xmacro.xdout0.state)=0 v(xmacro.xdout0.stateb)={{vdd}}
+.ic v(xmacro.xdout1.state)=0 v(xmacro.xdout1.stateb)={{vdd}}
+.ic v(xmacro.xdout2.state)=0 v(xmacro.xdout2.stateb)={{vdd}}
+.ic v(xmacro.xdout3.state)=0 v(xmacro.xdout3.stateb)={{vdd}}
+
+* Operating point by a transient from the initial conditions. At -40 C the
+* off stacks of the NAND gates leave nodes that gmin stepping took over
+* 30 minutes to settle at 1.95 V, and the transient settles them in seconds.
+.options gminsteps=0 srcsteps=0
 """
 
 

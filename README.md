@@ -1,0 +1,80 @@
+# geomargin-sram
+
+geomargin-sram is a 64-word by 4-bit single-port 6T SRAM hard macro on SKY130 for the scratchpad of a low-power microcontroller. It reads in 4 ns at 1.50 V at every corner, and its sense enable is fired by a replica bitline, so that the sense amplifier's offset is set against the bitline swing that the slowest corner delivers. It is designed at transistor level (nfet_01v8, pfet_01v8 and pfet_01v8_hvt) and simulated in ngspice.
+
+## 1. Blocks
+
+The macro is built from the blocks below. The array has 16 rows and 16 columns, and each output bit owns one read column slice of four columns.
+
+```
+ CLK  CSB  WEB  A[5:0]  D[3:0]
+  |    |    |     |       |
+  v    v    v     v       v
+ +-------------------------------+
+ |        sram_latch x 12        |
+ +-------------------------------+
+    |             | A[5:2]     | A[1:0], D
+    v             v            |
+ +--------------+ WLEN +------------------+    +-----------------------+
+ | sram_control |----->| sram_row_decoder |--->| sram_array, 16 x 16   |
+ +--------------+      +------------------+ WL +-----------------------+
+   |  ^    |                                        | 16 bitline pairs
+   |  |    | WLEN    +------------------+           v
+   |  |    +-------->| sram_col_decoder |---->+-----------------------+
+   |  |              +------------------+ SEL | sram_column x 4       |
+   |  | SAE, RWL     +------------------+     | precharge, 4:1 mux,   |
+   |  +--------------| sram_replica     |---->| write driver, sense   |
+   +---------------->| RWL, RBL, SAE    | SAE | amplifier             |
+     WLEN, PCHB,     +------------------+     +-----------------------+
+     READ                                         | OUT, OUTB
+                                                  v
+                                          +---------------+
+                                          | sram_dout x 4 |---> Q[3:0]
+                                          +---------------+
+```
+
+Each block is one subcircuit under cells/, with the reason for each device's size beside it. tools/gen_array.py types out the array and its initial conditions, and tools/gen_benches.py types out the macro benches under bench/.
+
+## 2. Ports and timing
+
+The ports are listed in the table below.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | Clock. A rising edge starts an access. The high phase must be 4.5 ns or more, and the low phase 3.0 ns or more. |
+| CSB | input | Chip select, active low. With CSB high the cycle does nothing and Q holds. |
+| WEB | input | Write enable, active low. |
+| A[5:0] | input | Word address. A[5:2] selects the row and A[1:0] the column group. |
+| D[3:0] | input | Write data. |
+| Q[3:0] | output | Read data, held from a read until the next read. |
+| VDD, VSS | supply | 1.50 V to 1.95 V. |
+
+The input latches close on the rising edge of CLK and open again once CLK is low and the word lines and WREN are off. Inputs must be stable from the latches' opening to the rising edge. The low phase covers the fall of a write's word line, the restore of the bitlines and data lines and the opening of the latches, which take about 2.5 ns at the slow corner and 1.50 V, so 3.0 ns is the minimum. The benches change the inputs 0.3 ns after each rising edge.
+
+## 3. Results
+
+The table below gives each row of the specification with its figure and the run that made it. Every figure comes from the schematic with estimated wire loads. Nothing is extracted yet, and the model is not built.
+
+RESULTS_TABLE
+
+## 4. Use
+
+The two commands below run the macro.
+
+| Command | What it runs |
+|---|---|
+| `make typ` | The checkerboard pattern at the typical corner, `signoff sim signoff/sram.toml pattern --corner tt`, which prints bit_errors. |
+| `make check` | The Python tests of the margin measurements, then `signoff run` on every configuration in signoff/ other than the limits files, then the pending list. |
+
+`.ci/run` installs the Python packages from requirements.txt (and make, rsync and patch from Debian where they are missing), then calls `make check` and prints its wall time. It needs the tools below, which are installed on the machine and not fetched by CI.
+
+| Tool | Use |
+|---|---|
+| signoff | The project's sign-off. It runs the benches at every corner and judges the rows of the specification. |
+| ngspice | Every bench, through signoff. |
+| SKY130 PDK under $PDK_ROOT | Device models and the sky130_fd_sc_hd buffers that drive the benches' inputs. |
+| Python 3 with numpy, scipy and pytest | The margin measurements (measure/) and their tests. |
+
+## 5. Sign-off
+
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, with every row that is missed or not yet built on the list in signoff/pending, which `make check` prints. The design review's findings and the test that covers each are in doc/design_review.rst, and each design failure met, with its cause and fix, is in doc/failures.rst.
