@@ -1,8 +1,13 @@
 * ----------------------------------------------------------------------------
 * sram_col_decoder.spice  2-to-4 column select with complements
 * ----------------------------------------------------------------------------
+* SELB, the mux PMOS, opens the selected column in reads and writes. SEL,
+* the mux NMOS, opens it in writes alone (WEB low). A read needs only the
+* PMOS, through which the data line stops about a threshold above ground,
+* and SEL stays still, which saves its 30 fF line and part of the
+* data-line swing in every read.
 
-.subckt sram_col_decoder A1 A0 EN SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VDD VSS
+.subckt sram_col_decoder A1 A0 EN WEB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VDD VSS
 
 * address complements
 XMPI1    A1B    A1     VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -17,9 +22,12 @@ XMPN0E   N0     EN     VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  
 XMNN0E   N0     EN     S0E    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XMNN0B   S0E    A0B    S0A    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XMNN0A   S0A    A1B    VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
-* SEL driver for 8 mux NMOS gates and 56 um, hvt pull-up off while idle
-XMPS0    SEL0   N0     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
+* SEL driver, NOR2 of N0 and WEB, for 8 mux NMOS gates and 56 um; hvt
+* pull-ups off while idle, 2x in series, WEB static through the cycle
+XMPW0    SP0    WEB    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
+XMPS0    SEL0   N0     SP0    VDD  sky130_fd_pr__pfet_01v8_hvt  W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
 XMNS0    SEL0   N0     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNW0    SEL0   WEB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * SELB through a minimum stage, driver for 8 mux PMOS gates and 56 um
 XMPM0    M0     N0     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNM0    M0     N0     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -33,8 +41,10 @@ XMPN1E   N1     EN     VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  
 XMNN1E   N1     EN     S1E    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XMNN1B   S1E    A0     S1A    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XMNN1A   S1A    A1B    VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
-XMPS1    SEL1   N1     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
+XMPW1    SP1    WEB    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
+XMPS1    SEL1   N1     SP1    VDD  sky130_fd_pr__pfet_01v8_hvt  W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
 XMNS1    SEL1   N1     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNW1    SEL1   WEB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPM1    M1     N1     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNM1    M1     N1     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPT1    SELB1  M1     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
@@ -47,8 +57,10 @@ XMPN2E   N2     EN     VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  
 XMNN2E   N2     EN     S2E    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XMNN2B   S2E    A0B    S2A    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XMNN2A   S2A    A1     VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
-XMPS2    SEL2   N2     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
+XMPW2    SP2    WEB    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
+XMPS2    SEL2   N2     SP2    VDD  sky130_fd_pr__pfet_01v8_hvt  W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
 XMNS2    SEL2   N2     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNW2    SEL2   WEB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPM2    M2     N2     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNM2    M2     N2     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPT2    SELB2  M2     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
@@ -61,8 +73,10 @@ XMPN3E   N3     EN     VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  
 XMNN3E   N3     EN     S3E    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XMNN3B   S3E    A0     S3A    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XMNN3A   S3A    A1     VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
-XMPS3    SEL3   N3     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
+XMPW3    SP3    WEB    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
+XMPS3    SEL3   N3     SP3    VDD  sky130_fd_pr__pfet_01v8_hvt  W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
 XMNS3    SEL3   N3     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNW3    SEL3   WEB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPM3    M3     N3     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNM3    M3     N3     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPT3    SELB3  M3     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58

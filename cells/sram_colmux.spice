@@ -7,7 +7,8 @@
 
 * The PMOS carries the read, which stays near VDD; 1 um lets the data line
 * follow a 17 fF bitline within tens of ps, and wider only loads SELB and
-* the data line. The NMOS carries the write pull-down.
+* the data line. The NMOS carries the write pull-down and is on in writes
+* alone (see sram_col_decoder).
 
 * true side
 XMN0  BL0  SEL0  DL  VSS sky130_fd_pr__nfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58

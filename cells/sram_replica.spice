@@ -76,10 +76,11 @@ xcell15 RBL VSS VDD VSS sram_replica_cell
 * estimated wire load, 48 um of bitline at 0.15 fF/um
 cwire_rbl RBL VSS 7.2f
 
-* precharge and read path copies: mux with column 0 on, data lines, write
-* driver and sense amplifier, all idle but for their load on RBL
+* precharge and read path copies: mux with column 0 on as in a read (PMOS
+* alone), data lines, write driver and sense amplifier, all idle but for
+* their load on RBL
 xprecharge RBL RBLB PCHB VDD sram_precharge
-xmux       RBL VDD VDD VDD RBLB VDD VDD VDD VDD VSS VSS VSS
+xmux       RBL VDD VDD VDD RBLB VDD VDD VDD VSS VSS VSS VSS
 +          VSS VDD VDD VDD RDL RDLB VDD VSS sram_colmux
 xwrite     RDL RDLB VSS VSS VDD VSS sram_write_driver
 xsense     RDL RDLB PCHB VSS VSS ROUT ROUTB VDD VSS sram_sense_amp

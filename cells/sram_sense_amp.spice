@@ -14,15 +14,17 @@ XMEDL  DL    PCHB  DLB   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=
 * Isolation is off while SAE or WREN is high. ISO is one gate later than
 * SAE and ahead of the tail, so the latch draws no current through it.
 * The isolation PMOS pass the read differential, which stays near VDD;
-* 2 um keeps SL within a few ps of DL and halves their load on ISO.
+* 1 um lets SL, with less than half the data line's load, follow DL, and
+* ISO, which switches in every read, then drives 2 um of gate in all; its
+* NAND2 is near minimum for that load.
 XMPWB  WRENB WREN  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNWB  WRENB WREN  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPI1  ISO   SAEB  VDD   VDD sky130_fd_pr__pfet_01v8 W=1.50 L=0.15 ad=0.4350 as=0.4350 pd=3.58 ps=3.58
-XMPI2  ISO   WRENB VDD   VDD sky130_fd_pr__pfet_01v8 W=1.50 L=0.15 ad=0.4350 as=0.4350 pd=3.58 ps=3.58
-XMNI1  ISO   SAEB  NI    VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMNI2  NI    WRENB VSS   VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMIL   DL    ISO   SL    VDD sky130_fd_pr__pfet_01v8 W=2.00 L=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
-XMIR   DLB   ISO   SLB   VDD sky130_fd_pr__pfet_01v8 W=2.00 L=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+XMPI1  ISO   SAEB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPI2  ISO   WRENB VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNI1  ISO   SAEB  NI    VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNI2  NI    WRENB VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIL   DL    ISO   SL    VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMIR   DLB   ISO   SLB   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
 * latch node precharge and equalizer, minimum for about 10 fF a node
 XMPSL  SL    PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -37,17 +39,20 @@ XMNR   SLB   SL    TAIL  VSS sky130_fd_pr__nfet_01v8 W=4.00 L=0.25 ad=1.1600 as=
 
 * SAE inverter chain. ISO rises at the second stage and the tail turns on
 * at the fourth, so the isolation is off before the latch draws current.
-XMPSE  SAEB   SAE    VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
-XMNSE  SAEB   SAE    VSS VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* Every stage switches in every read, so each is sized to its load alone:
+* SAEB drives about 4 um, the last stage the 1.5 um tail.
+XMPSE  SAEB   SAE    VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNSE  SAEB   SAE    VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPD1  SAED   SAEB   VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMND1  SAED   SAEB   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPD2  SAEDB  SAED   VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMND2  SAEDB  SAED   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPD3  TAILEN SAEDB  VDD VDD sky130_fd_pr__pfet_01v8 W=2.00 L=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
-XMND3  TAILEN SAEDB  VSS VSS sky130_fd_pr__nfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMPD3  TAILEN SAEDB  VDD VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMND3  TAILEN SAEDB  VSS VSS sky130_fd_pr__nfet_01v8 W=0.50 L=0.15 ad=0.1450 as=0.1450 pd=1.58 ps=1.58
 
-* tail, off while idle
-XMNT   TAIL   TAILEN VSS VSS sky130_fd_pr__nfet_01v8 W=3.00 L=0.15 ad=0.8700 as=0.8700 pd=6.58 ps=6.58
+* tail, off while idle; 1.5 um, as the access time has nanoseconds of
+* slack at the slow corners and the tail's gate switches in every read
+XMNT   TAIL   TAILEN VSS VSS sky130_fd_pr__nfet_01v8 W=1.50 L=0.15 ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 
 * Outputs are NOR2 of SAEB and the far latch node, so both stay low while
 * SAE is low. The narrow NMOS sets a low threshold, which the winning

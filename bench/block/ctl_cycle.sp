@@ -68,7 +68,7 @@ xlatch_d3  d3  clk open d3_l  vdd 0 sram_latch
 xcontrol clk csb_l web_l sae rwl pchb wlen wren read open vdd 0 sram_control
 xreplica wlen pchb read sae rwl vdd 0 sram_replica
 xrow_decoder a2_l a3_l a4_l a5_l wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 sram_row_decoder
-xcol_decoder a1_l a0_l wlen sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd 0 sram_col_decoder
+xcol_decoder a1_l a0_l wlen web_l sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd 0 sram_col_decoder
 
 * ============================================================================
 * Loads
