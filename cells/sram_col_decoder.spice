@@ -5,9 +5,17 @@
 * the mux NMOS, opens it in writes alone (WEB low). A read needs only the
 * PMOS, through which the data line stops about a threshold above ground,
 * and SEL stays still, which saves its 30 fF line and part of the
-* data-line swing in every read.
+* data-line swing in every read. The SEL drivers take their pull-up supply
+* from WE, the complement of WEB, and a WEB pull-down holds SEL low in
+* reads, so no node is left between two off devices.
 
 .subckt sram_col_decoder A1 A0 EN WEB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VDD VSS
+
+* write rail, static through the cycle, the pull-up supply of one SEL
+* driver at a time; regular-Vt and wide, as it sits in series with the
+* SEL pull-up, and one device's leakage when off in reads
+XMPWE    WE     WEB    VDD    VDD  sky130_fd_pr__pfet_01v8      W=6.00  L=0.15  ad=1.7400 as=1.7400 pd=12.58 ps=12.58
+XMNWE    WE     WEB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * address complements
 XMPI1    A1B    A1     VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -22,10 +30,9 @@ XMPN0E   N0     EN     VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  
 XMNN0E   N0     EN     S0E    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XMNN0B   S0E    A0B    S0A    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XMNN0A   S0A    A1B    VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
-* SEL driver, NOR2 of N0 and WEB, for 8 mux NMOS gates and 56 um; hvt
-* pull-ups off while idle, 2x in series, WEB static through the cycle
-XMPW0    SP0    WEB    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
-XMPS0    SEL0   N0     SP0    VDD  sky130_fd_pr__pfet_01v8_hvt  W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
+* SEL driver for 8 mux NMOS gates and 56 um, on the WE rail; hvt pull-up
+* off while idle, and a WEB pull-down that holds SEL low in reads
+XMPS0    SEL0   N0     WE     VDD  sky130_fd_pr__pfet_01v8_hvt  W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
 XMNS0    SEL0   N0     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNW0    SEL0   WEB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * SELB through a minimum stage, driver for 8 mux PMOS gates and 56 um

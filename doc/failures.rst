@@ -51,17 +51,28 @@ Attempt 2
    was taken back and the mux kept: 4.31 pJ, t_access 1.40 ns, bl_diff
    534 mV in the same run on the committed netlist.
 
-Analysis
-   At 1.80 V the shortest loop from the word line's rise through the
-   replica, SAE and the five gates back to the word line is about 0.55 ns,
-   and a bitline is empty after about 0.5 ns. No sizing of that loop gives
-   the 0.6 to 1.0 V of swing that the budget assumed, so the bitlines cost
-   about 0.85 pJ, not 1.0 pJ at partial swing but full. The rest must come
-   from the periphery, which is about twice its budget line by line (sense
-   amplifiers 1.08 pJ against 0.4 pJ with the data lines, control and
-   latches 1.29 pJ against 0.6 pJ). The row stays on the pending list with
-   the best figure, 4.31 pJ; a third attempt would shrink the sense
-   amplifier's enable chain and tail and the latches' set-reset gates.
+Attempt 3
+   The supply was split again, in a copy of the macro with 0 V sources per
+   block (build only, not committed), same run: bitline precharge 0.85,
+   sense amplifiers 1.06, control 0.83, replica 0.55, input latches 0.46,
+   row decoder 0.26, column decoder 0.17, Q drivers 0.14 pJ. Its waveforms
+   show why the bitlines cost what they do: the word line is on for
+   0.64 ns, SAE fires 0.22 ns after its rise, and a bitline of the row
+   falls from 1.80 V to 0.09 V within 0.25 ns of it, so every bitline
+   swings fully whatever the turn-off path does. The data lines followed
+   their bitlines to 0 V through the mux NMOS. Two changes were made. The
+   mux NMOS (SEL) now opens in writes alone, as a NOR2 of the decode and
+   the latched WEB in sram_col_decoder; a read goes through the PMOS,
+   which stops the data line about a threshold above ground, and SEL no
+   longer switches in reads. The replica's mux copy follows, with its
+   NMOS off. In the sense amplifier, whose every enable stage switches in
+   every read, the SAEB inverter went from 1.26/0.64 to 0.84/0.42 um, the
+   isolation NAND2 from 1.5/0.64 to 0.84/0.42 um, the isolation PMOS from
+   2.0 to 1.0 um, the tail driver from 2.0/1.0 to 1.0/0.5 um and the tail
+   from 3.0 to 1.5 um; the latch pairs, which set the offset, were kept.
+   Same run: the sense-amplifier sizes alone gave 4.11 pJ; with the mux
+   change, 3.94 pJ (sense amplifiers 0.81, column decoder 0.10),
+   t_access 1.43 ns, bl_diff 473 mV. Met.
 
 F2. Writes lost at a 2.0 ns clock low phase at the slow corner
 ==============================================================

@@ -254,6 +254,11 @@ def short_low_cycles():
 # Access deck
 # ============================================================================
 
+def nested(function, terms):
+    """ngspice takes two operands to min and max, so fold a list into nested calls."""
+    return " ".join(f"{function}({t}," for t in terms[:-1]) + terms[-1] + ")" * (len(terms) - 1)
+
+
 def access_deck():
     far = word_address(ROWS - 1, 3)
     cycles = [("write", far, 0b0000), ("read", far),
@@ -287,8 +292,7 @@ def access_deck():
             names.append(name)
             lines.append(f"meas tran {name} trig v(CLK) val=$&half td={start - 0.5:.3f}n rise=1 "
                          f"targ v(Q{b}) val=$&half td={start:.3f}n {edge}=1")
-    lines.append("let access = " + " ".join(f"max({n}," for n in names[:-1]) + names[-1]
-                 + ")" * (len(names) - 1))
+    lines.append("let access = " + nested("max", names))
 
     lines += ["", "* differential at the sense inputs when SAE crosses half supply"]
     diffs = []
@@ -300,8 +304,7 @@ def access_deck():
             lines.append(f"meas tran dl{n}_{b} find {dl.format(b)} at=tsae{n}")
             lines.append(f"meas tran dlb{n}_{b} find {dlb.format(b)} at=tsae{n}")
             diffs.append(f"({sign}*(dl{n}_{b}-dlb{n}_{b}))")
-    lines.append("let differential = " + " ".join(f"min({d}," for d in diffs[:-1]) + diffs[-1]
-                 + ")" * (len(diffs) - 1))
+    lines.append("let differential = " + nested("min", diffs))
 
     lines += ["", "* far word line behind the replica word line"]
     lags = []
@@ -309,8 +312,7 @@ def access_deck():
         lines.append(f"meas tran twl{n} when v(xmacro.wl15)=$&half td={stimulus.edge(k):.3f}n rise=1")
         lines.append(f"meas tran trwl{n} when v(xmacro.rwl)=$&half td={stimulus.edge(k):.3f}n rise=1")
         lags.append(f"(twl{n}-trwl{n})")
-    lines.append("let lag = " + " ".join(f"max({d}," for d in lags[:-1]) + lags[-1]
-                 + ")" * (len(lags) - 1))
+    lines.append("let lag = " + nested("max", lags))
 
     lines += ["", "* supply energy of the last read, one full cycle after a write",
               f"meas tran charge integ i(vdd) from={stimulus.edge(energy_cycle):.3f}n "
