@@ -61,18 +61,25 @@ Attempt 3
    falls from 1.80 V to 0.09 V within 0.25 ns of it, so every bitline
    swings fully whatever the turn-off path does. The data lines followed
    their bitlines to 0 V through the mux NMOS. Two changes were made. The
-   mux NMOS (SEL) now opens in writes alone, as a NOR2 of the decode and
-   the latched WEB in sram_col_decoder; a read goes through the PMOS,
-   which stops the data line about a threshold above ground, and SEL no
-   longer switches in reads. The replica's mux copy follows, with its
-   NMOS off. In the sense amplifier, whose every enable stage switches in
-   every read, the SAEB inverter went from 1.26/0.64 to 0.84/0.42 um, the
-   isolation NAND2 from 1.5/0.64 to 0.84/0.42 um, the isolation PMOS from
-   2.0 to 1.0 um, the tail driver from 2.0/1.0 to 1.0/0.5 um and the tail
-   from 3.0 to 1.5 um; the latch pairs, which set the offset, were kept.
-   Same run: the sense-amplifier sizes alone gave 4.11 pJ; with the mux
-   change, 3.94 pJ (sense amplifiers 0.81, column decoder 0.10),
-   t_access 1.43 ns, bl_diff 473 mV. Met.
+   mux NMOS (SEL) now opens in writes alone: sram_col_decoder takes the
+   latched WEB and drives SEL from a write rail (F3 gives the form). A read
+   goes through the PMOS, which stops the data line about a threshold
+   above ground, and SEL no longer switches in reads. The replica's mux
+   copy follows, with its NMOS off. In the sense amplifier, whose every
+   enable stage switches in every read, the SAEB inverter went from
+   1.26/0.64 to 0.84/0.42 um, the isolation NAND2 from 1.5/0.64 to
+   0.84/0.42 um, the isolation PMOS from 2.0 to 1.0 um, the tail driver
+   from 2.0/1.0 to 1.0/0.5 um and the tail from 3.0 to 1.5 um; the latch
+   pairs, which set the offset, were kept. Same run, in the copy with the
+   block sources: the sense-amplifier sizes alone gave 4.11 pJ, and with
+   the mux change (SEL then from a NOR2) 3.94 pJ, sense amplifiers 0.81
+   and column decoder 0.10 pJ of it.
+
+Result
+   Met. On the committed netlist with the final column decoder,
+   ``signoff sim signoff/sram.toml access --corner tt``: read_energy_pj =
+   3.944, t_access_ns = 1.430, bl_diff_mv = 473.3, wl_lag_ps = -3.4 at
+   1.80 V, 27 C.
 
 F2. Writes lost at a 2.0 ns clock low phase at the slow corner
 ==============================================================
@@ -97,3 +104,61 @@ Fix
    bit_errors = 0. The port table gives 3.0 ns as the minimum low phase,
    and pattern_short runs at that minimum at ss and fs, 1.50 V, -40 C and
    85 C (row pattern_short_low).
+
+F3. Pattern errors and a failed start at sf, -40 C, 1.50 V
+===========================================================
+
+Seen
+   ``signoff run signoff/sram.toml`` on the first form of the read-only
+   SEL (F1, attempt 3): pattern at sf gave bit_errors = 171, and the
+   access bench at sf, 1.50 V, -40 C stopped with "Transient op failed,
+   timestep too small". Every other pattern and access run passed.
+
+Cause
+   SEL was a NOR2 of the decode and WEB, with two hvt PMOS in series. In
+   reads and idle cycles the node between them sits between two off
+   devices, and the operating point left it at -0.96 V, which forward-
+   biases the drain junctions of both. The slow hvt PMOS at -40 C also
+   made the series pull-up, and so the SEL rise in a write, slower than
+   the single pull-up before. Which of the two made the bit errors was not
+   separated.
+
+Fix
+   A write rail WE, the complement of WEB from one 6 um PMOS, is the
+   pull-up supply of the four SEL drivers, each a single hvt PMOS as
+   before, and a WEB pull-down holds SEL low in reads. No node is left
+   between two off devices. ``signoff sim signoff/sram.toml access
+   --corner sf --at vdd=1.5 --at temp=-40``: t_access_ns = 2.231,
+   bl_diff_mv = 310.3; ``signoff sim signoff/sram.toml pattern --corner
+   sf``: bit_errors = 0 at -40 C, 1.50 V.
+
+F4. Failed start of the access bench at ff and sf, -40 C, 1.95 V
+================================================================
+
+Seen
+   ``signoff run signoff/sram.toml`` after F3: the access bench at ff and
+   at sf, -40 C, 1.95 V stopped with "Transient op failed, timestep too
+   small", so bitline_differential had no figure at those two corners.
+   Every other run of every bench started and passed.
+
+Cause
+   The benches found their operating point by ngspice's transient from the
+   initial conditions, with gmin and source stepping off (gmin stepping
+   had taken over 30 minutes at -40 C, 1.95 V). On the fast NMOS corners
+   that pseudo-transient diverged, with the sense amplifiers' latch nodes
+   at hundreds of volts. The circuit was not at fault; the operating point
+   was never found.
+
+Fix
+   The macro benches skip the operating point: ``.tran ... uic`` starts
+   from the typed-out initial conditions of the array and the output
+   latches, every other node at 0 V, and the first clock edge comes 3 ns
+   later, after every node has settled. With uic the interpolated output
+   grid of the pattern benches starts one step after 0, so their strobe
+   indices moved by one; the benches' own grid check, which refuses a
+   figure when a strobe is more than 1 ps off its time, found this on the
+   first run. ``signoff sim signoff/sram.toml
+   access --corner ff --at vdd=1.95 --at temp=-40``: t_access_ns = 1.118,
+   bl_diff_mv = 523.3. At tt, 1.80 V, 27 C, the start from uic moved
+   t_access by less than 0.1 ps and bl_diff by about 1 mV against the
+   start from an operating point.

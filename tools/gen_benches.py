@@ -41,10 +41,11 @@ HEADER = """\
 .ic v(xmacro.xdout2.state)=0 v(xmacro.xdout2.stateb)={{vdd}}
 .ic v(xmacro.xdout3.state)=0 v(xmacro.xdout3.stateb)={{vdd}}
 
-* Operating point by a transient from the initial conditions. At -40 C the
-* off stacks of the NAND gates leave nodes that gmin stepping took over
-* 30 minutes to settle at 1.95 V, and the transient settles them in seconds.
-.options gminsteps=0 srcsteps=0
+* The transient starts from the initial conditions above (uic), with no
+* operating point: at -40 C and 1.95 V the operating point by gmin stepping
+* took over 30 minutes, and the one by a transient diverged on the fast
+* NMOS corners (ff, sf). Nodes with no condition start at 0 V and settle
+* in the first clock phase, before the first edge.
 """
 
 
@@ -187,14 +188,15 @@ def pattern_deck(title, name, cycles, high_phase):
     for row in range(ROWS):
         nodes = [f"v({cell.format(row, c)}.q) v({cell.format(row, c)}.qb)" for c in range(16)]
         lines.append(".save " + " ".join(nodes))
-    lines += [f".tran {tstep}n {stimulus.stop_time():.1f}n", "", ".control", "run", "",
+    lines += [f".tran {tstep}n {stimulus.stop_time():.1f}n uic", "", ".control", "run", "",
               "* the strobes use the interpolated grid, so check it first",
               "let half = v(vdd)[0] / 2",
               "let grid_misses = 0",
               "let errors = 0"]
 
     def index(t):
-        return int(round(t / tstep))
+        # with uic the interpolated grid starts at one step, not at 0
+        return int(round(t / tstep)) - 1
 
     strobes = 0
     for k, q in enumerate(q_after):
@@ -277,7 +279,7 @@ def access_deck():
               ".save v(vdd) i(vdd) v(CLK) v(xmacro.sae) v(xmacro.rwl) v(xmacro.wl15) "
               + " ".join(f"v(Q{b})" for b in range(BITS)),
               ".save " + " ".join(f"{dl.format(b)} {dlb.format(b)}" for b in range(BITS)),
-              f".tran 50p {stimulus.stop_time():.1f}n",
+              f".tran 50p {stimulus.stop_time():.1f}n uic",
               "", ".control", "run",
               "let half = v(vdd)[0] / 2",
               "meas tran vsupply find v(vdd) at=1n",

@@ -33,6 +33,8 @@ The macro is built from the blocks below. The array has 16 rows and 16 columns, 
                                           +---------------+
 ```
 
+sram_col_decoder also takes the latched WEB, a port that the block table of geomargin-sram architecture, section 4, does not give it: the column mux's NMOS opens in writes alone, and a read passes through the mux's PMOS only, which keeps the data lines about a threshold above ground and saves read energy (Design failures, F1 and F3, in doc/failures.rst).
+
 Each block is one subcircuit under cells/, with the reason for each device's size beside it. tools/gen_array.py types out the array and its initial conditions, and tools/gen_benches.py types out the macro benches under bench/.
 
 ## 2. Ports and timing
