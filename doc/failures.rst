@@ -159,6 +159,8 @@ Fix
    figure when a strobe is more than 1 ps off its time, found this on the
    first run. ``signoff sim signoff/sram.toml
    access --corner ff --at vdd=1.95 --at temp=-40``: t_access_ns = 1.118,
-   bl_diff_mv = 523.3. At tt, 1.80 V, 27 C, the start from uic moved
-   t_access by less than 0.1 ps and bl_diff by about 1 mV against the
-   start from an operating point.
+   bl_diff_mv = 523.3. At tt, 1.80 V, 27 C, the start from uic left
+   t_access_ns at 1.430 and moved bl_diff_mv from 473.3 to 472.1 and
+   read_energy_pj from 3.944 to 3.936 (``make check`` in a clean clone at
+   c8cd509). In that run every access, pattern and pattern_short run gave
+   a figure.

@@ -55,9 +55,28 @@ The input latches close on the rising edge of CLK and open again once CLK is low
 
 ## 3. Results
 
-The table below gives each row of the specification with its figure and the run that made it. Every figure comes from the schematic with estimated wire loads. Nothing is extracted yet, and the model is not built.
+The table below gives each row of the specification with its figure. Every figure comes from one run: `make check` in a clean clone at commit c8cd509, which ran `signoff run signoff/sram.toml` (sign-off 1.6c) on the schematic netlists of cells/ with estimated wire loads. No layout is drawn or extracted, so rows that the specification names on an extracted slice are met on the schematic only, and signoff says so.
 
-RESULTS_TABLE
+| Row | Figure | Limit | Worst at | Source |
+|---|---|---|---|---|
+| pattern_typical | 0 bit errors | at most 0 | tt, 1.80 V, 27 C | schematic |
+| pattern_corners | 0 bit errors at each of tt, ss, ff, sf and fs | at most 0 | every corner | schematic |
+| pattern_short_low | 0 bit errors at a 3.0 ns low phase | at most 0 | ss and fs, 1.50 V, -40 C and 85 C | schematic |
+| access_time | 2.590 ns (1.783 ns to 2.590 ns over the ten 1.50 V corners) | at most 4 ns | ss, 1.50 V, -40 C | schematic |
+| bitline_differential | 310.4 mV (310.4 mV to 525.5 mV over 20 corners) | at least 100 mV | sf, 1.50 V, -40 C | schematic |
+| read_snm | 223.4 mV, mean - 3 sigma of 50 samples | at least 60 mV | sf, 1.50 V, 85 C | schematic |
+| write_margin | 411.2 mV, mean - 3 sigma of 50 samples | at least 200 mV | fs, 1.50 V, -40 C | schematic |
+| sense_offset | 5.50 mV sigma of 30 samples | at most 12 mV | sf, 1.50 V | schematic |
+| read_energy | 3.936 pJ | at most 4 pJ | tt, 1.80 V, 27 C | schematic |
+| pattern_1v40 (stretch) | 0 bit errors | at most 0 | ss, 1.40 V, 0 C | schematic |
+| leakage (stretch) | 6.14 uA, missed | at most 1 uA | ff, 1.95 V, 85 C | schematic |
+| model_agreement | not measured: the real-number model is not built | at most 10 % | | |
+| bist_bench, bist_reset | not measured: the March C- engine is not built | at most 0 | | |
+| bist_setup_slack, bist_hold_slack, bist_route | not measured: the flow script is not built | slack at least 0 ns, 0 violations | | |
+
+At tt, 1.80 V, 27 C the access bench of the same run printed t_access_ns = 1.430, bl_diff_mv = 472.1, wl_lag_ps = -3.4 (the farthest word line rises 3.4 ps before the replica word line in every read, so sense enable never leads the slowest word) and read_energy_pj = 3.936. Each bench also runs alone at one corner, for example `signoff sim signoff/sram.toml access --corner tt`.
+
+The leakage miss is a stretch row, which gates nothing; the 256 cells use regular-Vt devices. The rows not measured, and the parts not built, are on the pending list.
 
 ## 4. Use
 
