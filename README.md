@@ -76,6 +76,18 @@ The table below gives each row of the specification with its figure. Every figur
 
 At tt, 1.80 V, 27 C the access bench of the same run printed t_access_ns = 1.430, bl_diff_mv = 472.1, wl_lag_ps = -3.4 (the farthest word line rises 3.4 ps before the replica word line in every read, so sense enable never leads the slowest word) and read_energy_pj = 3.936. Each bench also runs alone at one corner, for example `signoff sim signoff/sram.toml access --corner tt`.
 
+The figure of each bench at the typical corner, tt, is below, on the schematic. The conditions are the row's own; pattern_short and leakage, which the sign-off run does not take to tt, were run alone at tt at commit 1782b67, whose netlists and benches are those of c8cd509.
+
+| Bench | Figure at tt | Conditions | Run |
+|---|---|---|---|
+| pattern | bit_errors = 0 | 1.80 V, 27 C | `make check` at c8cd509 |
+| pattern_short | bit_errors = 0 at both | 1.50 V, -40 C and 85 C, 3.0 ns low phase | `signoff sim signoff/sram.toml pattern_short --corner tt` |
+| access | t_access_ns = 1.430, bl_diff_mv = 472.1, wl_lag_ps = -3.4, read_energy_pj = 3.936 | 1.80 V, 27 C | `make check` at c8cd509 |
+| snm | read_snm_mv = 271.0, mean - 3 sigma of 50 samples (292.1 at -40 C) | 1.50 V, 85 C | `make check` at c8cd509 |
+| write | write_margin_mv = 497.7, mean - 3 sigma of 50 samples (521.9 at 85 C) | 1.50 V, -40 C | `make check` at c8cd509 |
+| offset | offset_mv sigma = 4.46 over 30 samples | 1.50 V | `make check` at c8cd509 |
+| leakage | idd_ua = 0.839 | 1.95 V, 85 C | `signoff sim signoff/sram.toml leakage --corner tt` |
+
 The leakage miss is a stretch row, which gates nothing; the 256 cells use regular-Vt devices. The rows not measured, and the parts not built, are on the pending list.
 
 ## 4. Use
