@@ -7,8 +7,11 @@ SIGNOFF ?= signoff
 VDD     ?= 1.50
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff sf fs
+JOBS    ?= 3
+comma   := ,
+CROSS   := build/crossings
 
-.PHONY: all generated typ margins check test signoff pending slice datasheet clean
+.PHONY: all generated typ margins check test signoff pending slice datasheet cpu crossings clean
 
 all: generated
 
@@ -54,6 +57,43 @@ pending:
 	@cat signoff/pending
 
 check: test signoff pending
+
+cpu:
+	$(PYTHON) tools/cpu_table.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
+
+# ============================================================================
+# Crossings of the specification's ranges, run once outside CI
+# ============================================================================
+
+# Each crossing runs into its own folder, with its output in a log beside it
+# and its row lines in a .figures file. make -k runs every crossing even
+# when one of them fails.
+CROSSINGS := pattern_ff_1v50_m40 pattern_ss_1v95_85 pattern_sf_1v95_85 pattern_fs_1v95_m40 \
+             pattern_short_ff_1v95_m40 \
+             $(foreach corner,$(CORNERS),snm_$(corner)_1v95 write_$(corner)_1v95) \
+             offset_ss_1v95 offset_ff_1v95
+
+pattern_ff_1v50_m40       := pattern --corner ff --at vdd=1.5 --at temp=-40
+pattern_ss_1v95_85        := pattern --corner ss --at vdd=1.95 --at temp=85
+pattern_sf_1v95_85        := pattern --corner sf --at vdd=1.95 --at temp=85
+pattern_fs_1v95_m40       := pattern --corner fs --at vdd=1.95 --at temp=-40
+pattern_short_ff_1v95_m40 := pattern_short --corner ff --at vdd=1.95 --at temp=-40
+$(foreach corner,$(CORNERS),$(eval snm_$(corner)_1v95 := snm --corner $(corner) --at vdd=1.95 --at temp=-40$(comma)85 --samples 50))
+$(foreach corner,$(CORNERS),$(eval write_$(corner)_1v95 := write --corner $(corner) --at vdd=1.95 --at temp=-40$(comma)85 --samples 50))
+offset_ss_1v95            := offset --corner ss --at vdd=1.95 --samples 30
+offset_ff_1v95            := offset --corner ff --at vdd=1.95 --samples 30
+
+crossings: $(addprefix crossing-,$(CROSSINGS))
+	cat $(addprefix $(CROSS)/,$(addsuffix .figures,$(CROSSINGS))) > $(CROSS)/figures.log
+	@cat $(CROSS)/figures.log
+
+crossing-%: generated
+	@mkdir -p $(CROSS)
+	@rm -f $(CROSS)/$*.figures
+	$(SIGNOFF) sim signoff/sram.toml $($*) -j $(JOBS) --out $(CROSS)/$* > $(CROSS)/$*.log 2>&1; \
+	  status=$$?; cat $(CROSS)/$*.log; exit $$status
+	{ echo "== $(SIGNOFF) sim signoff/sram.toml $($*) -j $(JOBS) --out $(CROSS)/$*"; \
+	  grep '^row ' $(CROSS)/$*.log; } > $(CROSS)/$*.figures
 
 clean:
 	rm -rf build

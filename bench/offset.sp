@@ -102,18 +102,19 @@ xcell15 bl0 blb0 0 vdd 0 sram_cell
 .ic v(xcell12.q)=0     v(xcell12.qb)={vdd} v(xcell13.q)={vdd} v(xcell13.qb)=0
 .ic v(xcell14.q)=0     v(xcell14.qb)={vdd} v(xcell15.q)={vdd} v(xcell15.qb)=0
 
-.save v(vdd) v(xcol.xsense.sl) v(xcol.xsense.slb) v(out) v(outb) v(sae) v(bl0) v(blb0) v(q)
+.save v(vdd) v(xcol.xsense.sl) v(xcol.xsense.slb) v(out) v(outb)
 
 * ============================================================================
 * Bisection over +-64 mV
 * ============================================================================
-* Ten trials leave a bracket of 0.125 mV. Every trial is written to
-* offset_trials.txt, which measure/offset.py checks and reduces.
+* Seven trials leave a bracket of 1 mV, under a tenth of the specification's
+* 12 mV limit on offset sigma. Every trial is written to offset_trials.txt,
+* which measure/offset.py checks and reduces.
 
 .control
 set low = -0.064
 set high = 0.064
-let trials = 10
+let trials = 7
 let trial = 0
 echo "trials $&trials" > offset_trials.txt
 echo "# trial dv_mv decision probe_mv resolved" >> offset_trials.txt
@@ -153,5 +154,6 @@ while trial < trials
   end
   let trial = trial + 1
 end
+rusage totalcputime
 .endc
 .end

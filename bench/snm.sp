@@ -49,6 +49,7 @@ alter rq = 1e12
 alter rqb = 1e-3
 dc vqb 0 $&vmax $&step
 wrdata snm_forced_qb.dat v(xcell.q) v(xcell.qb)
+rusage totalcputime
 .endc
 
 .end

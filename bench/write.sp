@@ -36,6 +36,7 @@ set wr_vecnames
 save v(bl) v(xcell.q) v(xcell.qb)
 tran 50p 101n
 wrdata write_trip.dat v(bl) v(xcell.q) v(xcell.qb)
+rusage totalcputime
 .endc
 
 .end

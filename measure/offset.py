@@ -12,6 +12,10 @@ TRIALS_FILE = "offset_trials.txt"
 # millivolts.
 PROBE_TOLERANCE_MV = 1e-3
 
+# Widest final bracket accepted, under a tenth of the specification's 12 mV
+# limit on offset sigma. Seven trials over +-64 mV leave exactly 1 mV.
+MAX_BRACKET_MV = 1.0
+
 
 class OffsetError(Exception):
     pass
@@ -82,6 +86,9 @@ def flip_point(trials):
     if highest_zero >= lowest_one:
         raise OffsetError(
             f"decisions are not monotonic in dv (0 at {highest_zero} mV, 1 at {lowest_one} mV)")
+    if lowest_one - highest_zero > MAX_BRACKET_MV + 1e-9:
+        raise OffsetError(
+            f"final bracket {highest_zero} to {lowest_one} mV is wider than {MAX_BRACKET_MV} mV")
     return (highest_zero + lowest_one) / 2
 
 

@@ -51,6 +51,18 @@ def test_flip_point_finds_the_offset_with_its_sign(true_offset):
     assert offset.flip_point(bisection(true_offset)) == pytest.approx(true_offset, abs=0.13)
 
 
+@pytest.mark.parametrize("true_offset", [7.3, -7.3, 0.4, -41.0])
+def test_seven_trials_find_the_offset_within_half_a_millivolt(true_offset):
+    rows = bisection(true_offset, trials=7)
+    assert offset.flip_point(rows) == pytest.approx(true_offset, abs=0.5)
+
+
+@pytest.mark.parametrize("trials", [6, 5])
+def test_a_bracket_wider_than_1_mv_fails(trials):
+    with pytest.raises(OffsetError, match="bracket"):
+        offset.flip_point(bisection(7.3, trials=trials))
+
+
 def test_committed_case_reads_plus_7_3_mv(tmp_path):
     result = run_module(case_folder(tmp_path, "offset_trials_7p3mv.txt"))
     assert result.returncode == 0, result.stderr

@@ -20,6 +20,9 @@ FIRST_EDGE = 3.0
 EDGE = 0.1
 INPUT_DELAY = 0.3
 STROBE_AHEAD = 0.5
+PATTERN_TSTEP = 0.1
+PATTERN_TMAX = 0.5
+ACCESS_TSTEP = 50
 ROWS = 16
 BITS = 4
 
@@ -175,60 +178,71 @@ def expected_q(cycles):
     return result, contents
 
 
-def pattern_deck(title, name, cycles, high_phase):
+def pattern_deck(title, name, cycles, high_phase, tmax=PATTERN_TMAX):
     """A deck that runs the cycles, strobes Q before every edge after the
     first read and compares every storage node with its expected value."""
-    tstep = 0.1
     stimulus = Stimulus(cycles, high_phase=high_phase)
     q_after, contents = expected_q(cycles)
+    stop = stimulus.stop_time()
     cell = "xmacro.xarray.xcell_r{}_c{}"
 
     lines = [title, HEADER.format(name=name)]
     lines += stimulus.sources()
     lines += ["",
-              "* outputs and storage nodes only, on the 100 ps grid",
-              ".options interp",
+              "* outputs and storage nodes only",
               ".save v(vdd) " + " ".join(f"v(Q{b})" for b in range(BITS))]
     for row in range(ROWS):
         nodes = [f"v({cell.format(row, c)}.q) v({cell.format(row, c)}.qb)" for c in range(16)]
         lines.append(".save " + " ".join(nodes))
-    lines += [f".tran {tstep}n {stimulus.stop_time():.1f}n uic", "", ".control", "run", "",
-              "* the strobes use the interpolated grid, so check it first",
+    lines += ["",
+              f"* The largest step, {tmax:g} ns, is set apart from the {PATTERN_TSTEP:g} ns output step.",
+              "* Every accepted time point is kept, with no interp: with interp and",
+              "* steps longer than the output step, ngspice drops grid points and",
+              "* labels the rest with the wrong times. Strobes are meas at their own",
+              "* times, never grid indices.",
+              f".tran {PATTERN_TSTEP:g}n {stop:.1f}n 0 {tmax:g}n uic",
+              "", ".control", "run", "",
               "let half = v(vdd)[0] / 2",
-              "let grid_misses = 0",
+              "let failed = 0",
               "let errors = 0"]
 
-    def index(t):
-        # with uic the interpolated grid starts at one step, not at 0
-        return int(round(t / tstep)) - 1
+    def strobe(names, nodes, time, expected):
+        """Preset, measure and check one group of nodes at one time."""
+        block = [f"let {n} = 1e30" for n in names]
+        block += [f"meas tran {n} find {node} at={time:.3f}n" for n, node in zip(names, nodes)]
+        block.append("let failed = failed + " + " + ".join(f"({n} gt 1e29)" for n in names))
+        block.append("let errors = errors + "
+                     + " + ".join(f"({n} {'lt' if e else 'gt'} half)" for n, e in zip(names, expected)))
+        return block
 
+    lines += ["", "* Q before each next rising edge"]
     strobes = 0
     for k, q in enumerate(q_after):
         if q is None:
             continue
         t = stimulus.edge(k + 1) - STROBE_AHEAD
-        i = index(t)
-        if strobes == 0 or k == len(cycles) - 1:
-            lines.append(f"let grid_misses = grid_misses + (abs(time[{i}] - {t:.3f}e-9) gt 1e-12)")
-        terms = " + ".join(f"(v(Q{b})[{i}] {'lt' if q[b] else 'gt'} half)" for b in range(BITS))
-        lines.append(f"let errors = errors + {terms}")
+        lines += strobe([f"q{k}_{b}" for b in range(BITS)], [f"v(Q{b})" for b in range(BITS)], t, q)
         strobes += 1
 
-    lines += ["", "* every storage node at the end", "let last = length(time) - 1"]
+    settled = stop - STROBE_AHEAD
+    lines += ["", f"* every storage node at {settled:.1f} ns"]
     for row in range(ROWS):
-        terms = []
+        names, nodes, expected = [], [], []
         for column in range(16):
             node = cell.format(row, column)
-            high, low = (".q", ".qb") if contents[(row, column)] else (".qb", ".q")
-            terms.append(f"(v({node}{high})[last] lt half) + (v({node}{low})[last] gt half)")
-        lines.append(f"let errors = errors + {' + '.join(terms)}")
+            bit = contents[(row, column)]
+            names += [f"r{row}c{column}q", f"r{row}c{column}qb"]
+            nodes += [f"v({node}.q)", f"v({node}.qb)"]
+            expected += [bit, 1 - bit]
+        lines += strobe(names, nodes, settled, expected)
 
     lines += ["",
-              "if grid_misses eq 0",
+              "if failed eq 0",
               "  echo \"bit_errors = $&errors\"",
               "else",
-              f"  echo \"{name[:-3]}: strobe grid off by more than 1 ps, no figure\"",
+              f"  echo \"{name[:-3]}: $&failed strobes failed, no figure\"",
               "end",
+              "rusage totalcputime",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n", strobes
@@ -265,7 +279,7 @@ def nested(function, terms):
     return " ".join(f"{function}({t}," for t in terms[:-1]) + terms[-1] + ")" * (len(terms) - 1)
 
 
-def access_deck():
+def access_deck(tstep=ACCESS_TSTEP):
     far = word_address(ROWS - 1, 3)
     cycles = [("write", far, 0b0000), ("read", far),
               ("write", far, 0b1111), ("read", far),
@@ -283,7 +297,7 @@ def access_deck():
               ".save v(vdd) i(vdd) v(CLK) v(xmacro.sae) v(xmacro.rwl) v(xmacro.wl15) "
               + " ".join(f"v(Q{b})" for b in range(BITS)),
               ".save " + " ".join(f"{dl.format(b)} {dlb.format(b)}" for b in range(BITS)),
-              f".tran 50p {stimulus.stop_time():.1f}n uic",
+              f".tran {tstep:g}p {stimulus.stop_time():.1f}n uic",
               "", ".control", "run",
               "let half = v(vdd)[0] / 2",
               "meas tran vsupply find v(vdd) at=1n",
@@ -339,6 +353,7 @@ def access_deck():
               "else",
               "  echo \"access: $&failed measurements failed, no figures\"",
               "end",
+              "rusage totalcputime",
               ".endc",
               ".end"]
     at = lines.index("run") + 1
