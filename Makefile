@@ -65,9 +65,10 @@ cpu:
 # Crossings of the specification's ranges, run once outside CI
 # ============================================================================
 
-# Each crossing runs into its own folder, with its output in a log beside it
-# and its row lines in a .figures file. make -k runs every crossing even
-# when one of them fails.
+# Each crossing runs into its own folder, with signoff's output in a log
+# beside it and the figure and row lines in a .figures file. A crossing that
+# misses a row still leaves its figures, so every crossing is run and the
+# target fails at the end.
 CROSSINGS := pattern_ff_1v50_m40 pattern_ss_1v95_85 pattern_sf_1v95_85 pattern_fs_1v95_m40 \
              pattern_short_ff_1v95_m40 \
              $(foreach corner,$(CORNERS),snm_$(corner)_1v95 write_$(corner)_1v95) \
@@ -83,17 +84,25 @@ $(foreach corner,$(CORNERS),$(eval write_$(corner)_1v95 := write --corner $(corn
 offset_ss_1v95            := offset --corner ss --at vdd=1.95 --samples 30
 offset_ff_1v95            := offset --corner ff --at vdd=1.95 --samples 30
 
-crossings: $(addprefix crossing-,$(CROSSINGS))
-	cat $(addprefix $(CROSS)/,$(addsuffix .figures,$(CROSSINGS))) > $(CROSS)/figures.log
-	@cat $(CROSS)/figures.log
+crossings: generated
+	@mkdir -p $(CROSS)
+	@status=0; \
+	for crossing in $(CROSSINGS); do \
+	  $(MAKE) --no-print-directory crossing-$$crossing || status=1; \
+	done; \
+	cat $(addprefix $(CROSS)/,$(addsuffix .figures,$(CROSSINGS))) > $(CROSS)/figures.log || status=1; \
+	cat $(CROSS)/figures.log; \
+	exit $$status
 
-crossing-%: generated
+crossing-%:
 	@mkdir -p $(CROSS)
 	@rm -f $(CROSS)/$*.figures
 	$(SIGNOFF) sim signoff/sram.toml $($*) -j $(JOBS) --out $(CROSS)/$* > $(CROSS)/$*.log 2>&1; \
-	  status=$$?; cat $(CROSS)/$*.log; exit $$status
-	{ echo "== $(SIGNOFF) sim signoff/sram.toml $($*) -j $(JOBS) --out $(CROSS)/$*"; \
-	  grep '^row ' $(CROSS)/$*.log; } > $(CROSS)/$*.figures
+	  status=$$?; \
+	  cat $(CROSS)/$*.log; \
+	  { echo "== $(SIGNOFF) sim signoff/sram.toml $($*) -j $(JOBS) --out $(CROSS)/$* (exit $$status)"; \
+	    grep -E '^(row |$(firstword $($*)) )' $(CROSS)/$*.log; } > $(CROSS)/$*.figures; \
+	  exit $$status
 
 clean:
 	rm -rf build
