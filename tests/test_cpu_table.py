@@ -63,7 +63,7 @@ def test_span_and_total_in_either_order(tmp_path, order):
     assert sorted(benches["pattern"]) == [120.0, 480.0]
     text = cpu_table.table(benches)
     assert "| pattern | 2 | 120 to 480 | 10.0 |" in text
-    assert "| snm | 1 | 1 | 0.0 |" in text
+    assert "| snm | 1 | 1.2 | 0.0 |" in text
     assert "| total | 3 | | 10.0 |" in text
     assert "at least 8.0 min" in text
 
@@ -72,6 +72,13 @@ def test_longest_run_bounds_two_cores(tmp_path):
     add_run(tmp_path, "pattern", "tt", seconds="600")
     add_run(tmp_path, "snm", "tt_sample_1", seconds="60")
     assert "at least 10.0 min" in cpu_table.table(cpu_table.collect(tmp_path)[0])
+
+
+@pytest.mark.parametrize("order", [("0.84", "9.5"), ("9.5", "0.84")])
+def test_short_runs_keep_a_decimal(tmp_path, order):
+    add_run(tmp_path, "write", "tt_sample_1", seconds=order[0])
+    add_run(tmp_path, "write", "tt_sample_2", seconds=order[1])
+    assert "| write | 2 | 0.8 to 9.5 | 0.2 |" in cpu_table.table(cpu_table.collect(tmp_path)[0])
 
 
 def test_tool_prints_the_table(tmp_path):

@@ -83,6 +83,11 @@ def collect(root):
 # Table
 # ============================================================================
 
+def seconds_text(seconds):
+    """Whole seconds, with one decimal under 10 s."""
+    return f"{seconds:.1f}" if seconds < 10 else f"{seconds:.0f}"
+
+
 def table(benches):
     """Markdown rows of runs, time a run and total for each bench."""
     rows = ["| Bench | Runs | A run, s | Total, min |", "|---|---|---|---|"]
@@ -90,7 +95,9 @@ def table(benches):
     for name in sorted(benches):
         seconds = benches[name]
         every += seconds
-        span = f"{min(seconds):.0f}" if len(seconds) == 1 else f"{min(seconds):.0f} to {max(seconds):.0f}"
+        span = seconds_text(min(seconds))
+        if len(seconds) > 1:
+            span += " to " + seconds_text(max(seconds))
         rows.append(f"| {name} | {len(seconds)} | {span} | {sum(seconds) / 60:.1f} |")
     rows.append(f"| total | {len(every)} | | {sum(every) / 60:.1f} |")
     two_cores = max(max(every), sum(every) / 2) / 60
