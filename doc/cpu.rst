@@ -1,0 +1,251 @@
+.. ---------------------------------------------------------------------------
+.. cpu.rst  CPU time of the sign-off benches
+.. ---------------------------------------------------------------------------
+
+==========================
+geomargin-sram bench CPU
+==========================
+
+1. Budget
+=========
+
+Every ngspice run of a sign-off takes one thread. On the 2 cores of CI the
+wall time of ``signoff run`` is at least the larger of the longest run and
+half of the total CPU time, and it must stay under 100 minutes of the 120
+that CI allows, so the total is held under 200 CPU-minutes. The benches of
+the macro have the share of that total given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Budget, total
+   * - pattern (five corners and the 1.40 V stretch point)
+     - 6
+     - 60 min
+   * - pattern_short (ss and fs, both temperatures)
+     - 4
+     - 8 min
+   * - access (20 points and the typical energy run)
+     - 21
+     - 40 min
+   * - snm and write (10 points of 50 samples each)
+     - 1,000
+     - 15 min
+   * - offset (5 corners of 30 samples)
+     - 150
+     - 15 min
+
+2. Recording run times
+======================
+
+signoff keeps each run's deck and ngspice log, and no time of its own.
+Every deck therefore ends its control section with ``rusage
+totalcputime``, which makes ngspice print ``Total elapsed time (seconds)``
+in the run's log. Note that the ngspice build in use reports wall time
+there. With one thread a run and no more runs than free cores it matches
+the run's CPU time to within a few percent, and on a loaded machine it
+reads high. It leaves out signoff's own work for each run (writing the
+deck, starting ngspice and the post script), which is about 0.25 s a run
+and matters only for the 1,000 short runs of snm and write.
+
+``make cpu`` runs tools/cpu_table.py on the run folders that ``signoff
+run`` leaves under build/signoff/ and prints, for each bench, the number of
+runs, the time of a run (shortest to longest) and the total. A run whose
+log is missing or holds no readable time is named, is left out of the
+table, and makes the command fail.
+
+3. Levers
+=========
+
+Each lever was measured against the finer run before it, on the schematic
+with estimated wire loads, at tt (1.80 V, 27 C) and at the slow corner
+(ss, 1.50 V, -40 C). Every run below was one ``signoff sim`` of one point
+with ``-j 1``, timed with ``/usr/bin/time``; the CPU figure is its user
+time, which includes signoff and the post script. Every deck already
+solved with KLU (``.options klu``) before these levers.
+
+3.1 Pattern benches
+-------------------
+
+The pattern decks keep a 0.1 ns output step and take a largest internal
+step of 0.5 ns (``.tran 0.1n STOP 0 0.5n uic``). Every strobe of Q and the
+end-of-run compare of all 512 storage nodes is a ``meas tran ... find
+... at=T``, preset to a sentinel and checked, so that a failed strobe
+prints no figure. ``.options interp`` was removed: with interp and a
+largest step above the output step, ngspice wrote fewer points than the
+grid holds and labelled them with consecutive grid times, so that every
+later waveform was shifted in time (Design failures, in the failure
+notes). Pattern strobes are logic levels only, so the coarser step costs
+no figure. The runs below compare the decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Point
+     - CPU
+     - bit_errors
+   * - pattern, 0.1 ns step with interp (before)
+     - tt
+     - 443 s (wall, one point)
+     - 0
+   * - pattern, 0.1 ns step with interp (before)
+     - ss, 1.50 V, -40 C
+     - 406 s
+     - 0
+   * - pattern, largest step 0.5 ns (taken)
+     - tt
+     - 284 s
+     - 0
+   * - pattern, largest step 0.5 ns (taken)
+     - ss, 1.50 V, -40 C
+     - 305 s
+     - 0
+   * - pattern, largest step 0.5 ns (taken)
+     - ss, 1.40 V, 0 C
+     - 293 s
+     - 0
+   * - pattern, largest step 1 ns
+     - tt
+     - 315 s
+     - 0
+   * - pattern, largest step 1 ns
+     - ss, 1.50 V, -40 C
+     - 333 s
+     - 0
+   * - pattern_short, 0.1 ns step with interp (before)
+     - ss, 1.50 V, -40 C
+     - 56.0 s
+     - 0
+   * - pattern_short, largest step 0.5 ns with interp
+     - ss, 1.50 V, -40 C
+     - 46.7 s
+     - 10, false
+   * - pattern_short, largest step 1 ns with interp
+     - ss, 1.50 V, -40 C
+     - 48.6 s
+     - 10, false
+   * - pattern_short, largest step 0.5 ns (taken)
+     - ss, 1.50 V, -40 C
+     - 45.9 s
+     - 0
+   * - pattern_short, largest step 1 ns
+     - ss, 1.50 V, -40 C
+     - 47.8 s
+     - 0
+   * - pattern_short, largest step 2 ns
+     - ss, 1.50 V, -40 C
+     - 44.6 s
+     - 0
+
+A 1 ns largest step was slower than 0.5 ns, because more steps were
+rejected at the clock edges, and 2 ns saved about 1 s on pattern_short, so
+0.5 ns is used in both decks.
+
+3.2 Access bench
+----------------
+
+The access bench keeps its 50 ps step. A coarser step moved the access time
+by more than 1% at both points, as the table below shows. The bench already
+saves only the nodes its figures use (CLK, SAE, the replica and far word
+lines, Q, the data lines, and the supply's voltage and current).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Point
+     - CPU
+     - t_access_ns
+     - bl_diff_mv
+     - wl_lag_ps
+     - read_energy_pj
+   * - 50 ps (kept)
+     - tt
+     - 70.3 s
+     - 1.42975
+     - 472.145
+     - -3.44
+     - 3.94415
+   * - 100 ps
+     - tt
+     - 49.7 s
+     - 1.45348 (+1.7%)
+     - 471.977
+     - -3.56
+     - 3.97602 (+0.8%)
+   * - 150 ps
+     - tt
+     - 45.5 s
+     - 1.45349 (+1.7%)
+     - 471.977
+     - -3.57
+     - 3.98306 (+1.0%)
+   * - 50 ps (kept)
+     - ss, 1.50 V, -40 C
+     - 72.6 s
+     - 2.59033
+     - 320.418
+     - -6.78
+     - 2.61138
+   * - 100 ps
+     - ss, 1.50 V, -40 C
+     - 46.7 s
+     - 2.64236 (+2.0%)
+     - 323.22 (+0.9%)
+     - -6.56
+     - 2.62263 (+0.4%)
+
+3.3 Offset bench
+----------------
+
+The offset bench bisects over +-64 mV in seven trials in place of ten,
+which leaves a final bracket of 1 mV, under a tenth of the specification's
+limit on offset sigma. measure/offset.py rejects a sample whose bracket is
+wider. The deck saves only the five nodes that the trials measure. KLU and
+a 40 ps trial step were measured and not taken, as the table below shows
+(30 samples at tt, 1.50 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU, 30 samples
+     - A sample (ngspice)
+     - offset sigma
+   * - ten trials, 20 ps step (before)
+     - 206 s
+     -
+     - 4.458 mV
+   * - seven trials
+     - 142 s
+     -
+     - 4.450 mV
+   * - seven trials, five saved nodes (taken)
+     - 146 s
+     - 4.5 to 5.8 s
+     - 4.450 mV
+   * - seven trials, 40 ps step
+     - 133 s
+     -
+     - 4.602 mV (+3.2%)
+   * - seven trials, KLU
+     - 162 s
+     -
+     - 4.468 mV
+   * - seven trials, KLU, 40 ps step
+     - 143 s
+     -
+     - 4.617 mV (+3.6%)
+
+KLU is slower on this circuit of one column, and the 40 ps step saved 6% of
+the CPU for a 3% shift in sigma. Saving fewer nodes made no difference
+that the loaded machine could resolve.
+
+3.4 SNM and write benches
+-------------------------
+
+These benches were not changed. An snm run takes 0.3 to 0.5 s of ngspice
+time (100 runs at tt, 1.95 V).
