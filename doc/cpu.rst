@@ -56,7 +56,62 @@ runs, the time of a run (shortest to longest) and the total. A run whose
 log is missing or holds no readable time is named, is left out of the
 table, and makes the command fail.
 
-3. Levers
+3. One sign-off run
+===================
+
+The table below is the output of ``make cpu`` after ``signoff run
+signoff/sram.toml -j 3`` at commit b7fe4d4, on the schematic netlists, on
+eight cores with three runs at a time. The verdict was SIGNOFF OPEN, with
+only the rows of the parts not built yet open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - A run
+     - Total
+   * - pattern
+     - 6
+     - 258 to 337 s
+     - 29.9 min
+   * - pattern_short
+     - 4
+     - 42 to 54 s
+     - 3.2 min
+   * - access
+     - 21
+     - 47 to 88 s
+     - 22.0 min
+   * - snm
+     - 500
+     - 0.3 to 0.5 s
+     - 2.7 min
+   * - write
+     - 500
+     - 0.3 to 0.7 s
+     - 3.1 min
+   * - offset
+     - 150
+     - 4.6 to 6.3 s
+     - 12.4 min
+   * - leakage
+     - 1
+     - about 227 s
+     - 3.8 min
+   * - Total
+     - 1,182
+     -
+     - 77.0 min
+
+bench/leakage.sp prints no time, so ``make cpu`` names its run and fails.
+Its time above is the gap between the run's command file and the end of its
+log. The whole command took 80.3 CPU-minutes (user and system time, with
+signoff, the post scripts and the lock check) and 28 minutes of wall time.
+On 2 cores the runs of this configuration take at least 40 minutes of wall
+time.
+
+4. Levers
 =========
 
 Each lever was measured against the finer run before it, on the schematic
@@ -66,7 +121,7 @@ with ``-j 1``, timed with ``/usr/bin/time``; the CPU figure is its user
 time, which includes signoff and the post script. Every deck already
 solved with KLU (``.options klu``) before these levers.
 
-3.1 Pattern benches
+4.1 Pattern benches
 -------------------
 
 The pattern decks keep a 0.1 ns output step and take a largest internal
@@ -144,7 +199,7 @@ A 1 ns largest step was slower than 0.5 ns, because more steps were
 rejected at the clock edges, and 2 ns saved about 1 s on pattern_short, so
 0.5 ns is used in both decks.
 
-3.2 Access bench
+4.2 Access bench
 ----------------
 
 The access bench keeps its 50 ps step. A coarser step moved the access time
@@ -198,7 +253,7 @@ lines, Q, the data lines, and the supply's voltage and current).
      - -6.56
      - 2.62263 (+0.4%)
 
-3.3 Offset bench
+4.3 Offset bench
 ----------------
 
 The offset bench bisects over +-64 mV in seven trials in place of ten,
@@ -240,12 +295,18 @@ a 40 ps trial step were measured and not taken, as the table below shows
      -
      - 4.617 mV (+3.6%)
 
+At ss, 1.50 V, -40 C the 30 samples gave 5.399 mV of sigma with ten trials
+(199 s) and 5.407 mV with the seven trials taken (146 s). At both corners,
+with the same seeds, no sample moved by more than 0.44 mV, inside the half
+bracket of 0.5 mV.
+
 KLU is slower on this circuit of one column, and the 40 ps step saved 6% of
 the CPU for a 3% shift in sigma. Saving fewer nodes made no difference
 that the loaded machine could resolve.
 
-3.4 SNM and write benches
+4.4 SNM and write benches
 -------------------------
 
-These benches were not changed. An snm run takes 0.3 to 0.5 s of ngspice
-time (100 runs at tt, 1.95 V).
+These benches were not changed. In the sign-off run of section 3 an snm run
+took 0.3 to 0.5 s of ngspice time and a write run 0.3 to 0.7 s. With about
+0.25 s of signoff's own work a run, the 1,000 runs take about 10 CPU-minutes.
