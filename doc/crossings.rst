@@ -25,8 +25,8 @@ build/crossings/ and its full output in a log of the same name beside it. The
 figure and row lines of each crossing are kept in a .figures file, and all
 of them are gathered in build/crossings/figures.log. A crossing that misses a
 row still leaves its figures, and the target runs every crossing before it
-fails. The variable JOBS (3 by default) sets the ngspice runs in parallel. One crossing
-can be run alone, for example ``make crossing-snm_tt_1v95``.
+fails. The variable JOBS (3 by default) sets the ngspice runs in parallel.
+One crossing can be run alone, for example ``make crossing-snm_tt_1v95``.
 
 3. Results
 ==========
