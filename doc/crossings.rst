@@ -60,7 +60,7 @@ still being repaired, and their cells are empty.
      -
      -
    * - ``snm --corner tt --at vdd=1.95 --at temp=-40,85 --samples 50``
-     - 315.0 mV, mean - 3 sigma of 50 samples, worst at 85 C (392.4 mV lowest sample at -40 C)
+     - 315.0 mV, mean - 3 sigma of 50 samples, at 85 C (391.3 mV at -40 C)
      - met (at least 60 mV), schematic
    * - ``write --corner tt --at vdd=1.95 --at temp=-40,85 --samples 50``
      -
