@@ -195,9 +195,10 @@ no figure. The runs below compare the decks.
      - 44.6 s
      - 0
 
-A 1 ns largest step was slower than 0.5 ns, because more steps were
-rejected at the clock edges, and 2 ns saved about 1 s on pattern_short, so
-0.5 ns is used in both decks.
+The pattern runs with a 1 ns largest step were slower than those with
+0.5 ns, which the machine's load may explain, since pattern_short took 2%
+fewer Newton iterations with 1 ns. A 2 ns step saved about 1 s on
+pattern_short. The 0.5 ns step is used in both decks.
 
 4.2 Access bench
 ----------------
