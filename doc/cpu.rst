@@ -311,62 +311,3 @@ that the loaded machine could resolve.
 These benches were not changed. In the sign-off run of section 3 an snm run
 took 0.3 to 0.5 s of ngspice time and a write run 0.3 to 0.7 s. With about
 0.25 s of signoff's own work a run, the 1,000 runs take about 10 CPU-minutes.
-
-4. One sign-off run
-===================
-
-The table below gives ``make cpu`` after ``signoff run signoff/sram.toml
--j 3`` at commit 5558e43, whose decks are those of this document, on the
-schematic netlists. It ran on eight shared cores with three runs at a time,
-so its run times read a little high.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - A run
-     - Total
-     - Budget
-   * - pattern
-     - 6
-     - 258 to 337 s
-     - 29.9 min
-     - 60 min
-   * - pattern_short
-     - 4
-     - 42 to 54 s
-     - 3.2 min
-     - 8 min
-   * - access
-     - 21
-     - 47 to 88 s
-     - 22.0 min
-     - 40 min
-   * - snm
-     - 500
-     - 0.3 to 0.5 s
-     - 2.7 min
-     - 15 min, with write
-   * - write
-     - 500
-     - 0.3 to 0.7 s
-     - 3.1 min
-     -
-   * - offset
-     - 150
-     - 4.6 to 6.3 s
-     - 12.4 min
-     - 15 min
-   * - leakage
-     - 1
-     - 227 s
-     - 3.8 min
-     - 2 min
-
-The leakage deck prints no time, so its run is timed here from its log's
-file times, and ``make cpu`` names it as a run without a time. The whole
-command took 4,593 s of user and 228 s of system time (80.3 CPU-minutes),
-of which 3.3 minutes are signoff's own work and the post scripts, and
-28.1 minutes of wall time. On 2 cores this configuration needs about
-40 minutes, half its CPU, since no run is longer than 6 minutes.
