@@ -17,8 +17,4 @@ xmux   BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SEL0 SEL1 SEL2 SEL3
 xwrite DL DLB D WREN VDD VSS sram_write_driver
 xsense DL DLB PCHB SAE WREN OUT OUTB VDD VSS sram_sense_amp
 
-* estimated wire load, 14 um of data line at 0.15 fF/um
-cwire_dl  DL  VSS 2.1f
-cwire_dlb DLB VSS 2.1f
-
 .ends sram_column

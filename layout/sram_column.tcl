@@ -1,0 +1,762 @@
+# ----------------------------------------------------------------------------
+# sram_column.tcl  Layout of the read column slice
+# ----------------------------------------------------------------------------
+
+# ============================================================================
+# Devices
+# ============================================================================
+# One line for each schematic device. A device with two fingers is drawn as
+# two instances of half the width, which LVS merges back.
+
+set devices {
+    pre/XMPBL     pfet_01v8      0.64  0.15  1
+    pre/XMPBLB    pfet_01v8      0.64  0.15  1
+    pre/XMEQ      pfet_01v8      0.42  0.15  1
+
+    mux/XMN       nfet_01v8      1.00  0.15  1
+    mux/XMP       pfet_01v8      1.00  0.15  1
+    mux/XMNB      nfet_01v8      1.00  0.15  1
+    mux/XMPB      pfet_01v8      1.00  0.15  1
+
+    write/XMPD    pfet_01v8      0.84  0.15  1
+    write/XMND    nfet_01v8      0.42  0.15  1
+    write/XMPW    pfet_01v8      0.84  0.15  1
+    write/XMNW    nfet_01v8      0.42  0.15  1
+    write/XMPA1   pfet_01v8_hvt  1.26  0.15  1
+    write/XMPA2   pfet_01v8      1.26  0.15  1
+    write/XMNA1   nfet_01v8      0.42  0.15  1
+    write/XMNA2   nfet_01v8      0.42  0.15  1
+    write/XMPB1   pfet_01v8_hvt  1.26  0.15  1
+    write/XMPB2   pfet_01v8      1.26  0.15  1
+    write/XMNB1   nfet_01v8      0.42  0.15  1
+    write/XMNB2   nfet_01v8      0.42  0.15  1
+    write/XMNDL   nfet_01v8      2.40  0.18  1
+    write/XMNDLB  nfet_01v8      2.40  0.18  1
+
+    sense/XMPDL   pfet_01v8      0.64  0.15  1
+    sense/XMPDLB  pfet_01v8      0.64  0.15  1
+    sense/XMEDL   pfet_01v8      0.42  0.15  1
+    sense/XMPWB   pfet_01v8      0.84  0.15  1
+    sense/XMNWB   nfet_01v8      0.42  0.15  1
+    sense/XMPI1   pfet_01v8      0.84  0.15  1
+    sense/XMPI2   pfet_01v8      0.84  0.15  1
+    sense/XMNI1   nfet_01v8      0.42  0.15  1
+    sense/XMNI2   nfet_01v8      0.42  0.15  1
+    sense/XMIL    pfet_01v8      1.00  0.15  1
+    sense/XMIR    pfet_01v8      1.00  0.15  1
+    sense/XMPSL   pfet_01v8      0.42  0.15  1
+    sense/XMPSLB  pfet_01v8      0.42  0.15  1
+    sense/XMESL   pfet_01v8      0.42  0.15  1
+    sense/XMPL    pfet_01v8      2.00  0.15  2
+    sense/XMPR    pfet_01v8      2.00  0.15  2
+    sense/XMNL    nfet_01v8      4.00  0.25  2
+    sense/XMNR    nfet_01v8      4.00  0.25  2
+    sense/XMPSE   pfet_01v8      0.84  0.15  1
+    sense/XMNSE   nfet_01v8      0.42  0.15  1
+    sense/XMPD1   pfet_01v8      0.84  0.15  1
+    sense/XMND1   nfet_01v8      0.42  0.15  1
+    sense/XMPD2   pfet_01v8      0.84  0.15  1
+    sense/XMND2   nfet_01v8      0.42  0.15  1
+    sense/XMPD3   pfet_01v8      1.00  0.15  1
+    sense/XMND3   nfet_01v8      0.50  0.15  1
+    sense/XMNT    nfet_01v8      1.50  0.15  1
+    sense/XMPO1   pfet_01v8      1.00  0.15  1
+    sense/XMPO2   pfet_01v8      1.00  0.15  1
+    sense/XMNO1   nfet_01v8      0.42  0.15  1
+    sense/XMNO2   nfet_01v8      0.42  0.15  1
+    sense/XMPOB1  pfet_01v8      1.00  0.15  1
+    sense/XMPOB2  pfet_01v8      1.00  0.15  1
+    sense/XMNOB1  nfet_01v8      0.42  0.15  1
+    sense/XMNOB2  nfet_01v8      0.42  0.15  1
+}
+
+# ============================================================================
+# Floorplan constants, um
+# ============================================================================
+
+set width        14.0
+set column_pitch 3.5
+set slot_pitch   1.2
+set axis         [expr {$width / 2}]
+
+set track_pitch  0.56
+set track_width  0.30
+set riser_width  0.40
+set rail_half    0.25
+set strap_width  0.60
+
+# clearance from an element's edge to the nearest track centre
+set clear_sd     0.45
+set clear_gate   0.85
+set clear_rail   0.55
+
+# gencell geometry, internal units of 5 nm
+set pad_reach(n) 88
+set pad_reach(p) 97
+set end_reach    26
+
+# ============================================================================
+# Nets of the slice
+# ============================================================================
+# Tracks that cross the slice from edge to edge, so that four slices abut,
+# as {channel net}.
+
+set crossing {
+    {A PCHB} {A SELB0} {A SELB1} {A SELB2} {A SELB3}
+    {C SEL0} {C SEL1} {C SEL2} {C SEL3}
+    {S1G WREN} {S3G SAE}
+}
+
+# ============================================================================
+# Rows and channels, top to bottom
+# ============================================================================
+# A row lists {x device finger left right gate}. Its source and drain
+# wires leave on its sd side, its gates on the other. A channel lists its
+# tracks; nets in braces share one track, and | marks an nwell edge.
+
+proc column_x {column offset} {
+    global column_pitch
+    return [expr {$column * $column_pitch + $offset}]
+}
+proc slot {k} {
+    global axis slot_pitch
+    return [expr {$axis + $k * $slot_pitch}]
+}
+
+# precharge and mux, mirrored per bitline pair
+set precharge {}
+set mux_p {}
+set mux_n {}
+for {set i 0} {$i < 4} {incr i} {
+    lappend precharge \
+        [list [column_x $i 0.600] pre/XMPBL  0 VDD   BL$i  PCHB] \
+        [list [column_x $i 1.750] pre/XMEQ   0 BL$i  BLB$i PCHB] \
+        [list [column_x $i 2.900] pre/XMPBLB 0 BLB$i VDD   PCHB]
+    lappend mux_p \
+        [list [column_x $i 0.955] mux/XMP  0 DL    BL$i SELB$i] \
+        [list [column_x $i 2.545] mux/XMPB 0 BLB$i DLB  SELB$i]
+    lappend mux_n \
+        [list [column_x $i 0.955] mux/XMN  0 DL    BL$i SEL$i] \
+        [list [column_x $i 2.545] mux/XMNB 0 BLB$i DLB  SEL$i]
+}
+set bitline_group {BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3}
+
+# write driver
+set write_n [list \
+    [list [slot -5] write/XMNB2  0 GDL    VSS    D    ] \
+    [list [slot -4] write/XMNB1  0 VSS    GDL    WRENB] \
+    [list [slot -3] write/XMND   0 DB     VSS    D    ] \
+    [list [slot -2] write/XMNW   0 WRENB  VSS    WREN ] \
+    [list [slot -1] write/XMNDL  0 DL     VSS    GDL  ] \
+    [list [slot  0] sense/XMNWB  0 SWRENB VSS    WREN ] \
+    [list [slot  1] write/XMNDLB 0 VSS    DLB    GDLB ] \
+    [list [slot  4] write/XMNA1  0 GDLB   VSS    WRENB] \
+    [list [slot  5] write/XMNA2  0 VSS    GDLB   DB   ] ]
+set write_p [list \
+    [list [slot -5] write/XMPB2  0 GDL    NB     D    ] \
+    [list [slot -4] write/XMPB1  0 NB     VDD    WRENB] \
+    [list [slot -3] write/XMPD   0 DB     VDD    D    ] \
+    [list [slot -2] write/XMPW   0 WRENB  VDD    WREN ] \
+    [list [slot  0] sense/XMPWB  0 SWRENB VDD    WREN ] \
+    [list [slot  4] write/XMPA1  0 VDD    NA     WRENB] \
+    [list [slot  5] write/XMPA2  0 NA     GDLB   DB   ] ]
+
+# sense amplifier core, about the slice axis; the latch pairs are ABBA
+set core_p [list \
+    [list [slot -5] sense/XMPDL  0 VDD    DL     PCHB ] \
+    [list [slot -4] sense/XMIL   0 DL     SL     ISO  ] \
+    [list [slot -3] sense/XMPSL  0 VDD    SL     PCHB ] \
+    [list [slot -2] sense/XMPL   0 VDD    SL     SLB  ] \
+    [list [slot -1] sense/XMPR   0 SLB    VDD    SL   ] \
+    [list [slot  0] sense/XMESL  0 SL     SLB    PCHB ] \
+    [list [slot  1] sense/XMPR   1 VDD    SLB    SL   ] \
+    [list [slot  2] sense/XMPL   1 SL     VDD    SLB  ] \
+    [list [slot  3] sense/XMPSLB 0 SLB    VDD    PCHB ] \
+    [list [slot  4] sense/XMIR   0 SLB    DLB    ISO  ] \
+    [list [slot  5] sense/XMPDLB 0 DLB    VDD    PCHB ] ]
+set core_n [list \
+    [list [slot -2] sense/XMNL   0 SL     TAIL   SLB   ] \
+    [list [slot -1] sense/XMNR   0 TAIL   SLB    SL    ] \
+    [list [slot  0] sense/XMNT   0 TAIL   VSS    TAILEN] \
+    [list [slot  1] sense/XMNR   1 SLB    TAIL   SL    ] \
+    [list [slot  2] sense/XMNL   1 TAIL   SL     SLB   ] ]
+
+# sense enable chain, isolation gate and output gates
+set logic_n [list \
+    [list [slot -5] sense/XMNO1  0 OUT    VSS    SAEB  ] \
+    [list [slot -4] sense/XMNO2  0 VSS    OUT    SLB   ] \
+    [list [slot -3] sense/XMNSE  0 SAEB   VSS    SAE   ] \
+    [list [slot -2] sense/XMND1  0 SAED   VSS    SAEB  ] \
+    [list [slot -1] sense/XMNI1  0 ISO    NI     SAEB  ] \
+    [list [slot  1] sense/XMNI2  0 NI     VSS    SWRENB] \
+    [list [slot  2] sense/XMND2  0 VSS    SAEDB  SAED  ] \
+    [list [slot  3] sense/XMND3  0 VSS    TAILEN SAEDB ] \
+    [list [slot  4] sense/XMNOB2 0 OUTB   VSS    SL    ] \
+    [list [slot  5] sense/XMNOB1 0 VSS    OUTB   SAEB  ] ]
+set logic_p [list \
+    [list [slot -5] sense/XMPO1  0 VDD    NO     SAEB  ] \
+    [list [slot -4] sense/XMPO2  0 NO     OUT    SLB   ] \
+    [list [slot -3] sense/XMPSE  0 SAEB   VDD    SAE   ] \
+    [list [slot -2] sense/XMPD1  0 SAED   VDD    SAEB  ] \
+    [list [slot -1] sense/XMPI1  0 VDD    ISO    SAEB  ] \
+    [list [slot  0] sense/XMEDL  0 DL     DLB    PCHB  ] \
+    [list [slot  1] sense/XMPI2  0 ISO    VDD    SWRENB] \
+    [list [slot  2] sense/XMPD2  0 VDD    SAEDB  SAED  ] \
+    [list [slot  3] sense/XMPD3  0 VDD    TAILEN SAEDB ] \
+    [list [slot  4] sense/XMPOB2 0 OUTB   NOB    SL    ] \
+    [list [slot  5] sense/XMPOB1 0 NOB    VDD    SAEB  ] ]
+
+set stack [list \
+    [list rail    top_vdd  VDD n] \
+    [list channel T   metal1 [list $bitline_group]] \
+    [list row     R1  p up   $precharge] \
+    [list channel A   metal2 {PCHB SELB0 SELB1 SELB2 SELB3}] \
+    [list row     R2  p down $mux_p] \
+    [list channel B   metal2 [list $bitline_group | DL DLB]] \
+    [list row     R3  n up   $mux_n] \
+    [list channel C   metal2 {SEL0 SEL1 SEL2 SEL3}] \
+    [list rail    mux_vss  VSS p] \
+    [list channel S1N metal2 {{GDL WRENB DL DLB GDLB} {DB SWRENB}}] \
+    [list row     N1  n up   $write_n] \
+    [list channel S1G metal2 {WREN D WRENB | DB {GDL GDLB}}] \
+    [list row     P1  p down $write_p] \
+    [list channel S1P metal2 {{GDL DB WRENB NA} {NB GDLB} SWRENB}] \
+    [list rail    mid_vdd  VDD n] \
+    [list channel S2P metal2 {{DL DLB} SL SLB}] \
+    [list row     P2  p up   $core_p] \
+    [list channel S2G metal2 {PCHB ISO | SL SLB TAILEN}] \
+    [list row     N2  n down $core_n] \
+    [list channel S2N metal2 {TAIL SL SLB}] \
+    [list rail    mid_vss  VSS p] \
+    [list channel S3N metal2 {{OUT ISO OUTB} {SAEB NI SAEDB} {SAED TAILEN}}] \
+    [list row     N3  n up   $logic_n] \
+    [list channel S3G metal2 {SAE SAEB {SLB SAED SAEDB} | {PCHB SWRENB} SL}] \
+    [list row     P3  p down $logic_p] \
+    [list channel S3P metal2 {{OUT ISO TAILEN OUTB} {NO SAED NOB} {SAEB DL SAEDB} DLB}] \
+    [list rail    bot_vdd  VDD n] ]
+
+# ============================================================================
+# Risers, metal3
+# ============================================================================
+# {net x channels}; top and bottom extend a riser to the slice edge.
+
+set risers {}
+for {set i 0} {$i < 4} {incr i} {
+    lappend risers [list BL$i  [column_x $i 1.175] {top T B}]
+    lappend risers [list BLB$i [column_x $i 2.325] {top T B}]
+}
+lappend risers \
+    {PCHB    3.5  {A S2G S3G}} \
+    {DL      6.6  {B S1N S2P S3P}} \
+    {DLB     7.4  {B S1N S2P S3P}} \
+    {D       0.6  {S1G bottom}} \
+    {GDL     1.5  {S1N S1G S1P}} \
+    {DB      2.5  {S1N S1G S1P}} \
+    {WRENB   4.5  {S1N S1G S1P}} \
+    {GDLB   10.0  {S1N S1G S1P}} \
+    {SWRENB 13.4  {S1N S1P S3G}} \
+    {SL      5.4  {S2P S2G S2N S3G}} \
+    {SLB     8.6  {S2P S2G S2N S3G}} \
+    {ISO     4.4  {S2G S3N S3P}} \
+    {TAILEN 10.5  {S2G S3N S3P}} \
+    {OUT     1.5  {S3N S3P bottom}} \
+    {SAEB    2.4  {S3N S3G S3P}} \
+    {SAED    9.5  {S3N S3G S3P}} \
+    {SAEDB  11.5  {S3N S3G S3P}} \
+    {OUTB   12.5  {S3N S3P bottom}}
+
+# supply straps, metal4, landing on every rail of their net
+set straps {
+    {VDD 10.5}
+    {VSS  2.0}
+}
+
+# port labels on the top cell
+set port_labels {
+    BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SEL0 SEL1 SEL2 SEL3
+    SELB0 SELB1 SELB2 SELB3 PCHB WREN SAE D OUT OUTB VDD VSS
+}
+
+# ============================================================================
+# Geometry helpers
+# ============================================================================
+
+proc iu {um} { return [expr {int(round($um * 200.0))}] }
+
+set shapes {}
+
+proc rect {layer x1 y1 x2 y2 {net ""}} {
+    global shapes
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    lappend shapes [list $layer $x1 $y1 $x2 $y2 $net]
+}
+
+proc square {layer x y size {net ""}} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] $net
+}
+
+# stacked vias from metal1 up to the named metal
+proc via_stack {x y from to net} {
+    set levels {metal1 metal2 metal3 metal4}
+    set cuts   {via1 via2 via3}
+    set sizes  {0.26 0.28 0.32}
+    set pads   {0.32 0.34 0.50 0.60}
+    set first [lsearch $levels $from]
+    set last  [lsearch $levels $to]
+    for {set i $first} {$i < $last} {incr i} {
+        square [lindex $levels $i] $x $y [lindex $pads $i] $net
+        square [lindex $cuts $i]   $x $y [lindex $sizes $i] $net
+    }
+    square [lindex $levels $last] $x $y [lindex $pads $last] $net
+}
+
+proc device_kind {model} {
+    return [expr {[string match nfet* $model] ? "n" : "p"}]
+}
+
+# ============================================================================
+# Vertical placement
+# ============================================================================
+
+array set device_model {}
+array set device_w {}
+array set device_l {}
+array set device_fingers {}
+foreach {name model w l fingers} $devices {
+    set device_model($name)   $model
+    set device_w($name)       $w
+    set device_l($name)       $l
+    set device_fingers($name) $fingers
+}
+
+proc finger_w {name} {
+    global device_w device_fingers
+    return [expr {$device_w($name) / double($device_fingers($name))}]
+}
+
+proc row_height {devices} {
+    set height 0
+    foreach entry $devices {
+        set w [finger_w [lindex $entry 1]]
+        if {$w > $height} { set height $w }
+    }
+    return $height
+}
+
+array set element_kind {}
+array set row_sd {}
+array set row_edge {}
+array set row_devices {}
+array set row_type {}
+array set track_y {}
+array set channel_layer {}
+array set rail_y {}
+array set rail_net {}
+set channel_order {}
+set row_order {}
+set rail_order {}
+set nwell_edges {}
+
+set cursor 0.0
+set previous_clear 0.0
+set previous {}
+foreach element $stack {
+    set kind [lindex $element 0]
+    set name [lindex $element 1]
+    set element_kind($name) $kind
+    switch $kind {
+        rail {
+            if {$previous eq ""} {
+                set centre [expr {$cursor - 2 * $rail_half}]
+            } else {
+                set centre [expr {$cursor - $clear_rail - $rail_half}]
+            }
+            set rail_y($name)   $centre
+            set rail_net($name) [lindex $element 2]
+            set rail_type($name) [lindex $element 3]
+            lappend rail_order $name
+            set cursor [expr {$centre - $rail_half}]
+            set previous_clear $clear_rail
+        }
+        channel {
+            set channel_layer($name) [lindex $element 2]
+            lappend channel_order $name
+            set y [expr {$cursor - $previous_clear}]
+            set first 1
+            foreach group [lindex $element 3] {
+                if {$group eq "|"} {
+                    lappend nwell_edges [expr {$y - $track_pitch / 2.0}]
+                    continue
+                }
+                if {!$first} { set y [expr {$y - $track_pitch}] }
+                set first 0
+                foreach net $group { set track_y($name,$net) $y }
+            }
+            set cursor $y
+        }
+        row {
+            set type [lindex $element 2]
+            set sd   [lindex $element 3]
+            set devs [lindex $element 4]
+            set height [row_height $devs]
+            set row_type($name) $type
+            set row_sd($name) $sd
+            set row_devices($name) $devs
+            lappend row_order $name
+            set top_clear [expr {$sd eq "up" ? $clear_sd : $clear_gate}]
+            set bottom_clear [expr {$sd eq "up" ? $clear_gate : $clear_sd}]
+            set top [expr {$cursor - $top_clear}]
+            set bottom [expr {$top - $height}]
+            set row_edge($name) [expr {$sd eq "up" ? $top : $bottom}]
+            set cursor $bottom
+            set previous_clear $bottom_clear
+        }
+    }
+    set previous $name
+}
+set bottom_edge [expr {$cursor - 0.25}]
+set height [expr {-$bottom_edge}]
+
+# neighbours of each row, for the channels its wires reach
+set names {}
+foreach element $stack { lappend names [lindex $element 1] }
+proc neighbour {name direction} {
+    global names
+    set i [lsearch $names $name]
+    set j [expr {$direction eq "up" ? $i - 1 : $i + 1}]
+    return [lindex $names $j]
+}
+proc beyond {name direction} {
+    return [neighbour [neighbour $name $direction] $direction]
+}
+
+# ============================================================================
+# Wires from the devices
+# ============================================================================
+# Each terminal's metal1 runs from the device to its track and drops a via1
+# there; a supply terminal runs on to the rail beyond the channel. A gate
+# with no track of its own joins the gate across the channel.
+
+array set track_xs {}
+set instances {}
+
+proc add_track_x {channel net x} {
+    global track_xs
+    lappend track_xs($channel,$net) $x
+}
+
+proc terminal_wire {row x y_start direction net width {across ""}} {
+    global track_y element_kind rail_y rail_net channel_layer
+    set channel [neighbour $row $direction]
+    set sign [expr {$direction eq "up" ? 1 : -1}]
+    if {[info exists track_y($channel,$net)]} {
+        set y $track_y($channel,$net)
+        rect metal1 [expr {$x - $width / 2}] $y_start [expr {$x + $width / 2}] \
+            [expr {$y + $sign * 0.16}] $net
+        if {$channel_layer($channel) eq "metal2"} {
+            square via1 $x $y 0.26 $net
+            rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] \
+                [expr {$y + 0.16}] $net
+        }
+        add_track_x $channel $net $x
+        return
+    }
+    set next [neighbour $channel $direction]
+    if {$element_kind($next) eq "rail" && $rail_net($next) eq $net} {
+        rect metal1 [expr {$x - $width / 2}] $y_start [expr {$x + $width / 2}] \
+            $rail_y($next) $net
+        return
+    }
+    if {$across ne ""} {
+        rect metal1 [expr {$x - $width / 2}] $y_start [expr {$x + $width / 2}] \
+            $across $net
+        return
+    }
+    error "no track for $net in channel $channel below row $row at x = $x"
+}
+
+# gate pad y, from the gate side of the row, for a device at x
+proc gate_pad {row x} {
+    global row_devices row_edge row_sd row_type
+    foreach entry $row_devices($row) {
+        if {abs([lindex $entry 0] - $x) < 0.01} {
+            set w [finger_w [lindex $entry 1]]
+            set e $row_edge($row)
+            set gate [lindex $entry 5]
+            if {$row_sd($row) eq "up"} {
+                return [list $gate [expr {$e - $w - 0.25}]]
+            } else {
+                return [list $gate [expr {$e + $w + 0.25}]]
+            }
+        }
+    }
+    return {}
+}
+
+foreach row $row_order {
+    set type $row_type($row)
+    set sd $row_sd($row)
+    set gate_side [expr {$sd eq "up" ? "down" : "up"}]
+    set e $row_edge($row)
+    foreach entry $row_devices($row) {
+        lassign $entry x name finger left right gate
+        set model $device_model($name)
+        if {[device_kind $model] ne $type} {
+            error "$name is [device_kind $model] but row $row is $type"
+        }
+        set w [finger_w $name]
+        set l $device_l($name)
+        set offset [expr {$l / 2 + 0.145}]
+        lappend instances [list $row $name $finger $x $model $w $l]
+
+        # source and drain
+        if {$sd eq "up"} {
+            set start [expr {$e - 0.05}]
+        } else {
+            set start [expr {$e + 0.05}]
+        }
+        terminal_wire $row [expr {$x - $offset}] $start $sd $left 0.23
+        terminal_wire $row [expr {$x + $offset}] $start $sd $right 0.23
+
+        # gate, to its track or straight to the facing gate
+        set pad_y [lindex [gate_pad $row $x] 1]
+        set channel [neighbour $row $gate_side]
+        set across ""
+        if {![info exists track_y($channel,$gate)]} {
+            set facing [neighbour $channel $gate_side]
+            if {$element_kind($facing) eq "row"} {
+                set other [gate_pad $facing $x]
+                if {[lindex $other 0] eq $gate} { set across [lindex $other 1] }
+            }
+        }
+        terminal_wire $row $x $pad_y $gate_side $gate 0.26 $across
+    }
+}
+
+
+# ============================================================================
+# Risers
+# ============================================================================
+
+foreach riser $risers {
+    lassign $riser net x landings
+    set ys {}
+    foreach landing $landings {
+        switch $landing {
+            top    { lappend ys 0.0 }
+            bottom { lappend ys $bottom_edge }
+            default {
+                if {![info exists track_y($landing,$net)]} {
+                    error "riser $net lands on channel $landing, which has no $net track"
+                }
+                set y $track_y($landing,$net)
+                lappend ys $y
+                add_track_x $landing $net $x
+                if {$channel_layer($landing) eq "metal1"} {
+                    via_stack $x $y metal1 metal3 $net
+                } else {
+                    square metal2 $x $y 0.34 $net
+                    square via2 $x $y 0.28 $net
+                }
+            }
+        }
+    }
+    set top [tcl::mathfunc::max {*}$ys]
+    set bottom [tcl::mathfunc::min {*}$ys]
+    if {$top < 0.0} { set top [expr {$top + 0.2}] }
+    if {$bottom > $bottom_edge} { set bottom [expr {$bottom - 0.2}] }
+    set h [expr {$riser_width / 2}]
+    rect metal3 [expr {$x - $h}] $bottom [expr {$x + $h}] $top $net
+}
+
+# ============================================================================
+# Tracks
+# ============================================================================
+
+foreach key [array names track_y] {
+    lassign [split $key ,] channel net
+    set y $track_y($key)
+    set layer $channel_layer($channel)
+    if {[lsearch $crossing [list $channel $net]] >= 0} {
+        set x1 0.0
+        set x2 $width
+    } else {
+        if {![info exists track_xs($key)]} {
+            error "track $net in channel $channel reaches nothing"
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$track_xs($key)] - 0.20}]
+        set x2 [expr {[tcl::mathfunc::max {*}$track_xs($key)] + 0.20}]
+        if {$layer eq "metal1"} {
+            set x1 [expr {$x1 + 0.085}]
+            set x2 [expr {$x2 - 0.085}]
+        }
+    }
+    set h [expr {$layer eq "metal1" ? 0.16 : $track_width / 2}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}] $net
+}
+
+# ============================================================================
+# Rails, wells and straps
+# ============================================================================
+
+foreach rail $rail_order {
+    set y $rail_y($rail)
+    set net $rail_net($rail)
+    if {$rail_type($rail) eq "n"} {
+        set diff nsubdiff
+        set contact nsubdiffcont
+    } else {
+        set diff psubdiff
+        set contact psubdiffcont
+    }
+    rect $diff 0.2 [expr {$y - 0.25}] [expr {$width - 0.2}] [expr {$y + 0.25}]
+    rect locali 0.0 [expr {$y - 0.17}] $width [expr {$y + 0.17}] $net
+    rect $contact 0.4 [expr {$y - 0.085}] [expr {$width - 0.4}] [expr {$y + 0.085}]
+    rect mcon 0.4 [expr {$y - 0.085}] [expr {$width - 0.4}] [expr {$y + 0.085}] $net
+    rect metal1 0.0 [expr {$y - 0.2}] $width [expr {$y + 0.2}] $net
+}
+
+# nwell between edges, starting on at the top edge
+set edges [concat 0.0 $nwell_edges $bottom_edge]
+for {set i 0} {$i < [llength $edges] - 1} {incr i 2} {
+    set y1 [lindex $edges $i]
+    set y2 [lindex $edges [expr {$i + 1}]]
+    rect nwell 0.0 $y2 $width $y1
+}
+
+foreach strap $straps {
+    lassign $strap net x
+    set ys {}
+    foreach rail $rail_order {
+        if {$rail_net($rail) eq $net} {
+            via_stack $x $rail_y($rail) metal1 metal4 $net
+            lappend ys $rail_y($rail)
+        }
+    }
+    set h [expr {$strap_width / 2}]
+    rect metal4 [expr {$x - $h}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
+        [expr {$x + $h}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}] $net
+}
+
+# ============================================================================
+# Spacing check of the hand-placed wires
+# ============================================================================
+# Catches a slip in the tables before Magic's own checks run.
+
+array set min_space {metal1 0.14 metal2 0.14 metal3 0.30 metal4 0.30}
+set conflicts 0
+set n [llength $shapes]
+for {set i 0} {$i < $n} {incr i} {
+    lassign [lindex $shapes $i] la ax1 ay1 ax2 ay2 anet
+    if {![info exists min_space($la)] || $anet eq ""} continue
+    set s $min_space($la)
+    for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+        lassign [lindex $shapes $j] lb bx1 by1 bx2 by2 bnet
+        if {$lb ne $la || $bnet eq $anet || $bnet eq ""} continue
+        if {$bx1 >= $ax2 + $s - 1e-6 || $ax1 >= $bx2 + $s - 1e-6} continue
+        if {$by1 >= $ay2 + $s - 1e-6 || $ay1 >= $by2 + $s - 1e-6} continue
+        puts "CONFLICT $la $anet ($ax1 $ay1 $ax2 $ay2) against $bnet ($bx1 $by1 $bx2 $by2)"
+        incr conflicts
+    }
+}
+if {$conflicts > 0} { error "$conflicts wire conflicts" }
+
+# ============================================================================
+# Drawing
+# ============================================================================
+
+drc off
+load sram_column -silent
+units internal
+set lift $height
+
+array set generated {}
+foreach instance $instances {
+    lassign $instance row name finger x model w l
+    set kind [device_kind $model]
+    set sd $row_sd($row)
+    set key "$model,$w,$l,$sd"
+    if {![info exists generated($key)]} {
+        set parameters [sky130::sky130_fd_pr__${model}_defaults]
+        dict set parameters w $w
+        dict set parameters l $l
+        dict set parameters nf 1
+        dict set parameters guard 0
+        dict set parameters topc [expr {$sd eq "down" ? 1 : 0}]
+        dict set parameters botc [expr {$sd eq "up" ? 1 : 0}]
+        set generated($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$parameters]
+        load sram_column
+        units internal
+    }
+
+    # the generator centres the poly's extent, pad side rounded down
+    set w_units [iu $w]
+    set total [expr {$w_units + $pad_reach($kind) + $end_reach}]
+    set half_pad [expr {$total / 2}]
+    set e [iu [expr {$row_edge($row) + $lift}]]
+    if {$sd eq "down"} {
+        set origin_y [expr {$e - ($half_pad - $pad_reach($kind) - $w_units)}]
+    } else {
+        set origin_y [expr {$e - ($w_units + $pad_reach($kind) - $half_pad)}]
+    }
+    set origin_x [iu $x]
+    box $origin_x $origin_y $origin_x $origin_y
+    getcell $generated($key) child 0 0 parent $origin_x $origin_y
+    set label [string map {/ _} $name]
+    identify ${label}_${finger}_[string map {. p} [format %.3f $x]]
+}
+
+# contacts go on last, over the layers they join
+set contact_layers {nsubdiffcont psubdiffcont mcon via1 via2 via3}
+foreach pass {layers contacts} {
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2 net
+        set is_contact [expr {[lsearch $contact_layers $layer] >= 0}]
+        if {($pass eq "contacts") != $is_contact} continue
+        box [iu $x1] [iu [expr {$y1 + $lift}]] [iu $x2] [iu [expr {$y2 + $lift}]]
+        paint $layer
+    }
+}
+
+# ============================================================================
+# Port labels
+# ============================================================================
+
+proc place_label {net layer x1 y1 x2 y2} {
+    global lift
+    box [iu $x1] [iu [expr {$y1 + $lift}]] [iu $x2] [iu [expr {$y2 + $lift}]]
+    label $net c $layer
+}
+
+foreach net $port_labels {
+    set placed 0
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2 shape_net
+        if {$shape_net ne $net} continue
+        if {$layer eq "metal3" && ($y2 >= -0.001 || $y1 <= $bottom_edge + 0.001)} {
+            if {$y2 >= -0.001} {
+                place_label $net metal3 $x1 [expr {$y2 - 0.4}] $x2 $y2
+            } else {
+                place_label $net metal3 $x1 $y1 $x2 [expr {$y1 + 0.4}]
+            }
+            set placed 1
+            break
+        }
+        if {($layer eq "metal2" || $layer eq "metal1") && $x1 <= 0.001 && $x2 >= $width - 0.001} {
+            place_label $net $layer 0.0 $y1 0.3 $y2
+            set placed 1
+            break
+        }
+    }
+    if {!$placed} { error "port $net has no edge shape to label" }
+}
+
+select top cell
+puts "SLICE [expr {$width}] x [format %.3f $height] um"
+file mkdir build/layout
+cd build/layout
+save sram_column
+gds write sram_column.gds
+quit -noprompt
