@@ -302,7 +302,7 @@ proc via_stack {x y from to net} {
     set levels {metal1 metal2 metal3 metal4}
     set cuts   {via1 via2 via3}
     set sizes  {0.26 0.28 0.32}
-    set pads   {0.32 0.34 0.50 0.60}
+    set pads   {0.32 0.40 0.50 0.60}
     set first [lsearch $levels $from]
     set last  [lsearch $levels $to]
     for {set i $first} {$i < $last} {incr i} {
