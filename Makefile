@@ -8,7 +8,7 @@ VDD     ?= 1.50
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff sf fs
 
-.PHONY: all generated typ margins check test signoff pending slice datasheet clean
+.PHONY: all generated layout typ margins check test signoff pending slice datasheet clean
 
 all: generated
 
@@ -33,8 +33,43 @@ margins: generated
 	  $(SIGNOFF) sim signoff/sram.toml offset --corner $$corner --at vdd=$(VDD) --samples 30 || exit 1; \
 	done
 
-slice datasheet:
+datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+# ============================================================================
+# Layout of the read column slice
+# ============================================================================
+
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SLICE   := build/layout/sram_column.gds
+
+layout: $(SLICE)
+
+$(SLICE): layout/sram_column.tcl
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sram_column.tcl > build/layout/draw.log 2>&1 \
+	  || { tail -20 build/layout/draw.log; exit 1; }
+	@grep "^SLICE" build/layout/draw.log
+
+# The access bench at tt and ss on the extracted slice, beside the
+# schematic; the two runs of a corner go side by side, one core each.
+slice: $(SLICE)
+	mkdir -p build/slice
+	$(SIGNOFF) extract signoff/sram_column.toml sram_column
+	for corner in tt ss; do \
+	  $(SIGNOFF) sim signoff/sram.toml access --corner $$corner -j 1 \
+	    --out build/slice/$$corner.extracted > build/slice/$$corner.extracted.log 2>&1 & extracted=$$!; \
+	  $(SIGNOFF) sim signoff/sram.toml access --corner $$corner -j 1 --schematic \
+	    --out build/slice/$$corner.schematic > build/slice/$$corner.schematic.log 2>&1 & schematic=$$!; \
+	  wait $$extracted || exit 1; wait $$schematic || exit 1; \
+	done
+	@for corner in tt ss; do \
+	  for view in extracted schematic; do \
+	    echo "== access at $$corner, $$view slice"; \
+	    grep -E "t_access_ns|bl_diff_mv|wl_lag_ps|read_energy_pj" build/slice/$$corner.$$view.log; \
+	  done; \
+	done
 
 # ============================================================================
 # Sign-off
@@ -43,7 +78,7 @@ slice datasheet:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: generated
+signoff: generated $(SLICE)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
