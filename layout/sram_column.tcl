@@ -9,8 +9,8 @@
 # two instances of half the width, which LVS merges back.
 
 set devices {
-    pre/XMPBL     pfet_01v8      0.64  0.15  1
-    pre/XMPBLB    pfet_01v8      0.64  0.15  1
+    pre/XMPBL     pfet_01v8      0.42  0.15  1
+    pre/XMPBLB    pfet_01v8      0.42  0.15  1
     pre/XMEQ      pfet_01v8      0.42  0.15  1
 
     mux/XMN       nfet_01v8      1.00  0.15  1
@@ -18,7 +18,7 @@ set devices {
     mux/XMNB      nfet_01v8      1.00  0.15  1
     mux/XMPB      pfet_01v8      1.00  0.15  1
 
-    write/XMPD    pfet_01v8      0.84  0.15  1
+    write/XMPD    pfet_01v8_hvt  0.84  0.15  1
     write/XMND    nfet_01v8      0.42  0.15  1
     write/XMPW    pfet_01v8      0.84  0.15  1
     write/XMNW    nfet_01v8      0.42  0.15  1
@@ -32,14 +32,24 @@ set devices {
     write/XMNB2   nfet_01v8      0.42  0.15  1
     write/XMNDL   nfet_01v8      2.40  0.18  1
     write/XMNDLB  nfet_01v8      2.40  0.18  1
+    write/XMPHA1  pfet_01v8      0.42  0.15  1
+    write/XMPHA2  pfet_01v8      0.42  0.15  1
+    write/XMNHA1  nfet_01v8      0.84  0.15  1
+    write/XMNHA2  nfet_01v8      0.84  0.15  1
+    write/XMPHB1  pfet_01v8      0.42  0.15  1
+    write/XMPHB2  pfet_01v8      0.42  0.15  1
+    write/XMNHB1  nfet_01v8      0.84  0.15  1
+    write/XMNHB2  nfet_01v8      0.84  0.15  1
+    write/XMPHDL  pfet_01v8      2.00  0.15  1
+    write/XMPHDLB pfet_01v8      2.00  0.15  1
 
-    sense/XMPDL   pfet_01v8      0.64  0.15  1
-    sense/XMPDLB  pfet_01v8      0.64  0.15  1
+    sense/XMPDL   pfet_01v8      0.42  0.15  1
+    sense/XMPDLB  pfet_01v8      0.42  0.15  1
     sense/XMEDL   pfet_01v8      0.42  0.15  1
     sense/XMPWB   pfet_01v8      0.84  0.15  1
     sense/XMNWB   nfet_01v8      0.42  0.15  1
-    sense/XMPI1   pfet_01v8      0.84  0.15  1
-    sense/XMPI2   pfet_01v8      0.84  0.15  1
+    sense/XMPI1   pfet_01v8_hvt  0.84  0.15  1
+    sense/XMPI2   pfet_01v8_hvt  0.84  0.15  1
     sense/XMNI1   nfet_01v8      0.42  0.15  1
     sense/XMNI2   nfet_01v8      0.42  0.15  1
     sense/XMIL    pfet_01v8      1.00  0.15  1
@@ -53,18 +63,18 @@ set devices {
     sense/XMNR    nfet_01v8      4.00  0.25  2
     sense/XMPSE   pfet_01v8      0.84  0.15  1
     sense/XMNSE   nfet_01v8      0.42  0.15  1
-    sense/XMPD1   pfet_01v8      0.84  0.15  1
+    sense/XMPD1   pfet_01v8      1.00  0.18  1
     sense/XMND1   nfet_01v8      0.42  0.15  1
     sense/XMPD2   pfet_01v8      0.84  0.15  1
     sense/XMND2   nfet_01v8      0.42  0.15  1
-    sense/XMPD3   pfet_01v8      1.00  0.15  1
+    sense/XMPD3   pfet_01v8      1.20  0.18  1
     sense/XMND3   nfet_01v8      0.50  0.15  1
     sense/XMNT    nfet_01v8      1.50  0.15  1
-    sense/XMPO1   pfet_01v8      1.00  0.15  1
+    sense/XMPO1   pfet_01v8_hvt  1.00  0.15  1
     sense/XMPO2   pfet_01v8      1.00  0.15  1
     sense/XMNO1   nfet_01v8      0.42  0.15  1
     sense/XMNO2   nfet_01v8      0.42  0.15  1
-    sense/XMPOB1  pfet_01v8      1.00  0.15  1
+    sense/XMPOB1  pfet_01v8_hvt  1.00  0.15  1
     sense/XMPOB2  pfet_01v8      1.00  0.15  1
     sense/XMNOB1  nfet_01v8      0.42  0.15  1
     sense/XMNOB2  nfet_01v8      0.42  0.15  1
@@ -77,6 +87,7 @@ set devices {
 set width        14.0
 set column_pitch 3.5
 set slot_pitch   1.2
+set write_pitch  1.05
 set axis         [expr {$width / 2}]
 
 set track_pitch  0.56
@@ -118,9 +129,14 @@ proc column_x {column offset} {
     global column_pitch
     return [expr {$column * $column_pitch + $offset}]
 }
-proc slot {k} {
+proc slot {k {pitch ""}} {
     global axis slot_pitch
-    return [expr {$axis + $k * $slot_pitch}]
+    if {$pitch eq ""} { set pitch $slot_pitch }
+    return [expr {$axis + $k * $pitch}]
+}
+proc write_slot {k} {
+    global write_pitch
+    return [slot $k $write_pitch]
 }
 
 # precharge and mux, mirrored per bitline pair
@@ -141,25 +157,36 @@ for {set i 0} {$i < 4} {incr i} {
 }
 set bitline_group {BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3}
 
-# write driver
+# write driver, on a closer pitch to take the hold gates; the pull-down
+# and the hold of each data line share a slot
 set write_n [list \
-    [list [slot -5] write/XMNB2  0 GDL    VSS    D    ] \
-    [list [slot -4] write/XMNB1  0 VSS    GDL    WRENB] \
-    [list [slot -3] write/XMND   0 DB     VSS    D    ] \
-    [list [slot -2] write/XMNW   0 WRENB  VSS    WREN ] \
-    [list [slot -1] write/XMNDL  0 DL     VSS    GDL  ] \
-    [list [slot  0] sense/XMNWB  0 SWRENB VSS    WREN ] \
-    [list [slot  1] write/XMNDLB 0 VSS    DLB    GDLB ] \
-    [list [slot  4] write/XMNA1  0 GDLB   VSS    WRENB] \
-    [list [slot  5] write/XMNA2  0 VSS    GDLB   DB   ] ]
+    [list [write_slot -6] write/XMNB2   0 GDL    VSS    D     ] \
+    [list [write_slot -5] write/XMNB1   0 VSS    GDL    WRENB ] \
+    [list [write_slot -4] write/XMND    0 DB     VSS    D     ] \
+    [list [write_slot -3] write/XMNHA2  0 VSS    NHA    D     ] \
+    [list [write_slot -2] write/XMNHA1  0 NHA    HDL    WREN  ] \
+    [list [write_slot -1] write/XMNDL   0 DL     VSS    GDL   ] \
+    [list [write_slot  0] sense/XMNWB   0 SWRENB VSS    WREN  ] \
+    [list [write_slot  1] write/XMNDLB  0 VSS    DLB    GDLB  ] \
+    [list [write_slot  2] write/XMNHB1  0 HDLB   NHB    WREN  ] \
+    [list [write_slot  3] write/XMNHB2  0 NHB    VSS    DB    ] \
+    [list [write_slot  4] write/XMNW    0 WRENB  VSS    WREN  ] \
+    [list [write_slot  5] write/XMNA1   0 GDLB   VSS    WRENB ] \
+    [list [write_slot  6] write/XMNA2   0 VSS    GDLB   DB    ] ]
 set write_p [list \
-    [list [slot -5] write/XMPB2  0 GDL    NB     D    ] \
-    [list [slot -4] write/XMPB1  0 NB     VDD    WRENB] \
-    [list [slot -3] write/XMPD   0 DB     VDD    D    ] \
-    [list [slot -2] write/XMPW   0 WRENB  VDD    WREN ] \
-    [list [slot  0] sense/XMPWB  0 SWRENB VDD    WREN ] \
-    [list [slot  4] write/XMPA1  0 VDD    NA     WRENB] \
-    [list [slot  5] write/XMPA2  0 NA     GDLB   DB   ] ]
+    [list [write_slot -6] write/XMPB2   0 GDL    NB     D     ] \
+    [list [write_slot -5] write/XMPB1   0 NB     VDD    WRENB ] \
+    [list [write_slot -4] write/XMPD    0 DB     VDD    D     ] \
+    [list [write_slot -3] write/XMPHA2  0 VDD    HDL    D     ] \
+    [list [write_slot -2] write/XMPHA1  0 HDL    VDD    WREN  ] \
+    [list [write_slot -1] write/XMPHDL  0 DL     VDD    HDL   ] \
+    [list [write_slot  0] sense/XMPWB   0 SWRENB VDD    WREN  ] \
+    [list [write_slot  1] write/XMPHDLB 0 VDD    DLB    HDLB  ] \
+    [list [write_slot  2] write/XMPHB1  0 VDD    HDLB   WREN  ] \
+    [list [write_slot  3] write/XMPHB2  0 HDLB   VDD    DB    ] \
+    [list [write_slot  4] write/XMPW    0 WRENB  VDD    WREN  ] \
+    [list [write_slot  5] write/XMPA1   0 VDD    NA     WRENB ] \
+    [list [write_slot  6] write/XMPA2   0 NA     GDLB   DB    ] ]
 
 # sense amplifier core, about the slice axis; the latch pairs are ABBA
 set core_p [list \
@@ -181,14 +208,15 @@ set core_n [list \
     [list [slot  1] sense/XMNR   1 SLB    TAIL   SL    ] \
     [list [slot  2] sense/XMNL   1 TAIL   SL     SLB   ] ]
 
-# sense enable chain, isolation gate and output gates
+# sense enable chain, isolation gate and output gates; the enable chain
+# sits in adjacent slots beside its risers to keep its nodes short
 set logic_n [list \
     [list [slot -5] sense/XMNO1  0 OUT    VSS    SAEB  ] \
     [list [slot -4] sense/XMNO2  0 VSS    OUT    SLB   ] \
     [list [slot -3] sense/XMNSE  0 SAEB   VSS    SAE   ] \
-    [list [slot -2] sense/XMND1  0 SAED   VSS    SAEB  ] \
-    [list [slot -1] sense/XMNI1  0 ISO    NI     SAEB  ] \
-    [list [slot  1] sense/XMNI2  0 NI     VSS    SWRENB] \
+    [list [slot -2] sense/XMNI1  0 ISO    NI     SAEB  ] \
+    [list [slot -1] sense/XMNI2  0 NI     VSS    SWRENB] \
+    [list [slot  1] sense/XMND1  0 SAED   VSS    SAEB  ] \
     [list [slot  2] sense/XMND2  0 VSS    SAEDB  SAED  ] \
     [list [slot  3] sense/XMND3  0 VSS    TAILEN SAEDB ] \
     [list [slot  4] sense/XMNOB2 0 OUTB   VSS    SL    ] \
@@ -197,10 +225,10 @@ set logic_p [list \
     [list [slot -5] sense/XMPO1  0 VDD    NO     SAEB  ] \
     [list [slot -4] sense/XMPO2  0 NO     OUT    SLB   ] \
     [list [slot -3] sense/XMPSE  0 SAEB   VDD    SAE   ] \
-    [list [slot -2] sense/XMPD1  0 SAED   VDD    SAEB  ] \
-    [list [slot -1] sense/XMPI1  0 VDD    ISO    SAEB  ] \
+    [list [slot -2] sense/XMPI1  0 VDD    ISO    SAEB  ] \
+    [list [slot -1] sense/XMPI2  0 ISO    VDD    SWRENB] \
     [list [slot  0] sense/XMEDL  0 DL     DLB    PCHB  ] \
-    [list [slot  1] sense/XMPI2  0 ISO    VDD    SWRENB] \
+    [list [slot  1] sense/XMPD1  0 SAED   VDD    SAEB  ] \
     [list [slot  2] sense/XMPD2  0 VDD    SAEDB  SAED  ] \
     [list [slot  3] sense/XMPD3  0 VDD    TAILEN SAEDB ] \
     [list [slot  4] sense/XMPOB2 0 OUTB   NOB    SL    ] \
@@ -216,11 +244,11 @@ set stack [list \
     [list row     R3  n up   $mux_n] \
     [list channel C   metal2 {SEL0 SEL1 SEL2 SEL3}] \
     [list rail    mux_vss  VSS p] \
-    [list channel S1N metal2 {{GDL WRENB DL DLB GDLB} {DB SWRENB}}] \
+    [list channel S1N metal2 {{GDL NHA DL DLB NHB WRENB} {DB HDL HDLB GDLB} SWRENB}] \
     [list row     N1  n up   $write_n] \
-    [list channel S1G metal2 {WREN D WRENB | DB {GDL GDLB}}] \
+    [list channel S1G metal2 {WREN {D GDLB} {GDL HDLB} WRENB | DB HDL}] \
     [list row     P1  p down $write_p] \
-    [list channel S1P metal2 {{GDL DB WRENB NA} {NB GDLB} SWRENB}] \
+    [list channel S1P metal2 {{GDL DB HDL DL DLB HDLB WRENB NA} {NB GDLB} SWRENB}] \
     [list rail    mid_vdd  VDD n] \
     [list channel S2P metal2 {{DL DLB} SL SLB}] \
     [list row     P2  p up   $core_p] \
@@ -228,11 +256,11 @@ set stack [list \
     [list row     N2  n down $core_n] \
     [list channel S2N metal2 {TAIL SL SLB}] \
     [list rail    mid_vss  VSS p] \
-    [list channel S3N metal2 {{OUT ISO OUTB} {SAEB NI SAEDB} {SAED TAILEN}}] \
+    [list channel S3N metal2 {{OUT ISO SAED TAILEN} {SAEB NI SAEDB OUTB}}] \
     [list row     N3  n up   $logic_n] \
-    [list channel S3G metal2 {SAE SAEB {SLB SAED SAEDB} | {PCHB SWRENB} SL}] \
+    [list channel S3G metal2 {SAE {SLB SAED SAEDB} SAEB | SL SWRENB PCHB}] \
     [list row     P3  p down $logic_p] \
-    [list channel S3P metal2 {{OUT ISO TAILEN OUTB} {NO SAED NOB} {SAEB DL SAEDB} DLB}] \
+    [list channel S3P metal2 {{OUT ISO DL SAEDB OUTB} {NO DLB TAILEN} {SAEB SAED NOB}}] \
     [list rail    bot_vdd  VDD n] ]
 
 # ============================================================================
@@ -247,22 +275,24 @@ for {set i 0} {$i < 4} {incr i} {
 }
 lappend risers \
     {PCHB    3.5  {A S2G S3G}} \
-    {DL      6.6  {B S1N S2P S3P}} \
-    {DLB     7.4  {B S1N S2P S3P}} \
+    {DL      6.6  {B S1N S1P S2P S3P}} \
+    {DLB     7.4  {B S1N S1P S2P S3P}} \
     {D       0.6  {S1G bottom}} \
     {GDL     1.5  {S1N S1G S1P}} \
     {DB      2.5  {S1N S1G S1P}} \
-    {WRENB   4.5  {S1N S1G S1P}} \
-    {GDLB   10.0  {S1N S1G S1P}} \
+    {HDL     4.5  {S1N S1G S1P}} \
+    {HDLB    9.5  {S1N S1G S1P}} \
+    {GDLB   10.4  {S1N S1G S1P}} \
+    {WRENB  11.3  {S1N S1G S1P}} \
     {SWRENB 13.4  {S1N S1P S3G}} \
     {SL      5.4  {S2P S2G S2N S3G}} \
     {SLB     8.6  {S2P S2G S2N S3G}} \
     {ISO     4.4  {S2G S3N S3P}} \
-    {TAILEN 10.5  {S2G S3N S3P}} \
+    {TAILEN 11.5  {S2G S3N S3P}} \
     {OUT     1.5  {S3N S3P bottom}} \
     {SAEB    2.4  {S3N S3G S3P}} \
     {SAED    9.5  {S3N S3G S3P}} \
-    {SAEDB  11.5  {S3N S3G S3P}} \
+    {SAEDB  10.5  {S3N S3G S3P}} \
     {OUTB   12.5  {S3N S3P bottom}}
 
 # supply straps, metal4, landing on every rail of their net
