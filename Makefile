@@ -53,21 +53,30 @@ $(SLICE): layout/sram_column.tcl
 	@grep "^SLICE" build/layout/draw.log
 
 # The access bench at tt and ss on the extracted slice, beside the
-# schematic; the two runs of a corner go side by side, one core each.
+# schematic, each at its corner's own supply and temperature. The two runs
+# of a corner go side by side, one core each. A missed row still prints its
+# figures, so only a run without figures stops the target.
+SLICE_CORNERS := tt:1.80:27 ss:1.50:-40
+ACCESS_FIGURES := t_access_ns|bl_diff_mv|wl_lag_ps|read_energy_pj
+
 slice: $(SLICE)
 	mkdir -p build/slice
 	$(SIGNOFF) extract signoff/sram_column.toml sram_column
-	for corner in tt ss; do \
-	  $(SIGNOFF) sim signoff/sram.toml access --corner $$corner -j 1 \
-	    --out build/slice/$$corner.extracted > build/slice/$$corner.extracted.log 2>&1 & extracted=$$!; \
-	  $(SIGNOFF) sim signoff/sram.toml access --corner $$corner -j 1 --schematic \
-	    --out build/slice/$$corner.schematic > build/slice/$$corner.schematic.log 2>&1 & schematic=$$!; \
-	  wait $$extracted || exit 1; wait $$schematic || exit 1; \
+	for point in $(SLICE_CORNERS); do \
+	  corner=$${point%%:*}; rest=$${point#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
+	  $(SIGNOFF) sim signoff/sram.toml access --corner $$corner --at vdd=$$vdd --at temp=$$temp -j 1 \
+	    --out build/slice/$$corner.extracted > build/slice/$$corner.extracted.log 2>&1 & \
+	  $(SIGNOFF) sim signoff/sram.toml access --corner $$corner --at vdd=$$vdd --at temp=$$temp -j 1 \
+	    --schematic --out build/slice/$$corner.schematic > build/slice/$$corner.schematic.log 2>&1 & \
+	  wait; \
 	done
-	@for corner in tt ss; do \
+	@for point in $(SLICE_CORNERS); do \
+	  corner=$${point%%:*}; \
 	  for view in extracted schematic; do \
 	    echo "== access at $$corner, $$view slice"; \
-	    grep -E "t_access_ns|bl_diff_mv|wl_lag_ps|read_energy_pj" build/slice/$$corner.$$view.log; \
+	    logs=$$(find build/slice/$$corner.$$view/spec/access -name run.log); \
+	    grep -hE "^($(ACCESS_FIGURES)) *=" $$logs /dev/null | grep . \
+	      || { echo "no access figures in build/slice/$$corner.$$view"; exit 1; }; \
 	  done; \
 	done
 

@@ -123,7 +123,9 @@ set crossing {
 # ============================================================================
 # A row lists {x device finger left right gate}. Its source and drain
 # wires leave on its sd side, its gates on the other. A channel lists its
-# tracks; nets in braces share one track, and | marks an nwell edge.
+# tracks; nets in braces share one track, {} leaves a track empty to part
+# the data lines from each other and from the bitline risers, and | marks
+# an nwell edge.
 
 proc column_x {column offset} {
     global column_pitch
@@ -240,7 +242,7 @@ set stack [list \
     [list row     R1  p up   $precharge] \
     [list channel A   metal2 {PCHB SELB0 SELB1 SELB2 SELB3}] \
     [list row     R2  p down $mux_p] \
-    [list channel B   metal2 [list $bitline_group | DL DLB]] \
+    [list channel B   metal2 [list $bitline_group | {} DL {} DLB]] \
     [list row     R3  n up   $mux_n] \
     [list channel C   metal2 {SEL0 SEL1 SEL2 SEL3}] \
     [list rail    mux_vss  VSS p] \
@@ -250,11 +252,11 @@ set stack [list \
     [list row     P1  p down $write_p] \
     [list channel S1P metal2 {{GDL DB HDL DL DLB HDLB WRENB NA} {NB GDLB} SWRENB}] \
     [list rail    mid_vdd  VDD n] \
-    [list channel S2P metal2 {{DL DLB} SL SLB}] \
+    [list channel S2P metal2 {SL {DL DLB} SLB}] \
     [list row     P2  p up   $core_p] \
-    [list channel S2G metal2 {PCHB ISO | SL SLB TAILEN}] \
+    [list channel S2G metal2 {PCHB SL ISO | SLB TAILEN}] \
     [list row     N2  n down $core_n] \
-    [list channel S2N metal2 {TAIL SL SLB}] \
+    [list channel S2N metal2 {SL TAIL SLB}] \
     [list rail    mid_vss  VSS p] \
     [list channel S3N metal2 {{OUT ISO SAED TAILEN} {SAEB NI SAEDB OUTB}}] \
     [list row     N3  n up   $logic_n] \
@@ -275,8 +277,8 @@ for {set i 0} {$i < 4} {incr i} {
 }
 lappend risers \
     {PCHB    3.5  {A S2G S3G}} \
-    {DL      6.6  {B S1N S1P S2P S3P}} \
-    {DLB     7.4  {B S1N S1P S2P S3P}} \
+    {DL      6.3  {B S1N S1P S2P S3P}} \
+    {DLB     7.7  {B S1N S1P S2P S3P}} \
     {D       0.6  {S1G bottom}} \
     {GDL     1.5  {S1N S1G S1P}} \
     {DB      2.5  {S1N S1G S1P}} \
