@@ -160,7 +160,8 @@ for {set i 0} {$i < 4} {incr i} {
 set bitline_group {BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3}
 
 # write driver, on a closer pitch to take the hold gates; the pull-down
-# and the hold of each data line share a slot
+# and the hold of each data line share a slot, and the data line
+# equalizer sits on the axis between them
 set write_n [list \
     [list [write_slot -6] write/XMNB2   0 GDL    VSS    D     ] \
     [list [write_slot -5] write/XMNB1   0 VSS    GDL    WRENB ] \
@@ -168,7 +169,6 @@ set write_n [list \
     [list [write_slot -3] write/XMNHA2  0 VSS    NHA    D     ] \
     [list [write_slot -2] write/XMNHA1  0 NHA    HDL    WREN  ] \
     [list [write_slot -1] write/XMNDL   0 DL     VSS    GDL   ] \
-    [list [write_slot  0] sense/XMNWB   0 SWRENB VSS    WREN  ] \
     [list [write_slot  1] write/XMNDLB  0 VSS    DLB    GDLB  ] \
     [list [write_slot  2] write/XMNHB1  0 HDLB   NHB    WREN  ] \
     [list [write_slot  3] write/XMNHB2  0 NHB    VSS    DB    ] \
@@ -182,7 +182,7 @@ set write_p [list \
     [list [write_slot -3] write/XMPHA2  0 VDD    HDL    D     ] \
     [list [write_slot -2] write/XMPHA1  0 HDL    VDD    WREN  ] \
     [list [write_slot -1] write/XMPHDL  0 DL     VDD    HDL   ] \
-    [list [write_slot  0] sense/XMPWB   0 SWRENB VDD    WREN  ] \
+    [list [write_slot  0] sense/XMEDL   0 DL     DLB    PCHB  ] \
     [list [write_slot  1] write/XMPHDLB 0 VDD    DLB    HDLB  ] \
     [list [write_slot  2] write/XMPHB1  0 VDD    HDLB   WREN  ] \
     [list [write_slot  3] write/XMPHB2  0 HDLB   VDD    DB    ] \
@@ -218,6 +218,7 @@ set logic_n [list \
     [list [slot -3] sense/XMNSE  0 SAEB   VSS    SAE   ] \
     [list [slot -2] sense/XMNI1  0 ISO    NI     SAEB  ] \
     [list [slot -1] sense/XMNI2  0 NI     VSS    SWRENB] \
+    [list [slot  0] sense/XMNWB  0 SWRENB VSS    WREN  ] \
     [list [slot  1] sense/XMND1  0 SAED   VSS    SAEB  ] \
     [list [slot  2] sense/XMND2  0 VSS    SAEDB  SAED  ] \
     [list [slot  3] sense/XMND3  0 VSS    TAILEN SAEDB ] \
@@ -229,7 +230,7 @@ set logic_p [list \
     [list [slot -3] sense/XMPSE  0 SAEB   VDD    SAE   ] \
     [list [slot -2] sense/XMPI1  0 VDD    ISO    SAEB  ] \
     [list [slot -1] sense/XMPI2  0 ISO    VDD    SWRENB] \
-    [list [slot  0] sense/XMEDL  0 DL     DLB    PCHB  ] \
+    [list [slot  0] sense/XMPWB  0 SWRENB VDD    WREN  ] \
     [list [slot  1] sense/XMPD1  0 SAED   VDD    SAEB  ] \
     [list [slot  2] sense/XMPD2  0 VDD    SAEDB  SAED  ] \
     [list [slot  3] sense/XMPD3  0 VDD    TAILEN SAEDB ] \
@@ -246,11 +247,11 @@ set stack [list \
     [list row     R3  n up   $mux_n] \
     [list channel C   metal2 {SEL0 SEL1 SEL2 SEL3}] \
     [list rail    mux_vss  VSS p] \
-    [list channel S1N metal2 {{GDL NHA DL DLB NHB WRENB} {DB HDL HDLB GDLB} SWRENB}] \
+    [list channel S1N metal2 {{GDL NHA DL DLB NHB WRENB} {DB HDL HDLB GDLB}}] \
     [list row     N1  n up   $write_n] \
-    [list channel S1G metal2 {WREN {D GDLB} {GDL HDLB} WRENB | DB HDL}] \
+    [list channel S1G metal2 {WREN {D GDLB} {GDL HDLB} WRENB | DB HDL PCHB}] \
     [list row     P1  p down $write_p] \
-    [list channel S1P metal2 {{GDL DB HDL DL DLB HDLB WRENB NA} {NB GDLB} SWRENB}] \
+    [list channel S1P metal2 {{GDL DB HDL DL HDLB WRENB NA} {NB DLB GDLB}}] \
     [list rail    mid_vdd  VDD n] \
     [list channel S2P metal2 {SL {DL DLB} SLB}] \
     [list row     P2  p up   $core_p] \
@@ -258,11 +259,11 @@ set stack [list \
     [list row     N2  n down $core_n] \
     [list channel S2N metal2 {SL TAIL SLB}] \
     [list rail    mid_vss  VSS p] \
-    [list channel S3N metal2 {{OUT ISO SAED TAILEN} {SAEB NI SAEDB OUTB}}] \
+    [list channel S3N metal2 {{OUT ISO SWRENB SAED TAILEN} {SAEB NI SAEDB OUTB}}] \
     [list row     N3  n up   $logic_n] \
-    [list channel S3G metal2 {SAE {SLB SAED SAEDB} SAEB | SL SWRENB PCHB}] \
+    [list channel S3G metal2 {SAE {SLB SAED SAEDB} SAEB | SL {SWRENB WREN}}] \
     [list row     P3  p down $logic_p] \
-    [list channel S3P metal2 {{OUT ISO DL SAEDB OUTB} {NO DLB TAILEN} {SAEB SAED NOB}}] \
+    [list channel S3P metal2 {{OUT ISO SWRENB SAEDB OUTB} {NO TAILEN} {SAEB SAED NOB}}] \
     [list rail    bot_vdd  VDD n] ]
 
 # ============================================================================
@@ -276,9 +277,11 @@ for {set i 0} {$i < 4} {incr i} {
     lappend risers [list BLB$i [column_x $i 2.325] {top T B}]
 }
 lappend risers \
-    {PCHB    3.5  {A S2G S3G}} \
-    {DL      6.3  {B S1N S1P S2P S3P}} \
-    {DLB     7.7  {B S1N S1P S2P S3P}} \
+    {PCHB    3.5  {A S1G S2G}} \
+    {DL      6.3  {B S1N S1P S2P}} \
+    {DLB     7.7  {B S1N S1P S2P}} \
+    {WREN   13.4  {S1G S3G}} \
+    {SWRENB  6.3  {S3N S3G S3P}} \
     {D       0.6  {S1G bottom}} \
     {GDL     1.5  {S1N S1G S1P}} \
     {DB      2.5  {S1N S1G S1P}} \
@@ -286,7 +289,6 @@ lappend risers \
     {HDLB    9.5  {S1N S1G S1P}} \
     {GDLB   10.4  {S1N S1G S1P}} \
     {WRENB  11.3  {S1N S1G S1P}} \
-    {SWRENB 13.4  {S1N S1P S3G}} \
     {SL      5.4  {S2P S2G S2N S3G}} \
     {SLB     8.6  {S2P S2G S2N S3G}} \
     {ISO     4.4  {S2G S3N S3P}} \
