@@ -11,7 +11,7 @@ JOBS    ?= 3
 comma   := ,
 CROSS   := build/crossings
 
-.PHONY: all generated typ margins check test signoff pending slice datasheet cpu crossings clean
+.PHONY: all generated layout typ margins check test signoff pending slice datasheet cpu crossings clean
 
 all: generated
 
@@ -36,8 +36,52 @@ margins: generated
 	  $(SIGNOFF) sim signoff/sram.toml offset --corner $$corner --at vdd=$(VDD) --samples 30 || exit 1; \
 	done
 
-slice datasheet:
+datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+# ============================================================================
+# Layout of the read column slice
+# ============================================================================
+
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SLICE   := build/layout/sram_column.gds
+
+layout: $(SLICE)
+
+$(SLICE): layout/sram_column.tcl
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sram_column.tcl > build/layout/draw.log 2>&1 \
+	  || { tail -20 build/layout/draw.log; exit 1; }
+	@grep "^SLICE" build/layout/draw.log
+
+# The access bench at tt and ss on the extracted slice, beside the
+# schematic, each at its corner's own supply and temperature. The two runs
+# of a corner go side by side, one core each. A missed row still prints its
+# figures, so only a run without figures stops the target.
+SLICE_CORNERS := tt:1.80:27 ss:1.50:-40
+ACCESS_FIGURES := t_access_ns|bl_diff_mv|wl_lag_ps|read_energy_pj
+
+slice: $(SLICE)
+	mkdir -p build/slice
+	$(SIGNOFF) extract signoff/sram_column.toml sram_column
+	for point in $(SLICE_CORNERS); do \
+	  corner=$${point%%:*}; rest=$${point#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
+	  $(SIGNOFF) sim signoff/sram.toml access --corner $$corner --at vdd=$$vdd --at temp=$$temp -j 1 \
+	    --out build/slice/$$corner.extracted > build/slice/$$corner.extracted.log 2>&1 & \
+	  $(SIGNOFF) sim signoff/sram.toml access --corner $$corner --at vdd=$$vdd --at temp=$$temp -j 1 \
+	    --schematic --out build/slice/$$corner.schematic > build/slice/$$corner.schematic.log 2>&1 & \
+	  wait; \
+	done
+	@for point in $(SLICE_CORNERS); do \
+	  corner=$${point%%:*}; \
+	  for view in extracted schematic; do \
+	    echo "== access at $$corner, $$view slice"; \
+	    logs=$$(find build/slice/$$corner.$$view/spec/access -name run.log); \
+	    grep -hE "^($(ACCESS_FIGURES)) *=" $$logs /dev/null | grep . \
+	      || { echo "no access figures in build/slice/$$corner.$$view"; exit 1; }; \
+	  done; \
+	done
 
 # ============================================================================
 # Sign-off
@@ -46,7 +90,7 @@ slice datasheet:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: generated
+signoff: generated $(SLICE)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
