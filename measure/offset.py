@@ -48,10 +48,20 @@ def read_trials(path):
             raise OffsetError(f"{path}: trial row {number} has {len(fields)} fields, not 5")
         try:
             dv_mv, decision, probe_mv = float(fields[1]), float(fields[2]), float(fields[3])
+            resolved = float(fields[4])
         except ValueError:
             raise OffsetError(f"{path}: unreadable number in trial row {number}") from None
         if decision not in (0.0, 1.0):
             raise OffsetError(f"{path}: decision {fields[2]} in trial row {number} is not 0 or 1")
+        if resolved not in (0.0, 1.0):
+            raise OffsetError(f"{path}: resolved flag {fields[4]} in trial row {number} is not 0 or 1")
+
+        # A latch that has not resolved at the strobe gives a decision set by
+        # coupling and leftover charge, not by dv, so the trial is void.
+        if resolved != 1.0:
+            raise OffsetError(
+                f"{path}: the latch had not resolved at the strobe in trial row {number} "
+                f"(dv = {fields[1]} mV)")
         trials.append((dv_mv, int(decision), probe_mv))
 
     if len(trials) != planned:

@@ -84,6 +84,13 @@ def test_a_redrawn_probe_fails(tmp_path):
     assert "offset_mv =" not in result.stdout
 
 
+def test_an_unresolved_trial_fails(tmp_path):
+    result = run_module(case_folder(tmp_path, "offset_trials_unresolved.txt"))
+    assert result.returncode != 0
+    assert "not resolved" in result.stderr
+    assert "offset_mv =" not in result.stdout
+
+
 def test_probe_check_accepts_equal_probes():
     offset.check_probe(bisection(3.0))
 
