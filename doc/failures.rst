@@ -8,8 +8,9 @@ geomargin-sram design failures
 
 Each entry is one failure met in a simulation of this project: what was
 seen, in which run, its cause, and the fix or the reason there is none yet.
-Runs are named by the command that made them; all figures here are from
-the schematic with estimated wire loads.
+Runs are named by the command that made them. Figures are from the
+schematic with estimated wire loads unless an entry names the extracted
+slice.
 
 F1. Read energy over the limit at the typical corner
 =====================================================
@@ -164,3 +165,87 @@ Fix
    read_energy_pj from 3.944 to 3.936 (``make check`` in a clean clone at
    c8cd509). In that run every access, pattern and pattern_short run gave
    a figure.
+
+F5. False pattern errors with a long internal step
+===================================================
+
+Seen
+   ``signoff sim signoff/sram.toml pattern_short --corner ss --at vdd=1.5
+   --at temp=-40`` on a deck with ``.options interp`` and a largest
+   internal step of 0.5 ns (and of 1 ns): bit_errors = 10, where the deck
+   with a 0.1 ns step gave 0.
+
+Cause
+   With interp and a largest step above the output step, ngspice wrote 688
+   points where 840 were due and labelled them with consecutive grid times,
+   so every later waveform was shifted early (Q edges at 30.3, 39.1 and
+   56.0 ns in place of 35.8, 45.9 and 65.8 ns). Strobes by grid index and
+   by ``meas ... at=`` both read the wrong time. The circuit was not at
+   fault.
+
+Fix
+   The pattern decks keep the 0.5 ns largest step without interp, and
+   strobe Q and the end state of every storage node with ``meas tran ...
+   find ... at=T``, each preset and checked. bit_errors = 0 at tt, at ss
+   1.50 V -40 C and at ss 1.40 V 0 C, with pattern at 284 to 305 s of CPU
+   in place of 406 to 443 s.
+
+F6. A shared output header raised the sense offset
+===================================================
+
+Seen
+   ``signoff sim signoff/sram.toml offset --corner tt --samples 30``, with
+   one hvt SAEB header serving both output NOR gates of the sense
+   amplifier: offset sigma 6.45 to 6.64 mV, against 4.10 mV with a header
+   for each output.
+
+Cause
+   The shared header node ties the two output pull-up stacks together, so
+   the first output to rise pulls charge through the other stack's PMOS,
+   whose gate is a latch node. The outputs coupled back into the latch
+   while it resolved.
+
+Fix
+   Each output keeps its own hvt header (XMPO1 and XMPOB1).
+
+F7. A wider mux NMOS slowed the write
+======================================
+
+Seen
+   ``signoff sim signoff/sram.toml write_hold --corner sf``, with the
+   column mux NMOS widened from 1.0 to 1.5 um to speed the write:
+   t_high_ns went from 0.912 to 1.008, over the 1.0 ns of the row
+   write_completion.
+
+Cause
+   SEL1 to SEL3 still pulled up through two series hvt PMOS (WEB and the
+   decode), so the added gate load slowed the SEL rise by more than the
+   wider pass device gained.
+
+Fix
+   The mux stays at 1.0 um. Every SEL driver now takes the WE rail through
+   one hvt PMOS (finding R17 of the design review), which alone brought
+   t_high_ns at sf to 0.756.
+
+F8. First layouts of the slice
+==============================
+
+Seen
+   The first LVS of the drawn slice found 125 nets against the
+   schematic's 44, with every gate open. Once it matched, KLayout's rule
+   via2.5 and Magic's via2.4a flagged the stacked vias on the rails and
+   straps. The first ``signoff run signoff/sram_column.toml`` then left
+   sense_offset unmeasured, as sram_cell and sram_dout had no layout.
+
+Cause
+   Each generated device's origin had been computed without its width, so
+   the gate straps missed the gate pads. The 0.34 um metal2 pads left too
+   little enclosure round the via2 cut. The offset deck's bitline cells and
+   output latch were listed as cells, so signoff waited for their layouts.
+
+Fix
+   Device origins come from the width, the gate pad reach and half the
+   poly extent. The via2 pads are 0.40 um. The offset deck's bench cells
+   enter the slice's configuration as plain netlists under ``[spice]
+   include``.
+
