@@ -4,11 +4,10 @@
 
 .subckt sram_sense_amp DL DLB PCHB SAE WREN OUT OUTB VDD VSS
 
-* data line precharge and equalizer, sized to restore about 20 fF of
-* data line within the minimum low phase and no more, as PCHB switches
-* every cycle
-XMPDL  DL    PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMPDLB DLB   PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* data line precharge and equalizer, minimum, as PCHB switches every
+* cycle; they restore about 20 fF of data line within the 3.0 ns low phase
+XMPDL  DL    PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDLB DLB   PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMEDL  DL    PCHB  DLB   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Isolation is off while SAE or WREN is high. ISO is one gate later than
@@ -16,11 +15,12 @@ XMEDL  DL    PCHB  DLB   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=
 * The isolation PMOS pass the read differential, which stays near VDD;
 * 1 um lets SL, with less than half the data line's load, follow DL, and
 * ISO, which switches in every read, then drives 2 um of gate in all; its
-* NAND2 is near minimum for that load.
+* NAND2 is near minimum for that load. Its pull-ups idle off over a low
+* ISO, so hvt; its rise has two stages of slack to the tail.
 XMPWB  WRENB WREN  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNWB  WRENB WREN  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPI1  ISO   SAEB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPI2  ISO   WRENB VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPI1  ISO   SAEB  VDD   VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPI2  ISO   WRENB VDD   VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNI1  ISO   SAEB  NI    VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNI2  NI    WRENB VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIL   DL    ISO   SL    VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
@@ -40,31 +40,36 @@ XMNR   SLB   SL    TAIL  VSS sky130_fd_pr__nfet_01v8 W=4.00 L=0.25 ad=1.1600 as=
 * SAE inverter chain. ISO rises at the second stage and the tail turns on
 * at the fourth, so the isolation is off before the latch draws current.
 * Every stage switches in every read, so each is sized to its load alone:
-* SAEB drives about 4 um, the last stage the 1.5 um tail.
+* SAEB drives about 4.5 um, the last stage the 1.5 um tail. The SAED and
+* TAILEN pull-ups idle off over a low node and sit on the access path, so
+* they take L = 0.18 (about 1/40 of the off current) in place of hvt;
+* hvt here and on both output pull-ups cost 0.17 ns of access at ss,
+* -40 C, 1.50 V.
 XMPSE  SAEB   SAE    VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNSE  SAEB   SAE    VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPD1  SAED   SAEB   VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPD1  SAED   SAEB   VDD VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.18 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 XMND1  SAED   SAEB   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPD2  SAEDB  SAED   VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMND2  SAEDB  SAED   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPD3  TAILEN SAEDB  VDD VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMPD3  TAILEN SAEDB  VDD VDD sky130_fd_pr__pfet_01v8 W=1.20 L=0.18 ad=0.3480 as=0.3480 pd=2.98 ps=2.98
 XMND3  TAILEN SAEDB  VSS VSS sky130_fd_pr__nfet_01v8 W=0.50 L=0.15 ad=0.1450 as=0.1450 pd=1.58 ps=1.58
 
-* tail, off while idle; 1.5 um, as the access time has nanoseconds of
-* slack at the slow corners and the tail's gate switches in every read
+* tail, off while idle; 1.5 um, as the tail's gate switches in every read
 XMNT   TAIL   TAILEN VSS VSS sky130_fd_pr__nfet_01v8 W=1.50 L=0.15 ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 
 * Outputs are NOR2 of SAEB and the far latch node, so both stay low while
 * SAE is low. The narrow NMOS sets a low threshold, which the winning
-* node's common-mode dip does not reach. Pull-ups sized for the output
-* latch's 2.5 um input, not more, as one output switches every read.
-XMPO1  NO    SAEB  VDD   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
-XMPO2  OUT   SLB   NO    VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
-XMNO1  OUT   SAEB  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNO2  OUT   SLB   VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPOB1 NOB   SAEB  VDD   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
-XMPOB2 OUTB  SL    NOB   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
-XMNOB1 OUTB  SAEB  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNOB2 OUTB  SL    VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* node's common-mode dip does not reach. One SAEB header serves both, as
+* only one output rises in a read. The header is hvt, as it idles off over
+* a low output and turns on two stages before the latch resolves; the
+* pull-ups below it stay regular-Vt, on the access path, and leak only
+* what the header lets through. Sized for the output latch's 2.5 um input.
+XMPO1  NO    SAEB  VDD   VDD sky130_fd_pr__pfet_01v8_hvt W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMPO2  OUT   SLB   NO    VDD sky130_fd_pr__pfet_01v8     W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMNO1  OUT   SAEB  VSS   VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNO2  OUT   SLB   VSS   VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPOB2 OUTB  SL    NO    VDD sky130_fd_pr__pfet_01v8     W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMNOB1 OUTB  SAEB  VSS   VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNOB2 OUTB  SL    VSS   VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends sram_sense_amp
