@@ -59,16 +59,18 @@ XMNT   TAIL   TAILEN VSS VSS sky130_fd_pr__nfet_01v8 W=1.50 L=0.15 ad=0.4350 as=
 
 * Outputs are NOR2 of SAEB and the far latch node, so both stay low while
 * SAE is low. The narrow NMOS sets a low threshold, which the winning
-* node's common-mode dip does not reach. One SAEB header serves both, as
-* only one output rises in a read. The header is hvt, as it idles off over
-* a low output and turns on two stages before the latch resolves; the
-* pull-ups below it stay regular-Vt, on the access path, and leak only
-* what the header lets through. Sized for the output latch's 2.5 um input.
+* node's common-mode dip does not reach. Pull-ups sized for the output
+* latch's 2.5 um input. The SAEB headers idle off over a low output and
+* turn on two stages before the latch resolves, so they are hvt, and the
+* regular-Vt pull-ups below them leak only what a header lets through.
+* Keep one header per output: a shared one raised the offset sigma at tt
+* from 4.1 to 6.5 mV.
 XMPO1  NO    SAEB  VDD   VDD sky130_fd_pr__pfet_01v8_hvt W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 XMPO2  OUT   SLB   NO    VDD sky130_fd_pr__pfet_01v8     W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 XMNO1  OUT   SAEB  VSS   VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNO2  OUT   SLB   VSS   VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPOB2 OUTB  SL    NO    VDD sky130_fd_pr__pfet_01v8     W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMPOB1 NOB   SAEB  VDD   VDD sky130_fd_pr__pfet_01v8_hvt W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMPOB2 OUTB  SL    NOB   VDD sky130_fd_pr__pfet_01v8     W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 XMNOB1 OUTB  SAEB  VSS   VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNOB2 OUTB  SL    VSS   VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
