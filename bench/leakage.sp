@@ -10,6 +10,15 @@ leakage: idle supply current of the macro
 .include ../cells/sram_macro.spice
 .include ic/array_ic.inc
 
+* KLU in place of Sparse 1.3, as in the other macro benches
+.options klu
+
+* output latches start holding 0
+.ic v(xmacro.xdout0.state)=0 v(xmacro.xdout0.stateb)={vdd}
+.ic v(xmacro.xdout1.state)=0 v(xmacro.xdout1.stateb)={vdd}
+.ic v(xmacro.xdout2.state)=0 v(xmacro.xdout2.stateb)={vdd}
+.ic v(xmacro.xdout3.state)=0 v(xmacro.xdout3.stateb)={vdd}
+
 * supplies, the input buffers on their own
 vdd  vdd 0 {vdd}
 vio  vio 0 {vdd}
@@ -38,15 +47,23 @@ cload1 Q1 0 20f
 cload2 Q2 0 20f
 cload3 Q3 0 20f
 
-* The operating point is not trusted to settle every latch, so the current
-* is taken late in a transient that starts from the typed-out cell states.
+* The transient starts from the initial conditions (uic), with no operating
+* point, which took over 1,100 s of gmin stepping. Nodes between two off
+* devices start at 0 V and charge through leakage alone, so the current is
+* the mean over 190 to 200 ns; at 30 to 40 ns they still moved it by 0.15 uA.
+* A 1 ns step is no shortcut, as it left the integral with the wrong sign.
 .save v(vdd) i(vdd)
-.tran 100p 40n
+.tran 100p 200n uic
 
 .control
 run
-meas tran charge integ i(vdd) from=30n to=40n
-let idd_ua = -charge / 10e-9 * 1e6
-echo "idd_ua = $&idd_ua"
+let charge = 1e30
+meas tran charge integ i(vdd) from=190n to=200n
+if charge gt 1e29
+  echo "leakage: supply charge not measured, no figure"
+else
+  let idd_ua = -charge / 10e-9 * 1e6
+  echo "idd_ua = $&idd_ua"
+end
 .endc
 .end

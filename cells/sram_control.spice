@@ -2,87 +2,95 @@
 * sram_control.spice  Access sequencing of precharge, word lines and writes
 * ----------------------------------------------------------------------------
 
-.subckt sram_control CLK CSB WEB SAE RWL PCHB WLEN WREN READ OPEN VDD VSS
+.subckt sram_control CLK CSB WEB SAE SAEN RWL PCHB WLEN WREN READ OPEN VDD VSS
 
 * ============================================================================
 * Clock buffer and input complements
 * ============================================================================
 
 * fanout of about 3 per stage into the five gates on CK
+* Pull-ups that idle off over a low node and carry an access edge (CK, PD1,
+* PCHB, WLEN) take L = 0.18, which leaks about 1/40 of L = 0.15 and slows
+* the edge less than hvt; the others take hvt.
 XMPK1    CKB    CLK    VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.64   L=0.15   ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMNK1    CKB    CLK    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.84   L=0.15   ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPK2    CK     CKB    VDD    VDD  sky130_fd_pr__pfet_01v8      W=3.00  L=0.15  ad=0.8700 as=0.8700 pd=6.58 ps=6.58
+XMPK2    CK     CKB    VDD    VDD  sky130_fd_pr__pfet_01v8      W=2.50  L=0.18  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
 XMNK2    CK     CKB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 
-XMPCS    CSBB   CSB    VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPCS    CSBB   CSB    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNCS    CSBB   CSB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPWE    WEBB   WEB    VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPWE    WEBB   WEB    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNWE    WEBB   WEB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPSA    SAEB   SAE    VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNSA    SAEB   SAE    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ============================================================================
-* Precharge, PCHB = CK.CSBB + RWL + WREN
+* Precharge, PCHB = CK.CSBB + RWL + WREN + SAE
 * ============================================================================
 
-* AOI211, the CK and CSBB pull-down pair is the access edge
-* 3x pull-up for three in series
-XMPA1    PA1    CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
-XMPA2    PA1    CSBB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
-XMPA3    PA2    RWL    PA1    VDD  sky130_fd_pr__pfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
-XMPA4    PCHBB  WREN   PA2    VDD  sky130_fd_pr__pfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+* Precharge waits for SAE to fall, so that it never pulls on a latch node
+* whose tail is still on. The read path through SAE is two stages shorter
+* than the write path through RWL, so the latches open no later.
+* AOI2111, the CK and CSBB pull-down pair is the access edge
+* 4x pull-up for four in series
+XMPA1    PA1    CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPA2    PA1    CSBB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPA3    PA2    RWL    PA1    VDD  sky130_fd_pr__pfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPA5    PA3    SAE    PA2    VDD  sky130_fd_pr__pfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPA4    PCHBB  WREN   PA3    VDD  sky130_fd_pr__pfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMNA1    PCHBB  CK     NA1    VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 XMNA2    NA1    CSBB   VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 XMNA3    PCHBB  RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMNA4    PCHBB  WREN   VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMNA5    PCHBB  SAE    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* tapered driver for about 45 um of precharge gates (16 pairs, 4 sense
-* amplifiers and the replica) and 56 um of wire, fanout of about 3.5 per
-* stage, the rising edge sized for the access
-XMPP1    PD1    PCHBB  VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
-XMNP1    PD1    PCHBB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.75  L=0.15  ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMPP2    PD2    PD1    VDD    VDD  sky130_fd_pr__pfet_01v8      W=3.00  L=0.15  ad=0.8700 as=0.8700 pd=6.58 ps=6.58
+* tapered driver for about 39 um of precharge gates (16 pairs, 4 sense
+* amplifiers and the replica) and 56 um of wire; the rising edge is sized
+* for the access, the falling edge only for the 3.0 ns low phase
+XMPP1    PD1    PCHBB  VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.18  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
+XMNP1    PD1    PCHBB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.50  L=0.15  ad=0.1450 as=0.1450 pd=1.58 ps=1.58
+XMPP2    PD2    PD1    VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 XMNP2    PD2    PD1    VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.60  L=0.15  ad=0.4640 as=0.4640 pd=3.78 ps=3.78
-XMPP3    PCHB   PD2    VDD    VDD  sky130_fd_pr__pfet_01v8      W=9.00 L=0.15  ad=2.6100 as=2.6100 pd=18.58 ps=18.58
-XMNP3    PCHB   PD2    VSS    VSS  sky130_fd_pr__nfet_01v8      W=3.50  L=0.15  ad=1.0150 as=1.0150 pd=7.58 ps=7.58
+XMPP3    PCHB   PD2    VDD    VDD  sky130_fd_pr__pfet_01v8      W=9.00  L=0.18  ad=2.6100 as=2.6100 pd=18.58 ps=18.58
+XMNP3    PCHB   PD2    VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 
 * ============================================================================
-* Word-line enable, WLEN = CK.CSBB.PCHB.SAEB
+* Word-line enable, WLEN = CK.CSBB.PCHB.SAEN
 * ============================================================================
 
+* SAEN is the replica's trip gated by READ, active low, so in a read the
+* trip ends the word lines without waiting for SAE.
 * NAND4 with PCHB, the last arrival, nearest the output
-* 4x series pull-down; the SAEB and CK pull-ups are doubled because their
-* rise ends the word line, after SAE in a read (bitline swing is read
-* energy) and after CLK falls in a write (the low phase waits for it)
-XMPW1    WLENB  CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* 4x series pull-down; the CK pull-up is 1.5x, as its rise ends a write's
+* word line within the low phase. The SAEN pull-up stays small: the
+* bitlines swing fully within 0.3 ns of the word line at tt, so an earlier
+* end saves little.
+XMPW1    WLENB  CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XMPW2    WLENB  CSBB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPW3    WLENB  SAEB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMPW4    WLENB  PCHB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPW3    WLENB  SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPW4    WLENB  PCHB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNW4    WLENB  PCHB   NW3    VSS  sky130_fd_pr__nfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMNW3    NW3    SAEB   NW2    VSS  sky130_fd_pr__nfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNW3    NW3    SAEN   NW2    VSS  sky130_fd_pr__nfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMNW2    NW2    CSBB   NW1    VSS  sky130_fd_pr__nfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMNW1    NW1    CK     VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* driver for 8 NAND3 enable inputs (row and replica predecoders), the
-* column decoder and wire; regular-Vt pull-up because the rise is in the
-* access path, wide pull-down because the fall ends the word line
-XMPWD    WLEN   WLENB  VDD    VDD  sky130_fd_pr__pfet_01v8      W=6.00   L=0.15   ad=1.7400 as=1.7400 pd=12.58 ps=12.58
-XMNWD    WLEN   WLENB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=2.50   L=0.15   ad=0.7250 as=0.7250 pd=5.58 ps=5.58
+* driver for 5 predecoder NAND3 enable inputs (row and replica), 4 in the
+* column decoder and wire
+XMPWD    WLEN   WLENB  VDD    VDD  sky130_fd_pr__pfet_01v8      W=6.00  L=0.18  ad=1.7400 as=1.7400 pd=12.58 ps=12.58
+XMNWD    WLEN   WLENB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
 * ============================================================================
 * Write enable, WREN = CK.CSBB.PCHB.WEBB
 * ============================================================================
 
-* NAND4, 4x series pull-down, the CK pull-up doubled as its rise ends
-* the write within the low phase
-XMPR1    WRENB  CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* NAND4, 4x series pull-down, the CK pull-up 1.5x as its rise ends the
+* write within the low phase
+XMPR1    WRENB  CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPR2    WRENB  CSBB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPR3    WRENB  WEBB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPR4    WRENB  PCHB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNR4    WRENB  PCHB   NR3    VSS  sky130_fd_pr__nfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMNR3    NR3    WEBB   NR2    VSS  sky130_fd_pr__nfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMNR2    NR2    CSBB   NR1    VSS  sky130_fd_pr__nfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMNR1    NR1    CK     VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPR4    WRENB  PCHB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNR4    WRENB  PCHB   NR3    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNR3    NR3    WEBB   NR2    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNR2    NR2    CSBB   NR1    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNR1    NR1    CK     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * driver for 4 write drivers and 4 sense-amplifier isolations
 * the fall is sized too, because WREN holds precharge off
@@ -93,34 +101,34 @@ XMNRD    WREN   WRENB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  
 * Read flag, READ = CK.CSBB.WEB
 * ============================================================================
 
-XMPD1    READB  CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPD2    READB  CSBB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPD3    READB  WEB    VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMND3    READB  WEB    ND2    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
-XMND2    ND2    CSBB   ND1    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
-XMND1    ND1    CK     VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
-XMPDD    READ   READB  VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
-XMNDD    READ   READB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.50  L=0.15  ad=0.1450 as=0.1450 pd=1.58 ps=1.58
+XMPD1    READB  CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPD2    READB  CSBB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPD3    READB  WEB    VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMND3    READB  WEB    ND2    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMND2    ND2    CSBB   ND1    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMND1    ND1    CK     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPDD    READ   READB  VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMNDD    READ   READB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ============================================================================
 * Latch open, OPEN = not CK and PCHBB
 * ============================================================================
 
-* The latches may open once the word lines and WREN are off, which is
+* The latches may open once the word lines, WREN and SAE are off, which is
 * when the precharge AOI switches (PCHBB high, PD1 low). PD1 is taken
 * rather than PCHB, two stages and about 0.3 ns earlier at ss, 1.50 V,
 * which the minimum clock low phase needs.
 * NOR2, 2x series pull-up, PD1 the last arrival nearest the output
-XMPO1    OPO    CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMPO2    OPN    PD1    OPO    VDD  sky130_fd_pr__pfet_01v8      W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPO1    OPO    CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XMPO2    OPN    PD1    OPO    VDD  sky130_fd_pr__pfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XMNO1    OPN    CK     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNO2    OPN    PD1    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * buffer for 12 latch inputs, the OPB fall (OPEN rise) doubled as it
 * opens the latches
-XMPO3    OPB    OPN    VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPO3    OPB    OPN    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNO3    OPB    OPN    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPO4    OPEN   OPB    VDD    VDD  sky130_fd_pr__pfet_01v8      W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
-XMNO4    OPEN   OPB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.25  L=0.15  ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMPO4    OPEN   OPB    VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
+XMNO4    OPEN   OPB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.75  L=0.15  ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 .ends sram_control

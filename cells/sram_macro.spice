@@ -19,8 +19,8 @@ xlatch_d2   D2  CLK OPEN d2_l VDD VSS sram_latch
 xlatch_d3   D3  CLK OPEN d3_l VDD VSS sram_latch
 
 * control and replica timing
-xcontrol CLK csb_l web_l SAE RWL PCHB WLEN WREN READ OPEN VDD VSS sram_control
-xreplica WLEN PCHB READ SAE RWL VDD VSS sram_replica
+xcontrol CLK csb_l web_l SAE SAEN RWL PCHB WLEN WREN READ OPEN VDD VSS sram_control
+xreplica WLEN PCHB READ SAE SAEN RWL VDD VSS sram_replica
 
 * decoders
 xrow_decoder a2_l a3_l a4_l a5_l WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS sram_row_decoder

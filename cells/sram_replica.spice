@@ -2,17 +2,28 @@
 * sram_replica.spice  Replica word line, replica bitline and SAE driver
 * ----------------------------------------------------------------------------
 
-.subckt sram_replica WLEN PCHB READ SAE RWL VDD VSS
+.subckt sram_replica WLEN PCHB READ SAE SAEN RWL VDD VSS
 
 * ============================================================================
 * Replica word line
 * ============================================================================
 
-* predecoder copy, output P0 selected for good by both address inputs low
-xpredecode VSS VSS WLEN RP RPN1 RPN2 RPN3 VDD VSS sram_predecoder
+* Copy of the selected predecoder gate and its P line driver, with both
+* address inputs high as in a selected gate. The three unselected gates are
+* left out, as they would only load WLEN and leak.
+XMPNA    RN     VDD    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPNB    RN     VDD    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPNE    RN     WLEN   VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNNE    RN     WLEN   RSE    VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMNNB    RSE    VDD    RSA    VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMNNA    RSA    VDD    VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMPP     RP     RN     VDD    VDD  sky130_fd_pr__pfet_01v8      W=3.00  L=0.18  ad=0.8700 as=0.8700 pd=6.58 ps=6.58
+XMNP     RP     RN     VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
 * final gate copy, and three idle final gates to load RP like a P line
-xwl_driver  RP VDD RWL  VDD VSS sram_wl_driver
+* The copy's second input is SAEN, so in a read RWL falls two stages after
+* the trip and RBL stops there; in writes and idle cycles SAEN is high.
+xwl_driver  RP SAEN RWL VDD VSS sram_wl_driver
 xwl_idle1   RP VSS RWLN1 VDD VSS sram_wl_driver
 xwl_idle2   RP VSS RWLN2 VDD VSS sram_wl_driver
 xwl_idle3   RP VSS RWLN3 VDD VSS sram_wl_driver
@@ -93,22 +104,25 @@ cwire_rdlb RDLB VSS 2.1f
 * Sense enable
 * ============================================================================
 
-* detector, trips near VDD/2
-XMPT     TRIP   RBL    VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* detector, trips near VDD/2; the pull-up idles off over a low TRIP and
+* is on the access path, so L = 0.18 for its leakage
+XMPT     TRIP   RBL    VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.00  L=0.18  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 XMNT     TRIP   RBL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * NAND2 gate by READ, 2x series pull-down
 XMPG     SAEN   TRIP   VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
-XMPR     SAEN   READ   VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
+XMPR     SAEN   READ   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNG     SAEN   TRIP   SG     VSS  sky130_fd_pr__nfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 XMNR     SG     READ   VSS    VSS  sky130_fd_pr__nfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 
-* driver for 4 sense-amplifier enables, the control and 56 um
-* wide regular-Vt pull-up because the rise starts the sense
-XMPS     SAE    SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=8.00   L=0.15   ad=2.3200 as=2.3200 pd=16.58 ps=16.58
-XMNS     SAE    SAEN   VSS    VSS  sky130_fd_pr__nfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+* driver for 4 sense-amplifier enables and 56 um; L = 0.18 pull-up, as it
+* idles off over a low SAE and its rise starts the sense
+XMPS     SAE    SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=3.00  L=0.18  ad=0.8700 as=0.8700 pd=6.58 ps=6.58
+XMNS     SAE    SAEN   VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 
-* estimated wire load, 56 um of SAE line at 0.15 fF/um
-cwire_sae SAE VSS 8.4f
+* estimated wire loads, 56 um each of the SAE line and of the SAEN line to
+* the control at 0.15 fF/um
+cwire_sae  SAE  VSS 8.4f
+cwire_saen SAEN VSS 8.4f
 
 .ends sram_replica

@@ -213,10 +213,11 @@ cload1 Q1 0 20f
 cload2 Q2 0 20f
 cload3 Q3 0 20f"""
 
-# Idle current is the mean over the last 10 ns of a 40 ns run, as in the
-# leakage bench, after every node has settled from the initial conditions.
-IDLE_FROM = 30.0
-IDLE_TO = 40.0
+# Idle current is the mean over the last 10 ns of a 200 ns run, as in the
+# leakage bench. Nodes between two off devices start at 0 V and charge
+# through leakage alone; at 40 ns they still moved the total by 0.15 uA.
+IDLE_FROM = 190.0
+IDLE_TO = 200.0
 
 
 def idle_deck():
