@@ -22,7 +22,9 @@ XMNP     RP     RN     VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  
 
 * final gate copy, and three idle final gates to load RP like a P line
 * The copy's second input is SAEN, so in a read RWL falls two stages after
-* the trip and RBL stops there; in writes and idle cycles SAEN is high.
+* the trip rather than at the end of the row decoder's path; in writes and
+* idle cycles SAEN is high. Four active cells still take RBL to ground in
+* those two stages.
 xwl_driver  RP SAEN RWL VDD VSS sram_wl_driver
 xwl_idle1   RP VSS RWLN1 VDD VSS sram_wl_driver
 xwl_idle2   RP VSS RWLN2 VDD VSS sram_wl_driver
@@ -115,8 +117,9 @@ XMPR     SAEN   READ   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  
 XMNG     SAEN   TRIP   SG     VSS  sky130_fd_pr__nfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 XMNR     SG     READ   VSS    VSS  sky130_fd_pr__nfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 
-* driver for 4 sense-amplifier enables and 56 um; L = 0.18 pull-up, as it
-* idles off over a low SAE and its rise starts the sense
+* driver for 4 sense-amplifier enables, the control's precharge gate and
+* 56 um; L = 0.18 pull-up, as it idles off over a low SAE and its rise
+* starts the sense
 XMPS     SAE    SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=3.00  L=0.18  ad=0.8700 as=0.8700 pd=6.58 ps=6.58
 XMNS     SAE    SAEN   VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 
