@@ -9,8 +9,11 @@
 * PMOS whose source is the write rail WE, the complement of WEB, with a WEB
 * pull-down that holds SEL low in reads. No SEL pull-up has a series
 * device, so no node of a SEL driver is left between two off devices.
+* SELB is a NAND2 of the decode and SAEN, so in a read the mux turns off
+* at the replica trip and the data line stops following its bitline, which
+* saves data-line swing; in writes SAEN stays high.
 
-.subckt sram_col_decoder A1 A0 EN WEB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VDD VSS
+.subckt sram_col_decoder A1 A0 EN WEB SAEN SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VDD VSS
 
 * write rail, static through the cycle, the pull-up supply of one SEL
 * driver at a time; wide, as it sits in series with the SEL pull-up, and
@@ -37,11 +40,13 @@ XMNN0A   S0A    A1B    VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  
 XMPS0    SEL0   N0     WE     VDD  sky130_fd_pr__pfet_01v8_hvt  W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
 XMNS0    SEL0   N0     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNW0    SEL0   WEB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* SELB through a minimum stage, driver for 8 mux PMOS gates and 56 um
+* SELB through a minimum stage and a NAND2 with SAEN, for 8 mux PMOS gates
+* and 56 um
 XMPM0    M0     N0     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNM0    M0     N0     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMPT0    SELB0  M0     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
-XMNT0    SELB0  M0     VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMPU0    SELB0  SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMNT0    SELB0  M0     NF     VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
 * select 1
 XMPN1A   N1     A1B    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -56,7 +61,8 @@ XMNW1    SEL1   WEB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  
 XMPM1    M1     N1     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNM1    M1     N1     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMPT1    SELB1  M1     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
-XMNT1    SELB1  M1     VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMPU1    SELB1  SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMNT1    SELB1  M1     NF     VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
 * select 2
 XMPN2A   N2     A1     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -71,7 +77,8 @@ XMNW2    SEL2   WEB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  
 XMPM2    M2     N2     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNM2    M2     N2     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMPT2    SELB2  M2     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
-XMNT2    SELB2  M2     VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMPU2    SELB2  SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMNT2    SELB2  M2     NF     VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
 * select 3
 XMPN3A   N3     A1     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -86,7 +93,11 @@ XMNW3    SEL3   WEB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  
 XMPM3    M3     N3     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNM3    M3     N3     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMPT3    SELB3  M3     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
-XMNT3    SELB3  M3     VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMPU3    SELB3  SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMNT3    SELB3  M3     NF     VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+
+* SELB footer, shared as one SELB is low at a time
+XMNF     NF     SAEN   VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 
 * estimated wire loads, 56 um of select line each at 0.15 fF/um
 cwire_sel0  SEL0  VSS 8.4f

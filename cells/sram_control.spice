@@ -47,9 +47,9 @@ XMNA5    PCHBB  SAE    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  
 * for the access, the falling edge only for the 3.0 ns low phase
 XMPP1    PD1    PCHBB  VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.18  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 XMNP1    PD1    PCHBB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.50  L=0.15  ad=0.1450 as=0.1450 pd=1.58 ps=1.58
-XMPP2    PD2    PD1    VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
-XMNP2    PD2    PD1    VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.60  L=0.15  ad=0.4640 as=0.4640 pd=3.78 ps=3.78
-XMPP3    PCHB   PD2    VDD    VDD  sky130_fd_pr__pfet_01v8      W=9.00  L=0.18  ad=2.6100 as=2.6100 pd=18.58 ps=18.58
+XMPP2    PD2    PD1    VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.20  L=0.15  ad=0.3480 as=0.3480 pd=2.98 ps=2.98
+XMNP2    PD2    PD1    VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.30  L=0.15  ad=0.3770 as=0.3770 pd=3.18 ps=3.18
+XMPP3    PCHB   PD2    VDD    VDD  sky130_fd_pr__pfet_01v8      W=7.50  L=0.18  ad=2.1750 as=2.1750 pd=15.58 ps=15.58
 XMNP3    PCHB   PD2    VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 
 * ============================================================================
