@@ -22,6 +22,8 @@ all: generated
 generated:
 	$(PYTHON) tools/gen_array.py
 	$(PYTHON) tools/gen_benches.py
+	$(PYTHON) tools/gen_write_hold.py
+	$(PYTHON) tools/supply_split.py
 
 # ============================================================================
 # Simulation while designing

@@ -99,14 +99,7 @@ XMNT3    SELB3  M3     NF     VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  
 * SELB footer, shared as one SELB is low at a time
 XMNF     NF     SAEN   VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 
-* estimated wire loads, 56 um of select line each at 0.15 fF/um
-cwire_sel0  SEL0  VSS 8.4f
-cwire_sel1  SEL1  VSS 8.4f
-cwire_sel2  SEL2  VSS 8.4f
-cwire_sel3  SEL3  VSS 8.4f
-cwire_selb0 SELB0 VSS 8.4f
-cwire_selb1 SELB1 VSS 8.4f
-cwire_selb2 SELB2 VSS 8.4f
-cwire_selb3 SELB3 VSS 8.4f
+* The select lines carry no estimated wire load: their whole 56 um runs
+* through the four drawn column slices, whose extracted netlists hold it.
 
 .ends sram_col_decoder

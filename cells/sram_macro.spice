@@ -45,8 +45,8 @@ xdout1 OUT1 OUTB1 Q1 VDD VSS sram_dout
 xdout2 OUT2 OUTB2 Q2 VDD VSS sram_dout
 xdout3 OUT3 OUTB3 Q3 VDD VSS sram_dout
 
-* estimated wire loads, 0.15 fF/um across the 56 um macro width
-cwire_pchb  PCHB  VSS 8.4f
-cwire_wren  WREN  VSS 8.4f
+* PCHB, WREN, SAE, SEL and SELB carry no estimated wire load here: they
+* cross the macro's 56 um width inside the four drawn column slices, whose
+* extracted netlists hold that wiring.
 
 .ends sram_macro

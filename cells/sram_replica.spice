@@ -123,9 +123,8 @@ XMNR     SG     READ   VSS    VSS  sky130_fd_pr__nfet_01v8      W=2.00  L=0.15  
 XMPS     SAE    SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=3.00  L=0.18  ad=0.8700 as=0.8700 pd=6.58 ps=6.58
 XMNS     SAE    SAEN   VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 
-* estimated wire loads, 56 um each of the SAE line and of the SAEN line to
-* the control at 0.15 fF/um
-cwire_sae  SAE  VSS 8.4f
+* estimated wire load, 56 um of the SAEN line to the control at 0.15 fF/um;
+* the SAE line's 56 um lies in the drawn column slices
 cwire_saen SAEN VSS 8.4f
 
 .ends sram_replica
