@@ -144,3 +144,101 @@ shortest simulation that would show it.
        at ss, 1.50 V, -40 C gave 14 bit errors; after it, 2.5 ns gave none
        (Design failures, F2). The minimum high phase, 4.5 ns, is the one
        the access bench runs at.
+
+3. Findings of the review of the first cut
+==========================================
+
+The first cut's netlists and waveforms were read as at a design review, and
+the revised plan was read again with the first-cut cells. Each finding was
+checked against a run or the cells before the fix was taken. The findings
+and the runs that cover them are given in the table below. All figures are
+from the schematic with estimated wire loads unless the entry names the
+extracted slice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - Read energy 3.94 pJ at tt, 1.80 V, against a 4.0 pJ limit that also
+       counts the slice's wiring. The word line stays on about 0.64 ns at
+       tt and every bitline of the row reaches 0 V.
+     - high
+     - The replica trip, gated by the read flag (SAEN), enters the WLEN
+       gate in place of SAEB and ends the replica word line. Precharge
+       waits for SAE to fall (PCHB = CK.CSBB + RWL + WREN + SAE), which
+       removed a fight between precharge and the sense amplifiers' tail.
+       The column mux closes at the trip, so the data lines stop with it.
+       The control, input latches, replica and sense amplifiers were
+       resized for energy.
+     - ``signoff sim signoff/sram.toml split_read --corner tt``: 3.936 to
+       3.456 pJ on the schematic (target 3.4 pJ, missed by 0.056 pJ; the
+       bitlines are a floor of 0.85 pJ). The word line did not get
+       shorter at tt (Design failures, F14). Read energy with the
+       extracted slice is in section 4 of the README.
+   * - R12
+     - Leakage 6.14 uA at ff, 1.95 V, 85 C, put down to the cells. One
+       sram_cell leaks 57 pA there. The current came from regular-Vt
+       minimum-length periphery PMOS that idle off with their drain low.
+     - medium
+     - Idle-off pull-ups off the access path take pfet_01v8_hvt. Those on
+       the access path take regular-Vt at L = 0.18 um, because hvt there
+       cost 0.17 ns at ss in the sense amplifier alone. The leakage bench
+       starts from its initial conditions.
+     - ``signoff sim signoff/sram.toml split_idle --corner ff --at
+       vdd=1.95 --at temp=85``: 6.18 uA before, with latches 2.05,
+       replica 1.03, row decoder 1.02, control 0.84, Q drivers 0.67 and
+       sense amplifiers 0.62 uA; 0.026 uA after. Access at ss, 1.50 V,
+       -40 C 2.933 ns (at most 3.0 ns); pattern_short_low 0 bit errors at
+       ss and fs, -40 C and 85 C.
+   * - R13
+     - In a write the data line that is not pulled low floated. At sf,
+       -40 C, 1.50 V the new high node took 2.035 ns after the word line
+       rose to reach 0.9 VDD.
+     - medium
+     - A 2.0 um PMOS holds that line at VDD, gated by NAND2(WREN, data).
+       It turns on with the pull-down and is off before precharge.
+     - Row write_completion (project's own, at most 1.0 ns at sf and fs):
+       0.795 ns at sf and 0.654 ns at fs on the schematic slice.
+   * - R14
+     - The first cut's sign-off run took 469 CPU-minutes, about 4 hours
+       on a 2-core machine, against CI's 120 minutes.
+     - high
+     - KLU in every macro deck, a 0.5 ns largest step in the pattern decks
+       with strobes by measured time, seven offset trials, the leakage
+       bench from its initial conditions, and circuit faults on rows of
+       one run. .ci/run prints wall and CPU time.
+     - CPU per bench in doc/cpu.rst; the whole CI run's CPU time, printed
+       by .ci/run, in the README.
+   * - R15
+     - With a drawn slice a clean clone had no GDS, and the parents'
+       estimated lines across the slices (PCHB, SAE, WREN, SEL, SELB)
+       would be counted twice.
+     - high
+     - The sign-off target draws the slice first. The parents' estimates
+       of those lines are gone, as the four drawn slices carry their whole
+       56 um. The slice has its own configuration of kind analog with the
+       locked sense offset row.
+     - ``signoff run signoff/sram_column.toml``: DRC, LVS, extraction, the
+       layout fault and sense_offset at tt, ss and ff
+   * - R16
+     - The flow's constraints and the model's parameters had no source
+       that rows hold.
+     - high
+     - One block-run script for the model and BIST benches, and SDC bounds
+       from rows.
+     - not built yet: the model, BIST and flow benches (signoff/pending)
+   * - R17
+     - SEL1 to SEL3 pulled up through two series hvt PMOS, so a node sat
+       between two off devices in every read.
+     - low
+     - Every SEL driver takes its pull-up source from the WE rail through
+       one hvt PMOS.
+     - pattern at tt, 0 bit errors; pattern_short_low; write_completion
+       (0.912 to 0.756 ns at sf from this change alone)
+

@@ -249,3 +249,122 @@ Fix
    enter the slice's configuration as plain netlists under ``[spice]
    include``.
 
+F9. hvt on the sense path slowed the access
+============================================
+
+Seen
+   ``signoff sim signoff/sram.toml access --corner ss --at vdd=1.5 --at
+   temp=-40`` with the sense amplifier's SAED, TAILEN and ISO pull-ups on
+   pfet_01v8_hvt: t_access_ns went from 2.590 to 2.764.
+
+Cause
+   Three hvt rising edges in series on the path from SAE to the latch
+   tail, each about 1.4 times slower at ss, -40 C.
+
+Fix
+   The SAED and TAILEN pull-ups stay regular-Vt at L = 0.18 um, which
+   leaks about 1.4 nA a um at ff, 1.95 V, 85 C against 53 nA at L = 0.15
+   um. Only the output headers, which turn on two stages before the latch
+   resolves, are hvt. Same run: 2.624 ns.
+
+F10. Longer pull-ups pushed read energy over the limit
+=======================================================
+
+Seen
+   ``signoff sim signoff/sram.toml access --corner tt`` with every
+   periphery pull-up on the access path at L = 0.18 um and widened by 1.2
+   times: read_energy_pj = 4.059 and, at ss, 1.50 V, -40 C, t_access_ns =
+   2.984.
+
+Cause
+   1.44 times the gate area on nodes that switch in every read, with the
+   new SAEN line and its loads.
+
+Fix
+   Widths kept or cut, hvt where speed does not matter, the word-line
+   turn-off devices shrunk. Same runs: 3.635 pJ and 2.867 ns.
+
+F11. Precharge fought the sense amplifiers' tail
+=================================================
+
+Seen
+   ``signoff sim signoff/sram.toml split_read --corner tt``: PCHB fell,
+   turning precharge on, 0.17 ns before TAILEN fell at the end of a read,
+   and the sense amplifiers took 0.848 pJ. The first cut had the same
+   overlap.
+
+Cause
+   PCHB followed CLK through the precharge gate while SAE, and the tail
+   after it, fell later through the replica and the enable chain.
+
+Fix
+   SAE enters the precharge gate (PCHB = CK.CSBB + RWL + WREN + SAE).
+   Sense amplifiers 0.714 pJ, total 3.646 to 3.503 pJ, and pattern_short
+   still gave 0 bit errors.
+
+F12. The input latches opened too late
+=======================================
+
+Seen
+   ``signoff sim signoff/sram.toml pattern_short --corner ss`` with the
+   OPEN buffer shrunk for energy: 6 bit errors at -40 C.
+
+Cause
+   OPEN rose too late in the 3.0 ns low phase, as in F2.
+
+Fix
+   The OPEN buffer keeps its size. Same run: 0 bit errors.
+
+F13. The leakage transient had not settled
+===========================================
+
+Seen
+   ``signoff sim signoff/sram.toml split_idle --corner ff --at vdd=1.95
+   --at temp=85`` integrated over 30 to 40 ns: 0.20 uA in all, with the
+   input latches at -137 nA.
+
+Cause
+   With uic, nodes between two off devices start at 0 V and charge
+   through leakage alone, so the supply current still falls at 40 ns.
+
+Fix
+   The leakage bench runs to 200 ns and integrates over 190 to 200 ns.
+   The total still falls slowly there (0.044 uA at 150 ns, 0.014 to 0.028
+   uA at 190 ns), so the figure below 0.2 uA is an upper bound of the
+   settled current's order, not a precise value, and single blocks read
+   either sign.
+
+F14. Ending the word line at the trip did not shorten it at tt
+===============================================================
+
+Seen
+   ``signoff sim signoff/sram.toml access --corner tt``: with the trip
+   ending WLEN directly, the far word line was on from 0.944 to 1.588 ns
+   after the clock edge, against 0.878 to 1.505 ns before.
+
+Cause
+   Trip to SAEN 0.13 ns, SAEN to WLEN 0.17 ns, WLEN to the far word line's
+   fall 0.27 ns, while a cell takes every bitline of the row to 0 V within
+   about 0.3 ns at tt.
+
+Fix
+   None in the word line. The savings of R11 came from the other blocks,
+   and the bitlines stay a floor of 0.85 pJ.
+
+F15. A narrower mux PMOS cut the differential
+==============================================
+
+Seen
+   ``signoff sim signoff/sram.toml access`` at tt and at ss, 1.50 V, -40 C
+   with the mux PMOS at 0.64 um in place of 1.0 um: read energy fell by
+   only 4 fJ, while bl_diff_mv fell from 457 to 387 at tt and from 312 to
+   258 at ss, and write_completion at sf rose from 0.912 to 0.943 ns.
+
+Cause
+   The data line's share of the read energy is small next to the
+   bitlines', and the narrower PMOS lets the data line follow the bitline
+   more slowly.
+
+Fix
+   The mux PMOS stays at 1.0 um.
+
