@@ -16,6 +16,12 @@ PROBE_TOLERANCE_MV = 1e-3
 # limit on offset sigma. Seven trials over +-64 mV leave exactly 1 mV.
 MAX_BRACKET_MV = 1.0
 
+# A latch given an input within a few millivolts of its flip point may
+# still be regenerating at the strobe, and its sign then is its decision.
+# Farther out it must have resolved, or the decision is set by coupling and
+# leftover charge rather than by dv.
+RESOLVE_WINDOW_MV = 4.0
+
 
 class OffsetError(Exception):
     pass
@@ -26,7 +32,7 @@ class OffsetError(Exception):
 # ============================================================================
 
 def read_trials(path):
-    """Rows of (dv_mv, decision, probe_mv) from the bench's trial file."""
+    """Rows of (dv_mv, decision, probe_mv, resolved) from the bench's trial file."""
     if not os.path.isfile(path):
         raise OffsetError(f"{path}: no such file")
     with open(path) as handle:
@@ -55,14 +61,7 @@ def read_trials(path):
             raise OffsetError(f"{path}: decision {fields[2]} in trial row {number} is not 0 or 1")
         if resolved not in (0.0, 1.0):
             raise OffsetError(f"{path}: resolved flag {fields[4]} in trial row {number} is not 0 or 1")
-
-        # A latch that has not resolved at the strobe gives a decision set by
-        # coupling and leftover charge, not by dv, so the trial is void.
-        if resolved != 1.0:
-            raise OffsetError(
-                f"{path}: the latch had not resolved at the strobe in trial row {number} "
-                f"(dv = {fields[1]} mV)")
-        trials.append((dv_mv, int(decision), probe_mv))
+        trials.append((dv_mv, int(decision), probe_mv, int(resolved)))
 
     if len(trials) != planned:
         raise OffsetError(f"{path}: {len(trials)} trials recorded, {planned} planned")
@@ -78,7 +77,8 @@ def read_trials(path):
 def check_probe(trials):
     """Fail when the mismatch probe differs between trials of one run."""
     reference = trials[0][2]
-    for dv_mv, _, probe_mv in trials:
+    for trial in trials:
+        dv_mv, probe_mv = trial[0], trial[2]
         if abs(probe_mv - reference) > PROBE_TOLERANCE_MV:
             raise OffsetError(
                 f"mismatch probe changed between trials ({reference} mV, then {probe_mv} mV "
@@ -87,8 +87,8 @@ def check_probe(trials):
 
 def flip_point(trials):
     """Signed offset in mV, midway between the highest 0 and the lowest 1."""
-    zeros = [dv for dv, decision, _ in trials if decision == 0]
-    ones = [dv for dv, decision, _ in trials if decision == 1]
+    zeros = [trial[0] for trial in trials if trial[1] == 0]
+    ones = [trial[0] for trial in trials if trial[1] == 1]
     if not zeros or not ones:
         raise OffsetError("every trial read the same value, so the flip point is outside the search")
     highest_zero = max(zeros)
@@ -102,10 +102,22 @@ def flip_point(trials):
     return (highest_zero + lowest_one) / 2
 
 
+def check_resolved(trials, flip_mv):
+    """Fail when a trial outside the window round the flip point had not resolved."""
+    for trial in trials:
+        dv_mv, resolved = trial[0], trial[3]
+        if not resolved and abs(dv_mv - flip_mv) >= RESOLVE_WINDOW_MV:
+            raise OffsetError(
+                f"the latch had not resolved at the strobe with dv = {dv_mv} mV, "
+                f"{abs(dv_mv - flip_mv):.2f} mV from its flip point at {flip_mv} mV")
+
+
 def offset_mv(folder):
     trials = read_trials(os.path.join(folder, TRIALS_FILE))
     check_probe(trials)
-    return flip_point(trials)
+    flip_mv = flip_point(trials)
+    check_resolved(trials, flip_mv)
+    return flip_mv
 
 
 # ============================================================================

@@ -84,11 +84,29 @@ def test_a_redrawn_probe_fails(tmp_path):
     assert "offset_mv =" not in result.stdout
 
 
-def test_an_unresolved_trial_fails(tmp_path):
+def test_an_unresolved_trial_far_from_the_flip_fails(tmp_path):
     result = run_module(case_folder(tmp_path, "offset_trials_unresolved.txt"))
     assert result.returncode != 0
     assert "not resolved" in result.stderr
     assert "offset_mv =" not in result.stdout
+
+
+def test_unresolved_trials_next_to_the_flip_are_kept(tmp_path):
+    result = run_module(case_folder(tmp_path, "offset_trials_unresolved_near.txt"))
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split(" = ")[1]) == pytest.approx(7.3, abs=0.13)
+
+
+@pytest.mark.parametrize("dv_mv, flip_mv, fails", [
+    (3.0, 0.0, False), (-3.0, 0.0, False), (4.5, 0.0, True), (-4.5, 0.0, True),
+    (-32.0, 7.3, True), (10.0, 7.3, False)])
+def test_the_resolve_window_is_centred_on_the_flip(dv_mv, flip_mv, fails):
+    trials = [(0.0, 0, 1.0, 1), (dv_mv, 1, 1.0, 0)]
+    if fails:
+        with pytest.raises(OffsetError, match="not resolved"):
+            offset.check_resolved(trials, flip_mv)
+    else:
+        offset.check_resolved(trials, flip_mv)
 
 
 def test_probe_check_accepts_equal_probes():
