@@ -13,23 +13,27 @@ XMEDL  DL    PCHB  DLB   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=
 * Isolation is off while SAE or WREN is high. ISO is one gate later than
 * SAE and ahead of the tail, so the latch draws no current through it.
 * The isolation PMOS pass the read differential, which stays near VDD;
-* 1 um lets SL, with less than half the data line's load, follow DL, and
-* ISO, which switches in every read, then drives 2 um of gate in all; its
-* NAND2 is near minimum for that load. Its pull-ups idle off over a low
-* ISO, so hvt; its rise has two stages of slack to the tail.
+* 1 um lets SL, with less than half the data line's load, follow DL.
+* ISO carries about 6 fF of drawn wire besides the 2 um of gate, so the
+* SAEB pull-up is 2 um at L = 0.18, which idles off over a low ISO at
+* about 1/40 of the minimum-length leakage and still rises two stages
+* ahead of the tail. The WRENB pull-up acts in writes alone and stays hvt.
 XMPWB  WRENB WREN  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNWB  WRENB WREN  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPI1  ISO   SAEB  VDD   VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPI1  ISO   SAEB  VDD   VDD sky130_fd_pr__pfet_01v8 W=2.00 L=0.18 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 XMPI2  ISO   WRENB VDD   VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNI1  ISO   SAEB  NI    VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNI2  NI    WRENB VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNI1  ISO   SAEB  NI    VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNI2  NI    WRENB VSS   VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIL   DL    ISO   SL    VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 XMIR   DLB   ISO   SLB   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
-* latch node precharge and equalizer, minimum for about 10 fF a node
-XMPSL  SL    PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPSLB SLB   PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMESL  SL    PCHB  SLB   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Latch node precharge and equalizer. Each node carries about 15 fF of
+* drawn wire, and 1 um restores it from the first firing's split within
+* the precharge at ss, -40 C; at minimum width the split left at the next
+* firing biased the decision.
+XMPSL  SL    PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMPSLB SLB   PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMESL  SL    PCHB  SLB   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
 * Latch pairs of 1 um^2 each hold the offset sigma near 8 mV.
 XMPL   SL    SLB   VDD   VDD sky130_fd_pr__pfet_01v8 W=2.00 L=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
@@ -39,38 +43,38 @@ XMNR   SLB   SL    TAIL  VSS sky130_fd_pr__nfet_01v8 W=4.00 L=0.25 ad=1.1600 as=
 
 * SAE inverter chain. ISO rises at the second stage and the tail turns on
 * at the fourth, so the isolation is off before the latch draws current.
-* Every stage switches in every read, so each is sized to its load alone:
-* SAEB drives about 4.5 um, the last stage the 1.5 um tail. The SAED and
-* TAILEN pull-ups idle off over a low node and sit on the access path, so
-* they take L = 0.18 (about 1/40 of the off current) in place of hvt;
-* hvt here and on both output pull-ups cost 0.17 ns of access at ss,
-* -40 C, 1.50 V.
-XMPSE  SAEB   SAE    VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNSE  SAEB   SAE    VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPD1  SAED   SAEB   VDD VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.18 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
-XMND1  SAED   SAEB   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPD2  SAEDB  SAED   VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMND2  SAEDB  SAED   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPD3  TAILEN SAEDB  VDD VDD sky130_fd_pr__pfet_01v8 W=1.20 L=0.18 ad=0.3480 as=0.3480 pd=2.98 ps=2.98
-XMND3  TAILEN SAEDB  VSS VSS sky130_fd_pr__nfet_01v8 W=0.50 L=0.15 ad=0.1450 as=0.1450 pd=1.58 ps=1.58
+* Each stage is sized for its drawn load, wire included (SAEB about 21 fF,
+* SAED and SAEDB about 8 fF, TAILEN about 10 fF), and skewed towards the
+* firing edge. The SAED and TAILEN pull-ups idle off over a low node and
+* sit on the access path, so they take L = 0.18 (about 1/40 of the off
+* current) in place of hvt.
+XMPSE  SAEB   SAE    VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNSE  SAEB   SAE    VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XMPD1  SAED   SAEB   VDD VDD sky130_fd_pr__pfet_01v8 W=2.00 L=0.18 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+XMND1  SAED   SAEB   VSS VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMPD2  SAEDB  SAED   VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XMND2  SAEDB  SAED   VSS VSS sky130_fd_pr__nfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMPD3  TAILEN SAEDB  VDD VDD sky130_fd_pr__pfet_01v8 W=2.50 L=0.18 ad=0.7250 as=0.7250 pd=5.58 ps=5.58
+XMND3  TAILEN SAEDB  VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* tail, off while idle; 1.5 um, as the tail's gate switches in every read
-XMNT   TAIL   TAILEN VSS VSS sky130_fd_pr__nfet_01v8 W=1.50 L=0.15 ad=0.4350 as=0.4350 pd=3.58 ps=3.58
+* tail, off while idle; 1 um and 4 um both slowed the decision at ss
+XMNT   TAIL   TAILEN VSS VSS sky130_fd_pr__nfet_01v8 W=2.00 L=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 
 * Outputs are NOR2 of SAEB and the far latch node, so both stay low while
 * SAE is low. The narrow NMOS sets a low threshold, which the winning
-* node's common-mode dip does not reach. Pull-ups sized for the output
-* latch's 2.5 um input. The SAEB headers idle off over a low output and
-* turn on two stages before the latch resolves, so they are hvt, and the
+* node's common-mode dip does not reach. The 2 um pull-ups take the
+* output latch's input and about 4 fF of drawn wire. The SAEB headers
+* idle off over a low output and turn on two stages before the latch
+* resolves, so they are hvt, and the
 * regular-Vt pull-ups below them leak only what a header lets through.
 * Keep one header per output: a shared one raised the offset sigma at tt
 * from 4.1 to 6.5 mV.
-XMPO1  NO    SAEB  VDD   VDD sky130_fd_pr__pfet_01v8_hvt W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
-XMPO2  OUT   SLB   NO    VDD sky130_fd_pr__pfet_01v8     W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMPO1  NO    SAEB  VDD   VDD sky130_fd_pr__pfet_01v8_hvt W=2.00 L=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+XMPO2  OUT   SLB   NO    VDD sky130_fd_pr__pfet_01v8     W=2.00 L=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 XMNO1  OUT   SAEB  VSS   VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNO2  OUT   SLB   VSS   VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPOB1 NOB   SAEB  VDD   VDD sky130_fd_pr__pfet_01v8_hvt W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
-XMPOB2 OUTB  SL    NOB   VDD sky130_fd_pr__pfet_01v8     W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMPOB1 NOB   SAEB  VDD   VDD sky130_fd_pr__pfet_01v8_hvt W=2.00 L=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+XMPOB2 OUTB  SL    NOB   VDD sky130_fd_pr__pfet_01v8     W=2.00 L=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 XMNOB1 OUTB  SAEB  VSS   VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNOB2 OUTB  SL    VSS   VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
