@@ -211,10 +211,13 @@ set core_n [list \
     [list [slot  2] sense/XMNL   1 TAIL   SL     SLB   ] ]
 
 # sense enable chain, isolation gate and output gates; the enable chain
-# sits in adjacent slots beside its risers to keep its nodes short
+# sits in adjacent slots beside its risers to keep its nodes short. Each
+# output NOR sits on the side of the latch node it reads, so SL and SLB
+# share one gate track between the full-width SAE and SAEB tracks and see
+# the same neighbours when SAE fires.
 set logic_n [list \
-    [list [slot -5] sense/XMNO1  0 OUT    VSS    SAEB  ] \
-    [list [slot -4] sense/XMNO2  0 VSS    OUT    SLB   ] \
+    [list [slot -5] sense/XMNOB1 0 OUTB   VSS    SAEB  ] \
+    [list [slot -4] sense/XMNOB2 0 VSS    OUTB   SL    ] \
     [list [slot -3] sense/XMNSE  0 SAEB   VSS    SAE   ] \
     [list [slot -2] sense/XMNI1  0 ISO    NI     SAEB  ] \
     [list [slot -1] sense/XMNI2  0 NI     VSS    SWRENB] \
@@ -222,11 +225,11 @@ set logic_n [list \
     [list [slot  1] sense/XMND1  0 SAED   VSS    SAEB  ] \
     [list [slot  2] sense/XMND2  0 VSS    SAEDB  SAED  ] \
     [list [slot  3] sense/XMND3  0 VSS    TAILEN SAEDB ] \
-    [list [slot  4] sense/XMNOB2 0 OUTB   VSS    SL    ] \
-    [list [slot  5] sense/XMNOB1 0 VSS    OUTB   SAEB  ] ]
+    [list [slot  4] sense/XMNO2  0 OUT    VSS    SLB   ] \
+    [list [slot  5] sense/XMNO1  0 VSS    OUT    SAEB  ] ]
 set logic_p [list \
-    [list [slot -5] sense/XMPO1  0 VDD    NO     SAEB  ] \
-    [list [slot -4] sense/XMPO2  0 NO     OUT    SLB   ] \
+    [list [slot -5] sense/XMPOB1 0 VDD    NOB    SAEB  ] \
+    [list [slot -4] sense/XMPOB2 0 NOB    OUTB   SL    ] \
     [list [slot -3] sense/XMPSE  0 SAEB   VDD    SAE   ] \
     [list [slot -2] sense/XMPI1  0 VDD    ISO    SAEB  ] \
     [list [slot -1] sense/XMPI2  0 ISO    VDD    SWRENB] \
@@ -234,8 +237,8 @@ set logic_p [list \
     [list [slot  1] sense/XMPD1  0 SAED   VDD    SAEB  ] \
     [list [slot  2] sense/XMPD2  0 VDD    SAEDB  SAED  ] \
     [list [slot  3] sense/XMPD3  0 VDD    TAILEN SAEDB ] \
-    [list [slot  4] sense/XMPOB2 0 OUTB   NOB    SL    ] \
-    [list [slot  5] sense/XMPOB1 0 NOB    VDD    SAEB  ] ]
+    [list [slot  4] sense/XMPO2  0 OUT    NO     SLB   ] \
+    [list [slot  5] sense/XMPO1  0 NO     VDD    SAEB  ] ]
 
 set stack [list \
     [list rail    top_vdd  VDD n] \
@@ -259,11 +262,11 @@ set stack [list \
     [list row     N2  n down $core_n] \
     [list channel S2N metal2 {SL TAIL SLB}] \
     [list rail    mid_vss  VSS p] \
-    [list channel S3N metal2 {{OUT ISO SWRENB SAED TAILEN} {SAEB NI SAEDB OUTB}}] \
+    [list channel S3N metal2 {{OUTB ISO SWRENB SAED TAILEN} {SAEB NI SAEDB OUT}}] \
     [list row     N3  n up   $logic_n] \
-    [list channel S3G metal2 {SAE {SLB SAED SAEDB} SAEB | SL {SWRENB WREN}}] \
+    [list channel S3G metal2 {SAE {SL SLB} SAEB | {SAED SAEDB SWRENB} WREN}] \
     [list row     P3  p down $logic_p] \
-    [list channel S3P metal2 {{OUT ISO SWRENB SAEDB OUTB} {NO TAILEN} {SAEB SAED NOB}}] \
+    [list channel S3P metal2 {{OUT ISO SWRENB SAEDB OUTB} {NOB TAILEN} {SAEB SAED NO}}] \
     [list rail    bot_vdd  VDD n] ]
 
 # ============================================================================
@@ -293,11 +296,11 @@ lappend risers \
     {SLB     8.6  {S2P S2G S2N S3G}} \
     {ISO     4.4  {S2G S3N S3P}} \
     {TAILEN 11.5  {S2G S3N S3P}} \
-    {OUT     1.5  {S3N S3P bottom}} \
+    {OUTB    1.5  {S3N S3P bottom}} \
     {SAEB    2.4  {S3N S3G S3P}} \
     {SAED    9.5  {S3N S3G S3P}} \
     {SAEDB  10.5  {S3N S3G S3P}} \
-    {OUTB   12.5  {S3N S3P bottom}}
+    {OUT    12.5  {S3N S3P bottom}}
 
 # supply straps, metal4, landing on every rail of their net
 set straps {
