@@ -211,10 +211,10 @@ set core_n [list \
     [list [slot  2] sense/XMNL   1 TAIL   SL     SLB   ] ]
 
 # sense enable chain, isolation gate and output gates; the enable chain
-# sits in adjacent slots beside its risers to keep its nodes short. Each
-# output NOR sits on the side of the latch node it reads, so SL and SLB
-# share one gate track between the full-width SAE and SAEB tracks and see
-# the same neighbours when SAE fires.
+# sits in adjacent slots beside its risers to keep its nodes short
+# Each output NOR sits on the side of the latch node it reads, so SL and
+# SLB share one gate track between the full-width SAE and SAEB tracks and
+# see the same neighbours when SAE fires.
 set logic_n [list \
     [list [slot -5] sense/XMNOB1 0 OUTB   VSS    SAEB  ] \
     [list [slot -4] sense/XMNOB2 0 VSS    OUTB   SL    ] \
