@@ -27,13 +27,12 @@ XMNI2  NI    WRENB VSS   VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=
 XMIL   DL    ISO   SL    VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 XMIR   DLB   ISO   SLB   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
-* Latch node precharge and equalizer. Each node carries about 15 fF of
-* drawn wire, and 1 um restores it from the first firing's split within
-* the precharge at ss, -40 C; at minimum width the split left at the next
-* firing biased the decision.
-XMPSL  SL    PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
-XMPSLB SLB   PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
-XMESL  SL    PCHB  SLB   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+* Latch node precharge and equalizer, minimum. PCHB falls while the tail
+* is still on, and at 1 um the overlap current raised the read energy at
+* tt, 1.80 V by 0.36 pJ.
+XMPSL  SL    PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSLB SLB   PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMESL  SL    PCHB  SLB   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Latch pairs of 1 um^2 each hold the offset sigma near 8 mV.
 XMPL   SL    SLB   VDD   VDD sky130_fd_pr__pfet_01v8 W=2.00 L=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58

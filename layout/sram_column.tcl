@@ -54,9 +54,9 @@ set devices {
     sense/XMNI2   nfet_01v8      0.84  0.15  1
     sense/XMIL    pfet_01v8      1.00  0.15  1
     sense/XMIR    pfet_01v8      1.00  0.15  1
-    sense/XMPSL   pfet_01v8      1.00  0.15  1
-    sense/XMPSLB  pfet_01v8      1.00  0.15  1
-    sense/XMESL   pfet_01v8      1.00  0.15  1
+    sense/XMPSL   pfet_01v8      0.42  0.15  1
+    sense/XMPSLB  pfet_01v8      0.42  0.15  1
+    sense/XMESL   pfet_01v8      0.42  0.15  1
     sense/XMPL    pfet_01v8      2.00  0.15  2
     sense/XMPR    pfet_01v8      2.00  0.15  2
     sense/XMNL    nfet_01v8      4.00  0.25  2
