@@ -27,9 +27,9 @@ XMNI2  NI    WRENB VSS   VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=
 XMIL   DL    ISO   SL    VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 XMIR   DLB   ISO   SLB   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
-* Latch node precharge and equalizer, minimum. PCHB falls while the tail
-* is still on, and at 1 um the overlap current raised the read energy at
-* tt, 1.80 V by 0.36 pJ.
+* Latch node precharge and equalizer, minimum. At 1 um the read energy
+* at tt, 1.80 V rose by 0.36 pJ, probably as PCHB falls while the tail is
+* still on.
 XMPSL  SL    PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPSLB SLB   PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMESL  SL    PCHB  SLB   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
