@@ -368,3 +368,104 @@ Cause
 Fix
    The mux PMOS stays at 1.0 um.
 
+F16. Sense offset on the extracted slice
+=========================================
+
+Seen
+   ``signoff sim signoff/sram_column.toml offset --corner tt --samples
+   30`` on the first drawn slice: the latch had not resolved at the
+   strobe, 0.55 ns after SAE, in 157 of 210 trials, and the decisions were
+   set by coupling. The offset measurement of the time took the decision
+   without looking at the resolved flag that the deck writes, so it printed
+   a sigma of 4.58 mV that was not the latch's offset.
+
+Cause
+   The enable chain (SAEB, SAED, SAEDB, TAILEN, ISO) was sized for about
+   2 fF of gate load a node, and the drawn wiring adds 4 to 9 fF, so the
+   tail turned on about 0.5 ns after SAE (0.17 ns on the schematic). The
+   latch nodes see unequal coupling from ISO (1.44 fF to SL, 0.84 fF to
+   SLB) and SAE. The bench's 0.55 ns window is also shorter than the time
+   SAE stays high in a read.
+
+Fix
+   measure/offset.py voids a sample in which a trial 4 mV or more from the
+   flip point had not resolved, and accepts an unresolved trial closer in,
+   where the latch may still be regenerating (on the schematic at ss, every
+   unresolved trial lay within 1.5 mV of the flip point). The deck strobes
+   1.2 ns after SAE after a 1.3 ns precharge. The chain, the ISO gate, the
+   tail and the output NOR were sized for their drawn loads, and each output
+   NOR sits beside the latch node it reads. ``signoff run
+   signoff/sram_column.toml``: sigma 8.66 mV at tt over 30 samples, met.
+   Not fixed at the other corners: in ``signoff run signoff/sram.toml``,
+   on the extracted slice, sigma 8.70 mV at tt, 7.82 at ff, 7.66 at fs and
+   13.51 at sf over 25 samples, with 5 void, and every sample void at ss,
+   where inputs 4 to 10 mV from the flip point do not resolve within
+   1.2 ns. The means of -5.5 to -19.1 mV show the coupling is still
+   unequal. The enable nets need mirrored routing over their whole length.
+
+F17. Read energy with the extracted slice
+==========================================
+
+Seen
+   ``signoff sim signoff/sram.toml access --corner tt --at vdd=1.8 --at
+   temp=27``: 5.360 pJ with the first drawn slice, against 3.914 pJ on
+   the schematic slice of the same commit.
+
+Cause
+   About 0.36 pJ a slice of drawn wiring on nets that switch in every read:
+   the in-slice bitlines of all sixteen columns, PCHB (15.2 fF a slice),
+   the latch nodes (15.1 and 13.3 fF), the data lines (13.6 fF against the
+   2.1 fF estimated) and the enable chain.
+
+Attempts
+   1. The periphery cut of R11 (the trip ends the word lines, the column
+      mux closes at the trip, precharge waits for SAE, the control,
+      latches and replica resized): 3.936 to 3.369 pJ on the schematic
+      slice, and 4.518 pJ with the first drawn slice.
+   2. The data-line equalizer moved beside the write driver, which cut the
+      data lines from 17.5 to 13.6 fF and PCHB from 17.6 to 15.2 fF a
+      slice, and the parents' estimated wire on the lines that the slices
+      carry dropped (about 0.08 pJ counted twice).
+   3. The enable chain sized for its drawn loads (F16) cost about 0.26
+      pJ; a wider latch precharge (1 um) cost 0.36 pJ more and was undone.
+      ``signoff run signoff/sram.toml``: 4.905 pJ at tt, the best figure
+      with the slice that resolves.
+
+   The row stays open. The remaining routes are a compact sense core with
+   short enable and latch-node wires, and a shorter bitline swing, which
+   needs the word line to end sooner than the six stages after the trip
+   allow (F14).
+
+F18. Bit errors at the minimum low phase with the extracted slice
+==================================================================
+
+Seen
+   ``signoff run signoff/sram.toml``: pattern_short at ss, 1.50 V, -40 C
+   gave 18 bit errors with the extracted slice; 0 at 85 C and at fs. On the
+   schematic slice every point gives 0.
+
+Cause
+   Not separated yet. The precharge pull-ups of bitlines and data lines
+   were cut to 0.42 um for read energy on the schematic, and the drawn
+   slice adds in-slice bitline, data-line and latch-node wiring that they
+   must restore within the 3.0 ns low phase at the slowest point.
+
+Fix
+   None yet. The row is open with its figure.
+
+F19. Slower writes with the extracted slice
+============================================
+
+Seen
+   ``signoff run signoff/sram.toml``: write_completion 1.701 ns at sf and
+   1.239 ns at fs with the extracted slice, against 0.795 and 0.654 ns on
+   the schematic slice and the row's 1.0 ns.
+
+Cause
+   The drawn data lines carry 13.6 fF where the schematic estimated 2.1
+   fF, so the write driver's pull-down and the hold PMOS move more charge
+   through the mux.
+
+Fix
+   None yet. The row is open with its figure.
+
