@@ -65,5 +65,6 @@ else
   let idd_ua = -charge / 10e-9 * 1e6
   echo "idd_ua = $&idd_ua"
 end
+rusage totalcputime
 .endc
 .end

@@ -60,9 +60,11 @@ table, and makes the command fail.
 ===================
 
 The table below is the output of ``make cpu`` after ``signoff run
-signoff/sram.toml -j 3`` at commit b7fe4d4, on the schematic netlists, on
-eight cores with three runs at a time. The verdict was SIGNOFF OPEN, with
-only the rows of the parts not built yet open.
+signoff/sram.toml -j 7`` and ``signoff run signoff/sram_column.toml -j 1``
+at commit cf8a307, with the drawn slice extracted, on eight cores with
+eight runs at a time, so each run reads somewhat high. The leakage and
+write_hold decks did not print their time at that commit; their times
+below are the gaps between each run's command file and the end of its log.
 
 .. list-table::
    :header-rows: 1
@@ -73,43 +75,51 @@ only the rows of the parts not built yet open.
      - Total
    * - pattern
      - 6
-     - 258 to 337 s
-     - 29.9 min
+     - 372 to 485 s
+     - 43.2 min
    * - pattern_short
      - 4
-     - 42 to 54 s
-     - 3.2 min
+     - 58 to 79 s
+     - 4.5 min
    * - access
      - 21
-     - 47 to 88 s
-     - 22.0 min
+     - 72 to 119 s
+     - 32.2 min
    * - snm
      - 500
-     - 0.3 to 0.5 s
-     - 2.7 min
+     - 0.3 to 0.7 s
+     - 4.2 min
    * - write
      - 500
      - 0.3 to 0.7 s
-     - 3.1 min
-   * - offset
+     - 4.3 min
+   * - offset (macro configuration)
      - 150
-     - 4.6 to 6.3 s
-     - 12.4 min
-   * - leakage
+     - 6.5 to 12 s
+     - 20.9 min
+   * - write_hold, leakage
+     - 3
+     - about 40 to 75 s
+     - about 3 min
+   * - planted circuit fault (access at tt)
      - 1
-     - about 227 s
-     - 3.8 min
+     - 70 s
+     - 1.2 min
+   * - offset (slice configuration)
+     - 30
+     - 5.8 to 9.4 s
+     - 3.5 min
    * - Total
-     - 1,182
+     - 1,215
      -
-     - 77.0 min
+     - about 117 min
 
-bench/leakage.sp prints no time, so ``make cpu`` names its run and fails.
-Its time above is the gap between the run's command file and the end of its
-log. The whole command took 80.3 CPU-minutes (user and system time, with
-signoff, the post scripts and the lock check) and 28 minutes of wall time.
-On 2 cores the runs of this configuration take at least 40 minutes of wall
-time.
+The whole ``signoff run signoff/sram.toml`` took 119 CPU-minutes (user
+6,832 s and system 311 s, with signoff, the post scripts and the lock
+check) and 21.5 minutes of wall time, and the slice's configuration 3.8
+CPU-minutes and 3.8 minutes of wall time. On 2 cores the runs of the two
+configurations take at least 61 minutes of wall time. The CPU time of a
+whole CI run, which .ci/run prints, is in the README.
 
 4. Levers
 =========

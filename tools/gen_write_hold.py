@@ -61,6 +61,7 @@ def write_hold_deck():
               "else",
               "  echo \"write_hold: $&failed measurements failed, no figure\"",
               "end",
+              "rusage totalcputime",
               ".endc",
               ".end"]
     at = lines.index("run") + 1

@@ -33,9 +33,9 @@ The macro is built from the blocks below. The array has 16 rows and 16 columns, 
                                           +---------------+
 ```
 
-sram_col_decoder also takes the latched WEB, a port that the block table of geomargin-sram architecture, section 4, does not give it: the column mux's NMOS opens in writes alone, and a read passes through the mux's PMOS only, which keeps the data lines about a threshold above ground and saves read energy (Design failures, F1 and F3, in doc/failures.rst).
+Three ports go beyond the block table of geomargin-sram architecture, section 4. sram_col_decoder takes the latched WEB, because the column mux's NMOS opens in writes alone and a read passes through its PMOS only (Design failures, F1 and F3, in doc/failures.rst). sram_replica gives SAEN, the replica bitline's trip gated by the read flag, which ends the word lines through the WLEN gate of sram_control and closes the column mux through sram_col_decoder, so the bitlines and data lines stop with it. sram_control takes SAE as well, because precharge returns only after SAE falls (PCHB = CK.CSBB + RWL + WREN + SAE).
 
-Each block is one subcircuit under cells/, with the reason for each device's size beside it. tools/gen_array.py types out the array and its initial conditions, and tools/gen_benches.py types out the macro benches under bench/.
+Each block is one subcircuit under cells/, with the reason for each device's size beside it. tools/gen_array.py types out the array and its initial conditions, tools/gen_benches.py the macro benches, tools/gen_write_hold.py the write completion bench, and tools/supply_split.py the supply split decks (a 0 V source on each block, on the schematic slice) under bench/.
 
 ## 2. Ports and timing
 
@@ -53,61 +53,67 @@ The ports are listed in the table below.
 
 The input latches close on the rising edge of CLK and open again once CLK is low and the word lines and WREN are off. Inputs must be stable from the latches' opening to the rising edge. The low phase covers the fall of a write's word line, the restore of the bitlines and data lines and the opening of the latches, which take about 2.5 ns at the slow corner and 1.50 V, so 3.0 ns is the minimum. The benches change the inputs 0.3 ns after each rising edge.
 
-## 3. Results
+## 3. Layout
 
-The table below gives each row of the specification with its figure. Every figure comes from one run: `make check` in a clean clone at commit c8cd509, which ran `signoff run signoff/sram.toml` (sign-off 1.6c) on the schematic netlists of cells/ with estimated wire loads. No layout is drawn or extracted, so rows that the specification names on an extracted slice are met on the schematic only, and signoff says so.
+The read column slice, sram_column, is drawn by layout/sram_column.tcl, one Magic Tcl script that places the kit's device generators and wires them by hand-placed segments. The slice is 14.0 um wide, four columns at the 3.5 um column pitch, and 51.7 um high (724 um2). The precharge pairs and the mux sit on the column pitch, mirrored per bitline pair. The sense amplifier's latch NMOS and PMOS pairs are each two fingers placed ABBA about the slice's axis, with the isolation pair and the data-line precharge mirrored about the same axis. PCHB, WREN, SAE, SEL0 to SEL3, SELB0 to SELB3, VDD and VSS cross the slice from edge to edge at equal heights, so four slices abut under the array and carry the whole 56 um of those lines, and the parent netlists hold no estimated wire for them. The bitlines enter at the top edge, and D, OUT and OUTB leave at the bottom. doc/sram_column.png, made by tools/plot_slice.py from the GDS, shows the drawn slice.
+
+`make layout` draws build/layout/sram_column.gds. signoff/sram.toml lists the slice with its layout, so every macro bench simulates its extracted netlist (capacitance only), and signoff/sram_column.toml, of kind analog, runs DRC, LVS and extraction on it and holds it to the specification's sense offset row. The GDS is built, never committed.
+
+## 4. Results
+
+The table below gives each row of the specification with its figure. The figures come from `signoff run signoff/sram.toml` and `signoff run signoff/sram_column.toml` (sign-off 1.6c) at commit cf8a307, with the drawn slice extracted and the other blocks as schematics with estimated wire loads. Rows marked open are on the pending list, each with its reason.
 
 | Row | Figure | Limit | Worst at | Source |
 |---|---|---|---|---|
-| pattern_typical | 0 bit errors | at most 0 | tt, 1.80 V, 27 C | schematic |
-| pattern_corners | 0 bit errors at each of tt, ss, ff, sf and fs | at most 0 | every corner | schematic |
-| pattern_short_low | 0 bit errors at a 3.0 ns low phase | at most 0 | ss and fs, 1.50 V, -40 C and 85 C | schematic |
-| access_time | 2.590 ns (1.783 ns to 2.590 ns over the ten 1.50 V corners) | at most 4 ns | ss, 1.50 V, -40 C | schematic |
-| bitline_differential | 310.4 mV (310.4 mV to 525.5 mV over 20 corners) | at least 100 mV | sf, 1.50 V, -40 C | schematic |
+| pattern_typical | 0 bit errors | at most 0 | tt, 1.80 V, 27 C | extracted slice |
+| pattern_corners | 0 bit errors at each of tt, ss, ff, sf and fs | at most 0 | every corner | extracted slice |
+| pattern_short_low (own) | 18 bit errors, open | at most 0 | ss, 1.50 V, -40 C (0 at the other three points) | extracted slice |
+| access_time | 3.424 ns (2.204 ns to 3.424 ns over the ten 1.50 V points) | at most 4 ns | ss, 1.50 V, -40 C | extracted slice |
+| bitline_differential | 218.8 mV (218.8 mV to 423.0 mV over 20 points) | at least 100 mV | sf, 1.50 V, -40 C | extracted slice |
 | read_snm | 223.4 mV, mean - 3 sigma of 50 samples | at least 60 mV | sf, 1.50 V, 85 C | schematic |
 | write_margin | 411.2 mV, mean - 3 sigma of 50 samples | at least 200 mV | fs, 1.50 V, -40 C | schematic |
-| sense_offset | 5.50 mV sigma of 30 samples | at most 12 mV | sf, 1.50 V | schematic |
-| read_energy | 3.936 pJ | at most 4 pJ | tt, 1.80 V, 27 C | schematic |
-| pattern_1v40 (stretch) | 0 bit errors | at most 0 | ss, 1.40 V, 0 C | schematic |
-| leakage (stretch) | 6.14 uA, missed | at most 1 uA | ff, 1.95 V, 85 C | schematic |
+| sense_offset, slice configuration | 8.66 mV sigma of 30 samples | at most 12 mV | tt, 1.50 V | extracted slice |
+| sense_offset, macro configuration | open: 13.51 mV sigma at sf over 25 of 30 samples, no figure at ss, 7.66 to 8.70 mV at tt, ff and fs | at most 12 mV | ss and sf, 1.50 V | extracted slice |
+| read_energy | 4.905 pJ, open | at most 4 pJ | tt, 1.80 V, 27 C | schematic with extracted slice |
+| write_completion (own) | 1.701 ns at sf and 1.239 ns at fs, open | at most 1.0 ns | sf, 1.50 V, -40 C | extracted slice |
+| word_line_lag (own) | -4.23 ps | at most 0 ps | tt, 1.80 V, 27 C | extracted slice |
+| pattern_1v40 (stretch) | 0 bit errors | at most 0 | ss, 1.40 V, 0 C | extracted slice |
+| leakage (stretch) | no valid figure: the bench prints -0.002 uA from a transient that has not settled | at most 1 uA | ff, 1.95 V, 85 C | extracted slice |
 | model_agreement | not measured: the real-number model is not built | at most 10 % | | |
 | bist_bench, bist_reset | not measured: the March C- engine is not built | at most 0 | | |
 | bist_setup_slack, bist_hold_slack, bist_route | not measured: the flow script is not built | slack at least 0 ns, 0 violations | | |
 
-At tt, 1.80 V, 27 C the access bench of the same run printed t_access_ns = 1.430, bl_diff_mv = 472.1, wl_lag_ps = -3.4 (the farthest word line rises 3.4 ps before the replica word line in every read, so sense enable never leads the slowest word) and read_energy_pj = 3.936. Each bench also runs alone at one corner, for example `signoff sim signoff/sram.toml access --corner tt`.
+The slice's own configuration passed DRC (the kit's KLayout deck and Magic's rules), LVS, extraction and its planted layout fault in the same run. Its area is 724.08 um2. The macro configuration caught its planted circuit fault, a replica word line with half its dummy gates, on word_line_lag (7.25 ps at tt).
 
-The figure of each bench at the typical corner, tt, is below, on the schematic. The conditions are the row's own; pattern_short and leakage, which the sign-off run does not take to tt, were run alone at tt at commit 1782b67, whose netlists and benches are those of c8cd509.
+With the schematic slice, at the same commit, `signoff sim signoff/sram.toml access --corner tt --schematic` gave read_energy_pj = 3.369 at 1.80 V, 27 C, and every row above that is open was met on the schematic in the runs recorded in doc/design_review.rst, section 3 (pattern_short_low 0 bit errors, write_completion 0.795 ns at sf, sense offset sigma 4.10 mV at tt). The drawn slice's wiring is what the open rows miss by, as Design failures F16 to F19 in doc/failures.rst describe.
 
-| Bench | Figure at tt | Conditions | Run |
-|---|---|---|---|
-| pattern | bit_errors = 0 | 1.80 V, 27 C | `make check` at c8cd509 |
-| pattern_short | bit_errors = 0 at both | 1.50 V, -40 C and 85 C, 3.0 ns low phase | `signoff sim signoff/sram.toml pattern_short --corner tt` |
-| access | t_access_ns = 1.430, bl_diff_mv = 472.1, wl_lag_ps = -3.4, read_energy_pj = 3.936 | 1.80 V, 27 C | `make check` at c8cd509 |
-| snm | read_snm_mv = 271.0, mean - 3 sigma of 50 samples (292.1 at -40 C) | 1.50 V, 85 C | `make check` at c8cd509 |
-| write | write_margin_mv = 497.7, mean - 3 sigma of 50 samples (521.9 at 85 C) | 1.50 V, -40 C | `make check` at c8cd509 |
-| offset | offset_mv sigma = 4.46 over 30 samples | 1.50 V | `make check` at c8cd509 |
-| leakage | idd_ua = 0.839 | 1.95 V, 85 C | `signoff sim signoff/sram.toml leakage --corner tt` |
+The leakage split per block, from `signoff sim signoff/sram.toml split_idle --corner ff --at vdd=1.95 --at temp=85` on the schematic slice, fell from 6.18 uA in the first cut to well under 0.2 uA once the idle-off periphery pull-ups took pfet_01v8_hvt or L = 0.18 um. The first cut's current came from those regular-Vt, minimum-length PMOS (input latches 2.05 uA, replica 1.03, row decoder 1.02, control 0.84, Q drivers 0.67, sense amplifiers 0.62). One sram_cell leaks 57 pA at ff, 1.95 V, 85 C, about 15 nA for all 256.
 
-The leakage miss is a stretch row, which gates nothing; the 256 cells use regular-Vt devices. The rows not measured, and the parts not built, are on the pending list.
+The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst, and the CPU time of each bench in doc/cpu.rst.
 
-## 4. Use
+## 5. Use
 
-The two commands below run the macro.
+The commands below run the macro.
 
 | Command | What it runs |
 |---|---|
 | `make typ` | The checkerboard pattern at the typical corner, `signoff sim signoff/sram.toml pattern --corner tt`, which prints bit_errors. |
-| `make check` | The Python tests of the margin measurements, then `signoff run` on every configuration in signoff/ other than the limits files, then the pending list. |
+| `make margins VDD=1.50` | Read SNM, write margin and sense offset over fixed-seed mismatch at every corner. |
+| `make slice` | Draws the slice, extracts it, and runs the access bench at tt and at ss, 1.50 V, -40 C on the extracted slice and on the schematic, printing both. |
+| `make crossings` | The crossings of the supply and temperature ranges, once, outside CI. |
+| `make cpu` | A table of each bench's runs and their time, from the logs of the last `signoff run`. |
+| `make check` | The Python tests of the measurements, then `signoff run` on every configuration in signoff/ other than the limits files, then the pending list. |
 
-`.ci/run` installs the Python packages from requirements.txt (and make, rsync and patch from Debian where they are missing), then calls `make check` and prints its wall time. It needs the tools below, which are installed on the machine and not fetched by CI.
+`.ci/run` installs the Python packages from requirements.txt (and make, rsync and patch from Debian where they are missing), then calls `make check` and prints its wall time and the CPU time of everything it ran. It needs the tools below, which are installed on the machine and not fetched by CI.
 
 | Tool | Use |
 |---|---|
-| signoff | The project's sign-off. It runs the benches at every corner and judges the rows of the specification. |
+| signoff | The project's sign-off. It runs the benches at every corner, checks the drawn slice and judges the rows of the specification. |
 | ngspice | Every bench, through signoff. |
-| SKY130 PDK under $PDK_ROOT | Device models and the sky130_fd_sc_hd buffers that drive the benches' inputs. |
-| Python 3 with numpy, scipy and pytest | The margin measurements (measure/) and their tests. |
+| Magic, netgen and KLayout | Drawing the slice (Magic), and DRC, LVS and extraction through signoff. |
+| SKY130 PDK under $PDK_ROOT | Device models, device generators, rule decks and the sky130_fd_sc_hd buffers that drive the benches' inputs. |
+| Python 3 with numpy, scipy and pytest | The measurements (measure/), the bench generators and their tests; the klayout module of $PYTHON_EXE for the slice's picture. |
 
-## 5. Sign-off
+## 6. Sign-off
 
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, with every row that is missed or not yet built on the list in signoff/pending, which `make check` prints. The design review's findings and the test that covers each are in doc/design_review.rst, and each design failure met, with its cause and fix, is in doc/failures.rst.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The slice's configuration, signoff/sram_column.toml, ends SIGNOFF PASS. The macro's, signoff/sram.toml, ends SIGNOFF OPEN, with every row that is missed or not yet built on the list in signoff/pending, which `make check` prints. The design review's findings and the test that covers each are in doc/design_review.rst, and each design failure met, with its cause and fix, is in doc/failures.rst.
