@@ -224,8 +224,10 @@ extracted slice.
        of those lines are gone, as the four drawn slices carry their whole
        56 um. The slice has its own configuration of kind analog with the
        locked sense offset row.
-     - ``signoff run signoff/sram_column.toml``: DRC, LVS, extraction, the
-       layout fault and sense_offset at tt, ss and ff
+     - ``signoff run signoff/sram_column.toml`` at cf8a307: DRC, LVS,
+       extraction and the layout fault pass, sense_offset 8.66 mV at tt;
+       in ``signoff run signoff/sram.toml`` every macro bench simulates
+       the extracted slice
    * - R16
      - The flow's constraints and the model's parameters had no source
        that rows hold.

@@ -85,7 +85,7 @@ The table below gives each row of the specification with its figure. The figures
 
 The slice's own configuration passed DRC (the kit's KLayout deck and Magic's rules), LVS, extraction and its planted layout fault in the same run. Its area is 724.08 um2. The macro configuration caught its planted circuit fault, a replica word line with half its dummy gates, on word_line_lag (7.25 ps at tt).
 
-With the schematic slice, at the same commit, `signoff sim signoff/sram.toml access --corner tt --schematic` gave read_energy_pj = 3.369 at 1.80 V, 27 C, and every row above that is open was met on the schematic in the runs recorded in doc/design_review.rst, section 3 (pattern_short_low 0 bit errors, write_completion 0.795 ns at sf, sense offset sigma 4.10 mV at tt). The drawn slice's wiring is what the open rows miss by, as Design failures F16 to F19 in doc/failures.rst describe.
+With the schematic slice, at the same commit, `signoff sim signoff/sram.toml access --corner tt --schematic` gave read_energy_pj = 3.369 at 1.80 V, 27 C. pattern_short_low (0 bit errors at all four points) and write_completion (0.795 ns at sf, 0.654 ns at fs) were met on the schematic slice in the runs recorded in doc/design_review.rst, section 3, and the sense offset sigma there was 4.10 mV at tt; the macro's offset row was not rerun on the schematic slice with the present offset measurement. The open rows miss by the drawn slice's wiring, as Design failures F16 to F19 in doc/failures.rst describe.
 
 The leakage split per block, from `signoff sim signoff/sram.toml split_idle --corner ff --at vdd=1.95 --at temp=85` on the schematic slice, fell from 6.18 uA in the first cut to well under 0.2 uA once the idle-off periphery pull-ups took pfet_01v8_hvt or L = 0.18 um. The first cut's current came from those regular-Vt, minimum-length PMOS (input latches 2.05 uA, replica 1.03, row decoder 1.02, control 0.84, Q drivers 0.67, sense amplifiers 0.62). One sram_cell leaks 57 pA at ff, 1.95 V, 85 C, about 15 nA for all 256.
 
