@@ -31,71 +31,71 @@ One crossing can be run alone, for example ``make crossing-snm_tt_1v95``.
 3. Results
 ==========
 
-The table below lists every crossing with its command. The figure and verdict
-are the row lines that signoff prints. Only the read SNM at tt has been run,
-to try the target (``make crossing-snm_tt_1v95 JOBS=1``, on the schematic
-of commit 5558e43). The others have not been run yet, because the circuit was
-still being repaired, and their cells are empty.
+Every crossing was run once by ``make crossing-NAME``. The pattern,
+pattern_short and offset crossings ran at commit cf8a307 on the extracted
+slice, one run at a time each (``JOBS=1``). The snm and write crossings,
+which simulate sram_cell alone, ran three at a time at an earlier commit
+whose sram_cell and decks are the same. The table
+below gives each command, its figure and the verdict against the row that
+the bench's figure feeds. Every crossing met its row, so none is listed as a
+miss. Note that the offset crossings at 1.95 V give a figure at ss, where the
+same bench at 1.50 V leaves every sample void (Design failures, F16).
 
 .. list-table::
    :header-rows: 1
    :widths: 46 30 24
 
-   * - Command (``signoff sim signoff/sram.toml`` and ``-j 3 --out build/crossings/NAME``)
+   * - Command (``signoff sim signoff/sram.toml``, then ``-j N --out build/crossings/NAME``)
      - Figure
      - Verdict
    * - ``pattern --corner ff --at vdd=1.5 --at temp=-40``
-     -
-     -
+     - bit_errors = 0
+     - met
    * - ``pattern --corner ss --at vdd=1.95 --at temp=85``
-     -
-     -
+     - bit_errors = 0
+     - met
    * - ``pattern --corner sf --at vdd=1.95 --at temp=85``
-     -
-     -
+     - bit_errors = 0
+     - met
    * - ``pattern --corner fs --at vdd=1.95 --at temp=-40``
-     -
-     -
+     - bit_errors = 0
+     - met
    * - ``pattern_short --corner ff --at vdd=1.95 --at temp=-40``
-     -
-     -
+     - bit_errors = 0
+     - met
    * - ``snm --corner tt --at vdd=1.95 --at temp=-40,85 --samples 50``
-     - 315.0 mV, mean - 3 sigma of 50 samples, at 85 C (391.3 mV at -40 C)
-     - met (at least 60 mV), schematic
-   * - ``write --corner tt --at vdd=1.95 --at temp=-40,85 --samples 50``
-     -
-     -
+     - read_snm_mv = 315.0, mean - 3 sigma, worst at 85 C
+     - met (at least 60 mV)
    * - ``snm --corner ss --at vdd=1.95 --at temp=-40,85 --samples 50``
-     -
-     -
-   * - ``write --corner ss --at vdd=1.95 --at temp=-40,85 --samples 50``
-     -
-     -
+     - read_snm_mv = 338.1, mean - 3 sigma, worst at 85 C
+     - met (at least 60 mV)
    * - ``snm --corner ff --at vdd=1.95 --at temp=-40,85 --samples 50``
-     -
-     -
-   * - ``write --corner ff --at vdd=1.95 --at temp=-40,85 --samples 50``
-     -
-     -
+     - read_snm_mv = 285.4, mean - 3 sigma, worst at 85 C
+     - met (at least 60 mV)
    * - ``snm --corner sf --at vdd=1.95 --at temp=-40,85 --samples 50``
-     -
-     -
-   * - ``write --corner sf --at vdd=1.95 --at temp=-40,85 --samples 50``
-     -
-     -
+     - read_snm_mv = 263.1, mean - 3 sigma, worst at 85 C
+     - met (at least 60 mV)
    * - ``snm --corner fs --at vdd=1.95 --at temp=-40,85 --samples 50``
-     -
-     -
+     - read_snm_mv = 364.0, mean - 3 sigma, worst at 85 C
+     - met (at least 60 mV)
+   * - ``write --corner tt --at vdd=1.95 --at temp=-40,85 --samples 50``
+     - write_margin_mv = 797.8, mean - 3 sigma, worst at -40 C
+     - met (at least 200 mV)
+   * - ``write --corner ss --at vdd=1.95 --at temp=-40,85 --samples 50``
+     - write_margin_mv = 769.8, mean - 3 sigma, worst at -40 C
+     - met (at least 200 mV)
+   * - ``write --corner ff --at vdd=1.95 --at temp=-40,85 --samples 50``
+     - write_margin_mv = 830.1, mean - 3 sigma, worst at -40 C
+     - met (at least 200 mV)
+   * - ``write --corner sf --at vdd=1.95 --at temp=-40,85 --samples 50``
+     - write_margin_mv = 885.2, mean - 3 sigma, worst at -40 C
+     - met (at least 200 mV)
    * - ``write --corner fs --at vdd=1.95 --at temp=-40,85 --samples 50``
-     -
-     -
+     - write_margin_mv = 707.5, mean - 3 sigma, worst at -40 C
+     - met (at least 200 mV)
    * - ``offset --corner ss --at vdd=1.95 --samples 30``
-     -
-     -
+     - offset_mv sigma = 9.60
+     - met (at most 12 mV)
    * - ``offset --corner ff --at vdd=1.95 --samples 30``
-     -
-     -
-
-The pattern crossings take the checkerboard of the pattern rows, at a single
-point each. The corner's own temperature holds where a command sets none (ss
-at -40 C and ff at 85 C for the offset).
+     - offset_mv sigma = 8.99
+     - met (at most 12 mV)
