@@ -61,7 +61,7 @@ The read column slice, sram_column, is drawn by layout/sram_column.tcl, one Magi
 
 ## 4. Results
 
-The table below gives each row of the specification with its figure. The figures come from `signoff run signoff/sram.toml` and `signoff run signoff/sram_column.toml` (sign-off 1.6c) at commit cf8a307, with the drawn slice extracted and the other blocks as schematics with estimated wire loads. Rows marked open are on the pending list, each with its reason.
+The table below gives each row of the specification with its figure. The figures come from `signoff run signoff/sram.toml` and `signoff run signoff/sram_column.toml` (sign-off 1.6c) at commit cf8a307, with the drawn slice extracted and the other blocks as schematics with estimated wire loads. `.ci/run` in a clean clone at commit 3889361, with an empty HOME, gave the same figures: 89 tests passed, sram.toml ended SIGNOFF OPEN and sram_column.toml SIGNOFF PASS, in 1,320 s of wall time and 126.1 minutes of CPU time on eight cores. Rows marked open are on the pending list, each with its reason.
 
 | Row | Figure | Limit | Worst at | Source |
 |---|---|---|---|---|
