@@ -43,14 +43,19 @@ XMNA4    PCHBB  WREN   VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  
 XMNA5    PCHBB  SAE    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tapered driver for about 39 um of precharge gates (16 pairs, 4 sense
-* amplifiers and the replica) and 56 um of wire; the rising edge is sized
-* for the access, the falling edge only for the 3.0 ns low phase
+* amplifiers and the replica) and 56 um of wire, of which the drawn slices
+* carry 15 fF each; the rising edge is sized for the access, the falling
+* edge for the 3.0 ns low phase: at 0.5 and 1.5 um precharge began 2.45 ns
+* after CLK fell in a read at ss, -40 C, 1.50 V with the drawn slices, and
+* a bitline written to 0 was not restored before the next word line; with
+* these sizes and the READ and SAE path below it begins after 1.50 ns in a
+* read and 2.09 ns in a write, where the replica word line is last
 XMPP1    PD1    PCHBB  VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.18  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
-XMNP1    PD1    PCHBB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.50  L=0.15  ad=0.1450 as=0.1450 pd=1.58 ps=1.58
-XMPP2    PD2    PD1    VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.20  L=0.15  ad=0.3480 as=0.3480 pd=2.98 ps=2.98
+XMNP1    PD1    PCHBB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMPP2    PD2    PD1    VDD    VDD  sky130_fd_pr__pfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 XMNP2    PD2    PD1    VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.30  L=0.15  ad=0.3770 as=0.3770 pd=3.18 ps=3.18
 XMPP3    PCHB   PD2    VDD    VDD  sky130_fd_pr__pfet_01v8      W=7.50  L=0.18  ad=2.1750 as=2.1750 pd=15.58 ps=15.58
-XMNP3    PCHB   PD2    VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
+XMNP3    PCHB   PD2    VSS    VSS  sky130_fd_pr__nfet_01v8      W=3.00  L=0.15  ad=0.8700 as=0.8700 pd=6.58 ps=6.58
 
 * ============================================================================
 * Word-line enable, WLEN = CK.CSBB.PCHB.SAEN
@@ -81,34 +86,40 @@ XMNWD    WLEN   WLENB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  
 * Write enable, WREN = CK.CSBB.PCHB.WEBB
 * ============================================================================
 
-* NAND4, 4x series pull-down, the CK pull-up 1.5x as its rise ends the
-* write within the low phase
+* NAND4, 3x series pull-down for WREN's rise into the drawn slices, the CK
+* pull-up 1.5x as its rise ends the write within the low phase
 XMPR1    WRENB  CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPR2    WRENB  CSBB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPR3    WRENB  WEBB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPR4    WRENB  PCHB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNR4    WRENB  PCHB   NR3    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNR3    NR3    WEBB   NR2    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNR2    NR2    CSBB   NR1    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNR1    NR1    CK     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNR4    WRENB  PCHB   NR3    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XMNR3    NR3    WEBB   NR2    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XMNR2    NR2    CSBB   NR1    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+XMNR1    NR1    CK     VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 
-* driver for 4 write drivers and 4 sense-amplifier isolations
-* the fall is sized too, because WREN holds precharge off
-XMPRD    WREN   WRENB  VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=3.00  L=0.15  ad=0.8700 as=0.8700 pd=6.58 ps=6.58
+* driver for 4 write drivers and 4 sense-amplifier isolations, about 18 fF
+* a drawn slice; the hvt pull-up of 3 um took 0.8 ns to raise it at sf,
+* -40 C, so it is 5 um at L = 0.18, which idles off over a low WREN at
+* about 1/40 of the minimum-length leakage. The fall is sized too, because
+* WREN holds precharge off.
+XMPRD    WREN   WRENB  VDD    VDD  sky130_fd_pr__pfet_01v8      W=5.00  L=0.18  ad=1.4500 as=1.4500 pd=10.58 ps=10.58
 XMNRD    WREN   WRENB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 
 * ============================================================================
 * Read flag, READ = CK.CSBB.WEB
 * ============================================================================
 
-XMPD1    READB  CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* After a read, CLK falling ends SAE through READ and SAEN, and precharge
+* waits for SAE; the CK pull-up and the READ pull-down are 3x and 2x so that
+* this path leaves the bitlines most of the 3.0 ns low phase at ss, -40 C.
+XMPD1    READB  CK     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.26  L=0.15  ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XMPD2    READB  CSBB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPD3    READB  WEB    VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMND3    READB  WEB    ND2    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMND2    ND2    CSBB   ND1    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMND1    ND1    CK     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPDD    READ   READB  VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMNDD    READ   READB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNDD    READ   READB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ============================================================================
 * Latch open, OPEN = not CK and PCHBB

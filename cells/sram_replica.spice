@@ -111,17 +111,19 @@ cwire_rdlb RDLB VSS 2.1f
 XMPT     TRIP   RBL    VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.00  L=0.18  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 XMNT     TRIP   RBL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* NAND2 gate by READ, 2x series pull-down
+* NAND2 gate by READ, 2x series pull-down; the READ pull-up is wide, as its
+* rise after CLK falls ends SAE and so starts precharge
 XMPG     SAEN   TRIP   VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
-XMPR     SAEN   READ   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPR     SAEN   READ   VDD    VDD  sky130_fd_pr__pfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 XMNG     SAEN   TRIP   SG     VSS  sky130_fd_pr__nfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 XMNR     SG     READ   VSS    VSS  sky130_fd_pr__nfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 
 * driver for 4 sense-amplifier enables, the control's precharge gate and
 * 56 um; L = 0.18 pull-up, as it idles off over a low SAE and its rise
-* starts the sense
+* starts the sense; the 1.5 um pull-down ends SAE, and with it the wait of
+* precharge, within 0.3 ns at ss, -40 C
 XMPS     SAE    SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=3.00  L=0.18  ad=0.8700 as=0.8700 pd=6.58 ps=6.58
-XMNS     SAE    SAEN   VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMNS     SAE    SAEN   VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 
 * estimated wire load, 56 um of the SAEN line to the control at 0.15 fF/um;
 * the SAE line's 56 um lies in the drawn column slices

@@ -20,26 +20,20 @@ set devices {
 
     write/XMPD    pfet_01v8_hvt  0.84  0.15  1
     write/XMND    nfet_01v8      0.42  0.15  1
-    write/XMPW    pfet_01v8      0.84  0.15  1
-    write/XMNW    nfet_01v8      0.42  0.15  1
-    write/XMPA1   pfet_01v8_hvt  1.26  0.15  1
-    write/XMPA2   pfet_01v8      1.26  0.15  1
-    write/XMNA1   nfet_01v8      0.42  0.15  1
-    write/XMNA2   nfet_01v8      0.42  0.15  1
-    write/XMPB1   pfet_01v8_hvt  1.26  0.15  1
-    write/XMPB2   pfet_01v8      1.26  0.15  1
-    write/XMNB1   nfet_01v8      0.42  0.15  1
-    write/XMNB2   nfet_01v8      0.42  0.15  1
-    write/XMNDL   nfet_01v8      2.40  0.18  1
-    write/XMNDLB  nfet_01v8      2.40  0.18  1
     write/XMPHA1  pfet_01v8      0.42  0.15  1
     write/XMPHA2  pfet_01v8      0.42  0.15  1
-    write/XMNHA1  nfet_01v8      0.84  0.15  1
-    write/XMNHA2  nfet_01v8      0.84  0.15  1
+    write/XMNHA1  nfet_01v8      1.26  0.15  1
+    write/XMNHA2  nfet_01v8      1.26  0.15  1
     write/XMPHB1  pfet_01v8      0.42  0.15  1
     write/XMPHB2  pfet_01v8      0.42  0.15  1
-    write/XMNHB1  nfet_01v8      0.84  0.15  1
-    write/XMNHB2  nfet_01v8      0.84  0.15  1
+    write/XMNHB1  nfet_01v8      1.26  0.15  1
+    write/XMNHB2  nfet_01v8      1.26  0.15  1
+    write/XMPGB   pfet_01v8_hvt  2.00  0.15  1
+    write/XMNGB   nfet_01v8      0.64  0.15  1
+    write/XMPGA   pfet_01v8_hvt  2.00  0.15  1
+    write/XMNGA   nfet_01v8      0.64  0.15  1
+    write/XMNDL   nfet_01v8      2.40  0.18  1
+    write/XMNDLB  nfet_01v8      2.40  0.18  1
     write/XMPHDL  pfet_01v8      2.00  0.15  1
     write/XMPHDLB pfet_01v8      2.00  0.15  1
 
@@ -159,36 +153,31 @@ for {set i 0} {$i < 4} {incr i} {
 }
 set bitline_group {BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3}
 
-# write driver, on a closer pitch to take the hold gates; the pull-down
-# and the hold of each data line share a slot, and the data line
-# equalizer sits on the axis between them
+# write driver, on a closer pitch; each side's NAND2 of WREN and the data
+# (HDL, HDLB) drives its own hold and, through an inverter, the other
+# side's pull-down, so the pull-down and the hold of each data line share a
+# slot and the data line equalizer sits on the axis between them
 set write_n [list \
-    [list [write_slot -6] write/XMNB2   0 GDL    VSS    D     ] \
-    [list [write_slot -5] write/XMNB1   0 VSS    GDL    WRENB ] \
-    [list [write_slot -4] write/XMND    0 DB     VSS    D     ] \
-    [list [write_slot -3] write/XMNHA2  0 VSS    NHA    D     ] \
-    [list [write_slot -2] write/XMNHA1  0 NHA    HDL    WREN  ] \
+    [list [write_slot -6] write/XMND    0 DB     VSS    D     ] \
+    [list [write_slot -5] write/XMNHA2  0 VSS    NHA    D     ] \
+    [list [write_slot -4] write/XMNHA1  0 NHA    HDL    WREN  ] \
+    [list [write_slot -3] write/XMNGB   0 GDLB   VSS    HDL   ] \
     [list [write_slot -1] write/XMNDL   0 DL     VSS    GDL   ] \
     [list [write_slot  1] write/XMNDLB  0 VSS    DLB    GDLB  ] \
-    [list [write_slot  2] write/XMNHB1  0 HDLB   NHB    WREN  ] \
-    [list [write_slot  3] write/XMNHB2  0 NHB    VSS    DB    ] \
-    [list [write_slot  4] write/XMNW    0 WRENB  VSS    WREN  ] \
-    [list [write_slot  5] write/XMNA1   0 GDLB   VSS    WRENB ] \
-    [list [write_slot  6] write/XMNA2   0 VSS    GDLB   DB    ] ]
+    [list [write_slot  3] write/XMNGA   0 VSS    GDL    HDLB  ] \
+    [list [write_slot  4] write/XMNHB1  0 HDLB   NHB    WREN  ] \
+    [list [write_slot  5] write/XMNHB2  0 NHB    VSS    DB    ] ]
 set write_p [list \
-    [list [write_slot -6] write/XMPB2   0 GDL    NB     D     ] \
-    [list [write_slot -5] write/XMPB1   0 NB     VDD    WRENB ] \
-    [list [write_slot -4] write/XMPD    0 DB     VDD    D     ] \
-    [list [write_slot -3] write/XMPHA2  0 VDD    HDL    D     ] \
-    [list [write_slot -2] write/XMPHA1  0 HDL    VDD    WREN  ] \
+    [list [write_slot -6] write/XMPD    0 DB     VDD    D     ] \
+    [list [write_slot -5] write/XMPHA2  0 VDD    HDL    D     ] \
+    [list [write_slot -4] write/XMPHA1  0 HDL    VDD    WREN  ] \
+    [list [write_slot -3] write/XMPGB   0 GDLB   VDD    HDL   ] \
     [list [write_slot -1] write/XMPHDL  0 DL     VDD    HDL   ] \
     [list [write_slot  0] sense/XMEDL   0 DL     DLB    PCHB  ] \
     [list [write_slot  1] write/XMPHDLB 0 VDD    DLB    HDLB  ] \
-    [list [write_slot  2] write/XMPHB1  0 VDD    HDLB   WREN  ] \
-    [list [write_slot  3] write/XMPHB2  0 HDLB   VDD    DB    ] \
-    [list [write_slot  4] write/XMPW    0 WRENB  VDD    WREN  ] \
-    [list [write_slot  5] write/XMPA1   0 VDD    NA     WRENB ] \
-    [list [write_slot  6] write/XMPA2   0 NA     GDLB   DB    ] ]
+    [list [write_slot  3] write/XMPGA   0 VDD    GDL    HDLB  ] \
+    [list [write_slot  4] write/XMPHB1  0 VDD    HDLB   WREN  ] \
+    [list [write_slot  5] write/XMPHB2  0 HDLB   VDD    DB    ] ]
 
 # sense amplifier core, about the slice axis; the latch pairs are ABBA
 set core_p [list \
@@ -250,11 +239,11 @@ set stack [list \
     [list row     R3  n up   $mux_n] \
     [list channel C   metal2 {SEL0 SEL1 SEL2 SEL3}] \
     [list rail    mux_vss  VSS p] \
-    [list channel S1N metal2 {{GDL NHA DL DLB NHB WRENB} {DB HDL HDLB GDLB}}] \
+    [list channel S1N metal2 {{DB NHA GDLB DL DLB GDL NHB} {HDL HDLB}}] \
     [list row     N1  n up   $write_n] \
-    [list channel S1G metal2 {WREN {D GDLB} {GDL HDLB} WRENB | DB HDL PCHB}] \
+    [list channel S1G metal2 {WREN {D GDL} GDLB | {HDL HDLB} PCHB DB}] \
     [list row     P1  p down $write_p] \
-    [list channel S1P metal2 {{GDL DB HDL DL HDLB WRENB NA} {NB DLB GDLB}}] \
+    [list channel S1P metal2 {{DB HDL GDLB DL GDL} {DLB HDLB}}] \
     [list rail    mid_vdd  VDD n] \
     [list channel S2P metal2 {SL {DL DLB} SLB}] \
     [list row     P2  p up   $core_p] \
@@ -286,12 +275,11 @@ lappend risers \
     {WREN   13.4  {S1G S3G}} \
     {SWRENB  6.3  {S3N S3G S3P}} \
     {D       0.6  {S1G bottom}} \
-    {GDL     1.5  {S1N S1G S1P}} \
-    {DB      2.5  {S1N S1G S1P}} \
-    {HDL     4.5  {S1N S1G S1P}} \
-    {HDLB    9.5  {S1N S1G S1P}} \
-    {GDLB   10.4  {S1N S1G S1P}} \
-    {WRENB  11.3  {S1N S1G S1P}} \
+    {DB      1.35 {S1N S1G S1P}} \
+    {HDL     2.1  {S1N S1G S1P}} \
+    {GDLB    4.6  {S1N S1G S1P}} \
+    {GDL     9.4  {S1N S1G S1P}} \
+    {HDLB   10.6  {S1N S1G S1P}} \
     {SL      5.4  {S2P S2G S2N S3G}} \
     {SLB     8.6  {S2P S2G S2N S3G}} \
     {ISO     4.4  {S2G S3N S3P}} \
