@@ -15,7 +15,11 @@ offset: sense amplifier input offset of the column slice, bisected in one run
 * search changes. The second firing has BL0 - BLB0 = dv and gives the
 * decision, strobed 1.2 ns after SAE rises, within the time SAE stays high
 * in a read at ss and 1.50 V. The precharge between the firings lasts
-* 1.3 ns, so that a slow tail turn-off still leaves the latch restored.
+* 2.2 ns, about what a read at the shortest low phase gives at ss, and the
+* bitlines split 0.8 ns before SAE. With 1.3 ns, at ss the first firing's
+* decision was still held on the latch and data lines when SAE rose again
+* and set the second: the flip points of two samples moved by 37 mV and by
+* more than 38 mV when the gap was lengthened.
 
 .param dv     = 0
 .param vcm    = {vdd - 0.15}
@@ -30,8 +34,8 @@ vio  vio 0 {vdd}
 * Controls through standard-cell buffers
 * ============================================================================
 
-vsrc_pchb src_pchb 0 PWL(0 0 0.3n 0 0.4n {vdd} 1.8n {vdd} 1.9n 0 3.2n 0 3.3n {vdd})
-vsrc_sae  src_sae  0 PWL(0 0 1.2n 0 1.3n {vdd} 1.7n {vdd} 1.8n 0 4.1n 0 4.2n {vdd})
+vsrc_pchb src_pchb 0 PWL(0 0 0.3n 0 0.4n {vdd} 1.8n {vdd} 1.9n 0 4.1n 0 4.2n {vdd})
+vsrc_sae  src_sae  0 PWL(0 0 1.2n 0 1.3n {vdd} 1.7n {vdd} 1.8n 0 5.0n 0 5.1n {vdd})
 vsrc_high src_high 0 {vdd}
 vsrc_low  src_low  0 0
 xbuf_pchb src_pchb 0 0 vio vio pchb  sky130_fd_sc_hd__buf_2
@@ -53,8 +57,8 @@ xbuf_d    src_low  0 0 vio vio d     sky130_fd_sc_hd__buf_2
 * Both lines sit at VDD during precharge, move to the common level for the
 * probe firing, return to VDD, and then split by dv for the decision.
 
-vsrc_bl  src_bl  0 PWL(0 {vdd} 0.4n {vdd} 0.5n {vcm} 1.8n {vcm} 1.9n {vdd} 3.3n {vdd} 3.4n {vbl})
-vsrc_blb src_blb 0 PWL(0 {vdd} 0.4n {vdd} 0.5n {vcm} 1.8n {vcm} 1.9n {vdd} 3.3n {vdd} 3.4n {vblb})
+vsrc_bl  src_bl  0 PWL(0 {vdd} 0.4n {vdd} 0.5n {vcm} 1.8n {vcm} 1.9n {vdd} 4.2n {vdd} 4.3n {vbl})
+vsrc_blb src_blb 0 PWL(0 {vdd} 0.4n {vdd} 0.5n {vcm} 1.8n {vcm} 1.9n {vdd} 4.2n {vdd} 4.3n {vblb})
 rsrc_bl  src_bl  bl0  2k
 rsrc_blb src_blb blb0 2k
 
@@ -125,7 +129,7 @@ while trial < trials
   let mid = ($low + $high) / 2
   alterparam dv = $&mid
   reset
-  tran 20p 5.5n
+  tran 20p 6.4n
 
   let probe = 1e30
   let sl = 1e30
@@ -134,10 +138,10 @@ while trial < trials
   let voutb = 1e30
   let latch_diff = v(xcol.xsense.sl) - v(xcol.xsense.slb)
   meas tran probe find latch_diff at=1.45n
-  meas tran sl    find v(xcol.xsense.sl)  at=5.4n
-  meas tran slb   find v(xcol.xsense.slb) at=5.4n
-  meas tran vout  find v(out)  at=5.4n
-  meas tran voutb find v(outb) at=5.4n
+  meas tran sl    find v(xcol.xsense.sl)  at=6.3n
+  meas tran slb   find v(xcol.xsense.slb) at=6.3n
+  meas tran vout  find v(out)  at=6.3n
+  meas tran voutb find v(outb) at=6.3n
   if probe > 1e29 | sl > 1e29 | slb > 1e29 | vout > 1e29 | voutb > 1e29
     echo "offset bench: a measurement failed in trial $&trial"
     break

@@ -51,24 +51,24 @@ set devices {
     sense/XMPSL   pfet_01v8      0.42  0.15  1
     sense/XMPSLB  pfet_01v8      0.42  0.15  1
     sense/XMESL   pfet_01v8      0.42  0.15  1
-    sense/XMPL    pfet_01v8      2.00  0.15  2
-    sense/XMPR    pfet_01v8      2.00  0.15  2
-    sense/XMNL    nfet_01v8      4.00  0.25  2
-    sense/XMNR    nfet_01v8      4.00  0.25  2
+    sense/XMPL    pfet_01v8      4.00  0.25  2
+    sense/XMPR    pfet_01v8      4.00  0.25  2
+    sense/XMNL    nfet_01v8_lvt  6.00  0.25  2
+    sense/XMNR    nfet_01v8_lvt  6.00  0.25  2
     sense/XMPSE   pfet_01v8      1.68  0.15  1
-    sense/XMNSE   nfet_01v8      1.26  0.15  1
-    sense/XMPD1   pfet_01v8      2.00  0.18  1
+    sense/XMNSE   nfet_01v8      2.52  0.15  1
+    sense/XMPD1   pfet_01v8      3.50  0.18  1
     sense/XMND1   nfet_01v8      0.64  0.15  1
     sense/XMPD2   pfet_01v8      1.26  0.15  1
-    sense/XMND2   nfet_01v8      1.00  0.15  1
-    sense/XMPD3   pfet_01v8      2.50  0.18  1
+    sense/XMND2   nfet_01v8      2.00  0.15  1
+    sense/XMPD3   pfet_01v8      4.00  0.18  1
     sense/XMND3   nfet_01v8      0.84  0.15  1
     sense/XMNT    nfet_01v8      2.00  0.15  1
-    sense/XMPO1   pfet_01v8_hvt  2.00  0.15  1
+    sense/XMPO1   pfet_01v8      2.00  0.18  1
     sense/XMPO2   pfet_01v8      2.00  0.15  1
     sense/XMNO1   nfet_01v8      0.42  0.15  1
     sense/XMNO2   nfet_01v8      0.42  0.15  1
-    sense/XMPOB1  pfet_01v8_hvt  2.00  0.15  1
+    sense/XMPOB1  pfet_01v8      2.00  0.18  1
     sense/XMPOB2  pfet_01v8      2.00  0.15  1
     sense/XMNOB1  nfet_01v8      0.42  0.15  1
     sense/XMNOB2  nfet_01v8      0.42  0.15  1
