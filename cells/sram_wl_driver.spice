@@ -13,8 +13,11 @@ XMNA     WLB    PA     SA     VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  
 XMNB     SA     PB     VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 
 * driver for 32 pass gates and 56 um of wire
-* hvt pull-up, off while idle, wide because the rise is in the access path
-XMPW     WL     WLB    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=4.00  L=0.15  ad=1.1600 as=1.1600 pd=8.58 ps=8.58
+* The pull-up idles off and its rise is in the access path. With the drawn
+* slice, access at ss, -40 C, 1.50 V is above 3.0 ns, so it is regular-Vt
+* at L = 0.18 (about 1/40 of the off current at L = 0.15) and not hvt;
+* wide for the word line's rise.
+XMPW     WL     WLB    VDD    VDD  sky130_fd_pr__pfet_01v8      W=4.00  L=0.18  ad=1.1600 as=1.1600 pd=8.58 ps=8.58
 XMNW     WL     WLB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 
 .ends sram_wl_driver

@@ -206,7 +206,8 @@ Cause
    while it resolved.
 
 Fix
-   Each output keeps its own hvt header (XMPO1 and XMPOB1).
+   Each output keeps its own header (XMPO1 and XMPOB1), hvt then and
+   regular-Vt at L = 0.18 um since F16.
 
 F7. A wider mux NMOS slowed the write
 ======================================
@@ -265,7 +266,8 @@ Fix
    The SAED and TAILEN pull-ups stay regular-Vt at L = 0.18 um, which
    leaks about 1.4 nA a um at ff, 1.95 V, 85 C against 53 nA at L = 0.15
    um. Only the output headers, which turn on two stages before the latch
-   resolves, are hvt. Same run: 2.624 ns.
+   resolves, are hvt. Same run: 2.624 ns. Since F16 the output headers
+   are regular-Vt at L = 0.18 um as well.
 
 F10. Longer pull-ups pushed read energy over the limit
 =======================================================
@@ -387,7 +389,7 @@ Cause
    SLB) and SAE. The bench's 0.55 ns window is also shorter than the time
    SAE stays high in a read.
 
-Fix
+Fix, first part
    measure/offset.py voids a sample in which a trial 4 mV or more from the
    flip point had not resolved, and accepts an unresolved trial closer in,
    where the latch may still be regenerating (on the schematic at ss, every
@@ -399,9 +401,58 @@ Fix
    Not fixed at the other corners: in ``signoff run signoff/sram.toml``,
    on the extracted slice, sigma 8.70 mV at tt, 7.82 at ff, 7.66 at fs and
    13.51 at sf over 25 samples, with 5 void, and every sample void at ss,
-   where inputs 4 to 10 mV from the flip point do not resolve within
-   1.2 ns. The means of -5.5 to -19.1 mV show the coupling is still
-   unequal. The enable nets need mirrored routing over their whole length.
+   where inputs 4 to 10 mV from the flip point did not resolve within
+   1.2 ns.
+
+Attempts at ss
+   At ss, -40 C, 1.50 V the two latch nodes fall together to about 0.85 V
+   once the tail turns on, where the regular-Vt NMOS pair is near its
+   threshold and the PMOS pair is off, so the latch regenerates slowly
+   (a time constant of about 0.15 ns) and the tail came on 0.45 to
+   0.55 ns after SAE.
+
+   1. On copies of the extracted netlist, each on 3 to 10 samples at ss:
+      the PMOS pair at 4 um, half the SL and SLB wire, the firing edges of
+      the enable chain about doubled, the tail gated from SAED, the tail at
+      4 um, the NMOS pair at 3/0.18. None resolved inputs 4 mV from the
+      flip point within 1.2 ns.
+   2. Drawn, with DRC and LVS clean: a low-Vt NMOS pair (nfet_01v8_lvt
+      4/0.25) and the doubled chain. Ten samples, none void, but sigma
+      24.5 mV at ss and 15.6 mV at sf.
+   3. Drawn: the same with the PMOS pair at 4/0.25 (1 um^2). Over 30
+      samples at ss, 12 flip points lay outside the +-64 mV search and the
+      rest from -62.5 to +44.5 mV, in two groups. The groups came from the
+      bench: it fires SAE twice, and with 1.3 ns of precharge between the
+      firings the first firing's decision was still on the latch nodes and
+      data lines at the second (52 mV between DL and DLB in one sample at
+      dv = 0), because at ss the tail turns off about 1 ns after SAE falls
+      and the isolation PMOS reopen about 0.3 ns before it does, so the
+      latch pulls one data line down. The second decision followed the
+      first firing's outcome. With 2.2 ns of precharge the flip points of
+      two samples moved by 37 mV and by more than 38 mV, and did not move
+      again at 4.2 ns.
+
+Fix, second part
+   bench/offset.sp precharges for 2.2 ns between the firings, about what a
+   read at the 3.0 ns low phase gives at ss. With that bench, at ss 4 of
+   30 samples were still void, each with a trial 4.5 mV from its flip
+   point unresolved at the strobe: OUT rose too slowly through the hvt
+   SAEB headers of the output NOR. The headers became regular-Vt PMOS at
+   L = 0.18 (access at ss is above the 3.0 ns under which the access path
+   may take hvt), which left 3 void, and the NMOS pair widened to 6/0.25
+   for gm over the node load, which left none. ``signoff sim
+   signoff/sram.toml offset --samples 30`` at 1.50 V on the extracted
+   slice at commit 2abb3fd: sigma 8.40 mV at ss, 9.07 at sf, 6.93 at tt,
+   6.40 at ff and 5.98 at fs, none void. The cost is read energy, 4.966 to
+   5.403 pJ at tt, 1.80 V (F17); access at ss, -40 C, 1.50 V went from
+   3.485 to 3.424 ns. The sign-off run's figures are in the README's
+   results.
+
+   Left alone: the isolation PMOS still reopen before the tail is off in
+   a read. ISO held high until SAEDB rises (a NAND3 of SAEB, WRENB and
+   SAEDB), tried on a copy of the extracted netlist, raised read energy at
+   tt from 5.403 to 5.494 pJ, and the logic row of the slice has no free
+   slot for its two devices.
 
 F17. Read energy with the extracted slice
 ==========================================
@@ -431,10 +482,15 @@ Attempts
       ``signoff run signoff/sram.toml``: 4.905 pJ at tt, the best figure
       with the slice that resolves.
 
-   The row stays open. The remaining routes are a compact sense core with
-   short enable and latch-node wires, and a shorter bitline swing, which
-   needs the word line to end sooner than the six stages after the trip
-   allow (F14).
+   The row stays open after these three attempts. Later fixes of other
+   rows raised it: the control and replica stages sized for the precharge
+   restore (F18) to 4.966 pJ at commit 3f6d4a8, and the sense latch that
+   resolves at ss (F16) to 5.403 pJ at commit 2abb3fd, both from
+   ``signoff sim signoff/sram.toml access --corner tt --at vdd=1.8 --at
+   temp=27``. The remaining routes are a compact sense core with short
+   enable and latch-node wires, and a shorter bitline swing, which needs
+   the word line to end sooner than the six stages after the trip allow
+   (F14).
 
 F18. Bit errors at the minimum low phase with the extracted slice
 ==================================================================
@@ -445,13 +501,23 @@ Seen
    schematic slice every point gives 0.
 
 Cause
-   Not separated yet. The precharge pull-ups of bitlines and data lines
-   were cut to 0.42 um for read energy on the schematic, and the drawn
-   slice adds in-slice bitline, data-line and latch-node wiring that they
-   must restore within the 3.0 ns low phase at the slowest point.
+   Precharge came back on too late after CLK fell. In a read the path runs
+   CLK, READ, SAEN, SAE, the PCHB predriver and PCHB, and with the drawn
+   loads on SAE and PCHB it took 2.45 ns at ss, -40 C, so of the 3.0 ns low
+   phase only about 1.1 ns was left for precharge. A bitline written to 0
+   in the cycle before came back only to about 1.08 V, the next read's
+   word line opened on it, the cell flipped towards it, and Q read 0.
 
 Fix
-   None yet. The row is open with its figure.
+   The stages of that path were sized for their drawn loads: in
+   sram_control the READ pull-down and the pull-up after it (XMNDD 0.84,
+   XMPD1 1.26 um) and the three PCHB predriver stages on the falling edge
+   (XMNP1 1.0, XMPP2 2.0, XMNP3 3.0 um); in sram_replica the SAEN pull-up
+   by READ (2.0 um) and the SAE pull-down (1.5 um). Precharge now comes
+   back on 1.50 ns after CLK falls in a read and 2.09 ns in a write, read
+   off ``signoff sim signoff/sram.toml pattern_short --corner ss --at
+   vdd=1.5 --at temp=-40`` at commit 3f6d4a8, which gave 0 bit errors. The
+   figures of the sign-off run are in the README's results.
 
 F19. Slower writes with the extracted slice
 ============================================
@@ -462,10 +528,21 @@ Seen
    the schematic slice and the row's 1.0 ns.
 
 Cause
-   The drawn data lines carry 13.6 fF where the schematic estimated 2.1
-   fF, so the write driver's pull-down and the hold PMOS move more charge
-   through the mux.
+   Two slow stages, found by reading the 0.75 V crossings of the write_hold
+   run at sf. WREN rose over about 0.8 ns: its pull-up was a 3 um hvt PMOS
+   driving about 18 fF a slice in four slices. In the write driver the
+   pull-down gate of each data line came from a NOR2 of WRENB and the data,
+   whose two series hvt PMOS took about 0.45 ns to raise it. The drawn data
+   lines (13.6 fF against 2.1 fF estimated) add to both.
 
-Fix
-   None yet. The row is open with its figure.
-
+Attempts
+   1. The WREN NAND4 NMOS to 1.26 um and its pull-up to a regular-Vt PMOS
+      of 5/0.18 (off the leakage path by its length): 1.348 ns at sf and
+      1.023 ns at fs, ``signoff sim signoff/sram.toml write_hold``.
+   2. The write driver rebuilt around the hold gates it already had: each
+      side's NAND2 of WREN and the data (HDL, HDLB) drives its own hold PMOS
+      and, through an inverter, the other side's pull-down, so the NOR2 and
+      the WRENB inverter are gone. 0.856 ns at sf and 0.669 ns at fs with
+      the extracted slice (0.607 and 0.464 ns on the schematic), at commit
+      3f6d4a8; the row is met. The figures of the sign-off run are in the
+      README's results.
