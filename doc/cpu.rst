@@ -60,11 +60,11 @@ table, and makes the command fail.
 ===================
 
 The table below is the output of ``make cpu`` after ``signoff run
-signoff/sram.toml -j 7`` and ``signoff run signoff/sram_column.toml -j 1``
-at commit cf8a307, with the drawn slice extracted, on eight cores with
-eight runs at a time, so each run reads somewhat high. The leakage and
-write_hold decks did not print their time at that commit; their times
-below are the gaps between each run's command file and the end of its log.
+signoff/sram.toml -j 7`` and ``signoff run signoff/sram_column.toml -j 7``
+at commit 9c69ada, with the drawn slice extracted, on eight cores with up
+to eight runs at a time, so each run reads somewhat high. Since commit
+2abb3fd the offset bench precharges for 2.2 ns between its two firings
+(Design failures, F16) and simulates 6.4 ns a trial in place of 5.5 ns.
 
 .. list-table::
    :header-rows: 1
@@ -75,51 +75,57 @@ below are the gaps between each run's command file and the end of its log.
      - Total
    * - pattern
      - 6
-     - 372 to 485 s
-     - 43.2 min
+     - 308 to 357 s
+     - 32.9 min
    * - pattern_short
      - 4
-     - 58 to 79 s
-     - 4.5 min
+     - 47 to 59 s
+     - 3.6 min
    * - access
      - 21
-     - 72 to 119 s
-     - 32.2 min
+     - 57 to 94 s
+     - 25.2 min
    * - snm
      - 500
-     - 0.3 to 0.7 s
-     - 4.2 min
+     - 0.3 to 0.6 s
+     - 3.1 min
    * - write
      - 500
      - 0.3 to 0.7 s
-     - 4.3 min
+     - 3.5 min
    * - offset (macro configuration)
      - 150
-     - 6.5 to 12 s
-     - 20.9 min
-   * - write_hold, leakage
-     - 3
-     - about 40 to 75 s
-     - about 3 min
+     - 5.9 to 9.8 s
+     - 17.0 min
+   * - write_hold
+     - 2
+     - 38 s
+     - 1.3 min
+   * - leakage
+     - 1
+     - 73 s
+     - 1.2 min
    * - planted circuit fault (access at tt)
      - 1
      - 70 s
      - 1.2 min
    * - offset (slice configuration)
      - 30
-     - 5.8 to 9.4 s
-     - 3.5 min
+     - 7.3 to 11 s
+     - 4.7 min
    * - Total
      - 1,215
      -
-     - about 117 min
+     - 93.6 min
 
-The whole ``signoff run signoff/sram.toml`` took 119 CPU-minutes (user
-6,832 s and system 311 s, with signoff, the post scripts and the lock
-check) and 21.5 minutes of wall time, and the slice's configuration 3.8
-CPU-minutes and 3.8 minutes of wall time. On 2 cores the runs of the two
-configurations take at least 61 minutes of wall time. The CPU time of a
-whole CI run, which .ci/run prints, is in the README.
+The sum is the ngspice runs alone; signoff's own work, the post scripts,
+the DRC, LVS and extraction of the slice and the Python tests come on top.
+The CPU time of a whole CI run, which .ci/run prints, was 126.1 minutes at
+commit 3889361, when the runs of the table before summed to about 117
+minutes; here they sum to 93.6 minutes. Both tables were read on a loaded
+machine, and the pattern runs, the largest item, differ by about a fifth
+between them with no change to their decks, so the difference is not all
+the design's.
 
 4. Levers
 =========

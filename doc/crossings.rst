@@ -32,14 +32,13 @@ One crossing can be run alone, for example ``make crossing-snm_tt_1v95``.
 ==========
 
 Every crossing was run once by ``make crossing-NAME``. The pattern,
-pattern_short and offset crossings ran at commit cf8a307 on the extracted
-slice, one run at a time each (``JOBS=1``). The snm and write crossings,
-which simulate sram_cell alone, ran three at a time at an earlier commit
-whose sram_cell and decks are the same. The table
-below gives each command, its figure and the verdict against the row that
-the bench's figure feeds. Every crossing met its row, so none is listed as a
-miss. Note that the offset crossings at 1.95 V give a figure at ss, where the
-same bench at 1.50 V leaves every sample void (Design failures, F16).
+pattern_short and offset crossings ran at commit 9c69ada on the extracted
+slice, seven crossings side by side with one run at a time each
+(``JOBS=1``). The snm and write crossings, which simulate sram_cell alone,
+ran three at a time at an earlier commit whose sram_cell and decks are the
+same. The table below gives each command, its figure and the verdict
+against the row that the bench's figure feeds. Every crossing met its row,
+so none is listed as a miss.
 
 .. list-table::
    :header-rows: 1
@@ -94,8 +93,8 @@ same bench at 1.50 V leaves every sample void (Design failures, F16).
      - write_margin_mv = 707.5, mean - 3 sigma, worst at -40 C
      - met (at least 200 mV)
    * - ``offset --corner ss --at vdd=1.95 --samples 30``
-     - offset_mv sigma = 9.60
+     - offset_mv sigma = 6.85
      - met (at most 12 mV)
    * - ``offset --corner ff --at vdd=1.95 --samples 30``
-     - offset_mv sigma = 8.99
+     - offset_mv sigma = 6.21
      - met (at most 12 mV)

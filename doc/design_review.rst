@@ -195,7 +195,12 @@ extracted slice.
        replica 1.03, row decoder 1.02, control 0.84, Q drivers 0.67 and
        sense amplifiers 0.62 uA; 0.026 uA after. Access at ss, 1.50 V,
        -40 C 2.933 ns (at most 3.0 ns); pattern_short_low 0 bit errors at
-       ss and fs, -40 C and 85 C.
+       ss and fs, -40 C and 85 C. With the drawn slice access there rose
+       above 3.0 ns (3.424 ns at commit 2abb3fd), so the access path gave
+       up hvt: the sense amplifier's output headers and the word-line
+       driver's pull-up are regular-Vt at L = 0.18 um. ``signoff run
+       signoff/sram.toml`` at 9c69ada: access at ss 3.373 ns, the leakage
+       stretch row 0.078 uA.
    * - R13
      - In a write the data line that is not pulled low floated. At sf,
        -40 C, 1.50 V the new high node took 2.035 ns after the word line
@@ -204,7 +209,10 @@ extracted slice.
      - A 2.0 um PMOS holds that line at VDD, gated by NAND2(WREN, data).
        It turns on with the pull-down and is off before precharge.
      - Row write_completion (project's own, at most 1.0 ns at sf and fs):
-       0.795 ns at sf and 0.654 ns at fs on the schematic slice.
+       0.795 ns at sf and 0.654 ns at fs on the schematic slice; with the
+       extracted slice, after the write driver was rebuilt (Design
+       failures, F19), 0.874 ns at sf and 0.677 ns at fs in ``signoff run
+       signoff/sram.toml`` at 9c69ada.
    * - R14
      - The first cut's sign-off run took 469 CPU-minutes, about 4 hours
        on a 2-core machine, against CI's 120 minutes.
@@ -225,7 +233,8 @@ extracted slice.
        56 um. The slice has its own configuration of kind analog with the
        locked sense offset row.
      - ``signoff run signoff/sram_column.toml`` at cf8a307: DRC, LVS,
-       extraction and the layout fault pass, sense_offset 8.66 mV at tt;
+       extraction and the layout fault pass, sense_offset 8.66 mV at tt
+       (6.74 mV at 2abb3fd, with the low-Vt latch pair of F16);
        in ``signoff run signoff/sram.toml`` every macro bench simulates
        the extracted slice
    * - R16

@@ -117,6 +117,18 @@ def test_garbled_time_fails(tmp_path, value):
     assert run_tool(tmp_path).returncode != 0
 
 
+def test_fault_folder_log_is_not_a_run(tmp_path):
+    add_run(tmp_path, "access", "tt", seconds="70")
+    fault = tmp_path / "faults" / "replica_light_load"
+    fault.mkdir(parents=True)
+    (fault / "run.log").write_text("signoff 1.6c: sram\nFAIL  spec\n")
+    add_run(fault / "run", "access", "tt", seconds="80")
+    result = run_tool(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "| access | 1 |" in result.stdout
+    assert "| faults/replica_light_load/run/spec/access | 1 |" in result.stdout
+
+
 def test_folder_without_runs_fails(tmp_path):
     result = run_tool(tmp_path)
     assert result.returncode != 0

@@ -47,10 +47,15 @@ def run_seconds(path):
 
 
 def run_folders(root):
-    """Every folder under root that holds a run, by its deck or its log."""
+    """Every folder under root that holds an ngspice run, by its deck.
+
+    A planted fault's folder holds signoff's own run.log of the whole
+    configuration beside a run/ folder, and no deck, so it is not a run;
+    the fault's ngspice runs lie below it, each with its deck.
+    """
     folders = []
     for folder, _, files in os.walk(root):
-        if DECK in files or LOG in files:
+        if DECK in files:
             folders.append(folder)
     return sorted(folders)
 

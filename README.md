@@ -1,6 +1,6 @@
 # geomargin-sram
 
-geomargin-sram is a 64-word by 4-bit single-port 6T SRAM hard macro on SKY130 for the scratchpad of a low-power microcontroller. It reads in 4 ns at 1.50 V at every corner, and its sense enable is fired by a replica bitline, so that the sense amplifier's offset is set against the bitline swing that the slowest corner delivers. It is designed at transistor level (nfet_01v8, pfet_01v8 and pfet_01v8_hvt) and simulated in ngspice.
+geomargin-sram is a 64-word by 4-bit single-port 6T SRAM hard macro on SKY130 for the scratchpad of a low-power microcontroller. It reads in 4 ns at 1.50 V at every corner, and its sense enable is fired by a replica bitline, so that the sense amplifier's offset is set against the bitline swing that the slowest corner delivers. It is designed at transistor level (nfet_01v8 and pfet_01v8, pfet_01v8_hvt for idle-off pull-ups off the access path, and nfet_01v8_lvt for the sense latch's NMOS pair) and simulated in ngspice.
 
 ## 1. Blocks
 
@@ -55,39 +55,39 @@ The input latches close on the rising edge of CLK and open again once CLK is low
 
 ## 3. Layout
 
-The read column slice, sram_column, is drawn by layout/sram_column.tcl, one Magic Tcl script that places the kit's device generators and wires them by hand-placed segments. The slice is 14.0 um wide, four columns at the 3.5 um column pitch, and 51.7 um high (724 um2). The precharge pairs and the mux sit on the column pitch, mirrored per bitline pair. The sense amplifier's latch NMOS and PMOS pairs are each two fingers placed ABBA about the slice's axis, with the isolation pair and the data-line precharge mirrored about the same axis. PCHB, WREN, SAE, SEL0 to SEL3, SELB0 to SELB3, VDD and VSS cross the slice from edge to edge at equal heights, so four slices abut under the array and carry the whole 56 um of those lines, and the parent netlists hold no estimated wire for them. The bitlines enter at the top edge, and D, OUT and OUTB leave at the bottom. doc/sram_column.png, made by tools/plot_slice.py from the GDS, shows the drawn slice.
+The read column slice, sram_column, is drawn by layout/sram_column.tcl, one Magic Tcl script that places the kit's device generators and wires them by hand-placed segments. The slice is 14.0 um wide, four columns at the 3.5 um column pitch, and 55.9 um high (783 um2). The precharge pairs and the mux sit on the column pitch, mirrored per bitline pair. The sense amplifier's latch NMOS and PMOS pairs are each two fingers placed ABBA about the slice's axis, with the isolation pair and the data-line precharge mirrored about the same axis. PCHB, WREN, SAE, SEL0 to SEL3, SELB0 to SELB3, VDD and VSS cross the slice from edge to edge at equal heights, so four slices abut under the array and carry the whole 56 um of those lines, and the parent netlists hold no estimated wire for them. The bitlines enter at the top edge, and D, OUT and OUTB leave at the bottom. doc/sram_column.png, made by tools/plot_slice.py from the GDS, shows the drawn slice.
 
 `make layout` draws build/layout/sram_column.gds. signoff/sram.toml lists the slice with its layout, so every macro bench simulates its extracted netlist (capacitance only), and signoff/sram_column.toml, of kind analog, runs DRC, LVS and extraction on it and holds it to the specification's sense offset row. The GDS is built, never committed.
 
 ## 4. Results
 
-The table below gives each row of the specification with its figure. The figures come from `signoff run signoff/sram.toml` and `signoff run signoff/sram_column.toml` (sign-off 1.6c) at commit cf8a307, with the drawn slice extracted and the other blocks as schematics with estimated wire loads. `.ci/run` in a clean clone at commit 3889361, with an empty HOME, gave the same figures: 89 tests passed, sram.toml ended SIGNOFF OPEN and sram_column.toml SIGNOFF PASS, in 1,320 s of wall time and 126.1 minutes of CPU time on eight cores. Rows marked open are on the pending list, each with its reason.
+The table below gives each row of the specification with its figure. The figures come from `signoff run signoff/sram.toml -j 7` and `signoff run signoff/sram_column.toml -j 7` at commit 9c69ada (sign-off 1.6c), with the drawn slice extracted and the other blocks as schematics with estimated wire loads. signoff labels every figure of the macro configuration "on the schematic", as only the slice has a layout; the Source column says which view of the slice each bench simulated. Rows marked open are on the pending list, each with its reason.
 
 | Row | Figure | Limit | Worst at | Source |
 |---|---|---|---|---|
 | pattern_typical | 0 bit errors | at most 0 | tt, 1.80 V, 27 C | extracted slice |
 | pattern_corners | 0 bit errors at each of tt, ss, ff, sf and fs | at most 0 | every corner | extracted slice |
-| pattern_short_low (own) | 18 bit errors, open | at most 0 | ss, 1.50 V, -40 C (0 at the other three points) | extracted slice |
-| access_time | 3.424 ns (2.204 ns to 3.424 ns over the ten 1.50 V points) | at most 4 ns | ss, 1.50 V, -40 C | extracted slice |
-| bitline_differential | 218.8 mV (218.8 mV to 423.0 mV over 20 points) | at least 100 mV | sf, 1.50 V, -40 C | extracted slice |
+| pattern_short_low (own) | 0 bit errors at all four points | at most 0 | ss and fs, 1.50 V, -40 C and 85 C | extracted slice |
+| access_time | 3.373 ns (2.141 ns to 3.373 ns over the ten 1.50 V points) | at most 4 ns | ss, 1.50 V, -40 C | extracted slice |
+| bitline_differential | 199.6 mV (199.6 mV to 410.5 mV over 20 points) | at least 100 mV | sf, 1.50 V, -40 C | extracted slice |
 | read_snm | 223.4 mV, mean - 3 sigma of 50 samples | at least 60 mV | sf, 1.50 V, 85 C | schematic |
 | write_margin | 411.2 mV, mean - 3 sigma of 50 samples | at least 200 mV | fs, 1.50 V, -40 C | schematic |
-| sense_offset, slice configuration | 8.66 mV sigma of 30 samples | at most 12 mV | tt, 1.50 V | extracted slice |
-| sense_offset, macro configuration | open: 13.51 mV sigma at sf over 25 of 30 samples, no figure at ss, 7.66 to 8.70 mV at tt, ff and fs | at most 12 mV | ss and sf, 1.50 V | extracted slice |
-| read_energy | 4.905 pJ, open | at most 4 pJ | tt, 1.80 V, 27 C | schematic with extracted slice |
-| write_completion (own) | 1.701 ns at sf and 1.239 ns at fs, open | at most 1.0 ns | sf, 1.50 V, -40 C | extracted slice |
-| word_line_lag (own) | -4.23 ps | at most 0 ps | tt, 1.80 V, 27 C | extracted slice |
+| sense_offset, slice configuration | 6.74 mV sigma of 30 samples | at most 12 mV | tt, 1.50 V | extracted slice |
+| sense_offset, macro configuration | 9.07 mV sigma of 30 samples (ss 8.40, tt 6.93, ff 6.40, fs 5.98) | at most 12 mV | sf, 1.50 V | extracted slice |
+| read_energy | 5.415 pJ, open | at most 4 pJ | tt, 1.80 V, 27 C | schematic with extracted slice |
+| write_completion (own) | 0.874 ns at sf, 0.677 ns at fs | at most 1.0 ns | sf, 1.50 V, -40 C | extracted slice |
+| word_line_lag (own) | -4.01 ps | at most 0 ps | tt, 1.80 V, 27 C | extracted slice |
 | pattern_1v40 (stretch) | 0 bit errors | at most 0 | ss, 1.40 V, 0 C | extracted slice |
-| leakage (stretch) | no valid figure: the bench prints -0.002 uA from a transient that has not settled | at most 1 uA | ff, 1.95 V, 85 C | extracted slice |
+| leakage (stretch) | 0.078 uA, from a transient that still falls slowly at its end (Design failures, F13), so an upper bound of its order | at most 1 uA | ff, 1.95 V, 85 C | extracted slice |
 | model_agreement | not measured: the real-number model is not built | at most 10 % | | |
 | bist_bench, bist_reset | not measured: the March C- engine is not built | at most 0 | | |
 | bist_setup_slack, bist_hold_slack, bist_route | not measured: the flow script is not built | slack at least 0 ns, 0 violations | | |
 
-The slice's own configuration passed DRC (the kit's KLayout deck and Magic's rules), LVS, extraction and its planted layout fault in the same run. Its area is 724.08 um2. The macro configuration caught its planted circuit fault, a replica word line with half its dummy gates, on word_line_lag (7.25 ps at tt).
+The slice's own configuration passed DRC (the kit's KLayout deck and Magic's rules), LVS, extraction and its planted layout fault in the same run, and ended SIGNOFF PASS. Its area is 782.88 um2. The macro configuration ended SIGNOFF OPEN, with read_energy and the rows of parts not built yet open; it caught its planted circuit fault, a replica word line with half its dummy gates, on word_line_lag (6.52 ps at tt).
 
-With the schematic slice, at the same commit, `signoff sim signoff/sram.toml access --corner tt --schematic` gave read_energy_pj = 3.369 at 1.80 V, 27 C. pattern_short_low (0 bit errors at all four points) and write_completion (0.795 ns at sf, 0.654 ns at fs) were met on the schematic slice in the runs recorded in doc/design_review.rst, section 3, and the sense offset sigma there was 4.10 mV at tt; the macro's offset row was not rerun on the schematic slice with the present offset measurement. The open rows miss by the drawn slice's wiring, as Design failures F16 to F19 in doc/failures.rst describe.
+Read energy is open after the three attempts of Design failures F17. With the schematic slice, `signoff sim signoff/sram.toml access --corner tt --at vdd=1.8 --at temp=27 --schematic` at commit 2abb3fd gave 4.029 pJ, against 3.369 pJ at commit cf8a307: the fixes of the sense offset (F16) and the precharge restore (F18) cost about 0.5 pJ, and the drawn slice adds about 1.4 pJ of switched wiring. The sense offset at ss needed a low-Vt latch pair, sized for the drawn node load, and an offset bench whose firings no longer leave history on the data lines (F16); pattern_short_low needed precharge back on sooner after CLK falls (F18), and write_completion a write driver without series hvt stages (F19). Since access at ss, -40 C, 1.50 V is above 3.0 ns with the drawn slice, the word-line driver and the sense amplifier's output headers no longer take hvt (design review R12), which took access there from 3.424 to 3.373 ns.
 
-The leakage split per block, from `signoff sim signoff/sram.toml split_idle --corner ff --at vdd=1.95 --at temp=85` on the schematic slice, fell from 6.18 uA in the first cut to well under 0.2 uA once the idle-off periphery pull-ups took pfet_01v8_hvt or L = 0.18 um. The first cut's current came from those regular-Vt, minimum-length PMOS (input latches 2.05 uA, replica 1.03, row decoder 1.02, control 0.84, Q drivers 0.67, sense amplifiers 0.62). One sram_cell leaks 57 pA at ff, 1.95 V, 85 C, about 15 nA for all 256.
+The leakage split per block, from `signoff sim signoff/sram.toml split_idle --corner ff --at vdd=1.95 --at temp=85` on the schematic slice, fell from 6.18 uA in the first cut to well under 0.2 uA once the idle-off periphery pull-ups took pfet_01v8_hvt or L = 0.18 um. The first cut's current came from those regular-Vt, minimum-length PMOS (input latches 2.05 uA, replica 1.03, row decoder 1.02, control 0.84, Q drivers 0.67, sense amplifiers 0.62). One sram_cell leaks 57 pA at ff, 1.95 V, 85 C, about 15 nA for all 256. At commit 9c69ada the same run gave -0.114 uA in all, with single blocks from -180 nA (array) to +208 nA (input latches): over its 190 to 200 ns window the transient has not settled to the tens of nA that remain (Design failures, F13), so the split bounds the idle current's order and does not resolve it per block.
 
 The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst, and the CPU time of each bench in doc/cpu.rst.
 
