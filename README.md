@@ -85,7 +85,7 @@ The table below gives each row of the specification with its figure. The figures
 
 The slice's own configuration passed DRC (the kit's KLayout deck and Magic's rules), LVS, extraction and its planted layout fault in the same run, and ended SIGNOFF PASS. Its area is 782.88 um2. The macro configuration ended SIGNOFF OPEN, with read_energy and the rows of parts not built yet open; it caught its planted circuit fault, a replica word line with half its dummy gates, on word_line_lag (6.52 ps at tt).
 
-Read energy is open after the three attempts of Design failures F17. With the schematic slice, `signoff sim signoff/sram.toml access --corner tt --at vdd=1.8 --at temp=27 --schematic` at commit 2abb3fd gave 4.029 pJ, against 3.369 pJ at commit cf8a307: the fixes of the sense offset (F16) and the precharge restore (F18) cost about 0.5 pJ, and the drawn slice adds about 1.4 pJ of switched wiring. The sense offset at ss needed a low-Vt latch pair, sized for the drawn node load, and an offset bench whose firings no longer leave history on the data lines (F16); pattern_short_low needed precharge back on sooner after CLK falls (F18), and write_completion a write driver without series hvt stages (F19). Since access at ss, -40 C, 1.50 V is above 3.0 ns with the drawn slice, the word-line driver and the sense amplifier's output headers no longer take hvt (design review R12), which took access there from 3.424 to 3.373 ns.
+Read energy is open after the three attempts of Design failures F17. With the schematic slice, `signoff sim signoff/sram.toml access --corner tt --at vdd=1.8 --at temp=27 --schematic` at commit 2abb3fd gave 4.029 pJ, against 3.369 pJ at commit cf8a307: the fixes of the sense offset (F16) and the precharge restore (F18) cost about 0.5 pJ, and the drawn slice adds about 1.4 pJ of switched wiring. The sense offset at ss needed a low-Vt latch pair, sized for the drawn node load, and an offset bench whose firings no longer leave history on the data lines (F16); pattern_short_low needed precharge back on sooner after CLK falls (F18), and write_completion a write driver without series hvt stages (F19). Since access at ss, -40 C, 1.50 V is above 3.0 ns with the drawn slice, the sense amplifier's output headers and the word-line driver's pull-up no longer take hvt (design review R12); the word-line driver's change alone took access there from 3.424 to 3.373 ns.
 
 The leakage split per block, from `signoff sim signoff/sram.toml split_idle --corner ff --at vdd=1.95 --at temp=85` on the schematic slice, fell from 6.18 uA in the first cut to well under 0.2 uA once the idle-off periphery pull-ups took pfet_01v8_hvt or L = 0.18 um. The first cut's current came from those regular-Vt, minimum-length PMOS (input latches 2.05 uA, replica 1.03, row decoder 1.02, control 0.84, Q drivers 0.67, sense amplifiers 0.62). One sram_cell leaks 57 pA at ff, 1.95 V, 85 C, about 15 nA for all 256. At commit 9c69ada the same run gave -0.114 uA in all, with single blocks from -180 nA (array) to +208 nA (input latches): over its 190 to 200 ns window the transient has not settled to the tens of nA that remain (Design failures, F13), so the split bounds the idle current's order and does not resolve it per block.
 
