@@ -15,8 +15,8 @@ offset: sense amplifier input offset of the column slice, bisected in one run
 * search changes. The second firing has BL0 - BLB0 = dv and gives the
 * decision, strobed 1.2 ns after SAE rises, within the time SAE stays high
 * in a read at ss and 1.50 V. The precharge between the firings lasts
-* 2.2 ns, about what a read at the shortest low phase gives at ss, and the
-* bitlines split 0.8 ns before SAE. With 1.3 ns, at ss the first firing's
+* 2.2 ns, about the 2.1 ns that a read at the 3.0 ns low phase gets at ss,
+* -40 C, 1.50 V, and the bitlines split 0.8 ns before SAE. With 1.3 ns, at ss the first firing's
 * decision was still held on the latch and data lines when SAE rose again
 * and set the second: the flip points of two samples moved by 37 mV and by
 * more than 38 mV when the gap was lengthened.

@@ -48,8 +48,8 @@ XMNA5    PCHBB  SAE    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  
 * edge for the 3.0 ns low phase: at 0.5 and 1.5 um precharge began 2.45 ns
 * after CLK fell in a read at ss, -40 C, 1.50 V with the drawn slices, and
 * a bitline written to 0 was not restored before the next word line; with
-* these sizes and the READ and SAE path below it begins after 1.50 ns in a
-* read and 2.09 ns in a write, where the replica word line is last
+* these sizes and the READ and SAE path below it begins after about 1.6 ns
+* in a read and 2.2 ns in a write, where the replica word line is last
 XMPP1    PD1    PCHBB  VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.18  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 XMNP1    PD1    PCHBB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 XMPP2    PD2    PD1    VDD    VDD  sky130_fd_pr__pfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58

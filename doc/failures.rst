@@ -434,7 +434,7 @@ Attempts at ss
 
 Fix, second part
    bench/offset.sp precharges for 2.2 ns between the firings, about what a
-   read at the 3.0 ns low phase gives at ss. With that bench, at ss 4 of
+   read at the 3.0 ns low phase gets at ss (2.12 ns, F18). With that bench, at ss 4 of
    30 samples were still void, each with a trial 4.5 mV from its flip
    point unresolved at the strobe: OUT rose too slowly through the hvt
    SAEB headers of the output NOR. The headers became regular-Vt PMOS at
@@ -516,8 +516,11 @@ Fix
    by READ (2.0 um) and the SAE pull-down (1.5 um). Precharge now comes
    back on 1.50 ns after CLK falls in a read and 2.09 ns in a write, read
    off ``signoff sim signoff/sram.toml pattern_short --corner ss --at
-   vdd=1.5 --at temp=-40`` at commit 3f6d4a8, which gave 0 bit errors. The
-   figures of the sign-off run are in the README's results.
+   vdd=1.5 --at temp=-40`` at commit 3f6d4a8, which gave 0 bit errors. At
+   commit 9c69ada, with the sense amplifier of F16 on SAE, a copy of the
+   same run with PCHB, SAE and CLK written out gave 1.58 ns in a read and
+   2.23 ns in a write, and 2.12 ns of precharge before the next read's
+   word line. The figures of the sign-off run are in the README's results.
 
 F19. Slower writes with the extracted slice
 ============================================
