@@ -1,0 +1,68 @@
+# ----------------------------------------------------------------------------
+# params.py  Parameters of the real-number model
+# ----------------------------------------------------------------------------
+
+import math
+
+# name, and the block run that gives it
+PARAMETERS = {
+    "t_wordline_ns":      "wordline: CLK at the macro pin to the far word line at half supply",
+    "t_replica_ns":       "wordline: far word line to SAE, both at half supply",
+    "i_cell_ua":          "cell: read current of one cell, bitline 0.1 V below supply",
+    "c_bitline_ff":       "bitline: one bitline with its cells, wire and read path",
+    "v_write_bitline_mv": "bitline: written bitline 1 ns after WREN, against a cell holding 1",
+    "v_write_trip_mv":    "write: bitline voltage at which a stored 1 flips",
+    "t_sense_ns":         "sense: SAE to the first sense output at half supply",
+    "t_output_ns":        "sense: sense output to Q at half supply, 20 fF load",
+    "sigma_offset_mv":    "offset: sense offset sigma over fixed-seed mismatch samples",
+}
+
+
+class ParameterError(Exception):
+    pass
+
+
+def read(path):
+    """Parameters from a file of 'name value' lines; every one must be there."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ParameterError(f"cannot read {path}: {error}") from None
+
+    values = {}
+    for number, line in enumerate(lines, 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        fields = text.split()
+        if len(fields) != 2 or fields[0] not in PARAMETERS:
+            raise ParameterError(f"{path}:{number}: not a parameter line: {line!r}")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise ParameterError(f"{path}:{number}: not a number: {fields[1]!r}") from None
+        if not math.isfinite(value):
+            raise ParameterError(f"{path}:{number}: {fields[0]} is {value}")
+        values[fields[0]] = value
+
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise ParameterError(f"{path}: missing {', '.join(missing)}")
+    return values
+
+
+def write(path, values, comment=""):
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise ParameterError(f"missing {', '.join(missing)}")
+    with open(path, "w") as handle:
+        if comment:
+            handle.write(f"# {comment}\n")
+        for name in PARAMETERS:
+            handle.write(f"{name:20s} {values[name]:.6g}\n")
+
+
+def plusargs(values):
+    """vvp plusargs that hand the parameters to the model."""
+    return [f"+{name}={values[name]:.6g}" for name in PARAMETERS]

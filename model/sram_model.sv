@@ -1,0 +1,127 @@
+// ----------------------------------------------------------------------------
+// sram_model.sv  Real-number model of the 64x4 SRAM macro
+// ----------------------------------------------------------------------------
+// Every parameter comes from a block simulation at the model's corner, run
+// by model/blocks.py and handed over as vvp plusargs (+name=value). The
+// model stops when one is missing, so it never runs on typed-in values.
+
+`timescale 1ns / 1ps
+
+module sram_model (
+  input  logic       CLK,
+  input  logic       CSB,
+  input  logic       WEB,
+  input  logic [5:0] A,
+  input  logic [3:0] D,
+  output logic [3:0] Q
+);
+
+  // ==========================================================================
+  // Block parameters
+  // ==========================================================================
+
+  real t_wordline_ns;       // wordline run: CLK to the far word line
+  real t_replica_ns;        // wordline run: far word line to SAE, set by the replica bitline
+  real i_cell_ua;           // cell run: read current of one cell
+  real c_bitline_ff;        // bitline run: bitline with cells, wire and read path
+  real v_write_bitline_mv;  // bitline run: written bitline against a cell holding 1
+  real v_write_trip_mv;     // write run: bitline voltage that flips a stored 1
+  real t_sense_ns;          // sense run: SAE to the sense amplifier's output
+  real t_output_ns;         // sense run: output latch and Q driver into 20 fF
+  real sigma_offset_mv;     // offset run: sense offset sigma over mismatch samples
+
+  // ==========================================================================
+  // Derived figures
+  // ==========================================================================
+
+  real t_develop_ns;        // bitline development before SAE
+  real bl_diff_mv;          // bitline differential at SAE
+  real t_access_ns;         // CLK to valid Q
+  logic read_ok;
+  logic write_ok;
+
+  task automatic fetch(input string name, output real value, input logic positive);
+    if (!$value$plusargs({name, "=%f"}, value))
+      $fatal(1, "sram_model: parameter %s is missing", name);
+    if (positive && !(value > 0.0))
+      $fatal(1, "sram_model: parameter %s is %f, not positive", name, value);
+  endtask
+
+  initial begin
+    fetch("t_wordline_ns",      t_wordline_ns,      1'b1);
+    fetch("t_replica_ns",       t_replica_ns,       1'b1);
+    fetch("i_cell_ua",          i_cell_ua,          1'b1);
+    fetch("c_bitline_ff",       c_bitline_ff,       1'b1);
+    fetch("v_write_bitline_mv", v_write_bitline_mv, 1'b0);
+    fetch("v_write_trip_mv",    v_write_trip_mv,    1'b1);
+    fetch("t_sense_ns",         t_sense_ns,         1'b1);
+    fetch("t_output_ns",        t_output_ns,        1'b1);
+    fetch("sigma_offset_mv",    sigma_offset_mv,    1'b1);
+
+    // The replica fires SAE once its own bitline, loaded like a real one
+    // and pulled by several cells, reaches the detector's threshold. A real
+    // bitline has then developed for t = C_BL * dV / I_cell, so dV follows
+    // from the time that the replica takes.
+    t_develop_ns = t_replica_ns;
+    bl_diff_mv   = 1.0e3 * i_cell_ua * t_develop_ns / c_bitline_ff;   // uA * ns / fF = V
+
+    t_access_ns = t_wordline_ns + t_develop_ns + t_sense_ns + t_output_ns;
+
+    // six sigma of raw offset, as there is no trim
+    read_ok  = (bl_diff_mv >= 6.0 * sigma_offset_mv);
+    write_ok = (v_write_bitline_mv < v_write_trip_mv);
+  end
+
+  // ==========================================================================
+  // Array
+  // ==========================================================================
+
+  logic [3:0] memory [0:63];
+
+  initial begin
+    Q = 4'bxxxx;
+    for (int word = 0; word < 64; word++)
+      memory[word] = 4'bxxxx;
+  end
+
+  function automatic logic unknown_address(input logic [5:0] address);
+    return ^address === 1'bx;
+  endfunction
+
+  task automatic spoil(input logic [5:0] address);
+    if (unknown_address(address))
+      for (int word = 0; word < 64; word++)
+        memory[word] = 4'bxxxx;
+    else
+      memory[address] = 4'bxxxx;
+  endtask
+
+  // ==========================================================================
+  // Access at the rising edge
+  // ==========================================================================
+
+  always @(posedge CLK) begin
+    logic [5:0] address;
+    logic [3:0] data;
+    address = A;
+
+    if (CSB === 1'b1) begin
+      // deselected, Q holds
+    end else if (CSB !== 1'b0 || (WEB !== 1'b0 && WEB !== 1'b1)) begin
+      spoil(address);
+      Q <= #(t_access_ns) 4'bxxxx;
+    end else if (WEB === 1'b0) begin
+      if (unknown_address(address) || !write_ok)
+        spoil(address);
+      else
+        memory[address] = D;
+    end else begin
+      if (unknown_address(address) || !read_ok)
+        data = 4'bxxxx;
+      else
+        data = memory[address];
+      Q <= #(t_access_ns) data;
+    end
+  end
+
+endmodule
