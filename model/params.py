@@ -10,6 +10,7 @@ PARAMETERS = {
     "t_replica_ns":       "wordline: far word line to SAE, both at half supply",
     "i_cell_ua":          "cell: read current of one cell, bitline 0.1 V below supply",
     "c_bitline_ff":       "bitline: one bitline with its cells, wire and read path",
+    "t_mux_ns":           "bitline: lag of the sense input behind the bitline, through the mux",
     "v_write_bitline_mv": "bitline: written bitline 1 ns after WREN, against a cell holding 1",
     "v_write_trip_mv":    "write: bitline voltage at which a stored 1 flips",
     "t_sense_ns":         "sense: SAE to the first sense output at half supply",

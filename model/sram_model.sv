@@ -24,6 +24,7 @@ module sram_model (
   real t_replica_ns;        // wordline run: far word line to SAE, set by the replica bitline
   real i_cell_ua;           // cell run: read current of one cell
   real c_bitline_ff;        // bitline run: bitline with cells, wire and read path
+  real t_mux_ns;            // bitline run: sense input's lag behind the bitline
   real v_write_bitline_mv;  // bitline run: written bitline against a cell holding 1
   real v_write_trip_mv;     // write run: bitline voltage that flips a stored 1
   real t_sense_ns;          // sense run: SAE to the sense amplifier's output
@@ -34,7 +35,7 @@ module sram_model (
   // Derived figures
   // ==========================================================================
 
-  real t_develop_ns;        // bitline development before SAE
+  real t_develop_ns;        // development at the sense inputs before SAE
   real bl_diff_mv;          // bitline differential at SAE
   real t_access_ns;         // CLK to valid Q
   logic read_ok;
@@ -52,6 +53,7 @@ module sram_model (
     fetch("t_replica_ns",       t_replica_ns,       1'b1);
     fetch("i_cell_ua",          i_cell_ua,          1'b1);
     fetch("c_bitline_ff",       c_bitline_ff,       1'b1);
+    fetch("t_mux_ns",           t_mux_ns,           1'b0);
     fetch("v_write_bitline_mv", v_write_bitline_mv, 1'b0);
     fetch("v_write_trip_mv",    v_write_trip_mv,    1'b1);
     fetch("t_sense_ns",         t_sense_ns,         1'b1);
@@ -59,13 +61,15 @@ module sram_model (
     fetch("sigma_offset_mv",    sigma_offset_mv,    1'b1);
 
     // The replica fires SAE once its own bitline, loaded like a real one
-    // and pulled by several cells, reaches the detector's threshold. A real
-    // bitline has then developed for t = C_BL * dV / I_cell, so dV follows
-    // from the time that the replica takes.
-    t_develop_ns = t_replica_ns;
-    bl_diff_mv   = 1.0e3 * i_cell_ua * t_develop_ns / c_bitline_ff;   // uA * ns / fF = V
+    // and pulled by four cells, reaches the detector's threshold. The sense
+    // inputs follow the selected bitline through the mux with a lag, so they
+    // have developed for the replica's time less that lag.
+    t_develop_ns = t_replica_ns - t_mux_ns;
+    if (t_develop_ns < 0.0)
+      t_develop_ns = 0.0;
+    bl_diff_mv = 1.0e3 * i_cell_ua * t_develop_ns / c_bitline_ff;   // uA * ns / fF = V
 
-    t_access_ns = t_wordline_ns + t_develop_ns + t_sense_ns + t_output_ns;
+    t_access_ns = t_wordline_ns + t_replica_ns + t_sense_ns + t_output_ns;
 
     // six sigma of raw offset, as there is no trim
     read_ok  = (bl_diff_mv >= 6.0 * sigma_offset_mv);

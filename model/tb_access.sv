@@ -10,6 +10,7 @@ module tb_access;
   localparam real FIRST_EDGE_NS  = 3.0;
   localparam real HIGH_NS        = 4.5;
   localparam real INPUT_DELAY_NS = 0.3;
+  localparam real STROBE_NS      = 0.5;
 
   logic       clk = 1'b0;
   logic       csb = 1'b0;
@@ -28,8 +29,11 @@ module tb_access;
 
   real edge_ns;
   real change_ns;
+  real last_change_ns = 0.0;
   real worst_ns = 0.0;
   int  errors = 0;
+
+  always @(q) last_change_ns = $realtime;
 
   initial begin
     web  = ~write_cycle[0];
@@ -43,34 +47,26 @@ module tb_access;
         web  = ~write_cycle[cycle + 1];
         data = write_data[cycle + 1];
       end
+      #(HIGH_NS - INPUT_DELAY_NS) clk = 1'b0;
+      #(PERIOD_NS - HIGH_NS - STROBE_NS);
 
+      // strobed before the next edge, as the pattern benches do; the second
+      // and third reads change Q from the last read's value
       if (!write_cycle[cycle]) begin
-        // Q changes from the last read's value in the second and third reads
-        if (cycle > 1) begin
-          @(q);
-          change_ns = $realtime - edge_ns;
+        if (q !== write_data[cycle - 1])
+          errors++;
+        else if (cycle > 1) begin
+          change_ns = last_change_ns - edge_ns;
           if (change_ns > worst_ns)
             worst_ns = change_ns;
         end
-        #(HIGH_NS - ($realtime - edge_ns)) ;
-        if (q !== write_data[cycle - 1])
-          errors++;
-      end else begin
-        #(HIGH_NS - INPUT_DELAY_NS);
       end
-      clk = 1'b0;
     end
 
     $display("t_access_ns = %.4f", worst_ns);
     $display("bl_diff_mv = %.2f", dut.bl_diff_mv);
     $display("read_errors = %0d", errors);
     $finish;
-  end
-
-  // a read that never changes Q leaves the bench waiting
-  initial begin
-    #(FIRST_EDGE_NS + CYCLES * PERIOD_NS + 20.0);
-    $fatal(1, "tb_access: Q did not change in a read");
   end
 
 endmodule

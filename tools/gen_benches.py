@@ -19,6 +19,11 @@ PERIOD = 10.0
 FIRST_EDGE = 3.0
 EDGE = 0.1
 INPUT_DELAY = 0.3
+
+# The short pattern changes its inputs 2.0 ns after the edge, late in the
+# high phase while the input latches are closed, so that a register in front
+# of the macro may take that long; the other benches change them at 0.3 ns.
+LATE_INPUT_DELAY = 2.0
 STROBE_AHEAD = 0.5
 PATTERN_TSTEP = 0.1
 PATTERN_TMAX = 0.5
@@ -71,9 +76,10 @@ def cell_column(bit, group):
 class Stimulus:
     """A list of cycles, each ('read', address), ('write', address, data) or ('idle',)."""
 
-    def __init__(self, cycles, high_phase):
+    def __init__(self, cycles, high_phase, input_delay=INPUT_DELAY):
         self.cycles = cycles
         self.high_phase = high_phase
+        self.input_delay = input_delay
 
     def edge(self, k):
         return FIRST_EDGE + k * PERIOD
@@ -100,13 +106,13 @@ class Stimulus:
         return pins
 
     def pin_waves(self):
-        """PWL points (ns, 0/1) of every input pin, changing 0.3 ns after each edge."""
+        """PWL points (ns, 0/1) of every input pin, changing input_delay after each edge."""
         names = list(self.levels(0))
         waves = {name: [] for name in names}
         previous = None
         for k in range(len(self.cycles)):
             now = self.levels(k)
-            start = 0.0 if k == 0 else self.edge(k - 1) + INPUT_DELAY
+            start = 0.0 if k == 0 else self.edge(k - 1) + self.input_delay
             for name in names:
                 if previous is None:
                     waves[name].append((0.0, now[name]))
@@ -178,10 +184,10 @@ def expected_q(cycles):
     return result, contents
 
 
-def pattern_deck(title, name, cycles, high_phase, tmax=PATTERN_TMAX):
+def pattern_deck(title, name, cycles, high_phase, tmax=PATTERN_TMAX, input_delay=INPUT_DELAY):
     """A deck that runs the cycles, strobes Q before every edge after the
     first read and compares every storage node with its expected value."""
-    stimulus = Stimulus(cycles, high_phase=high_phase)
+    stimulus = Stimulus(cycles, high_phase=high_phase, input_delay=input_delay)
     q_after, contents = expected_q(cycles)
     stop = stimulus.stop_time()
     cell = "xmacro.xarray.xcell_r{}_c{}"
@@ -313,6 +319,7 @@ def access_deck(tstep=ACCESS_TSTEP):
             lines.append(f"meas tran {name} trig v(CLK) val=$&half td={start - 0.5:.3f}n rise=1 "
                          f"targ v(Q{b}) val=$&half td={start:.3f}n {edge}=1")
     lines.append("let access = " + nested("max", names))
+    lines.append("let q_first = " + nested("min", names))
 
     lines += ["", "* differential at the sense inputs when SAE crosses half supply"]
     diffs = []
@@ -339,6 +346,7 @@ def access_deck(tstep=ACCESS_TSTEP):
               f"to={stimulus.edge(energy_cycle + 1):.3f}n"]
     lines += ["",
               "let t_ns = access * 1e9",
+              "let q_min_ns = q_first * 1e9",
               "let diff_mv = differential * 1e3",
               "let lag_ps = lag * 1e12",
               "let energy_pj = -charge * vsupply * 1e12",
@@ -347,6 +355,7 @@ def access_deck(tstep=ACCESS_TSTEP):
               "let failed = " + " + ".join(f"({m} gt 1e29)" for m in measured(lines)),
               "if failed eq 0",
               "  echo \"t_access_ns = $&t_ns\"",
+              "  echo \"t_q_min_ns = $&q_min_ns\"",
               "  echo \"bl_diff_mv = $&diff_mv\"",
               "  echo \"wl_lag_ps = $&lag_ps\"",
               "  echo \"read_energy_pj = $&energy_pj\"",
@@ -373,7 +382,8 @@ def main():
         handle.write(text)
     short, short_strobes = pattern_deck(
         f"pattern_short: writes and reads with a {MIN_LOW_PHASE:.1f} ns clock low phase",
-        "pattern_short.sp", short_low_cycles(), high_phase=PERIOD - MIN_LOW_PHASE)
+        "pattern_short.sp", short_low_cycles(), high_phase=PERIOD - MIN_LOW_PHASE,
+        input_delay=LATE_INPUT_DELAY)
     with open(os.path.join(ROOT, "bench", "pattern_short.sp"), "w") as handle:
         handle.write(short)
     with open(os.path.join(ROOT, "bench", "access.sp"), "w") as handle:
