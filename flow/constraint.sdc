@@ -25,7 +25,8 @@ set_timing_derate -early [expr {1.0 - $derate}]
 set_timing_derate -late  [expr {1.0 + $derate}]
 
 # Port delays count from the registers' mean clock arrival, where the macro's
-# own clock edge is taken to fall. Before the tree is built this is the port.
+# own clock edge is taken to arrive. Before the tree is built they count from
+# the clk port.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
