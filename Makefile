@@ -11,7 +11,7 @@ JOBS    ?= 3
 comma   := ,
 CROSS   := build/crossings
 
-.PHONY: all generated layout typ margins check test signoff pending slice datasheet cpu crossings clean
+.PHONY: all generated layout typ margins check test signoff pending slice datasheet cpu crossings clean model-corners
 
 all: generated
 
@@ -84,6 +84,21 @@ slice: $(SLICE)
 	      || { echo "no access figures in build/slice/$$corner.$$view"; exit 1; }; \
 	  done; \
 	done
+
+# ============================================================================
+# Model against transistors at the slow corners, run once outside CI
+# ============================================================================
+
+# The model bench at ss and fs, 1.50 V, both temperatures: each run makes its
+# own block runs and its own transistor access run at that point.
+MODEL_RUN := build/model
+
+model-corners:
+	$(SIGNOFF) sim signoff/sram.toml model --corner ss --at vdd=1.5 --at temp=-40,85 -j $(JOBS) \
+	  --out $(MODEL_RUN)/ss > $(MODEL_RUN).ss.log 2>&1 || { cat $(MODEL_RUN).ss.log; exit 1; }
+	$(SIGNOFF) sim signoff/sram.toml model --corner fs --at vdd=1.5 --at temp=-40,85 -j $(JOBS) \
+	  --out $(MODEL_RUN)/fs > $(MODEL_RUN).fs.log 2>&1 || { cat $(MODEL_RUN).fs.log; exit 1; }
+	@grep -h '^model ' $(MODEL_RUN).ss.log $(MODEL_RUN).fs.log
 
 # ============================================================================
 # March C- engine through the stock ORFS flow
