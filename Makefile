@@ -38,8 +38,26 @@ margins: generated
 	  $(SIGNOFF) sim signoff/sram.toml offset --corner $$corner --at vdd=$(VDD) --samples 30 || exit 1; \
 	done
 
+# The datasheet from the last `make signoff` and `make crossings`, outside CI.
+# The read energy split runs first, on the schematic slice at tt, with its
+# commit written beside it. The slice's GDS must be the signed-off one, so it
+# is checked for and never redrawn here.
+SPLIT := build/datasheet/split_read
+
 datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+	@test -f $(SLICE) || { echo "make $@: no $(SLICE), run make signoff first"; exit 1; }
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  test -f build/signoff/$$name/report.json || { echo "make $@: no report of $$name, run make signoff"; exit 1; }; \
+	done
+	rm -rf $(SPLIT) $(SPLIT).log $(SPLIT).commit
+	mkdir -p build/datasheet
+	$(SIGNOFF) sim signoff/sram.toml split_read --corner tt --schematic --out $(SPLIT) > $(SPLIT).log 2>&1 \
+	  || { cat $(SPLIT).log; exit 1; }
+	@cat $(SPLIT).log
+	git rev-parse --short HEAD > $(SPLIT).commit
+	$(PYTHON) tools/plot_datasheet.py
+	$(PYTHON) tools/datasheet.py --crossings $(CROSSINGS)
 
 # ============================================================================
 # Layout of the read column slice
@@ -95,6 +113,7 @@ test:
 signoff: generated $(SLICE)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
+	  mkdir -p build/signoff && git rev-parse --short HEAD > build/signoff/$$(basename $$config .toml).commit; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
