@@ -96,7 +96,7 @@ def test_demo_run_makes_the_datasheet(demo):
     assert table_row(text, "read_energy")[4] == "missed, pending"
     assert table_row(text, "leakage")[4] == "met, stretch"
     assert table_row(text, "demo")[2:5] == ["9.9z", "abc1234", "OPEN"]
-    assert table_row(text, "access_time")[6] == "demo at abc1234, signoff 9.9z"
+    assert table_row(text, "access_time")[6] == "demo at abc1234 (signoff 9.9z)"
     assert "| `widget-bench`" in text
     assert "| CLK | input | Clock. |" in text
 
@@ -164,6 +164,35 @@ def test_crossing_is_read(demo):
     assert crossing["arguments"] == "--corner ff --at vdd=1.5 --at temp=-40"
     assert [row["figure"] for row in crossing["rows"]] == ["2.1 ns", "260 mV"]
     assert all(row["verdict"] == "met" for row in crossing["rows"])
+
+
+def test_crossing_statistic_and_point_are_named(demo):
+    path = demo / "build/crossings/snm_ss_1v95.figures"
+    path.write_text(
+        "== signoff sim signoff/demo.toml snm --corner ss --at vdd=1.95 --at temp=-40,85 "
+        "--samples 50 -j 1 --out build/crossings/snm_ss_1v95 (exit 0)\n"
+        "row read_snm, met on the schematic: 338.1 mV (at least 60) at ss temp=85.0 vdd=1.95, "
+        "3sigma of 50 samples; 4 values from 338.1 to 420.2\n")
+    crossing = datasheet.collect_crossings(str(demo), ["snm_ss_1v95"])[0]
+    assert crossing["rows"][0]["figure"] == "338.1 mV, mean - 3 sigma of 50 samples"
+    assert crossing["rows"][0]["where"] == "ss, 1.95 V, 85 C"
+
+
+def test_missed_crossing_is_printed_as_missed(demo):
+    path = demo / f"build/crossings/{CROSSING}.figures"
+    path.write_text(path.read_text().replace("(exit 0)", "(exit 1)")
+                    .replace("row access_time, met on the schematic: 2.1 ns",
+                             "row access_time, missed on the schematic: 4.2 ns"))
+    assert run_generator(demo).returncode == 0
+    text = (demo / "doc/datasheet.md").read_text()
+    assert "access_time missed, bitline_differential met" in text
+    assert "4.2 ns at ff, 1.50 V, -40 C" in text
+
+
+def test_failed_crossing_with_every_row_met_fails(demo):
+    path = demo / f"build/crossings/{CROSSING}.figures"
+    path.write_text(path.read_text().replace("(exit 0)", "(exit 1)"))
+    expect_failure(demo, "exit 1 with every row met")
 
 
 def test_split_sums_its_blocks(demo):

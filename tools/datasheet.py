@@ -427,11 +427,6 @@ def collect_runs(root):
         commit = read_commit(root, name)
         spec_check(report, report_path)
         row_names = {row["name"] for row in configuration["rows"]}
-        extra = [item["name"] for item in report["checks"]["spec"]["items"]
-                 if item["name"] not in row_names]
-        if extra:
-            raise DatasheetError(f"{report_path}: rows {', '.join(extra)} are not in {path}, "
-                                 "so the report is of another configuration")
         measured = any(f"spec.{row}" in report["figures"] for row in row_names)
         values = read_values(root, name) if measured else {}
         entries = [row_entry(configuration, row, report, values, pending, report_path)
@@ -472,17 +467,22 @@ def read_crossing(path):
             float(value)
         except ValueError:
             raise DatasheetError(f"{path}: unreadable figure in '{line}'") from None
-        point, _, statistic = where.partition(", ")
-        figure = f"{number_text(float(value))} {unit}" + (f", {statistic}" if statistic else "")
+        point, _, statistic = where.split("; ")[0].partition(", ")
+        figure = f"{number_text(float(value))} {unit}"
+        if statistic:
+            kind, _, samples = statistic.partition(" ")
+            if kind not in STATISTICS:
+                raise DatasheetError(f"{path}: unknown statistic in '{line}'")
+            figure += f", {STATISTICS[kind]} {samples}"
         rows.append({"row": name, "verdict": verdict, "figure": figure, "where": point})
     if not rows:
         raise DatasheetError(f"{path}: no row lines")
     status = int(head.group(6))
     if status != 0 and all(row["verdict"] == "met" for row in rows):
         raise DatasheetError(f"{path}: exit {status} with every row met, so the run failed")
-    bench = head.group(3)
-    return {"name": os.path.basename(path)[:-len(".figures")], "bench": bench,
-            "arguments": head.group(4).strip(), "exit": status, "rows": rows}
+    return {"name": os.path.basename(path)[:-len(".figures")], "configuration": head.group(2),
+            "bench": head.group(3), "arguments": head.group(4).strip(), "exit": status,
+            "rows": rows}
 
 
 def collect_crossings(root, names=None):
@@ -499,7 +499,17 @@ def collect_crossings(root, names=None):
     if missing:
         raise DatasheetError(f"{len(missing)} crossings missing, run make crossings: "
                              + ", ".join(os.path.relpath(path, root) for path in missing))
-    return [read_crossing(path) for path in paths]
+    crossings, configurations = [], {}
+    for path in paths:
+        crossing = read_crossing(path)
+        file = crossing["configuration"]
+        if file not in configurations:
+            configurations[file] = load_configuration(os.path.join(root, file), root)
+        corners = configurations[file]["corners"]
+        for row in crossing["rows"]:
+            row["where"] = point_text(*parse_where(row["where"], corners), corners)
+        crossings.append(crossing)
+    return crossings
 
 
 # ============================================================================
@@ -567,7 +577,7 @@ def readme_ports(root):
 
 
 def run_label(run):
-    return f"{run['configuration']['name']} at {run['commit']}, signoff {run['report']['version']}"
+    return f"{run['configuration']['name']} at {run['commit']} (signoff {run['report']['version']})"
 
 
 def entry_by_row(runs, row):
@@ -590,8 +600,8 @@ def description(runs):
         "geomargin-sram is a 64-word by 4-bit single-port SRAM hard macro on SKY130, "
         "built from 6T cells in a 16 by 16 array with one read column slice for each output bit. "
         "It is specified to read in 4 ns at 1.50 V at every corner. "
-        "Sense enable is fired by a replica bitline, so the sense amplifier latches a small "
-        "bitline differential that tracks the cell current, never a full swing. "
+        "A read uses small-swing sensing timed by a replica bitline, so the sense amplifier "
+        "fires on a small bitline differential that tracks the cell current, never on full swing. "
         f"{access} The supply range is 1.50 V to 1.95 V and the temperature range -40 C to 85 C.")
 
 
@@ -635,7 +645,7 @@ def plots_section(runs):
         "### 4.1 Access time and bitline differential",
         "",
         "The plot below gives the access time at 1.50 V and the bitline differential at sense "
-        f"enable over every corner and point of their rows, from run {label} on the schematic "
+        f"enable over every corner and point of their rows, from run {label}, on the schematic "
         "with extracted slice. The dashed lines are the specification's limits.",
         "",
         f"![Access time and bitline differential]({os.path.basename(PLOTS['access'])})",
@@ -643,7 +653,7 @@ def plots_section(runs):
         "### 4.2 Read butterfly",
         "",
         "The butterfly below is that of the sample with the least read SNM at the worst point of "
-        f"the read SNM row ({snm.get('worst', '')}), from run {label} on the schematic of the cell. "
+        f"the read SNM row ({snm.get('worst', '')}), from run {label}, on the schematic of the cell. "
         "The other samples of that point are drawn in grey.",
         "",
         f"![Read butterfly]({os.path.basename(PLOTS['butterfly'])})",
@@ -652,7 +662,7 @@ def plots_section(runs):
         "",
         "The plot below gives each sample's sense offset at each corner at 1.50 V, against the "
         "least bitline differential that the access bench delivers at that corner and 1.50 V, "
-        f"both from run {label} on the schematic with extracted slice.",
+        f"both from run {label}, on the schematic with extracted slice.",
         "",
         f"![Sense offset against the bitline differential]({os.path.basename(PLOTS['offset'])})",
     ]
@@ -705,7 +715,7 @@ def crossings_section(crossings, runs):
              "the verdict against each row that the bench's figure feeds."]
     rows = []
     for crossing in crossings:
-        figures = sorted({row["figure"] for row in crossing["rows"]})
+        figures = sorted({f"{row['figure']} at {row['where']}" for row in crossing["rows"]})
         verdicts = ", ".join(f"{row['row']} {row['verdict']}" for row in crossing["rows"])
         tag, words, _ = source_of(f"{crossing['bench']}.figure")
         rows.append([f"{crossing['bench']} {crossing['arguments']}", "; ".join(figures), verdicts, words])
