@@ -549,3 +549,42 @@ Attempts
       the extracted slice (0.607 and 0.464 ns on the schematic), at commit
       3f6d4a8; the row is met. The figures of the sign-off run are in the
       README's results.
+
+F20. The model's differential at sense enable, first cut
+=========================================================
+
+Seen
+   ``signoff sim signoff/sram.toml model --corner tt``, first cut of
+   model/sram_model.sv with bl_diff = I_cell * t_replica / C_BL: 905 mV at
+   SAE, against 354 mV from the transistor access bench in the same run.
+
+Cause
+   A copy of the access bench's tt run with the bitlines written out gave
+   BL15 at 1.75 V and BLB15 at 0.27 V when SAE crossed half supply, but the
+   data lines at 1.75 V and 1.35 V. The bitline itself moves faster than the
+   linear estimate, and the sense inputs follow it through the PMOS column
+   mux about 0.2 ns late, so the differential that the latch sees is far
+   below the bitline's.
+
+Fix
+   The bitline block run also measures the data line's lag behind the
+   bitline at 150 mV of fall (t_mux_ns, 212 ps at tt), and the model
+   develops the sense inputs for t_replica - t_mux: 340 mV at tt against
+   354 mV. At -40 C the model still overstates it (doc/model.rst).
+
+F21. Bitline capacitance read while the slice was still settling
+=================================================================
+
+Seen
+   The first bitline block run, with 1 ns of precharge before the 20 uA
+   ramp, gave c_bitline_ff = 66.8 at tt and 41.6 at ss; a capacitance that
+   moves by a third between corners is not a capacitance.
+
+Cause
+   The deck starts from 0 V, and after 1 ns the slice's inner nodes were
+   still charging: the supply took 3.9 uA during the ramp at ss.
+
+Fix
+   Precharge lasts 3 ns and the ramp starts at 3.5 ns: 67.5 fF at tt and
+   56.9 fF at ss. The remaining spread comes from the read path's gate and
+   junction capacitances, which depend on the supply and the corner.

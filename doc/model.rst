@@ -120,3 +120,17 @@ ahead of what the data lines take through the mux, so the model's read
 criterion (six offset sigmas, about 45 mV) is met by a wider margin than the
 transistors show. The transistor differential is the figure that the
 specification's row judges.
+
+5. Replica timing
+=================
+
+Most of t_replica is the replica's logic, not its bitline. The four active
+cells take RBL to the detector's threshold in well under 0.1 ns at tt. The
+detector, the NAND gate with READ and the SAE driver, which carries four
+sense amplifiers and 56 um of line, take the rest. A copy of the project at
+commit 911dae8 with all 16 replica cells on RWL gave t_replica = 0.315 ns at
+tt against 0.343 ns, and a transistor access of 1.721 ns against 1.757 ns,
+from ``signoff sim signoff/sram.toml model --corner tt``. The differential
+at SAE therefore tracks the cell current less than the replica's name
+suggests, and the margin at the weak corners rests on the fixed delay of
+the SAE path as much as on the replica bitline.
