@@ -124,10 +124,12 @@ specification's row judges.
 5. Replica timing
 =================
 
-Most of t_replica is the replica's logic, not its bitline. The four active
-cells take RBL to the detector's threshold in well under 0.1 ns at tt. The
-detector, the NAND gate with READ and the SAE driver, which carries four
-sense amplifiers and 56 um of line, take the rest. A copy of the project at
+Most of t_replica is the replica's logic, not its bitline. By
+C_BL * (VDD / 2) / (4 * I_cell), with the tt parameters of the run in
+section 4 (67.5 fF, 176.7 uA), the four active cells take RBL to the
+detector's threshold in about 0.09 ns of the 0.343 ns. The detector, the
+NAND gate with READ and the SAE driver, which carries four sense amplifiers
+and 56 um of line, take the rest. A copy of the project at
 commit 911dae8 with all 16 replica cells on RWL gave t_replica = 0.315 ns at
 tt against 0.343 ns, and a transistor access of 1.721 ns against 1.757 ns,
 from ``signoff sim signoff/sram.toml model --corner tt``. The differential
