@@ -150,5 +150,27 @@ crossing-%:
 	    grep -E '^(row |$(firstword $($*)) )' $(CROSS)/$*.log; } > $(CROSS)/$*.figures; \
 	  exit $$status
 
+# ============================================================================
+# March C- pass on the transistor macro, run once outside CI
+# ============================================================================
+
+# The bist bench's own block runs give the model's parameters, the engine
+# runs a pass of 8 words on the model to record the macro's inputs, the deck
+# typed out from them runs at tt, and its strobed Q is replayed into the
+# engine. /usr/bin/time gives the CPU of the transistor run, ngspice's
+# own line its wall time.
+BIST_RUN := build/bist_transistor
+
+.PHONY: bist-transistor
+
+bist-transistor: $(SLICE)
+	rm -rf $(BIST_RUN)
+	mkdir -p $(BIST_RUN)
+	$(SIGNOFF) sim signoff/sram.toml bist --corner tt -j 1 --out $(BIST_RUN)/model
+	$(PYTHON) tools/gen_bist_deck.py record --model $(BIST_RUN)/model --out $(BIST_RUN)
+	/usr/bin/time -f "bist_transistor: signoff sim CPU %U s user, %S s system, %e s wall" \
+	  $(SIGNOFF) sim signoff/sram.toml bist_transistor --corner tt -j 1 --out $(BIST_RUN)/deck
+	$(PYTHON) tools/gen_bist_deck.py replay --run $(BIST_RUN)/deck --out $(BIST_RUN)
+
 clean:
 	rm -rf build
