@@ -11,7 +11,7 @@ JOBS    ?= 3
 comma   := ,
 CROSS   := build/crossings
 
-.PHONY: all generated layout typ margins check test signoff pending slice datasheet cpu crossings clean
+.PHONY: all generated layout typ margins check test signoff pending slice datasheet cpu crossings clean model-corners
 
 all: generated
 
@@ -38,8 +38,26 @@ margins: generated
 	  $(SIGNOFF) sim signoff/sram.toml offset --corner $$corner --at vdd=$(VDD) --samples 30 || exit 1; \
 	done
 
+# The datasheet from the last `make signoff` and `make crossings`, outside CI.
+# The read energy split runs first, on the schematic slice at tt, with its
+# commit written beside it. The slice's GDS must be the signed-off one, so it
+# is checked for and never redrawn here.
+SPLIT := build/datasheet/split_read
+
 datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+	@test -f $(SLICE) || { echo "make $@: no $(SLICE), run make signoff first"; exit 1; }
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  test -f build/signoff/$$name/report.json || { echo "make $@: no report of $$name, run make signoff"; exit 1; }; \
+	done
+	rm -rf $(SPLIT) $(SPLIT).log $(SPLIT).commit
+	mkdir -p build/datasheet
+	$(SIGNOFF) sim signoff/sram.toml split_read --corner tt --schematic --out $(SPLIT) > $(SPLIT).log 2>&1 \
+	  || { cat $(SPLIT).log; exit 1; }
+	@cat $(SPLIT).log
+	git rev-parse --short HEAD > $(SPLIT).commit
+	$(PYTHON) tools/plot_datasheet.py
+	$(PYTHON) tools/datasheet.py --crossings $(CROSSINGS)
 
 # ============================================================================
 # Layout of the read column slice
@@ -86,6 +104,33 @@ slice: $(SLICE)
 	done
 
 # ============================================================================
+# Model against transistors at the slow corners, run once outside CI
+# ============================================================================
+
+# The model bench at ss and fs, 1.50 V, both temperatures: each run makes its
+# own block runs and its own transistor access run at that point.
+MODEL_RUN := build/model
+
+model-corners:
+	$(SIGNOFF) sim signoff/sram.toml model --corner ss --at vdd=1.5 --at temp=-40,85 -j $(JOBS) \
+	  --out $(MODEL_RUN)/ss > $(MODEL_RUN).ss.log 2>&1 || { cat $(MODEL_RUN).ss.log; exit 1; }
+	$(SIGNOFF) sim signoff/sram.toml model --corner fs --at vdd=1.5 --at temp=-40,85 -j $(JOBS) \
+	  --out $(MODEL_RUN)/fs > $(MODEL_RUN).fs.log 2>&1 || { cat $(MODEL_RUN).fs.log; exit 1; }
+	@grep -h '^model ' $(MODEL_RUN).ss.log $(MODEL_RUN).fs.log
+
+# ============================================================================
+# March C- engine through the stock ORFS flow
+# ============================================================================
+
+FLOW_RUN := build/flow
+
+.PHONY: flow
+
+flow:
+	rm -rf $(FLOW_RUN)
+	SIGNOFF_DIR=$(FLOW_RUN) $(PYTHON) -m model.flow_bench
+
+# ============================================================================
 # Sign-off
 # ============================================================================
 
@@ -95,6 +140,7 @@ test:
 signoff: generated $(SLICE)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
+	  mkdir -p build/signoff && git rev-parse --short HEAD > build/signoff/$$(basename $$config .toml).commit; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
