@@ -133,8 +133,8 @@ module march_bist #(parameter int WORDS = 64) (
     end
   end
 
-  // Case inequality, so that an unknown Q from the model counts as a miss in
-  // simulation; synthesis reads it as a plain inequality.
+  // The case inequality makes an unknown Q from the model count as a miss in
+  // simulation. Synthesis reads it as a plain inequality.
   always_ff @(posedge clk) begin
     if (rst) begin
       done      <= 1'b0;

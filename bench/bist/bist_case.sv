@@ -43,7 +43,7 @@ module bist_case #(
   // ==========================================================================
 
   // Inputs change 0.3 ns after each rising edge, as in the transistor
-  // benches; CLK is the engine's own clock.
+  // benches. CLK is the engine's own clock.
   logic       csb;
   logic       web;
   logic [5:0] address;

@@ -24,10 +24,10 @@ module bist_tb;
   // ==========================================================================
 
   // The aggressor of every coupling fault is word 41 and its victim word 42.
-  // A rise that forces 0 is seen only by the descending elements, as r1 of
-  // element 4 at word 42; a fall that forces 1 only by the final r0 after
-  // the descending elements. The others are seen by the ascending elements
-  // whatever the order of elements 3 and 4.
+  // Only the descending elements expose a rise that forces 0 (r1 of element
+  // 4 at word 42) and a fall that forces 1 (the final r0, after element 4).
+  // The ascending elements catch the others whatever the order of elements
+  // 3 and 4.
   bist_case #(.NAME("clean"), .WORDS(WORDS)) clean (
     .clk(clk), .rst(rst), .start(start_pulse), .check(check), .miss(miss[0]));
 
