@@ -31,8 +31,10 @@ One crossing can be run alone, for example ``make crossing-snm_tt_1v95``.
 3. Results
 ==========
 
-Every crossing was run once by ``make crossing-NAME``. The pattern,
-pattern_short and offset crossings ran at commit 9c69ada on the extracted
+Every crossing was run once by ``make crossing-NAME``. The pattern_short
+crossing ran again at commit 28fb629, after the short pattern bench took
+its late input change (2.0 ns after each edge), on the extracted slice.
+The pattern and offset crossings ran at commit 9c69ada on the extracted
 slice, seven crossings side by side with one run at a time each
 (``JOBS=1``). The snm and write crossings, which simulate sram_cell alone,
 ran three at a time at an earlier commit whose sram_cell and decks are the

@@ -180,7 +180,7 @@ extracted slice.
        3.456 pJ on the schematic (target 3.4 pJ, missed by 0.056 pJ; the
        bitlines are a floor of 0.85 pJ). The word line did not get
        shorter at tt (Design failures, F14). Read energy with the
-       extracted slice is in section 4 of the README.
+       extracted slice is in section 5 of the README.
    * - R12
      - Leakage 6.14 uA at ff, 1.95 V, 85 C, put down to the cells. One
        sram_cell leaks 57 pA there. The current came from regular-Vt
@@ -243,7 +243,10 @@ extracted slice.
      - high
      - One block-run script for the model and BIST benches, and SDC bounds
        from rows.
-     - not built yet: the model, BIST and flow benches (signoff/pending)
+     - model_agreement at tt and the project's model_access_slow at ss;
+       bist_bench and bist_reset; bist_setup_slack, bist_hold_slack and
+       bist_route, with each SDC bound named beside its row and the
+       project's clock_to_q_min row for the earliest Q
    * - R17
      - SEL1 to SEL3 pulled up through two series hvt PMOS, so a node sat
        between two off devices in every read.

@@ -51,7 +51,16 @@ The ports are listed in the table below.
 | Q[3:0] | output | Read data, held from a read until the next read. |
 | VDD, VSS | supply | 1.50 V to 1.95 V. |
 
-The input latches close on the rising edge of CLK and open again once CLK is low and the word lines and WREN are off. Inputs must be stable from the latches' opening to the rising edge. The low phase covers the fall of a write's word line, the restore of the bitlines and data lines and the opening of the latches, which take about 2.5 ns at the slow corner and 1.50 V, so 3.0 ns is the minimum. The benches change the inputs 0.3 ns after each rising edge.
+The input latches close on the rising edge of CLK and open again once CLK is low and the word lines and WREN are off. Inputs must be stable from the latches' opening to the rising edge. The low phase covers the fall of a write's word line, the restore of the bitlines and data lines and the opening of the latches, which take about 2.5 ns at the slow corner and 1.50 V, so 3.0 ns is the minimum. The benches change the inputs 0.3 ns after each rising edge, except the short pattern bench, which changes them 2.0 ns after it.
+
+A register that drives the macro, or takes its Q, can rely on the bounds in the table below. Each is held by a row of the sign-off at the corners that bind it, and the engine's flow takes exactly these bounds as its port constraints.
+
+| Bound | Value | Row that holds it |
+|---|---|---|
+| Earliest input change after the rising edge | 0.3 ns | pattern_typical, pattern_corners (every corner) |
+| Latest input change after the rising edge, 0.1 ns edges | 2.0 ns | pattern_short_low (ss and fs, 1.50 V, -40 C and 85 C) |
+| Latest Q after the rising edge | 4.0 ns | access_time (every corner, 1.50 V) |
+| Earliest change of Q after the rising edge | 1.0 ns | clock_to_q_min (ff, 1.50 V and 1.95 V, -40 C and 85 C) |
 
 ## 3. Layout
 
@@ -59,7 +68,26 @@ The read column slice, sram_column, is drawn by layout/sram_column.tcl, one Magi
 
 `make layout` draws build/layout/sram_column.gds. signoff/sram.toml lists the slice with its layout, so every macro bench simulates its extracted netlist (capacitance only), and signoff/sram_column.toml, of kind analog, runs DRC, LVS and extraction on it and holds it to the specification's sense offset row. The GDS is built, never committed.
 
-## 4. Results
+## 4. Model and self-test
+
+model/sram_model.sv is a real-number SystemVerilog model of the macro. Its access time is the sum of the stages CLK to the far word line, the replica's time from word line to SAE, sense resolution and the output latch and driver, and its differential at SAE is I_cell (t_replica - t_mux) / C_BL, where t_mux is the sense inputs' lag behind the bitline through the mux. A read returns X when that differential is under six offset sigmas, and a write stores X when the written bitline stays above the cell's write trip. model/blocks.py simulates each parameter in a block run at the bench's corner, and the model bench runs the transistor access bench beside it. doc/model.rst gives the equations, the block runs and the agreement at tt, ss and fs.
+
+rtl/march_bist.sv is a synthesisable March C- engine for production screening at 100 MHz. It runs up-or-down(w0), up(r0,w1), up(r1,w0), down(r0,w1), down(r1,w0) and up-or-down(r0) over the 64 words with solid backgrounds, compares each read on the edge after the macro takes it, and keeps the first failing address and data. Every output comes from a register. Its ports are listed in the table below.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | Clock, 100 MHz. The macro's CLK is the same net. |
+| rst | input | Synchronous reset, active high. |
+| start | input | Starts one pass after reset. |
+| sram_csb, sram_web, sram_addr[5:0], sram_din[3:0] | output | To the macro's CSB, WEB, A and D. |
+| sram_dout[3:0] | input | From the macro's Q. |
+| done | output | The pass has ended. |
+| fail | output | A read differed from its expected data. |
+| fail_addr[5:0], fail_data[3:0] | output | Address and data of the first failing read. |
+
+Its testbench (bench/bist/) runs the engine in Icarus against the model, once clean and once with each memory fault injected by a wrapper around the model (stuck-at, transition and coupling between neighbouring words), and a reset test holds every input but clk and rst unknown. model/bist_bench.py makes the model's block runs at tt first, so the model runs on simulated parameters. flow/ takes the engine through the kit's stock OpenROAD flow on sky130hd (flow/run.sh), repaired and timed at the slow (ss, 100 C, 1.40 V) and fast (ff, -40 C, 1.95 V) Liberty with a 5% derate and the routed parasitics, its macro ports bounded as in section 2. `make bist-transistor` runs a shortened pass of eight words on the transistor macro at tt, from the engine's own inputs, and replays the strobed Q into the engine.
+
+## 5. Results
 
 The table below gives each row of the specification with its figure. The figures come from `signoff run signoff/sram.toml -j 7` and `signoff run signoff/sram_column.toml -j 7` at commit 9c69ada (sign-off 1.6c), with the drawn slice extracted and the other blocks as schematics with estimated wire loads. signoff labels every figure of the macro configuration "on the schematic", as only the slice has a layout; the Source column says which view of the slice each bench simulated. Rows marked open are on the pending list, each with its reason.
 
@@ -91,7 +119,7 @@ The leakage split per block, from `signoff sim signoff/sram.toml split_idle --co
 
 The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst, and the CPU time of each bench in doc/cpu.rst.
 
-## 5. Use
+## 6. Use
 
 The commands below run the macro.
 
@@ -102,9 +130,13 @@ The commands below run the macro.
 | `make slice` | Draws the slice, extracts it, and runs the access bench at tt and at ss, 1.50 V, -40 C on the extracted slice and on the schematic, printing both. |
 | `make crossings` | The crossings of the supply and temperature ranges, once, outside CI. |
 | `make cpu` | A table of each bench's runs and their time, from the logs of the last `signoff run`. |
+| `make model-corners` | The model bench at ss and fs, 1.50 V, -40 C and 85 C, once, outside CI (doc/model.rst). |
+| `make flow` | The engine through the stock ORFS flow into build/flow, printing its slacks and route violations. |
+| `make bist-transistor` | One March C- pass of eight words on the transistor macro at tt, replayed into the engine, outside CI. |
+| `make datasheet` | doc/datasheet.md and its plots from the last `make signoff` and `make crossings`, outside CI. |
 | `make check` | The Python tests of the measurements, then `signoff run` on every configuration in signoff/ other than the limits files, then the pending list. |
 
-`.ci/run` installs the Python packages from requirements.txt (and make, rsync and patch from Debian where they are missing), then calls `make check` and prints its wall time and the CPU time of everything it ran. It needs the tools below, which are installed on the machine and not fetched by CI.
+`.ci/run` installs the Python packages from requirements.txt (and make, rsync and patch from Debian where they are missing), then calls `make check` and prints its wall time and the CPU time of everything it ran. It needs the tools below, which are installed on the machine and not fetched by CI, apart from matplotlib.
 
 | Tool | Use |
 |---|---|
@@ -112,8 +144,11 @@ The commands below run the macro.
 | ngspice | Every bench, through signoff. |
 | Magic, netgen and KLayout | Drawing the slice (Magic), and DRC, LVS and extraction through signoff. |
 | SKY130 PDK under $PDK_ROOT | Device models, device generators, rule decks and the sky130_fd_sc_hd buffers that drive the benches' inputs. |
-| Python 3 with numpy, scipy and pytest | The measurements (measure/), the bench generators and their tests; the klayout module of $PYTHON_EXE for the slice's picture. |
+| Icarus Verilog | The model and the March C- engine's testbenches. |
+| Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME | The engine's flow on sky130hd, and its timing at the slow and fast Liberty. |
+| Python 3 with numpy, scipy and pytest | The measurements (measure/), the model's block runs and benches (model/), the bench generators and their tests; the klayout module of $PYTHON_EXE for the slice's picture. |
+| matplotlib | The datasheet's plots (tools/plot_datasheet.py), outside CI; it is installed from requirements.txt. |
 
-## 6. Sign-off
+## 7. Sign-off
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The slice's configuration, signoff/sram_column.toml, ends SIGNOFF PASS. The macro's, signoff/sram.toml, ends SIGNOFF OPEN, with every row that is missed or not yet built on the list in signoff/pending, which `make check` prints. The design review's findings and the test that covers each are in doc/design_review.rst, and each design failure met, with its cause and fix, is in doc/failures.rst.
