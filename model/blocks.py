@@ -128,6 +128,7 @@ if current lt 1e29
   let i_cell_ua = -current * 1e6
   echo "figure i_cell_ua = $&i_cell_ua"
 end
+rusage totalcputime
 .endc
 .end
 """
@@ -219,6 +220,7 @@ if (t_upper lt 1e29) & (t_lower lt 1e29) & (t_bitline lt 1e29) & (t_dataline lt 
   echo "figure v_write_bitline_mv = $&v_write_bitline_mv"
   echo "figure written_cell_q_mv = $&q_after_mv"
 end
+rusage totalcputime
 .endc
 .end
 """
@@ -279,6 +281,7 @@ if (t_clk lt 1e29) & (t_wl lt 1e29) & (t_rwl lt 1e29) & (t_sae lt 1e29)
   echo "figure t_replica_ns = $&t_replica_ns"
   echo "figure wl_lag_ps = $&wl_lag_ps"
 end
+rusage totalcputime
 .endc
 .end
 """
@@ -378,6 +381,7 @@ if failed eq 0
   echo "figure t_output_ns = $&t_output_ns"
   echo "figure sense_diff_mv = $&diff_mv"
 end
+rusage totalcputime
 .endc
 .end
 """
