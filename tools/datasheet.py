@@ -600,8 +600,8 @@ def description(runs):
         "geomargin-sram is a 64-word by 4-bit single-port SRAM hard macro on SKY130, "
         "built from 6T cells in a 16 by 16 array with one read column slice for each output bit. "
         "It is specified to read in 4 ns at 1.50 V at every corner. "
-        "A read uses small-swing sensing timed by a replica bitline, so the sense amplifier "
-        "fires on a small bitline differential that tracks the cell current, never on full swing. "
+        "A replica bitline fires the sense amplifier once the data lines behind the column mux "
+        "have split by a budgeted differential, so a read never waits for a full swing. "
         f"{access} The supply range is 1.50 V to 1.95 V and the temperature range -40 C to 85 C.")
 
 

@@ -5,7 +5,7 @@
 
 ## 1. Description
 
-geomargin-sram is a 64-word by 4-bit single-port SRAM hard macro on SKY130, built from 6T cells in a 16 by 16 array with one read column slice for each output bit. It is specified to read in 4 ns at 1.50 V at every corner. A read uses small-swing sensing timed by a replica bitline, so the sense amplifier fires on a small bitline differential that tracks the cell current, never on full swing. In the sign-off run below, the slowest access is 3.373 ns at ss, 1.50 V, -40 C, and the row is met. The supply range is 1.50 V to 1.95 V and the temperature range -40 C to 85 C.
+geomargin-sram is a 64-word by 4-bit single-port SRAM hard macro on SKY130, built from 6T cells in a 16 by 16 array with one read column slice for each output bit. It is specified to read in 4 ns at 1.50 V at every corner. A replica bitline fires the sense amplifier once the data lines behind the column mux have split by a budgeted differential, so a read never waits for a full swing. In the sign-off run below, the slowest access is 3.373 ns at ss, 1.50 V, -40 C, and the row is met. The supply range is 1.50 V to 1.95 V and the temperature range -40 C to 85 C.
 
 ## 2. Ports and timing
 
@@ -21,7 +21,16 @@ The ports are listed in the table below.
 | Q[3:0] | output | Read data, held from a read until the next read. |
 | VDD, VSS | supply | 1.50 V to 1.95 V. |
 
-The input latches close on the rising edge of CLK and open again once CLK is low and the word lines and WREN are off. Inputs must be stable from the latches' opening to the rising edge. The low phase covers the fall of a write's word line, the restore of the bitlines and data lines and the opening of the latches, which take about 2.5 ns at the slow corner and 1.50 V, so 3.0 ns is the minimum. The benches change the inputs 0.3 ns after each rising edge.
+The input latches close on the rising edge of CLK and open again once CLK is low and the word lines and WREN are off. Inputs must be stable from the latches' opening to the rising edge. The low phase covers the fall of a write's word line, the restore of the bitlines and data lines and the opening of the latches, which take about 2.5 ns at the slow corner and 1.50 V, so 3.0 ns is the minimum. The benches change the inputs 0.3 ns after each rising edge, except the short pattern bench, which changes them 2.0 ns after it.
+
+A register that drives the macro, or takes its Q, can rely on the bounds in the table below. Each is held by a row of the sign-off at the corners that bind it, and the engine's flow takes exactly these bounds as its port constraints.
+
+| Bound | Value | Row that holds it |
+|---|---|---|
+| Earliest input change after the rising edge | 0.3 ns | pattern_typical, pattern_corners (every corner) |
+| Latest input change after the rising edge, 0.1 ns edges | 2.0 ns | pattern_short_low (ss and fs, 1.50 V, -40 C and 85 C) |
+| Latest Q after the rising edge | 4.0 ns | access_time (every corner, 1.50 V) |
+| Earliest change of Q after the rising edge | 1.0 ns | clock_to_q_min (ff, 1.50 V and 1.95 V, -40 C and 85 C) |
 
 ## 3. Sign-off runs
 
@@ -29,8 +38,8 @@ Every figure in this datasheet comes from the sign-off runs in the table below, 
 
 | Configuration | File                     | signoff | Commit  | Verdict |
 |---------------|--------------------------|---------|---------|---------|
-| sram          | signoff/sram.toml        | 1.6c    | 9c69ada | OPEN    |
-| sram_column   | signoff/sram_column.toml | 1.6c    | aa5b6dc | PASS    |
+| sram          | signoff/sram.toml        | 1.6c    | e70a998 | OPEN    |
+| sram_column   | signoff/sram_column.toml | 1.6c    | 9b2d8ae | PASS    |
 
 ## 4. Characteristics
 
@@ -38,50 +47,52 @@ The table below gives every row of both configurations with its figure, the spec
 
 | Row                  | Figure                                 | Limit                | Worst at              | Status          | Source                                    | Run                                   |
 |----------------------|----------------------------------------|----------------------|-----------------------|-----------------|-------------------------------------------|---------------------------------------|
-| pattern_typical      | 0 bits                                 | at most 0 bits       | tt, 1.80 V, 27 C      | met             | schematic with extracted slice            | sram at 9c69ada (signoff 1.6c)        |
-| pattern_corners      | 0 bits                                 | at most 0 bits       | equal at all 5 points | met             | schematic with extracted slice            | sram at 9c69ada (signoff 1.6c)        |
-| access_time          | 3.373 ns                               | at most 4 ns         | ss, 1.50 V, -40 C     | met             | schematic with extracted slice            | sram at 9c69ada (signoff 1.6c)        |
-| read_snm             | 223.4 mV, mean - 3 sigma of 50 samples | at least 60 mV       | sf, 1.50 V, 85 C      | met             | schematic of the cell                     | sram at 9c69ada (signoff 1.6c)        |
-| write_margin         | 411.2 mV, mean - 3 sigma of 50 samples | at least 200 mV      | fs, 1.50 V, -40 C     | met             | schematic of the cell                     | sram at 9c69ada (signoff 1.6c)        |
-| sense_offset         | 9.067 mV, sigma of 30 samples          | at most 12 mV        | sf, 1.50 V, -40 C     | met             | schematic with extracted slice            | sram at 9c69ada (signoff 1.6c)        |
-| bitline_differential | 199.6 mV                               | at least 100 mV      | sf, 1.50 V, -40 C     | met             | schematic with extracted slice            | sram at 9c69ada (signoff 1.6c)        |
-| read_energy          | 5.415 pJ                               | at most 4 pJ         | tt, 1.80 V, 27 C      | missed, pending | schematic with extracted slice            | sram at 9c69ada (signoff 1.6c)        |
-| pattern_1v40         | 0 bits                                 | at most 0 bits       | ss, 1.40 V, 0 C       | met, stretch    | schematic with extracted slice            | sram at 9c69ada (signoff 1.6c)        |
-| leakage              | 0.07752 uA                             | at most 1 uA         | ff, 1.95 V, 85 C      | met, stretch    | schematic with extracted slice            | sram at 9c69ada (signoff 1.6c)        |
-| model_agreement      | not measured                           | at most 10 %         |                       | pending         | model against transistors                 | sram at 9c69ada (signoff 1.6c)        |
-| bist_bench           | not measured                           | at most 0 checks     |                       | pending         | model under the March C- engine           | sram at 9c69ada (signoff 1.6c)        |
-| bist_reset           | not measured                           | at most 0 outputs    |                       | pending         | model under the March C- engine           | sram at 9c69ada (signoff 1.6c)        |
-| bist_setup_slack     | not measured                           | at least 0 ns        |                       | pending         | extracted from the engine's routed layout | sram at 9c69ada (signoff 1.6c)        |
-| bist_hold_slack      | not measured                           | at least 0 ns        |                       | pending         | extracted from the engine's routed layout | sram at 9c69ada (signoff 1.6c)        |
-| bist_route           | not measured                           | at most 0 violations |                       | pending         | extracted from the engine's routed layout | sram at 9c69ada (signoff 1.6c)        |
-| pattern_short_low    | 0 bits                                 | at most 0 bits       | equal at all 4 points | met             | schematic with extracted slice            | sram at 9c69ada (signoff 1.6c)        |
-| write_completion     | 0.8742 ns                              | at most 1 ns         | sf, 1.50 V, -40 C     | met             | schematic with extracted slice            | sram at 9c69ada (signoff 1.6c)        |
-| word_line_lag        | -4.01 ps                               | at most 0 ps         | tt, 1.80 V, 27 C      | met             | schematic with extracted slice            | sram at 9c69ada (signoff 1.6c)        |
-| sense_offset         | 6.741 mV, sigma of 30 samples          | at most 12 mV        | tt, 1.50 V, 27 C      | met             | schematic with extracted slice            | sram_column at aa5b6dc (signoff 1.6c) |
+| pattern_typical      | 0 bits                                 | at most 0 bits       | tt, 1.80 V, 27 C      | met             | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
+| pattern_corners      | 0 bits                                 | at most 0 bits       | equal at all 5 points | met             | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
+| access_time          | 3.373 ns                               | at most 4 ns         | ss, 1.50 V, -40 C     | met             | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
+| read_snm             | 223.4 mV, mean - 3 sigma of 50 samples | at least 60 mV       | sf, 1.50 V, 85 C      | met             | schematic of the cell                     | sram at e70a998 (signoff 1.6c)        |
+| write_margin         | 411.2 mV, mean - 3 sigma of 50 samples | at least 200 mV      | fs, 1.50 V, -40 C     | met             | schematic of the cell                     | sram at e70a998 (signoff 1.6c)        |
+| sense_offset         | 9.067 mV, sigma of 30 samples          | at most 12 mV        | sf, 1.50 V, -40 C     | met             | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
+| bitline_differential | 199.6 mV                               | at least 100 mV      | sf, 1.50 V, -40 C     | met             | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
+| read_energy          | 5.415 pJ                               | at most 4 pJ         | tt, 1.80 V, 27 C      | missed, pending | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
+| pattern_1v40         | 0 bits                                 | at most 0 bits       | ss, 1.40 V, 0 C       | met, stretch    | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
+| leakage              | 0.07752 uA                             | at most 1 uA         | ff, 1.95 V, 85 C      | met, stretch    | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
+| model_agreement      | 4.77 %                                 | at most 10 %         | tt, 1.80 V, 27 C      | met             | model against transistors                 | sram at e70a998 (signoff 1.6c)        |
+| bist_bench           | 0 checks                               | at most 0 checks     | no analog corner      | met             | model under the March C- engine           | sram at e70a998 (signoff 1.6c)        |
+| bist_reset           | 0 outputs                              | at most 0 outputs    | no analog corner      | met             | model under the March C- engine           | sram at e70a998 (signoff 1.6c)        |
+| bist_setup_slack     | 0.2276 ns                              | at least 0 ns        | no analog corner      | met             | extracted from the engine's routed layout | sram at e70a998 (signoff 1.6c)        |
+| bist_hold_slack      | 0.0322 ns                              | at least 0 ns        | no analog corner      | met             | extracted from the engine's routed layout | sram at e70a998 (signoff 1.6c)        |
+| bist_route           | 0 violations                           | at most 0 violations | no analog corner      | met             | extracted from the engine's routed layout | sram at e70a998 (signoff 1.6c)        |
+| pattern_short_low    | 0 bits                                 | at most 0 bits       | equal at all 4 points | met             | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
+| write_completion     | 0.8742 ns                              | at most 1 ns         | sf, 1.50 V, -40 C     | met             | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
+| clock_to_q_min       | 1.197 ns                               | at least 1 ns        | ff, 1.95 V, -40 C     | met             | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
+| model_access_slow    | 3.24 ns                                | at most 4 ns         | ss, 1.50 V, -40 C     | met             | model                                     | sram at e70a998 (signoff 1.6c)        |
+| word_line_lag        | -4.01 ps                               | at most 0 ps         | tt, 1.80 V, 27 C      | met             | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
+| sense_offset         | 6.741 mV, sigma of 30 samples          | at most 12 mV        | tt, 1.50 V, 27 C      | met             | schematic with extracted slice            | sram_column at 9b2d8ae (signoff 1.6c) |
 
 The source says what was simulated. The macro benches and the slice's offset bench simulate the drawn read column slice as extracted (capacitance only), with every other block as its schematic. Read SNM and write margin simulate the schematic of the cell alone. signoff labels every such figure as met or missed on the schematic, because only the slice has a layout. Rows of the real-number model and of the March C- engine, which runs on the model, are tagged model, and rows of the engine's routed layout are tagged extracted.
 
 ### 4.1 Access time and bitline differential
 
-The plot below gives the access time at 1.50 V and the bitline differential at sense enable over every corner and point of their rows, from run sram at 9c69ada (signoff 1.6c), on the schematic with extracted slice. The dashed lines are the specification's limits.
+The plot below gives the access time at 1.50 V and the bitline differential at sense enable over every corner and point of their rows, from run sram at e70a998 (signoff 1.6c), on the schematic with extracted slice. The dashed lines are the specification's limits.
 
 ![Access time and bitline differential](datasheet_access.png)
 
 ### 4.2 Read butterfly
 
-The butterfly below is that of the sample with the least read SNM at the worst point of the read SNM row (sf, 1.50 V, 85 C), from run sram at 9c69ada (signoff 1.6c), on the schematic of the cell. The other samples of that point are drawn in grey.
+The butterfly below is that of the sample with the least read SNM at the worst point of the read SNM row (sf, 1.50 V, 85 C), from run sram at e70a998 (signoff 1.6c), on the schematic of the cell. The other samples of that point are drawn in grey.
 
 ![Read butterfly](datasheet_butterfly.png)
 
 ### 4.3 Sense offset against the bitline differential
 
-The plot below gives each sample's sense offset at each corner at 1.50 V, against the least bitline differential that the access bench delivers at that corner and 1.50 V, both from run sram at 9c69ada (signoff 1.6c), on the schematic with extracted slice.
+The plot below gives each sample's sense offset at each corner at 1.50 V, against the least bitline differential that the access bench delivers at that corner and 1.50 V, both from run sram at e70a998 (signoff 1.6c), on the schematic with extracted slice.
 
 ![Sense offset against the bitline differential](datasheet_offset.png)
 
 ## 5. Read energy by block
 
-The read energy is split by block in a run of its own, `signoff sim signoff/sram.toml split_read --corner tt --schematic` at commit dc48077, made by `make datasheet`. It simulates the schematic slice, whose precharge pairs take a supply meter of their own, at tt, 1.80 V, 27 C, and meters the last read of the bench, one full cycle after a write. The table and the plot below give each block's share.
+The read energy is split by block in a run of its own, `signoff sim signoff/sram.toml split_read --corner tt --schematic` at commit e8f55b7, made by `make datasheet`. It simulates the schematic slice, whose precharge pairs take a supply meter of their own, at tt, 1.80 V, 27 C, and meters the last read of the bench, one full cycle after a write. The table and the plot below give each block's share.
 
 | Block             | Energy, pJ | Share, % |
 |-------------------|------------|----------|
@@ -103,7 +114,7 @@ The read energy row is judged on the extracted slice, which switches more wiring
 
 ## 6. Layout
 
-The read column slice, sram_column, is drawn by a Magic Tcl script from the kit's device generators. The picture below is made by tools/plot_slice.py from the GDS of the slice as drawn. Its area is 782.88 um2 in run sram_column at aa5b6dc (signoff 1.6c).
+The read column slice, sram_column, is drawn by a Magic Tcl script from the kit's device generators. The picture below is made by tools/plot_slice.py from the GDS of the slice as drawn. Its area is 782.88 um2 in run sram_column at 9b2d8ae (signoff 1.6c).
 
 ![Drawn read column slice](sram_column.png)
 
@@ -135,18 +146,6 @@ The crossings hold each bench at the pairings of supply, temperature and corner 
 
 The items below are on the pending list, each with its reason. Keys of the form NAME:spec:ROW are rows of a configuration that are missed or not measured yet, and the others are parts of the project that are not built yet.
 
-| Item                         | Reason                                                                                                                                                                                                                                                                                                        |
-|------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| `sram:spec:model_agreement`  | the real-number model and its bench are not built yet                                                                                                                                                                                                                                                         |
-| `sram:spec:bist_bench`       | the March C- engine and its bench are not built yet                                                                                                                                                                                                                                                           |
-| `sram:spec:bist_reset`       | the March C- engine and its bench are not built yet                                                                                                                                                                                                                                                           |
-| `sram:spec:bist_setup_slack` | the flow script over the stock ORFS flow is not built yet                                                                                                                                                                                                                                                     |
-| `sram:spec:bist_hold_slack`  | the flow script over the stock ORFS flow is not built yet                                                                                                                                                                                                                                                     |
-| `sram:spec:bist_route`       | the flow script over the stock ORFS flow is not built yet                                                                                                                                                                                                                                                     |
-| `sram:spec:read_energy`      | 5.415 pJ at tt, 1.80 V with the extracted slice (4.029 pJ with the schematic slice at 2abb3fd); three attempts in Design failures F17 left 4.905 pJ, and the sense latch that resolves at ss (F16) and the faster precharge restore (F18) added 0.50 pJ; the drawn slice adds about 1.4 pJ of switched wiring |
-| `model-bench`                | model/sram_model.sv and its command bench against transistor runs, not built yet                                                                                                                                                                                                                              |
-| `bist-bench`                 | rtl/march_bist.sv and its self-checking bench in Icarus, not built yet                                                                                                                                                                                                                                        |
-| `flow-bench`                 | the flow script and its command bench at slow and fast Liberty, not built yet                                                                                                                                                                                                                                 |
-| `fault-circuit-model`        | planted circuit fault caught by model_agreement, not planted yet                                                                                                                                                                                                                                              |
-| `fault-logic-bist`           | planted logic fault caught by the bist bench, not planted yet                                                                                                                                                                                                                                                 |
-| `datasheet`                  | make datasheet, doc/datasheet.md and its plots from the last signoff run, not built yet                                                                                                                                                                                                                       |
+| Item                    | Reason                                                                                                                                                                                                                                                                                                        |
+|-------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| `sram:spec:read_energy` | 5.415 pJ at tt, 1.80 V with the extracted slice (4.029 pJ with the schematic slice at 2abb3fd); three attempts in Design failures F17 left 4.905 pJ, and the sense latch that resolves at ss (F16) and the faster precharge restore (F18) added 0.50 pJ; the drawn slice adds about 1.4 pJ of switched wiring |
