@@ -89,7 +89,7 @@ Its testbench (bench/bist/) runs the engine in Icarus against the model, once cl
 
 ## 5. Results
 
-The table below gives each row of the specification with its figure. The figures come from `signoff run signoff/sram.toml -j 7` and `signoff run signoff/sram_column.toml -j 7` at commit 9c69ada (sign-off 1.6c), with the drawn slice extracted and the other blocks as schematics with estimated wire loads. signoff labels every figure of the macro configuration "on the schematic", as only the slice has a layout; the Source column says which view of the slice each bench simulated. Rows marked open are on the pending list, each with its reason.
+The table below gives each row of the specification with its figure. The figures come from `make signoff` at commit e70a998 (sign-off 1.6c; the slice's configuration ran at 9b2d8ae, which changed documents only), with the drawn slice extracted and the other blocks as schematics with estimated wire loads. signoff labels every figure of the macro configuration "on the schematic", as only the slice has a layout; the Source column says which view each bench simulated. Rows marked open are on the pending list, each with its reason. doc/datasheet.md, made from the same runs by `make datasheet`, gives every row with its worst point, the crossings and the plots.
 
 | Row | Figure | Limit | Worst at | Source |
 |---|---|---|---|---|
@@ -107,11 +107,16 @@ The table below gives each row of the specification with its figure. The figures
 | word_line_lag (own) | -4.01 ps | at most 0 ps | tt, 1.80 V, 27 C | extracted slice |
 | pattern_1v40 (stretch) | 0 bit errors | at most 0 | ss, 1.40 V, 0 C | extracted slice |
 | leakage (stretch) | 0.078 uA, from a transient that still falls slowly at its end (Design failures, F13), so an upper bound of its order | at most 1 uA | ff, 1.95 V, 85 C | extracted slice |
-| model_agreement | not measured: the real-number model is not built | at most 10 % | | |
-| bist_bench, bist_reset | not measured: the March C- engine is not built | at most 0 | | |
-| bist_setup_slack, bist_hold_slack, bist_route | not measured: the flow script is not built | slack at least 0 ns, 0 violations | | |
+| clock_to_q_min (own) | 1.197 ns (1.197 ns to 2.171 ns over the four ff points) | at least 1.0 ns | ff, 1.95 V, -40 C | extracted slice |
+| model_agreement | 4.77 % (model 1.673 ns, transistors 1.757 ns) | at most 10 % | tt, 1.80 V, 27 C | model against the extracted slice |
+| model_access_slow (own) | 3.240 ns (transistors 3.373 ns, 3.95 %) | at most 4.0 ns | ss, 1.50 V, -40 C | model |
+| bist_bench | 0 failures over 12 cases (clean and 11 faults) | at most 0 | tt | engine on the model |
+| bist_reset | 0 unknown outputs | at most 0 | tt | Icarus |
+| bist_setup_slack | 0.228 ns | at least 0 ns | slow Liberty, sram_din outputs | routed engine |
+| bist_hold_slack | 0.032 ns | at least 0 ns | fast Liberty, sram_addr outputs | routed engine |
+| bist_route | 0 violations | at most 0 | | routed engine |
 
-The slice's own configuration passed DRC (the kit's KLayout deck and Magic's rules), LVS, extraction and its planted layout fault in the same run, and ended SIGNOFF PASS. Its area is 782.88 um2. The macro configuration ended SIGNOFF OPEN, with read_energy and the rows of parts not built yet open; it caught its planted circuit fault, a replica word line with half its dummy gates, on word_line_lag (6.52 ps at tt).
+The slice's own configuration passed DRC (the kit's KLayout deck and Magic's rules), LVS, extraction and its planted layout fault in the same run, and ended SIGNOFF PASS. Its area is 782.88 um2. The macro configuration ended SIGNOFF OPEN, with read_energy alone open. It caught its three planted faults: a replica word line with half its dummy gates on word_line_lag (6.52 ps at tt), a Q driver pull-up drawn at L = 1.80 um on the model's model_access_slow (5.866 ns at ss, with the transistors at 5.993 ns), and an engine whose descending elements run upward on bist_bench (2 failures, the two coupling faults that only the descending order exposes). The engine's flow placed 215 cells (43 registers) on a 4,670 um2 die. Its hold margin is thin, because an input of the macro may change only between 0.3 ns after the edge at the fast corner and 2.1 ns after it at the slow one.
 
 Read energy is open after the three attempts of Design failures F17. With the schematic slice, `signoff sim signoff/sram.toml access --corner tt --at vdd=1.8 --at temp=27 --schematic` at commit 2abb3fd gave 4.029 pJ, against 3.369 pJ at commit cf8a307: the fixes of the sense offset (F16) and the precharge restore (F18) cost about 0.5 pJ, and the drawn slice adds about 1.4 pJ of switched wiring. The sense offset at ss needed a low-Vt latch pair, sized for the drawn node load, and an offset bench whose firings no longer leave history on the data lines (F16); pattern_short_low needed precharge back on sooner after CLK falls (F18), and write_completion a write driver without series hvt stages (F19). Since access at ss, -40 C, 1.50 V is above 3.0 ns with the drawn slice, the sense amplifier's output headers and the word-line driver's pull-up no longer take hvt (design review R12); the word-line driver's change alone took access there from 3.424 to 3.373 ns.
 
