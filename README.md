@@ -110,7 +110,7 @@ The table below gives each row of the specification with its figure. The figures
 | clock_to_q_min (own) | 1.197 ns (1.197 ns to 2.171 ns over the four ff points) | at least 1.0 ns | ff, 1.95 V, -40 C | extracted slice |
 | model_agreement | 4.77 % (model 1.673 ns, transistors 1.757 ns) | at most 10 % | tt, 1.80 V, 27 C | model against the extracted slice |
 | model_access_slow (own) | 3.240 ns (transistors 3.373 ns, 3.95 %) | at most 4.0 ns | ss, 1.50 V, -40 C | model |
-| bist_bench | 0 failures over 12 cases (clean and 11 faults) | at most 0 | tt | engine on the model |
+| bist_bench | 0 failures over 12 cases (two clean, ten with a memory fault) | at most 0 | tt | engine on the model |
 | bist_reset | 0 unknown outputs | at most 0 | tt | Icarus |
 | bist_setup_slack | 0.228 ns | at least 0 ns | slow Liberty, sram_din outputs | routed engine |
 | bist_hold_slack | 0.032 ns | at least 0 ns | fast Liberty, sram_addr outputs | routed engine |
