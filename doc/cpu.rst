@@ -36,6 +36,17 @@ the macro have the share of that total given in the table below.
    * - offset (5 corners of 30 samples)
      - 150
      - 15 min
+   * - model at tt and ss, and the BIST bench's block runs at tt, each with
+       ten offset samples (and the model's transistor access run)
+     - 3 benches, 53 ngspice runs
+     - 10 min
+   * - flow (ORFS on the engine, outside ngspice)
+     - 1
+     - 5 min
+   * - faults: replica on access at tt, Q driver on the model at ss, engine
+       on the BIST bench
+     - 3
+     - 10 min
 
 2. Recording run times
 ======================
@@ -59,12 +70,13 @@ table, and makes the command fail.
 3. One sign-off run
 ===================
 
-The table below is the output of ``make cpu`` after ``signoff run
-signoff/sram.toml -j 7`` and ``signoff run signoff/sram_column.toml -j 7``
-at commit 9c69ada, with the drawn slice extracted, on eight cores with up
-to eight runs at a time, so each run reads somewhat high. Since commit
-2abb3fd the offset bench precharges for 2.2 ns between its two firings
-(Design failures, F16) and simulates 6.4 ns a trial in place of 5.5 ns.
+The table below is the output of ``make cpu`` in the fresh clone in which
+.ci/run ran at commit 4a07171, with the drawn slice extracted, on eight
+cores with up to eight runs at a time, so each run reads somewhat high. A
+command bench's ngspice runs sit in folders below its own (model/tt/blocks,
+with the offset samples in model/tt/blocks/offset), and the folder of the
+bench itself holds the model bench's transistor access run. Icarus, Yosys
+and OpenROAD are not in the table.
 
 .. list-table::
    :header-rows: 1
@@ -75,57 +87,70 @@ to eight runs at a time, so each run reads somewhat high. Since commit
      - Total
    * - pattern
      - 6
-     - 308 to 357 s
-     - 32.9 min
+     - 314 to 463 s
+     - 42.5 min
    * - pattern_short
      - 4
-     - 47 to 59 s
-     - 3.6 min
+     - 52 to 65 s
+     - 3.9 min
    * - access
      - 21
-     - 57 to 94 s
-     - 25.2 min
+     - 75 to 108 s
+     - 31.1 min
    * - snm
-     - 500
-     - 0.3 to 0.6 s
-     - 3.1 min
-   * - write
      - 500
      - 0.3 to 0.7 s
      - 3.5 min
+   * - write
+     - 500
+     - 0.3 to 0.5 s
+     - 3.0 min
    * - offset (macro configuration)
      - 150
-     - 5.9 to 9.8 s
-     - 17.0 min
+     - 6.3 to 9.9 s
+     - 18.7 min
    * - write_hold
      - 2
-     - 38 s
-     - 1.3 min
+     - 43 to 45 s
+     - 1.5 min
    * - leakage
      - 1
-     - 73 s
-     - 1.2 min
-   * - planted circuit fault (access at tt)
-     - 1
-     - 70 s
-     - 1.2 min
+     - 68 s
+     - 1.1 min
+   * - model at tt (access run, five block runs, ten offset samples)
+     - 16
+     - 0.4 to 75 s
+     - 2.7 min
+   * - model at ss
+     - 16
+     - 0.4 to 65 s
+     - 2.5 min
+   * - bist (five block runs, ten offset samples at tt)
+     - 15
+     - 0.3 to 9.5 s
+     - 1.5 min
+   * - planted faults (replica on access at tt, Q driver on the model at
+       ss, engine on the BIST bench)
+     - 32
+     - 0.2 to 64 s
+     - 4.8 min
    * - offset (slice configuration)
      - 30
-     - 7.3 to 11 s
-     - 4.7 min
+     - 6.2 to 8.0 s
+     - 3.3 min
    * - Total
-     - 1,215
+     - 1,293
      -
-     - 93.6 min
+     - 120.1 min
 
-The sum is the ngspice runs alone; signoff's own work, the post scripts,
-the DRC, LVS and extraction of the slice and the Python tests come on top.
-The CPU time of a whole CI run, which .ci/run prints, was 126.1 minutes at
-commit 3889361, when the runs of the table before summed to about 117
-minutes; here they sum to 93.6 minutes. Both tables were read on a loaded
-machine, and the pattern runs, the largest item, differ by about a fifth
-between them with no change to their decks, so the difference is not all
-the design's.
+The sum is the ngspice runs alone, by their elapsed time on a loaded
+machine. The CPU time of the whole CI run, which .ci/run printed, was 119.0
+minutes (user 114.2, system 4.8), in 1,230 s of wall time. It holds the
+Python tests, signoff's own work, the DRC, LVS and extraction of the slice,
+the Icarus runs and the flow (about 1.5 CPU-minutes, measured alone), so
+the ngspice runs' elapsed times read high against their CPU time. On a
+2-core machine the run would take at least 60 minutes of wall time, under
+the 100 that CI allows.
 
 4. Levers
 =========
