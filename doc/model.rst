@@ -91,8 +91,8 @@ same block script at tt before it runs the March C- engine on the model.
 The table below gives the model against the transistor access bench at the
 typical corner and at ss and fs, 1.50 V, both temperatures. The tt figures
 come from the sign-off run (``make signoff``) at commit e70a998, the others
-from ``make model-corners`` at commit b8d8765, whose model and block runs
-are those of e70a998 but for the time report at the end of each block deck.
+from ``make model-corners`` at commit b8d8765, whose model, block runs and
+cells are those of e70a998.
 The sign-off run gave the same figures at ss, 1.50 V, -40 C. The transistor
 figures are the macro with the extracted slice.
 
