@@ -98,7 +98,7 @@ def run_transistors(folder, env):
     with open(os.path.join(ROOT, "bench", "access.sp")) as handle:
         text = handle.read()
     deck = access_deck(text, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], blocks.BLOCK_CELLS)
-    values = blocks.simulate(folder, deck, [])
+    blocks.simulate(folder, deck, [])
     with open(os.path.join(folder, "run.log")) as handle:
         return figures(handle.read(), ["t_access_ns", "bl_diff_mv"])
 
