@@ -11,6 +11,7 @@ import sys
 
 from measure import offset as offset_measure
 from measure import write as write_measure
+from measure.curves import MeasureError
 from model import params
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -96,16 +97,28 @@ def simulate(folder, deck, expected):
     return values
 
 
-def bench_body(name):
-    """A bench deck of bench/ without its title line and its listed cells."""
+def rewrite_bench(text, title, header, netlist):
+    """A bench deck as signoff runs it: under the corner's header and netlist,
+    with the listed cells taken from the netlist and every other include,
+    such as a parent or an initial-condition file, by its absolute path."""
+    lines = text.splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            path = match.group(1).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+            if os.path.splitext(os.path.basename(path))[0] in BLOCK_CELLS:
+                continue
+            if not os.path.isabs(path):
+                path = os.path.normpath(os.path.join(ROOT, "bench", path))
+            line = f".include {path}"
+        body.append(line)
+    return "\n".join([title or lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
+def bench_deck(name, header, netlist, title=None):
     with open(os.path.join(ROOT, "bench", name)) as handle:
-        lines = handle.read().splitlines()[1:]
-    kept = []
-    for line in lines:
-        if re.match(r"\.include\s+\.\./cells/", line, re.IGNORECASE):
-            continue
-        kept.append(line.replace("$PDK_ROOT", os.environ["PDK_ROOT"]))
-    return "\n".join(kept) + "\n"
+        return rewrite_bench(handle.read(), title, header, netlist)
 
 
 # ============================================================================
@@ -145,12 +158,12 @@ def cell(folder, env):
 # ============================================================================
 
 def write_trip(folder, env):
-    deck = preamble("write: trip point of one cell", env["SIGNOFF_HEADER"],
-                    env["SIGNOFF_NETLIST"]) + bench_body("write.sp")
+    deck = bench_deck("write.sp", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                      "write: trip point of one cell")
     simulate(folder, deck, [])
     try:
         trip = write_measure.measure(folder)
-    except Exception as error:
+    except MeasureError as error:
         raise BlockError(f"{folder}: write trip: {error}") from None
     return {"v_write_trip_mv": trip * 1e3}
 
@@ -455,16 +468,15 @@ def flatten_probes(body, netlist_path):
 
 def offset(folder, env):
     samples = []
-    body = flatten_probes(bench_body("offset.sp"), env["SIGNOFF_NETLIST"])
     for seed in OFFSET_SEEDS:
         run = os.path.join(folder, f"seed_{seed}")
         header = mismatch_header(env["SIGNOFF_HEADER"], seed, run)
-        deck = (preamble(f"offset: sense offset, mismatch seed {seed}", header,
-                         env["SIGNOFF_NETLIST"]) + body)
-        simulate(run, deck, [])
+        deck = bench_deck("offset.sp", header, env["SIGNOFF_NETLIST"],
+                          f"offset: sense offset, mismatch seed {seed}")
+        simulate(run, flatten_probes(deck, env["SIGNOFF_NETLIST"]), [])
         try:
             samples.append(offset_measure.offset_mv(run))
-        except Exception as error:
+        except offset_measure.OffsetError as error:
             raise BlockError(f"{run}: offset: {error}") from None
     return {"sigma_offset_mv": statistics.stdev(samples), "offset_mean_mv": statistics.mean(samples)}
 

@@ -75,29 +75,8 @@ def run_model(folder, values):
 # Transistor access bench
 # ============================================================================
 
-def access_deck(text, header, netlist, cells):
-    """bench/access.sp with the corner's header and netlist: parents are
-    included from cells/, the listed cells come from the netlist."""
-    lines = text.splitlines()
-    body = []
-    for line in lines[1:]:
-        match = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
-        if match:
-            path = match.group(1).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
-            name = os.path.splitext(os.path.basename(path))[0]
-            if name in cells:
-                continue
-            if not os.path.isabs(path):
-                path = os.path.normpath(os.path.join(ROOT, "bench", path))
-            line = f".include {path}"
-        body.append(line)
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
-
-
 def run_transistors(folder, env):
-    with open(os.path.join(ROOT, "bench", "access.sp")) as handle:
-        text = handle.read()
-    deck = access_deck(text, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], blocks.BLOCK_CELLS)
+    deck = blocks.bench_deck("access.sp", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
     blocks.simulate(folder, deck, [])
     with open(os.path.join(folder, "run.log")) as handle:
         return figures(handle.read(), ["t_access_ns", "bl_diff_mv"])
