@@ -6,7 +6,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -14,6 +13,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import gen_benches  # noqa: E402
 from model import params  # noqa: E402
+from model.bist_bench import IVERILOG, BenchError, run, sources  # noqa: E402
 
 WORDS = 8
 DECK_PATH = os.path.join(ROOT, "bench", "bist", "bist_transistor.sp")
@@ -29,8 +29,6 @@ HIGH_FRACTION = 0.7
 ENGINE = "rtl/march_bist.sv"
 RECORD_SOURCES = ["model/sram_model.sv", "bench/bist/bist_record_tb.sv", ENGINE]
 REPLAY_SOURCES = ["bench/bist/bist_replay_tb.sv", ENGINE]
-IVERILOG = ["iverilog", "-g2012", "-Wall", "-Wno-timescale"]
-TIMEOUT_S = 300
 
 
 class PassError(Exception):
@@ -239,31 +237,11 @@ def verdict(text):
 # Steps
 # ============================================================================
 
-def run(command, log_path, step):
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise PassError(f"{step}: {command[0]} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise PassError(f"{step}: no end after {TIMEOUT_S} s") from None
-    output = result.stdout + result.stderr
-    with open(log_path, "w") as handle:
-        handle.write(output)
-    if result.returncode != 0:
-        tail = "\n".join(output.splitlines()[-20:])
-        raise PassError(f"{step} exited with {result.returncode}, log {log_path}:\n{tail}")
-    return output
-
-
 def only_file(folder, name):
     found = [os.path.join(path, name) for path, _, files in os.walk(folder) if name in files]
     if len(found) != 1:
         raise PassError(f"{len(found)} files named {name} under {folder}, not one")
     return found[0]
-
-
-def sources(names):
-    return [os.path.join(ROOT, name) for name in names]
 
 
 def record(model_folder, out):
@@ -337,6 +315,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (PassError, params.ParameterError) as error:
+    except (PassError, BenchError, params.ParameterError) as error:
         print(f"gen_bist_deck: {error}", file=sys.stderr)
         sys.exit(1)
