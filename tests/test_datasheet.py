@@ -136,18 +136,19 @@ def test_worst_of_a_min_row_is_the_lowest(demo, reverse):
 
 
 @pytest.mark.parametrize("values", [(2.0, 3.0), (3.0, 2.0)])
-def test_worst_points_in_either_order(values):
+def test_point_of_the_figure_in_either_order(values):
     points = [("tt", values[0]), ("ss", values[1])]
     highest = "tt" if values[0] > values[1] else "ss"
     lowest = "ss" if highest == "tt" else "tt"
-    assert datasheet.worst_points(points, {"name": "r", "max": 4.0}) == [(highest, 3.0)]
-    assert datasheet.worst_points(points, {"name": "r", "min": 1.0}) == [(lowest, 2.0)]
+    assert datasheet.points_at(points, 3.0, "r") == [(highest, 3.0)]
+    assert datasheet.points_at(points, 2.0, "r") == [(lowest, 2.0)]
 
 
-def test_worst_of_a_two_sided_row_is_nearer_its_limit():
-    row = {"name": "r", "min": 0.0, "max": 10.0}
-    assert datasheet.worst_points([("tt", 1.5), ("ss", 9.0)], row) == [("ss", 9.0)]
-    assert datasheet.worst_points([("tt", 0.5), ("ss", 9.0)], row) == [("tt", 0.5)]
+def test_figure_at_no_point_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no point"):
+        datasheet.points_at([("tt", 1.5), ("ss", 9.0)], 4.0, "r")
+    with pytest.raises(datasheet.DatasheetError, match="no values"):
+        datasheet.points_at([], 4.0, "r")
 
 
 def test_point_takes_the_corner_supply_and_temperature(demo):
@@ -269,9 +270,9 @@ def test_row_missing_from_an_older_report_fails(demo):
     expect_failure(demo, "row clock_to_q_min has no figure and is not pending")
 
 
-def test_figure_that_is_not_the_worst_value_fails(demo):
-    edit_report(demo, lambda report: report["figures"].update({"spec.access_time": 2.6}))
-    expect_failure(demo, "is not the report's figure")
+def test_figure_at_no_point_of_the_run_fails(demo):
+    edit_report(demo, lambda report: report["figures"].update({"spec.access_time": 2.7}))
+    expect_failure(demo, "no point has the report's figure")
 
 
 def test_partial_report_fails(demo):

@@ -208,7 +208,7 @@ def spec_check(report, path):
 
 
 # ============================================================================
-# Points and the worst of them
+# Points and the worst one
 # ============================================================================
 
 def parse_where(where, corners):
@@ -265,22 +265,16 @@ def point_text(corner, parameters, corners):
     return text
 
 
-def margin(value, row):
-    """Distance inside the row's nearer limit, negative when outside it."""
-    margins = []
-    if "min" in row:
-        margins.append(value - row["min"])
-    if "max" in row:
-        margins.append(row["max"] - value)
-    return min(margins)
-
-
-def worst_points(points, row):
-    """The points (where, value) with the least margin to the row's limit."""
+def points_at(points, figure, name):
+    """The points (where, value) whose value is the report's figure, so that
+    the datasheet names the point that signoff judged, not one it picks."""
     if not points:
-        raise DatasheetError(f"row {row['name']}: no values")
-    least = min(margin(value, row) for _, value in points)
-    return [(where, value) for where, value in points if margin(value, row) == least]
+        raise DatasheetError(f"row {name}: no values")
+    found = [(where, value) for where, value in points
+             if math.isclose(value, figure, rel_tol=1e-6, abs_tol=1e-9)]
+    if not found:
+        raise DatasheetError(f"row {name}: no point has the report's figure {figure}")
+    return found
 
 
 # ============================================================================
@@ -370,10 +364,7 @@ def row_entry(configuration, row, report, values, pending, path):
     points = values.get(row["name"])
     if not points:
         raise DatasheetError(f"{path}: row {row['name']} has a figure but no values")
-    worst = worst_points(points, row)
-    if not math.isclose(worst[0][1], figure, rel_tol=1e-6, abs_tol=1e-9):
-        raise DatasheetError(f"{path}: row {row['name']}: worst value {worst[0][1]} "
-                             f"is not the report's figure {figure}")
+    worst = points_at(points, figure, row["name"])
     if not has_corners:
         where = "no analog corner"
     elif len(worst) == len(points) and len(points) > 1:

@@ -35,11 +35,11 @@ def load_run(root):
     """Configuration, row table, values and label of the macro's run."""
     path = os.path.join(root, "signoff", f"{CONFIGURATION}.toml")
     configuration = datasheet.load_configuration(path, root)
-    datasheet.read_report(root, CONFIGURATION)
+    report = datasheet.read_report(root, CONFIGURATION)
     commit = datasheet.read_commit(root, CONFIGURATION)
     values = datasheet.read_values(root, CONFIGURATION)
     rows = {row["name"]: row for row in configuration["rows"]}
-    return {"configuration": configuration, "rows": rows, "values": values,
+    return {"configuration": configuration, "rows": rows, "values": values, "report": report,
             "label": f"run {CONFIGURATION} at {commit}"}
 
 
@@ -154,7 +154,10 @@ def worst_sample(folders):
 def plot_butterfly(root, run, path):
     row = run["rows"]["read_snm"]
     corners = run["configuration"]["corners"]
-    where = datasheet.worst_points(run["values"]["read_snm"], row)[0][0]
+    figure = run["report"]["figures"].get("spec.read_snm")
+    if figure is None:
+        raise DatasheetError("the report has no read_snm figure")
+    where = datasheet.points_at(run["values"]["read_snm"], figure, "read_snm")[0][0]
     corner, vdd, temp, _ = datasheet.full_point(*datasheet.parse_where(where, corners), corners)
     folders = sample_folders(root, "snm", corner, vdd, temp, corners)
     check_samples(folders, row, f"snm at {corner}, {vdd} V, {temp} C")
