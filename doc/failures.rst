@@ -588,3 +588,25 @@ Fix
    Precharge lasts 3 ns and the ramp starts at 3.5 ns: 67.5 fF at tt and
    56.9 fF at ss. The remaining spread comes from the read path's gate and
    junction capacitances, which depend on the supply and the corner.
+
+F22. The model bench gave no figure for a slow output stage
+=============================================================
+
+Seen
+   ``signoff sim signoff/sram.toml model --corner ss`` on a copy with the Q
+   driver's pull-up at L = 1.80 um (the slip that
+   tests/faults/dout_long_pullup.patch plants): the bench exited with an
+   error and printed no figure, while the transistor access bench gave
+   5.99 ns. A planted fault that crashes its bench is not caught.
+
+Cause
+   The sense block run looked for Q within 3 ns of SAE, and the model's
+   access cycles read Q at the end of the 4.5 ns high phase, so a Q later
+   than that counted as a failed read, not as a slow one.
+
+Fix
+   The sense run looks for each edge until 4.9 ns after its read starts,
+   and the model's access cycles strobe Q 0.5 ns before the next rising
+   edge, as the pattern benches do. The same copy then gave a model access
+   of 5.866 ns against 5.993 ns on the transistors, and model_access_slow
+   catches the fault in the sign-off run.
