@@ -36,15 +36,17 @@ vio  vio 0 {vdd}
 
 vsrc_pchb src_pchb 0 PWL(0 0 0.3n 0 0.4n {vdd} 1.8n {vdd} 1.9n 0 4.1n 0 4.2n {vdd})
 vsrc_sae  src_sae  0 PWL(0 0 1.2n 0 1.3n {vdd} 1.7n {vdd} 1.8n 0 5.0n 0 5.1n {vdd})
+vsrc_selb src_selb 0 PWL(0 0 1.1n 0 1.2n {vdd} 1.9n {vdd} 2.0n 0 4.9n 0 5.0n {vdd})
 vsrc_high src_high 0 {vdd}
 vsrc_low  src_low  0 0
 xbuf_pchb src_pchb 0 0 vio vio pchb  sky130_fd_sc_hd__buf_2
 xbuf_sae  src_sae  0 0 vio vio sae   sky130_fd_sc_hd__buf_2
+xinv_sae  sae      0 0 vio vio saeb  sky130_fd_sc_hd__inv_2
 xbuf_sel0 src_high 0 0 vio vio sel0  sky130_fd_sc_hd__buf_2
 xbuf_sel1 src_low  0 0 vio vio sel1  sky130_fd_sc_hd__buf_2
 xbuf_sel2 src_low  0 0 vio vio sel2  sky130_fd_sc_hd__buf_2
 xbuf_sel3 src_low  0 0 vio vio sel3  sky130_fd_sc_hd__buf_2
-xbuf_slb0 src_low  0 0 vio vio selb0 sky130_fd_sc_hd__buf_2
+xbuf_slb0 src_selb 0 0 vio vio selb0 sky130_fd_sc_hd__buf_2
 xbuf_slb1 src_high 0 0 vio vio selb1 sky130_fd_sc_hd__buf_2
 xbuf_slb2 src_high 0 0 vio vio selb2 sky130_fd_sc_hd__buf_2
 xbuf_slb3 src_high 0 0 vio vio selb3 sky130_fd_sc_hd__buf_2
@@ -67,7 +69,7 @@ rsrc_blb src_blb blb0 2k
 * ============================================================================
 
 xcol bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3
-+    selb0 selb1 selb2 selb3 pchb wren sae d out outb vdd 0 sram_column
++    selb0 selb1 selb2 selb3 pchb wren sae saeb d out outb vdd 0 sram_column
 xdout out outb q vdd 0 sram_dout
 cload_q q 0 20f
 
@@ -108,7 +110,7 @@ xcell15 bl0 blb0 0 vdd 0 sram_cell
 .ic v(xcell12.q)=0     v(xcell12.qb)={vdd} v(xcell13.q)={vdd} v(xcell13.qb)=0
 .ic v(xcell14.q)=0     v(xcell14.qb)={vdd} v(xcell15.q)={vdd} v(xcell15.qb)=0
 
-.save v(vdd) v(xcol.xsense.sl) v(xcol.xsense.slb) v(out) v(outb)
+.save v(vdd) v(xcol.dl) v(xcol.dlb) v(out) v(outb)
 
 * ============================================================================
 * Bisection over +-64 mV
@@ -132,23 +134,23 @@ while trial < trials
   tran 20p 6.4n
 
   let probe = 1e30
-  let sl = 1e30
-  let slb = 1e30
+  let dl = 1e30
+  let dlb = 1e30
   let vout = 1e30
   let voutb = 1e30
-  let latch_diff = v(xcol.xsense.sl) - v(xcol.xsense.slb)
+  let latch_diff = v(xcol.dl) - v(xcol.dlb)
   meas tran probe find latch_diff at=1.45n
-  meas tran sl    find v(xcol.xsense.sl)  at=6.3n
-  meas tran slb   find v(xcol.xsense.slb) at=6.3n
+  meas tran dl    find v(xcol.dl)  at=6.3n
+  meas tran dlb   find v(xcol.dlb) at=6.3n
   meas tran vout  find v(out)  at=6.3n
   meas tran voutb find v(outb) at=6.3n
-  if probe > 1e29 | sl > 1e29 | slb > 1e29 | vout > 1e29 | voutb > 1e29
+  if probe > 1e29 | dl > 1e29 | dlb > 1e29 | vout > 1e29 | voutb > 1e29
     echo "offset bench: a measurement failed in trial $&trial"
     break
   end
 
-  * decision 1 reads a 1, with SLB pulled down and OUT high
-  let decision = sl gt slb
+  * decision 1 reads a 1, with DLB pulled down and OUT high
+  let decision = dl gt dlb
   let resolved = abs(vout - voutb) gt 0.5 * v(vdd)[0]
   let dv_mv = mid * 1000
   let probe_mv = probe * 1000

@@ -23,7 +23,7 @@ XMNP     RP     RN     VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  
 * final gate copy, and three idle final gates to load RP like a P line
 * The copy's second input is SAEN, so in a read RWL falls two stages after
 * the trip rather than at the end of the row decoder's path; in writes and
-* idle cycles SAEN is high. Four active cells still take RBL to ground in
+* idle cycles SAEN is high. The active cells still take RBL to ground in
 * those two stages.
 xwl_driver  RP SAEN RWL VDD VSS sram_wl_driver
 xwl_idle1   RP VSS RWLN1 VDD VSS sram_wl_driver
@@ -33,7 +33,7 @@ xwl_idle3   RP VSS RWLN3 VDD VSS sram_wl_driver
 * estimated wire load, 48 um of P line at 0.15 fF/um
 cwire_rp RP VSS 7.2f
 
-* dummy pass gates, 24 that with the 4 active cells make 32 on RWL
+* dummy pass gates, 28 that with the 2 active cells make 32 on RWL
 * Half have their channel at VSS like the side of a cell holding 0, half at
 * VDD like the side holding 1, so RWL sees the gate load of a real word line.
 XMGZ0    VSS    RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
@@ -48,6 +48,8 @@ XMGZ8    VSS    RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  
 XMGZ9    VSS    RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMGZ10   VSS    RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMGZ11   VSS    RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGZ12   VSS    RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGZ13   VSS    RWL    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMGO0    VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMGO1    VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMGO2    VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
@@ -60,6 +62,8 @@ XMGO8    VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  
 XMGO9    VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMGO10   VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMGO11   VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGO12   VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMGO13   VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 
 * estimated wire load, 56 um of word line at 0.15 fF/um
 cwire_rwl RWL VSS 8.4f
@@ -68,11 +72,14 @@ cwire_rwl RWL VSS 8.4f
 * Replica bitline
 * ============================================================================
 
-* replica column, 4 active cells set the discharge rate
+* Replica column. Two active cells on half the read path's load keep the
+* ratio of load to read current of a real column, for half the charge. The
+* data line copy takes the mux and write driver loads; the sense latch,
+* which would double it, is left out, and RDL precharges through the mux.
 xcell0  RBL RWL VDD VSS sram_replica_cell
 xcell1  RBL RWL VDD VSS sram_replica_cell
-xcell2  RBL RWL VDD VSS sram_replica_cell
-xcell3  RBL RWL VDD VSS sram_replica_cell
+xcell2  RBL VSS VDD VSS sram_replica_cell
+xcell3  RBL VSS VDD VSS sram_replica_cell
 xcell4  RBL VSS VDD VSS sram_replica_cell
 xcell5  RBL VSS VDD VSS sram_replica_cell
 xcell6  RBL VSS VDD VSS sram_replica_cell
@@ -90,13 +97,11 @@ xcell15 RBL VSS VDD VSS sram_replica_cell
 cwire_rbl RBL VSS 7.2f
 
 * precharge and read path copies: mux with column 0 on as in a read (PMOS
-* alone), data lines, write driver and sense amplifier, all idle but for
-* their load on RBL
+* alone), data lines and write driver, idle but for their load on RBL
 xprecharge RBL RBLB PCHB VDD sram_precharge
 xmux       RBL VDD VDD VDD RBLB VDD VDD VDD VSS VSS VSS VSS
 +          VSS VDD VDD VDD RDL RDLB VDD VSS sram_colmux
 xwrite     RDL RDLB VSS VSS VDD VSS sram_write_driver
-xsense     RDL RDLB PCHB VSS VSS ROUT ROUTB VDD VSS sram_sense_amp
 
 * estimated wire loads, 14 um of data line at 0.15 fF/um
 cwire_rdl  RDL  VSS 2.1f
@@ -118,8 +123,8 @@ XMPR     SAEN   READ   VDD    VDD  sky130_fd_pr__pfet_01v8      W=2.00  L=0.15  
 XMNG     SAEN   TRIP   SG     VSS  sky130_fd_pr__nfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 XMNR     SG     READ   VSS    VSS  sky130_fd_pr__nfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 
-* driver for 4 sense-amplifier enables, the control's precharge gate and
-* 56 um; L = 0.18 pull-up, as it idles off over a low SAE and its rise
+* driver for 4 sense-latch tails, the control's precharge gate and SAEB
+* inverter, and 56 um; L = 0.18 pull-up, as it idles off over a low SAE and its rise
 * starts the sense; the 1.5 um pull-down ends SAE, and with it the wait of
 * precharge, within 0.3 ns at ss, -40 C
 XMPS     SAE    SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=3.00  L=0.18  ad=0.8700 as=0.8700 pd=6.58 ps=6.58
