@@ -9,12 +9,13 @@
 * PMOS whose source is the write rail WE, the complement of WEB, with a WEB
 * pull-down that holds SEL low in reads. No SEL pull-up has a series
 * device, so no node of a SEL driver is left between two off devices.
-* SELB is a NAND3 of the decode, SAEN and SAEB. In a read the mux turns
-* off at the replica trip and isolates the sense latch, which sits on the
-* data lines, and it reopens only once SAEB has risen, after SAE has turned
-* the latch tail off. In writes SAEN and SAEB stay high.
+* SELB is a NAND2 of the decode and SAEN, so in a read the mux turns off
+* at the replica trip and isolates the sense latch, which sits on the data
+* lines. WLEN falls at the trip too, so the mux stays off until the next
+* access, long after SAE has turned the latch tail off. In writes SAEN
+* stays high.
 
-.subckt sram_col_decoder A1 A0 EN WEB SAEN SAEB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VDD VSS
+.subckt sram_col_decoder A1 A0 EN WEB SAEN SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VDD VSS
 
 * write rail, static through the cycle, the pull-up supply of one SEL
 * driver at a time; wide, as it sits in series with the SEL pull-up, and
@@ -41,13 +42,12 @@ XMNN0A   S0A    A1B    VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.26  L=0.15  
 XMPS0    SEL0   N0     WE     VDD  sky130_fd_pr__pfet_01v8_hvt  W=2.50  L=0.15  ad=0.7250 as=0.7250 pd=5.58 ps=5.58
 XMNS0    SEL0   N0     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNW0    SEL0   WEB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* SELB through a minimum stage and a NAND3 with SAEN and SAEB, for 8 mux PMOS gates
+* SELB through a minimum stage and a NAND2 with SAEN, for 8 mux PMOS gates
 * and 56 um
 XMPM0    M0     N0     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNM0    M0     N0     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMPT0    SELB0  M0     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 XMPU0    SELB0  SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMPV0    SELB0  SAEB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNT0    SELB0  M0     NF     VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
 * select 1
@@ -64,7 +64,6 @@ XMPM1    M1     N1     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  
 XMNM1    M1     N1     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMPT1    SELB1  M1     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 XMPU1    SELB1  SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMPV1    SELB1  SAEB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNT1    SELB1  M1     NF     VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
 * select 2
@@ -81,7 +80,6 @@ XMPM2    M2     N2     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  
 XMNM2    M2     N2     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMPT2    SELB2  M2     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 XMPU2    SELB2  SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMPV2    SELB2  SAEB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNT2    SELB2  M2     NF     VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
 * select 3
@@ -98,13 +96,10 @@ XMPM3    M3     N3     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  
 XMNM3    M3     N3     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMPT3    SELB3  M3     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 XMPU3    SELB3  SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMPV3    SELB3  SAEB   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNT3    SELB3  M3     NF     VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
-* SELB footer, shared as one SELB is low at a time; 2x for its two
-* series devices
-XMNF     NF     SAEN   NG     VSS  sky130_fd_pr__nfet_01v8      W=3.00  L=0.15  ad=0.8700 as=0.8700 pd=6.58 ps=6.58
-XMNG     NG     SAEB   VSS    VSS  sky130_fd_pr__nfet_01v8      W=3.00  L=0.15  ad=0.8700 as=0.8700 pd=6.58 ps=6.58
+* SELB footer, shared as one SELB is low at a time
+XMNF     NF     SAEN   VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 
 * The select lines carry no estimated wire load: their whole 56 um runs
 * through the four drawn column slices, whose extracted netlists hold it.

@@ -24,7 +24,7 @@ xreplica WLEN PCHB READ SAE SAEN RWL VDD VSS sram_replica
 
 * decoders
 xrow_decoder a2_l a3_l a4_l a5_l WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS sram_row_decoder
-xcol_decoder a1_l a0_l WLEN web_l SAEN SAEB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VDD VSS sram_col_decoder
+xcol_decoder a1_l a0_l WLEN web_l SAEN SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VDD VSS sram_col_decoder
 
 * array
 xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15

@@ -295,13 +295,14 @@ def access_deck(tstep=ACCESS_TSTEP):
     energy_cycle = reads[-1]
     dl = "v(xmacro.xcolumn{}.dl)"
     dlb = "v(xmacro.xcolumn{}.dlb)"
+    selb = "xmacro.selb3"
 
     lines = ["access: clock to Q, sensing differential and read energy",
              HEADER.format(name="access.sp")]
     lines += stimulus.sources()
     lines += ["",
               ".save v(vdd) i(vdd) v(CLK) v(xmacro.sae) v(xmacro.rwl) v(xmacro.wl15) "
-              + " ".join(f"v(Q{b})" for b in range(BITS)),
+              + f"v({selb}) v(xmacro.pchb) " + " ".join(f"v(Q{b})" for b in range(BITS)),
               ".save " + " ".join(f"{dl.format(b)} {dlb.format(b)}" for b in range(BITS)),
               f".tran {tstep:g}p {stimulus.stop_time():.1f}n uic",
               "", ".control", "run",
@@ -341,6 +342,21 @@ def access_deck(tstep=ACCESS_TSTEP):
         lags.append(f"(twl{n}-trwl{n})")
     lines.append("let lag = " + nested("max", lags))
 
+    lines += ["", "* Latch reset order. SAE is the tail's gate. After SAE has risen, PCHB",
+              "* falls once, as precharge turns on, and the selected SELB once, as the",
+              "* mux reopens in the next access. Both must follow the tail's turn-off.",
+              "* The last read has no next access in the run, so its mux is not timed."]
+    muxes, precharges = [], []
+    for n, k in enumerate(reads):
+        lines.append(f"meas tran toff{n} when v(xmacro.sae)=$&half td={stimulus.edge(k):.3f}n fall=1")
+        lines.append(f"meas tran tpre{n} when v(xmacro.pchb)=$&half td=$&tsae{n} fall=1")
+        precharges.append(f"(tpre{n}-toff{n})")
+        if k + 1 < len(cycles):
+            lines.append(f"meas tran tmux{n} when v({selb})=$&half td=$&tsae{n} fall=1")
+            muxes.append(f"(tmux{n}-toff{n})")
+    lines.append("let mux_after = " + nested("min", muxes))
+    lines.append("let precharge_after = " + nested("min", precharges))
+
     lines += ["", "* supply energy of the last read, one full cycle after a write",
               f"meas tran charge integ i(vdd) from={stimulus.edge(energy_cycle):.3f}n "
               f"to={stimulus.edge(energy_cycle + 1):.3f}n"]
@@ -349,6 +365,9 @@ def access_deck(tstep=ACCESS_TSTEP):
               "let q_min_ns = q_first * 1e9",
               "let diff_mv = differential * 1e3",
               "let lag_ps = lag * 1e12",
+              "let mux_ps = mux_after * 1e12",
+              "let precharge_ps = precharge_after * 1e12",
+              "let order_ps = min(mux_ps, precharge_ps)",
               "let energy_pj = -charge * vsupply * 1e12",
               "",
               "* a failed meas keeps the sentinel: print figures only if none did",
@@ -358,6 +377,9 @@ def access_deck(tstep=ACCESS_TSTEP):
               "  echo \"t_q_min_ns = $&q_min_ns\"",
               "  echo \"bl_diff_mv = $&diff_mv\"",
               "  echo \"wl_lag_ps = $&lag_ps\"",
+              "  echo \"t_mux_after_tail_ps = $&mux_ps\"",
+              "  echo \"t_precharge_after_tail_ps = $&precharge_ps\"",
+              "  echo \"reset_order_ps = $&order_ps\"",
               "  echo \"read_energy_pj = $&energy_pj\"",
               "else",
               "  echo \"access: $&failed measurements failed, no figures\"",
