@@ -72,10 +72,10 @@ cwire_rwl RWL VSS 8.4f
 * Replica bitline
 * ============================================================================
 
-* Replica column. Two active cells on half the read path's load keep the
-* ratio of load to read current of a real column, for half the charge. The
-* data line copy takes the mux and write driver loads; the sense latch,
-* which would double it, is left out, and RDL precharges through the mux.
+* Replica column of 8 cells, 2 of them active, with its precharge and no
+* copy of the read path. The trip is mostly set by the logic around it, so
+* the light bitline fires SAE a little sooner, with the differential still
+* about three times the specification's 100 mV at sf, -40 C, 1.50 V.
 xcell0  RBL RWL VDD VSS sram_replica_cell
 xcell1  RBL RWL VDD VSS sram_replica_cell
 xcell2  RBL VSS VDD VSS sram_replica_cell
@@ -84,28 +84,12 @@ xcell4  RBL VSS VDD VSS sram_replica_cell
 xcell5  RBL VSS VDD VSS sram_replica_cell
 xcell6  RBL VSS VDD VSS sram_replica_cell
 xcell7  RBL VSS VDD VSS sram_replica_cell
-xcell8  RBL VSS VDD VSS sram_replica_cell
-xcell9  RBL VSS VDD VSS sram_replica_cell
-xcell10 RBL VSS VDD VSS sram_replica_cell
-xcell11 RBL VSS VDD VSS sram_replica_cell
-xcell12 RBL VSS VDD VSS sram_replica_cell
-xcell13 RBL VSS VDD VSS sram_replica_cell
-xcell14 RBL VSS VDD VSS sram_replica_cell
-xcell15 RBL VSS VDD VSS sram_replica_cell
 
-* estimated wire load, 48 um of bitline at 0.15 fF/um
-cwire_rbl RBL VSS 7.2f
+* estimated wire load, 24 um of bitline at 0.15 fF/um
+cwire_rbl RBL VSS 3.6f
 
-* precharge and read path copies: mux with column 0 on as in a read (PMOS
-* alone), data lines and write driver, idle but for their load on RBL
+* precharge
 xprecharge RBL RBLB PCHB VDD sram_precharge
-xmux       RBL VDD VDD VDD RBLB VDD VDD VDD VSS VSS VSS VSS
-+          VSS VDD VDD VDD RDL RDLB VDD VSS sram_colmux
-xwrite     RDL RDLB VSS VSS VDD VSS sram_write_driver
-
-* estimated wire loads, 14 um of data line at 0.15 fF/um
-cwire_rdl  RDL  VSS 2.1f
-cwire_rdlb RDLB VSS 2.1f
 
 * ============================================================================
 * Sense enable
