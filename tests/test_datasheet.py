@@ -35,6 +35,7 @@ def project(root):
         "build/signoff/demo/spec/values.csv": "values.csv",
         f"build/crossings/{CROSSING}.figures": "crossing.figures",
         "build/datasheet/split_read/spec/split_read/tt/run.log": "split_run.log",
+        "build/datasheet/offset_by_corner.csv": "offset_by_corner.csv",
     }
     for target, source in placed.items():
         path = root / target
@@ -99,6 +100,40 @@ def test_demo_run_makes_the_datasheet(demo):
     assert table_row(text, "access_time")[6] == "demo at abc1234 (signoff 9.9z)"
     assert "| `widget-bench`" in text
     assert "| CLK | input | Clock. |" in text
+
+
+def test_offset_table_gives_mean_beside_sigma(demo):
+    assert run_generator(demo).returncode == 0
+    text = (demo / "doc/datasheet.md").read_text()
+    assert table_row(text, "tt")[1:] == ["1.50", "30", "-2.50", "6.12"]
+    assert table_row(text, "ss")[1:] == ["1.50", "30", "+1.25", "7.75"]
+    assert "from run sram at abc1234" in text
+
+
+def test_offset_table_is_written_in_corner_order(tmp_path):
+    path = tmp_path / "offsets.csv"
+    plot_datasheet.write_offset_table({"ss": [1.0, 3.0], "tt": [-4.0, 0.0, 4.0]}, 1.5,
+                                      "run sram at abc1234", str(path))
+    assert path.read_text().splitlines() == [
+        "# run sram at abc1234", "corner,vdd,samples,mean_mv,sigma_mv",
+        "tt,1.5,3,0.000,4.000", "ss,1.5,2,2.000,1.414"]
+
+
+def test_missing_offset_table_fails(demo):
+    (demo / datasheet.OFFSET_TABLE).unlink()
+    expect_failure(demo, "offset_by_corner.csv: no such file")
+
+
+def test_garbled_offset_table_fails(demo):
+    path = demo / datasheet.OFFSET_TABLE
+    path.write_text(path.read_text().replace("1.250", "1.2x0"))
+    expect_failure(demo, "unreadable number")
+
+
+def test_offset_table_without_its_run_fails(demo):
+    path = demo / datasheet.OFFSET_TABLE
+    path.write_text("\n".join(path.read_text().splitlines()[1:]) + "\n")
+    expect_failure(demo, "does not name the run")
 
 
 def test_pending_row_without_figure_is_printed_with_its_reason(demo):

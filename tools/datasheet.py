@@ -19,6 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIGNOFF = "build/signoff"
 CROSSINGS = "build/crossings"
 SPLIT = "build/datasheet/split_read"
+OFFSET_TABLE = "build/datasheet/offset_by_corner.csv"
 PENDING = "signoff/pending"
 README = "README.md"
 DATASHEET = "doc/datasheet.md"
@@ -544,6 +545,48 @@ def read_split(root):
 # Document
 # ============================================================================
 
+def read_offset_table(root):
+    """(run label, [(corner, vdd, samples, mean, sigma)]) written by tools/plot_datasheet.py."""
+    path = os.path.join(root, OFFSET_TABLE)
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: no such file, run tools/plot_datasheet.py first")
+    with open(path, newline="") as handle:
+        first = handle.readline().strip()
+        lines = list(csv.reader(handle))
+    if not first.startswith("# run "):
+        raise DatasheetError(f"{path}: first line does not name the run")
+    if not lines or lines[0] != ["corner", "vdd", "samples", "mean_mv", "sigma_mv"]:
+        raise DatasheetError(f"{path}: header is not corner,vdd,samples,mean_mv,sigma_mv")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=3):
+        if len(fields) != 5:
+            raise DatasheetError(f"{path}: line {number} has {len(fields)} fields, not 5")
+        try:
+            rows.append((fields[0], float(fields[1]), int(fields[2]), float(fields[3]),
+                         float(fields[4])))
+        except ValueError:
+            raise DatasheetError(f"{path}: line {number}: unreadable number") from None
+    if not rows:
+        raise DatasheetError(f"{path}: no corners")
+    return first[2:], rows
+
+
+def offset_section(offsets):
+    label, points = offsets
+    rows = [[corner, f"{vdd:.2f}", str(samples), f"{mean:+.2f}", f"{sigma:.2f}"]
+            for corner, vdd, samples, mean, sigma in points]
+    return "\n".join([
+        "### 4.4 Sense offset by corner",
+        "",
+        "The table below gives the mean and sigma of the sense offset over the samples at each "
+        f"corner, from {label}, on the schematic with extracted slice. The row "
+        "judges the sigma. The mean is the offset that the layout and the circuit add to every "
+        "sample. A sample with a positive offset reads a 1 only when BL is more than its "
+        "offset above BLB.",
+        "",
+        table(["Corner", "Supply, V", "Samples", "Mean, mV", "Sigma, mV"], rows)])
+
+
 def table(header, rows):
     """A Markdown table with its columns padded to line up."""
     cells = [[str(cell).replace("|", "\\|") for cell in line] for line in [header] + rows]
@@ -723,12 +766,13 @@ def pending_section(pending):
     return "\n".join(lines)
 
 
-def render(runs, pending, crossings, split, ports):
+def render(runs, pending, crossings, split, ports, offsets):
     sections = [
         ("1. Description", description(runs)),
         ("2. Ports and timing", ports),
         ("3. Sign-off runs", runs_section(runs, crossings)),
-        ("4. Characteristics", characteristics_section(runs) + "\n\n" + plots_section(runs)),
+        ("4. Characteristics", characteristics_section(runs) + "\n\n" + plots_section(runs)
+         + "\n\n" + offset_section(offsets)),
         ("5. Read energy by block", energy_section(split, runs)),
         ("6. Layout", layout_section(runs)),
         ("7. Crossings", crossings_section(crossings, runs)),
@@ -754,8 +798,9 @@ def build(root, crossing_names=None):
     crossings = collect_crossings(root, crossing_names)
     split = read_split(root)
     ports = readme_ports(root)
+    offsets = read_offset_table(root)
     check_plots(root)
-    return render(runs, pending, crossings, split, ports)
+    return render(runs, pending, crossings, split, ports, offsets)
 
 
 # ============================================================================

@@ -236,9 +236,22 @@ def check_sigmas(run, vdd, found):
                                  f"files, {judged[corner]:.4f} mV in the run")
 
 
+def write_offset_table(found, vdd, label, path):
+    """Each corner's offset mean and sigma, for the datasheet's table."""
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(f"# {label}\n")
+        handle.write("corner,vdd,samples,mean_mv,sigma_mv\n")
+        for corner in [corner for corner in CORNER_ORDER if corner in found]:
+            values = found[corner]
+            handle.write(f"{corner},{vdd:g},{len(values)},{sum(values) / len(values):.3f},"
+                         f"{sample_sigma(values):.3f}\n")
+
+
 def plot_offset(root, run, path):
     vdd, found = offsets_by_corner(root, run)
     check_sigmas(run, vdd, found)
+    write_offset_table(found, vdd, run["label"], os.path.join(root, datasheet.OFFSET_TABLE))
     differential = least_differential(run, vdd)
     missing = [corner for corner in found if corner not in differential]
     if missing:
@@ -257,8 +270,9 @@ def plot_offset(root, run, path):
         axes.plot([middle - 0.3, middle + 0.3], [level] * 2, color="tab:red", linewidth=1.6,
                   label="least bitline differential" if first else None)
         axes.plot([middle - 0.3, middle + 0.3], [-level] * 2, color="tab:red", linewidth=1.6)
-        axes.text(middle, 0.45 * level, f"sigma\n{sample_sigma(values):.2f}", ha="center",
-                  fontsize=7)
+        mean = sum(values) / len(values)
+        axes.text(middle, 0.45 * level, f"mean {mean:.2f}\nsigma {sample_sigma(values):.2f}",
+                  ha="center", fontsize=7)
         first = False
     top = 1.45 * max(differential.values())
     axes.set_ylim(-top, top)
