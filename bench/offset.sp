@@ -16,10 +16,16 @@ offset: sense amplifier input offset of the column slice, bisected in one run
 * decision, strobed 1.2 ns after SAE rises, within the time SAE stays high
 * in a read at ss and 1.50 V. The precharge between the firings lasts
 * 2.2 ns, about the 2.1 ns that a read at the 3.0 ns low phase gets at ss,
-* -40 C, 1.50 V, and the bitlines split 0.8 ns before SAE. With 1.3 ns, at ss the first firing's
-* decision was still held on the latch and data lines when SAE rose again
-* and set the second: the flip points of two samples moved by 37 mV and by
-* more than 38 mV when the gap was lengthened.
+* -40 C, 1.50 V, and the bitlines split 0.8 ns before SAE. With 1.3 ns, at
+* ss the first firing's decision was still held on the latch and data
+* lines when SAE rose again and set the second: the flip points of two
+* samples moved by 37 mV and by more than 38 mV when the gap was lengthened.
+*
+* As in a read of the macro, the selected mux PMOS (SELB0) closes just
+* before SAE rises, which isolates the latch on the data lines from the
+* bitlines, and the mux NMOS (SEL0) stays off. With SEL0 on, the latch
+* pulled BL0 and its 16 cells through the firing, and at ss three samples
+* of the drawn slice had not resolved 5 mV from their flip points.
 
 .param dv     = 0
 .param vcm    = {vdd - 0.15}
@@ -42,7 +48,7 @@ vsrc_low  src_low  0 0
 xbuf_pchb src_pchb 0 0 vio vio pchb  sky130_fd_sc_hd__buf_2
 xbuf_sae  src_sae  0 0 vio vio sae   sky130_fd_sc_hd__buf_2
 xinv_sae  sae      0 0 vio vio saeb  sky130_fd_sc_hd__inv_2
-xbuf_sel0 src_high 0 0 vio vio sel0  sky130_fd_sc_hd__buf_2
+xbuf_sel0 src_low  0 0 vio vio sel0  sky130_fd_sc_hd__buf_2
 xbuf_sel1 src_low  0 0 vio vio sel1  sky130_fd_sc_hd__buf_2
 xbuf_sel2 src_low  0 0 vio vio sel2  sky130_fd_sc_hd__buf_2
 xbuf_sel3 src_low  0 0 vio vio sel3  sky130_fd_sc_hd__buf_2

@@ -12,25 +12,29 @@ XMEDL  DL    PCHB  DLB   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=
 
 * The latch sits on the data lines. The column mux, closed at the replica
 * trip, is its isolation, so there is no isolation pair and no latch-node
-* precharge. Latch pairs of 1 um^2 or more each hold the offset sigma under
-* 10 mV. The low-Vt NMOS pair, 6 um wide, resolves at ss, -40 C, 1.50 V,
-* where the nodes settle near 0.8 V once the tail is on; the PMOS pair is
-* 4/0.25 for area, as the low-Vt PMOS would need L = 0.35.
-XMPL   DL    DLB   VDD   VDD sky130_fd_pr__pfet_01v8 W=4.00 L=0.25 ad=1.1600 as=1.1600 pd=8.58 ps=8.58
-XMPR   DLB   DL    VDD   VDD sky130_fd_pr__pfet_01v8 W=4.00 L=0.25 ad=1.1600 as=1.1600 pd=8.58 ps=8.58
-XMNL   DL    DLB   TAIL  VSS sky130_fd_pr__nfet_01v8_lvt W=6.00 L=0.25 ad=1.7400 as=1.7400 pd=12.58 ps=12.58
-XMNR   DLB   DL    TAIL  VSS sky130_fd_pr__nfet_01v8_lvt W=6.00 L=0.25 ad=1.7400 as=1.7400 pd=12.58 ps=12.58
+* precharge. Each data line swings fully in a read, and the opposite pair's
+* gates are most of its device load, so the pairs are small: the low-Vt
+* NMOS 4/0.25 and the PMOS 2/0.25 keep the offset sigma near 9.5 mV at ss
+* and sf on the drawn slice, where 6/0.25 and 4/0.25 gave no lower sigma
+* and cost 0.18 pJ more a read. The low-Vt pair resolves at ss, -40 C,
+* 1.50 V, where the nodes settle near 0.8 V once the tail is on.
+XMPL   DL    DLB   VDD   VDD sky130_fd_pr__pfet_01v8 W=2.00 L=0.25 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+XMPR   DLB   DL    VDD   VDD sky130_fd_pr__pfet_01v8 W=2.00 L=0.25 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+XMNL   DL    DLB   TAIL  VSS sky130_fd_pr__nfet_01v8_lvt W=4.00 L=0.25 ad=1.1600 as=1.1600 pd=8.58 ps=8.58
+XMNR   DLB   DL    TAIL  VSS sky130_fd_pr__nfet_01v8_lvt W=4.00 L=0.25 ad=1.1600 as=1.1600 pd=8.58 ps=8.58
 
 * Tail on SAE itself, so the latch is off as soon as SAE falls, before
-* the mux reopens on SAEB and before precharge, which waits for SAE.
+* precharge, which waits for SAE, and long before the mux reopens in the
+* next access.
 XMNT   TAIL  SAE   VSS   VSS sky130_fd_pr__nfet_01v8 W=2.00 L=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 
 * Outputs are NOR2 of the shared SAEB and the far data line, so both stay
 * low while SAE is low, in writes too. The narrow NMOS sets a low
 * threshold, which the winning line's common-mode dip does not reach.
 * The SAEB headers idle off over a low output but sit on the access path,
-* so they are regular-Vt at L = 0.18 and not hvt. Keep one header per
-* output: a shared one raised the offset sigma at tt from 4.1 to 6.5 mV.
+* so they are regular-Vt at L = 0.18 and not hvt. One header per output,
+* as a shared one raised the offset sigma of the earlier latch, whose
+* nodes were isolated from the data lines, at tt from 4.1 to 6.5 mV.
 XMPO1  NO    SAEB  VDD   VDD sky130_fd_pr__pfet_01v8 W=2.00 L=0.18 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 XMPO2  OUT   DLB   NO    VDD sky130_fd_pr__pfet_01v8 W=2.00 L=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 XMNO1  OUT   SAEB  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
