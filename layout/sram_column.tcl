@@ -1,6 +1,12 @@
 # ----------------------------------------------------------------------------
 # sram_column.tcl  Layout of the read column slice
 # ----------------------------------------------------------------------------
+# Four bitline pairs enter at the top edge; precharge and mux sit on the
+# column pitch, mirrored per bitline pair. Below them the sense core (the
+# latch on the data lines, its tail and the output NORs) and the write
+# driver. D, OUT and OUTB leave at the bottom edge. Every line that passes
+# a data line runs mirrored about the slice's vertical axis, so that DL and
+# DLB see the same wiring.
 
 # ============================================================================
 # Devices
@@ -40,30 +46,11 @@ set devices {
     sense/XMPDL   pfet_01v8      0.42  0.15  1
     sense/XMPDLB  pfet_01v8      0.42  0.15  1
     sense/XMEDL   pfet_01v8      0.42  0.15  1
-    sense/XMPWB   pfet_01v8      0.84  0.15  1
-    sense/XMNWB   nfet_01v8      0.42  0.15  1
-    sense/XMPI1   pfet_01v8      2.00  0.18  1
-    sense/XMPI2   pfet_01v8_hvt  0.84  0.15  1
-    sense/XMNI1   nfet_01v8      0.84  0.15  1
-    sense/XMNI2   nfet_01v8      0.84  0.15  1
-    sense/XMIL    pfet_01v8      1.00  0.15  1
-    sense/XMIR    pfet_01v8      1.00  0.15  1
-    sense/XMPSL   pfet_01v8      0.42  0.15  1
-    sense/XMPSLB  pfet_01v8      0.42  0.15  1
-    sense/XMESL   pfet_01v8      0.42  0.15  1
     sense/XMPL    pfet_01v8      4.00  0.25  2
     sense/XMPR    pfet_01v8      4.00  0.25  2
     sense/XMNL    nfet_01v8_lvt  6.00  0.25  2
     sense/XMNR    nfet_01v8_lvt  6.00  0.25  2
-    sense/XMPSE   pfet_01v8      1.68  0.15  1
-    sense/XMNSE   nfet_01v8      2.52  0.15  1
-    sense/XMPD1   pfet_01v8      3.50  0.18  1
-    sense/XMND1   nfet_01v8      0.64  0.15  1
-    sense/XMPD2   pfet_01v8      1.26  0.15  1
-    sense/XMND2   nfet_01v8      2.00  0.15  1
-    sense/XMPD3   pfet_01v8      4.00  0.18  1
-    sense/XMND3   nfet_01v8      0.84  0.15  1
-    sense/XMNT    nfet_01v8      2.00  0.15  1
+    sense/XMNT    nfet_01v8      2.00  0.15  2
     sense/XMPO1   pfet_01v8      2.00  0.18  1
     sense/XMPO2   pfet_01v8      2.00  0.15  1
     sense/XMNO1   nfet_01v8      0.42  0.15  1
@@ -84,7 +71,7 @@ set slot_pitch   1.2
 set write_pitch  1.05
 set axis         [expr {$width / 2}]
 
-set track_pitch  0.56
+set track_pitch  0.48
 set track_width  0.30
 set riser_width  0.40
 set rail_half    0.25
@@ -92,8 +79,8 @@ set strap_width  0.60
 
 # clearance from an element's edge to the nearest track centre
 set clear_sd     0.45
-set clear_gate   0.85
-set clear_rail   0.55
+set clear_gate   0.55
+set clear_rail   0.30
 
 # gencell geometry, internal units of 5 nm
 set pad_reach(n) 88
@@ -104,12 +91,13 @@ set end_reach    26
 # Nets of the slice
 # ============================================================================
 # Tracks that cross the slice from edge to edge, so that four slices abut,
-# as {channel net}.
+# as {channel net}. PCHB stays in channel A, where the precharge, the mux's
+# PMOS row and the data line precharge all take it.
 
 set crossing {
     {A PCHB} {A SELB0} {A SELB1} {A SELB2} {A SELB3}
     {C SEL0} {C SEL1} {C SEL2} {C SEL3}
-    {S1G WREN} {S3G SAE}
+    {S2G SAE} {S1G SAEB} {S1G WREN}
 }
 
 # ============================================================================
@@ -117,9 +105,8 @@ set crossing {
 # ============================================================================
 # A row lists {x device finger left right gate}. Its source and drain
 # wires leave on its sd side, its gates on the other. A channel lists its
-# tracks; nets in braces share one track, {} leaves a track empty to part
-# the data lines from each other and from the bitline risers, and | marks
-# an nwell edge.
+# tracks; nets in braces share one track, {} leaves a track empty, and |
+# marks an nwell edge.
 
 proc column_x {column offset} {
     global column_pitch
@@ -135,7 +122,9 @@ proc write_slot {k} {
     return [slot $k $write_pitch]
 }
 
-# precharge and mux, mirrored per bitline pair
+# precharge and mux, mirrored per bitline pair; the data line precharge
+# and equalizer sit in the mux's PMOS row between the columns, on PCHB's
+# own channel, the equalizer on the axis
 set precharge {}
 set mux_p {}
 set mux_n {}
@@ -145,123 +134,115 @@ for {set i 0} {$i < 4} {incr i} {
         [list [column_x $i 1.750] pre/XMEQ   0 BL$i  BLB$i PCHB] \
         [list [column_x $i 2.900] pre/XMPBLB 0 BLB$i VDD   PCHB]
     lappend mux_p \
-        [list [column_x $i 0.955] mux/XMP  0 DL    BL$i SELB$i] \
-        [list [column_x $i 2.545] mux/XMPB 0 BLB$i DLB  SELB$i]
+        [list [column_x $i 1.050] mux/XMP  0 DL    BL$i SELB$i] \
+        [list [column_x $i 2.450] mux/XMPB 0 BLB$i DLB  SELB$i]
     lappend mux_n \
-        [list [column_x $i 0.955] mux/XMN  0 DL    BL$i SEL$i] \
-        [list [column_x $i 2.545] mux/XMNB 0 BLB$i DLB  SEL$i]
+        [list [column_x $i 1.050] mux/XMN  0 DL    BL$i SEL$i] \
+        [list [column_x $i 2.450] mux/XMNB 0 BLB$i DLB  SEL$i]
 }
+lappend mux_p \
+    [list 3.5  sense/XMPDL  0 VDD DL  PCHB] \
+    [list 7.0  sense/XMEDL  0 DL  DLB PCHB] \
+    [list 10.5 sense/XMPDLB 0 DLB VDD PCHB]
 set bitline_group {BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3}
 
-# write driver, on a closer pitch; each side's NAND2 of WREN and the data
-# (HDL, HDLB) drives its own hold and, through an inverter, the other
-# side's pull-down, so the pull-down and the hold of each data line share a
-# slot and the data line equalizer sits on the axis between them
-set write_n [list \
-    [list [write_slot -6] write/XMND    0 DB     VSS    D     ] \
-    [list [write_slot -5] write/XMNHA2  0 VSS    NHA    D     ] \
-    [list [write_slot -4] write/XMNHA1  0 NHA    HDL    WREN  ] \
-    [list [write_slot -3] write/XMNGB   0 GDLB   VSS    HDL   ] \
-    [list [write_slot -1] write/XMNDL   0 DL     VSS    GDL   ] \
-    [list [write_slot  1] write/XMNDLB  0 VSS    DLB    GDLB  ] \
-    [list [write_slot  3] write/XMNGA   0 VSS    GDL    HDLB  ] \
-    [list [write_slot  4] write/XMNHB1  0 HDLB   NHB    WREN  ] \
-    [list [write_slot  5] write/XMNHB2  0 NHB    VSS    DB    ] ]
-set write_p [list \
-    [list [write_slot -6] write/XMPD    0 DB     VDD    D     ] \
-    [list [write_slot -5] write/XMPHA2  0 VDD    HDL    D     ] \
-    [list [write_slot -4] write/XMPHA1  0 HDL    VDD    WREN  ] \
-    [list [write_slot -3] write/XMPGB   0 GDLB   VDD    HDL   ] \
-    [list [write_slot -1] write/XMPHDL  0 DL     VDD    HDL   ] \
-    [list [write_slot  0] sense/XMEDL   0 DL     DLB    PCHB  ] \
-    [list [write_slot  1] write/XMPHDLB 0 VDD    DLB    HDLB  ] \
-    [list [write_slot  3] write/XMPGA   0 VDD    GDL    HDLB  ] \
-    [list [write_slot  4] write/XMPHB1  0 VDD    HDLB   WREN  ] \
-    [list [write_slot  5] write/XMPHB2  0 HDLB   VDD    DB    ] ]
-
-# sense amplifier core, about the slice axis; the latch pairs are ABBA
-set core_p [list \
-    [list [slot -5] sense/XMPDL  0 VDD    DL     PCHB ] \
-    [list [slot -4] sense/XMIL   0 DL     SL     ISO  ] \
-    [list [slot -3] sense/XMPSL  0 VDD    SL     PCHB ] \
-    [list [slot -2] sense/XMPL   0 VDD    SL     SLB  ] \
-    [list [slot -1] sense/XMPR   0 SLB    VDD    SL   ] \
-    [list [slot  0] sense/XMESL  0 SL     SLB    PCHB ] \
-    [list [slot  1] sense/XMPR   1 VDD    SLB    SL   ] \
-    [list [slot  2] sense/XMPL   1 SL     VDD    SLB  ] \
-    [list [slot  3] sense/XMPSLB 0 SLB    VDD    PCHB ] \
-    [list [slot  4] sense/XMIR   0 SLB    DLB    ISO  ] \
-    [list [slot  5] sense/XMPDLB 0 DLB    VDD    PCHB ] ]
+# sense core about the slice axis: the latch pairs ABBA (A = XMNL, XMPL,
+# drain on DL; B = XMNR, XMPR, drain on DLB), the tail's two fingers
+# outside them, and each output NOR's data-line input beside the latch on
+# the side of the node it reads; the NORs' SAEB devices sit in the write
+# rows, on SAEB's channel
 set core_n [list \
-    [list [slot -2] sense/XMNL   0 SL     TAIL   SLB   ] \
-    [list [slot -1] sense/XMNR   0 TAIL   SLB    SL    ] \
-    [list [slot  0] sense/XMNT   0 TAIL   VSS    TAILEN] \
-    [list [slot  1] sense/XMNR   1 SLB    TAIL   SL    ] \
-    [list [slot  2] sense/XMNL   1 TAIL   SL     SLB   ] ]
+    [list [slot -4] sense/XMNOB2 0 OUTB  VSS   DL  ] \
+    [list [slot -3] sense/XMNT   0 VSS   TAIL  SAE ] \
+    [list [slot -2] sense/XMNL   0 TAIL  DL    DLB ] \
+    [list [slot -1] sense/XMNR   0 DLB   TAIL  DL  ] \
+    [list [slot  1] sense/XMNR   1 TAIL  DLB   DL  ] \
+    [list [slot  2] sense/XMNL   1 DL    TAIL  DLB ] \
+    [list [slot  3] sense/XMNT   1 TAIL  VSS   SAE ] \
+    [list [slot  4] sense/XMNO2  0 VSS   OUT   DLB ] ]
+set core_p [list \
+    [list [slot -4] sense/XMPOB2 0 NOB   OUTB  DL  ] \
+    [list [slot -2] sense/XMPL   0 VDD   DL    DLB ] \
+    [list [slot -1] sense/XMPR   0 DLB   VDD   DL  ] \
+    [list [slot  1] sense/XMPR   1 VDD   DLB   DL  ] \
+    [list [slot  2] sense/XMPL   1 DL    VDD   DLB ] \
+    [list [slot  4] sense/XMPO2  0 OUT   NO    DLB ] ]
 
-# sense enable chain, isolation gate and output gates; the enable chain
-# sits in adjacent slots beside its risers to keep its nodes short
-# Each output NOR sits on the side of the latch node it reads, so SL and
-# SLB share one gate track between the full-width SAE and SAEB tracks and
-# see the same neighbours when SAE fires.
-set logic_n [list \
-    [list [slot -5] sense/XMNOB1 0 OUTB   VSS    SAEB  ] \
-    [list [slot -4] sense/XMNOB2 0 VSS    OUTB   SL    ] \
-    [list [slot -3] sense/XMNSE  0 SAEB   VSS    SAE   ] \
-    [list [slot -2] sense/XMNI1  0 ISO    NI     SAEB  ] \
-    [list [slot -1] sense/XMNI2  0 NI     VSS    SWRENB] \
-    [list [slot  0] sense/XMNWB  0 SWRENB VSS    WREN  ] \
-    [list [slot  1] sense/XMND1  0 SAED   VSS    SAEB  ] \
-    [list [slot  2] sense/XMND2  0 VSS    SAEDB  SAED  ] \
-    [list [slot  3] sense/XMND3  0 VSS    TAILEN SAEDB ] \
-    [list [slot  4] sense/XMNO2  0 OUT    VSS    SLB   ] \
-    [list [slot  5] sense/XMNO1  0 VSS    OUT    SAEB  ] ]
-set logic_p [list \
-    [list [slot -5] sense/XMPOB1 0 VDD    NOB    SAEB  ] \
-    [list [slot -4] sense/XMPOB2 0 NOB    OUTB   SL    ] \
-    [list [slot -3] sense/XMPSE  0 SAEB   VDD    SAE   ] \
-    [list [slot -2] sense/XMPI1  0 VDD    ISO    SAEB  ] \
-    [list [slot -1] sense/XMPI2  0 ISO    VDD    SWRENB] \
-    [list [slot  0] sense/XMPWB  0 SWRENB VDD    WREN  ] \
-    [list [slot  1] sense/XMPD1  0 SAED   VDD    SAEB  ] \
-    [list [slot  2] sense/XMPD2  0 VDD    SAEDB  SAED  ] \
-    [list [slot  3] sense/XMPD3  0 VDD    TAILEN SAEDB ] \
-    [list [slot  4] sense/XMPO2  0 OUT    NO     SLB   ] \
-    [list [slot  5] sense/XMPO1  0 NO     VDD    SAEB  ] ]
+# write driver, on a closer pitch, mirrored pair by pair about the axis:
+# each side's NAND2 of WREN and the data (HDL, HDLB) drives its own hold
+# and, through an inverter, the other side's pull-down; the D inverter
+# takes the one slot without a mirror, at the edge; the output NORs' SAEB
+# devices sit at the ends
+set write_n [list \
+    [list [write_slot -6] sense/XMNOB1 0 VSS    OUTB   SAEB ] \
+    [list [write_slot -5] write/XMND   0 DB     VSS    D    ] \
+    [list [write_slot -4] write/XMNHA2 0 VSS    NHA    D    ] \
+    [list [write_slot -3] write/XMNHA1 0 NHA    HDL    WREN ] \
+    [list [write_slot -2] write/XMNGB  0 GDLB   VSS    HDL  ] \
+    [list [write_slot -1] write/XMNDL  0 DL     VSS    GDL  ] \
+    [list [write_slot  1] write/XMNDLB 0 VSS    DLB    GDLB ] \
+    [list [write_slot  2] write/XMNGA  0 VSS    GDL    HDLB ] \
+    [list [write_slot  3] write/XMNHB1 0 HDLB   NHB    WREN ] \
+    [list [write_slot  4] write/XMNHB2 0 NHB    VSS    DB   ] \
+    [list [write_slot  6] sense/XMNO1  0 OUT    VSS    SAEB ] ]
+set write_p [list \
+    [list [write_slot -6] sense/XMPOB1  0 NOB   VDD    SAEB ] \
+    [list [write_slot -5] write/XMPD    0 DB    VDD    D    ] \
+    [list [write_slot -4] write/XMPHA2  0 VDD   HDL    D    ] \
+    [list [write_slot -3] write/XMPHA1  0 HDL   VDD    WREN ] \
+    [list [write_slot -2] write/XMPGB   0 GDLB  VDD    HDL  ] \
+    [list [write_slot -1] write/XMPHDL  0 DL    VDD    HDL  ] \
+    [list [write_slot  1] write/XMPHDLB 0 VDD   DLB    HDLB ] \
+    [list [write_slot  2] write/XMPGA   0 VDD   GDL    HDLB ] \
+    [list [write_slot  3] write/XMPHB1  0 VDD   HDLB   WREN ] \
+    [list [write_slot  4] write/XMPHB2  0 HDLB  VDD    DB   ] \
+    [list [write_slot  6] sense/XMPO1   0 VDD   NO     SAEB ] ]
 
+# In each sense channel the data lines take two tracks of one extent, with
+# the switching line (TAIL, SAE) on the track between them.
 set stack [list \
     [list rail    top_vdd  VDD n] \
     [list channel T   metal1 [list $bitline_group]] \
     [list row     R1  p up   $precharge] \
     [list channel A   metal2 {PCHB SELB0 SELB1 SELB2 SELB3}] \
     [list row     R2  p down $mux_p] \
-    [list channel B   metal2 [list $bitline_group | {} DL {} DLB]] \
+    [list channel B   metal2 [list $bitline_group | {} DL DLB]] \
     [list row     R3  n up   $mux_n] \
     [list channel C   metal2 {SEL0 SEL1 SEL2 SEL3}] \
     [list rail    mux_vss  VSS p] \
-    [list channel S1N metal2 {{DB NHA GDLB DL DLB GDL NHB} {HDL HDLB}}] \
-    [list row     N1  n up   $write_n] \
-    [list channel S1G metal2 {WREN {D GDL} GDLB | {HDL HDLB} PCHB DB}] \
-    [list row     P1  p down $write_p] \
-    [list channel S1P metal2 {{DB HDL GDLB DL GDL} {DLB HDLB}}] \
+    [list channel S2N metal2 {DL {OUTB TAIL OUT} DLB}] \
+    [list row     N2  n up   $core_n] \
+    [list channel S2G metal2 {DL | SAE DLB}] \
+    [list row     P2  p down $core_p] \
+    [list channel S2P metal2 {{NOB NO} {OUTB OUT} DL DLB}] \
     [list rail    mid_vdd  VDD n] \
-    [list channel S2P metal2 {SL {DL DLB} SLB}] \
-    [list row     P2  p up   $core_p] \
-    [list channel S2G metal2 {PCHB SL ISO | SLB TAILEN}] \
-    [list row     N2  n down $core_n] \
-    [list channel S2N metal2 {SL TAIL SLB}] \
-    [list rail    mid_vss  VSS p] \
-    [list channel S3N metal2 {{OUTB ISO SWRENB SAED TAILEN} {SAEB NI SAEDB OUT}}] \
-    [list row     N3  n up   $logic_n] \
-    [list channel S3G metal2 {SAE {SL SLB} SAEB | {SAED SAEDB SWRENB} WREN}] \
-    [list row     P3  p down $logic_p] \
-    [list channel S3P metal2 {{OUT ISO SWRENB SAEDB OUTB} {NOB TAILEN} {SAEB SAED NO}}] \
-    [list rail    bot_vdd  VDD n] ]
+    [list channel S1P metal2 {{NOB DB HDL GDLB DL DLB GDL HDLB NO}}] \
+    [list row     P1  p up   $write_p] \
+    [list channel S1G metal2 {WREN SAEB {D HDL HDLB} | GDL GDLB DB}] \
+    [list row     N1  n down $write_n] \
+    [list channel S1N metal2 {{OUTB NHA GDLB DL DLB GDL NHB OUT} {DB HDL HDLB}}] \
+    [list rail    bot_vss  VSS p] ]
+
+# tracks drawn to a given extent at least, so that the data lines' tracks
+# in each sense channel are alike: {channel net x1 x2}
+set track_extents {
+    {S2N DL  4.67 9.33} {S2N DLB 4.67 9.33}
+    {S2G DL  2.00 12.00} {S2G DLB 2.00 12.00}
+    {S2P DL  4.67 9.33} {S2P DLB 4.67 9.33}
+}
+
+# metal1 drops that carry a gate wire on across a data line's track, so
+# that the tail's gate crosses DL and DLB alike: {channel net x to_net}
+set dummy_drops {
+    {S2G SAE 3.4  DLB}
+    {S2G SAE 10.6 DLB}
+}
 
 # ============================================================================
 # Risers, metal3
 # ============================================================================
-# {net x channels}; top and bottom extend a riser to the slice edge.
+# {net x channels}; top and bottom extend a riser to the slice edge. The
+# data lines' risers are a mirrored pair, as are every pair beside them.
 
 set risers {}
 for {set i 0} {$i < 4} {incr i} {
@@ -269,37 +250,32 @@ for {set i 0} {$i < 4} {incr i} {
     lappend risers [list BLB$i [column_x $i 2.325] {top T B}]
 }
 lappend risers \
-    {PCHB    3.5  {A S1G S2G}} \
-    {DL      6.3  {B S1N S1P S2P}} \
-    {DLB     7.7  {B S1N S1P S2P}} \
-    {WREN   13.4  {S1G S3G}} \
-    {SWRENB  6.3  {S3N S3G S3P}} \
-    {D       0.6  {S1G bottom}} \
-    {DB      1.35 {S1N S1G S1P}} \
-    {HDL     2.1  {S1N S1G S1P}} \
-    {GDLB    4.6  {S1N S1G S1P}} \
-    {GDL     9.4  {S1N S1G S1P}} \
-    {HDLB   10.6  {S1N S1G S1P}} \
-    {SL      5.4  {S2P S2G S2N S3G}} \
-    {SLB     8.6  {S2P S2G S2N S3G}} \
-    {ISO     4.4  {S2G S3N S3P}} \
-    {TAILEN 11.5  {S2G S3N S3P}} \
-    {OUTB    1.5  {S3N S3P bottom}} \
-    {SAEB    2.4  {S3N S3G S3P}} \
-    {SAED    9.5  {S3N S3G S3P}} \
-    {SAEDB  10.5  {S3N S3G S3P}} \
-    {OUT    12.5  {S3N S3P bottom}}
+    {DL      5.8  {B S2N S2G S2P S1P S1N}} \
+    {DLB     8.2  {B S2N S2G S2P S1P S1N}} \
+    {OUTB    2.05 {S2N S2P S1N bottom}} \
+    {OUT    11.95 {S2N S2P S1N bottom}} \
+    {NOB     0.55 {S2P S1P}} \
+    {NO     13.45 {S2P S1P}} \
+    {D       0.55 {S1G bottom}} \
+    {DB      1.3  {S1N S1G S1P}} \
+    {HDL     4.05 {S1N S1G S1P}} \
+    {HDLB    9.95 {S1N S1G S1P}} \
+    {GDLB    4.85 {S1N S1G S1P}} \
+    {GDL     9.15 {S1N S1G S1P}}
 
-# supply straps, metal4, landing on every rail of their net
+# supply straps, metal4, landing on every rail of their net and on the
+# source of any device right under them (the data line precharge, whose
+# row has no supply track): a mirrored VDD pair and VSS on the axis
 set straps {
-    {VDD 10.5}
-    {VSS  2.0}
+    {VDD 3.28}
+    {VDD 10.72}
+    {VSS 7.0}
 }
 
 # port labels on the top cell
 set port_labels {
     BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SEL0 SEL1 SEL2 SEL3
-    SELB0 SELB1 SELB2 SELB3 PCHB WREN SAE D OUT OUTB VDD VSS
+    SELB0 SELB1 SELB2 SELB3 PCHB WREN SAE SAEB D OUT OUTB VDD VSS
 }
 
 # ============================================================================
@@ -465,7 +441,17 @@ proc beyond {name direction} {
 # with no track of its own joins the gate across the channel.
 
 array set track_xs {}
+array set strap_landings {}
 set instances {}
+
+proc strap_at {net x} {
+    global straps
+    foreach strap $straps {
+        lassign $strap strap_net strap_x
+        if {$strap_net eq $net && abs($strap_x - $x) < 0.005} { return 1 }
+    }
+    return 0
+}
 
 proc add_track_x {channel net x} {
     global track_xs
@@ -542,8 +528,16 @@ foreach row $row_order {
         } else {
             set start [expr {$e + 0.05}]
         }
-        terminal_wire $row [expr {$x - $offset}] $start $sd $left 0.23
-        terminal_wire $row [expr {$x + $offset}] $start $sd $right 0.23
+        foreach {tx net} [list [expr {$x - $offset}] $left [expr {$x + $offset}] $right] {
+            if {[strap_at $net $tx]} {
+                # the strap drops onto the device's own source metal
+                set ymid [expr {$sd eq "up" ? $e - $w / 2 : $e + $w / 2}]
+                via_stack $tx $ymid metal1 metal4 $net
+                lappend strap_landings($net,$tx) $ymid
+            } else {
+                terminal_wire $row $tx $start $sd $net 0.23
+            }
+        }
 
         # gate, to its track or straight to the facing gate
         set pad_y [lindex [gate_pad $row $x] 1]
@@ -617,9 +611,25 @@ foreach key [array names track_y] {
             set x1 [expr {$x1 + 0.085}]
             set x2 [expr {$x2 - 0.085}]
         }
+        foreach extent $track_extents {
+            lassign $extent e_channel e_net e_x1 e_x2
+            if {$e_channel eq $channel && $e_net eq $net} {
+                if {$e_x1 < $x1} { set x1 $e_x1 }
+                if {$e_x2 > $x2} { set x2 $e_x2 }
+            }
+        }
     }
     set h [expr {$layer eq "metal1" ? 0.16 : $track_width / 2}]
     rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}] $net
+}
+
+foreach drop $dummy_drops {
+    lassign $drop channel net x to_net
+    set y1 $track_y($channel,$net)
+    set y2 $track_y($channel,$to_net)
+    set sign [expr {$y2 < $y1 ? -1 : 1}]
+    rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] \
+        [expr {$y2 + $sign * 0.30}] $net
 }
 
 # ============================================================================
@@ -659,6 +669,9 @@ foreach strap $straps {
             via_stack $x $rail_y($rail) metal1 metal4 $net
             lappend ys $rail_y($rail)
         }
+    }
+    if {[info exists strap_landings($net,$x)]} {
+        lappend ys {*}$strap_landings($net,$x)
     }
     set h [expr {$strap_width / 2}]
     rect metal4 [expr {$x - $h}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
