@@ -199,7 +199,9 @@ set write_p [list \
     [list [write_slot  6] sense/XMPO1   0 VDD   NO     SAEB ] ]
 
 # In each sense channel the data lines take two tracks of one extent, with
-# the switching line (TAIL, SAE) on the track between them.
+# the switching line (TAIL, SAE) on the track between them. The data line
+# next to a rail alternates (DL in S2N, DLB in S2P), so that the two
+# lines carry the same total capacitance.
 set stack [list \
     [list rail    top_vdd  VDD n] \
     [list channel T   metal1 [list $bitline_group]] \
@@ -229,13 +231,6 @@ set track_extents {
     {S2N DL  4.67 9.33} {S2N DLB 4.67 9.33}
     {S2G DL  2.00 12.00} {S2G DLB 2.00 12.00}
     {S2P DL  4.67 9.33} {S2P DLB 4.67 9.33}
-}
-
-# metal1 drops that carry a gate wire on across a data line's track, so
-# that the tail's gate crosses DL and DLB alike: {channel net x to_net}
-set dummy_drops {
-    {S2G SAE 3.4  DLB}
-    {S2G SAE 10.6 DLB}
 }
 
 # ============================================================================
@@ -621,15 +616,6 @@ foreach key [array names track_y] {
     }
     set h [expr {$layer eq "metal1" ? 0.16 : $track_width / 2}]
     rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}] $net
-}
-
-foreach drop $dummy_drops {
-    lassign $drop channel net x to_net
-    set y1 $track_y($channel,$net)
-    set y2 $track_y($channel,$to_net)
-    set sign [expr {$y2 < $y1 ? -1 : 1}]
-    rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] \
-        [expr {$y2 + $sign * 0.30}] $net
 }
 
 # ============================================================================
