@@ -46,10 +46,10 @@ set devices {
     sense/XMPDL   pfet_01v8      0.42  0.15  1
     sense/XMPDLB  pfet_01v8      0.42  0.15  1
     sense/XMEDL   pfet_01v8      0.42  0.15  1
-    sense/XMPL    pfet_01v8      4.00  0.25  2
-    sense/XMPR    pfet_01v8      4.00  0.25  2
-    sense/XMNL    nfet_01v8_lvt  6.00  0.25  2
-    sense/XMNR    nfet_01v8_lvt  6.00  0.25  2
+    sense/XMPL    pfet_01v8      2.00  0.25  2
+    sense/XMPR    pfet_01v8      2.00  0.25  2
+    sense/XMNL    nfet_01v8_lvt  4.00  0.25  2
+    sense/XMNR    nfet_01v8_lvt  4.00  0.25  2
     sense/XMNT    nfet_01v8      2.00  0.15  2
     sense/XMPO1   pfet_01v8      2.00  0.18  1
     sense/XMPO2   pfet_01v8      2.00  0.15  1
