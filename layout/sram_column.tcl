@@ -51,12 +51,12 @@ set devices {
     sense/XMNL    nfet_01v8_lvt  4.00  0.25  2
     sense/XMNR    nfet_01v8_lvt  4.00  0.25  2
     sense/XMNT    nfet_01v8      2.00  0.15  2
-    sense/XMPO1   pfet_01v8      2.00  0.18  1
-    sense/XMPO2   pfet_01v8      2.00  0.15  1
+    sense/XMPO1   pfet_01v8      1.00  0.18  1
+    sense/XMPO2   pfet_01v8      1.00  0.15  1
     sense/XMNO1   nfet_01v8      0.42  0.15  1
     sense/XMNO2   nfet_01v8      0.42  0.15  1
-    sense/XMPOB1  pfet_01v8      2.00  0.18  1
-    sense/XMPOB2  pfet_01v8      2.00  0.15  1
+    sense/XMPOB1  pfet_01v8      1.00  0.18  1
+    sense/XMPOB2  pfet_01v8      1.00  0.15  1
     sense/XMNOB1  nfet_01v8      0.42  0.15  1
     sense/XMNOB2  nfet_01v8      0.42  0.15  1
 }
