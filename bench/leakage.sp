@@ -49,21 +49,46 @@ cload3 Q3 0 20f
 
 * The transient starts from the initial conditions (uic), with no operating
 * point, which took over 1,100 s of gmin stepping. Nodes between two off
-* devices start at 0 V and charge through leakage alone, so the current is
-* the mean over 190 to 200 ns; at 30 to 40 ns they still moved it by 0.15 uA.
-* A 1 ns step is no shortcut, as it left the integral with the wrong sign.
+* devices start at 0 V and charge through leakage alone, nA into fF, which
+* takes microseconds, so the run lasts 6 us. No input moves, so once the
+* first nanoseconds have settled the step may grow to 50 ns. Steps that
+* long leave the output grid uneven, so the windows are set by time.
+* Gear integration, because the trapezoidal rule rang by +-13 uA from
+* step to step about a settled current of 0.06 uA.
+.options method=gear
 .save v(vdd) i(vdd)
-.tran 100p 200n uic
+.tran 1n 6u 0 50n uic
+
+* ============================================================================
+* Supply current over two late windows of 1 us
+* ============================================================================
 
 .control
 run
-let charge = 1e30
-meas tran charge integ i(vdd) from=190n to=200n
-if charge gt 1e29
+let charge_early = 1e30
+let charge_late = 1e30
+let supply_end = 1e30
+meas tran charge_early integ i(vdd) from=4u to=5u
+meas tran charge_late integ i(vdd) from=5u to=6u
+
+* integ stops at the end of a short run without failing, so the end of the
+* late window is strobed as well
+meas tran supply_end find v(vdd) at=6u
+if (charge_early gt 1e29) | (charge_late gt 1e29) | (supply_end gt 1e29)
   echo "leakage: supply charge not measured, no figure"
 else
-  let idd_ua = -charge / 10e-9 * 1e6
-  echo "idd_ua = $&idd_ua"
+  let idd_early_ua = -charge_early / 1e-6 * 1e6
+  let idd_late_ua = -charge_late / 1e-6 * 1e6
+  echo "idd_early_ua = $&idd_early_ua"
+  echo "idd_late_ua = $&idd_late_ua"
+
+  * The figure stands only once the current has settled, with the two
+  * windows within 10% of each other.
+  if abs(idd_late_ua - idd_early_ua) le 0.1 * abs(idd_late_ua)
+    echo "idd_ua = $&idd_late_ua"
+  else
+    echo "leakage: the windows differ by more than 10%, not settled, no figure"
+  end
 end
 rusage totalcputime
 .endc

@@ -140,3 +140,103 @@ def test_slice_precharge_on_its_own_supply():
 def test_unknown_instance_fails():
     with pytest.raises(ValueError):
         supply_split.block_of("xmystery")
+
+
+# ============================================================================
+# Idle current over two late windows
+# ============================================================================
+
+def control_section(text):
+    return text[text.index(".control"):text.index(".endc") + len(".endc")]
+
+
+def load_current(early_na, late_na):
+    """PWL of a load current that steps between the two idle windows."""
+    return (f"pwl(0 {early_na}n 4.99u {early_na}n 5.01u {late_na}n 6u {late_na}n)")
+
+
+def leakage_deck(early_na, late_na, stop_us=6.0):
+    with open(os.path.join(ROOT, "bench", "leakage.sp")) as handle:
+        control = control_section(handle.read())
+    return "\n".join(["synthetic leakage", "vdd vdd 0 1.95",
+                      f"iload vdd 0 {load_current(early_na, late_na)}",
+                      f".tran 10n {stop_us}u", control, ".end"]) + "\n"
+
+
+def printed(output, name):
+    found = re.findall(rf"^{name} = ([-0-9.eE+]+)", output, flags=re.M)
+    return [float(value) for value in found]
+
+
+def test_leakage_settled_known_answer(tmp_path):
+    output = run_deck(tmp_path, leakage_deck(50.0, 50.0))
+    assert printed(output, "idd_ua") == [pytest.approx(0.050, rel=1e-3)]
+    assert printed(output, "idd_early_ua") == [pytest.approx(0.050, rel=1e-3)]
+
+
+@pytest.mark.parametrize("early,late", [(52.0, 50.0), (50.0, 52.0)])
+def test_leakage_takes_the_late_window(tmp_path, early, late):
+    output = run_deck(tmp_path, leakage_deck(early, late))
+    assert printed(output, "idd_ua") == [pytest.approx(late * 1e-3, rel=1e-3)]
+    assert printed(output, "idd_early_ua") == [pytest.approx(early * 1e-3, rel=1e-3)]
+
+
+@pytest.mark.parametrize("early,late", [(60.0, 50.0), (50.0, 60.0)])
+def test_leakage_unsettled_gives_no_figure(tmp_path, early, late):
+    output = run_deck(tmp_path, leakage_deck(early, late))
+    assert printed(output, "idd_ua") == []
+    assert printed(output, "idd_late_ua") == [pytest.approx(late * 1e-3, rel=1e-3)]
+    assert "not settled" in output
+
+
+def test_leakage_short_run_gives_no_figure(tmp_path):
+    output = run_deck(tmp_path, leakage_deck(50.0, 50.0, stop_us=5.5))
+    assert printed(output, "idd_ua") == []
+    assert printed(output, "idd_early_ua") == []
+    assert "not measured" in output
+
+
+def split_deck(late_na, early_na=None, stop_us=6.0):
+    """The generated split deck's measurements on one load per meter."""
+    early_na = early_na or late_na
+    control = control_section(supply_split.idle_deck())
+    lines = ["synthetic split", ".subckt meters vdd"]
+    for name in supply_split.METERED:
+        lines += [f"vmeter_{name} vdd n_{name} 0",
+                  f"i_{name} n_{name} 0 {load_current(early_na[name], late_na[name])}"]
+    lines += [".ends meters", "vdd vdd 0 1.95", "xmacro vdd meters",
+              f".tran 10n {stop_us}u", control, ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def block_loads(scale=1.0):
+    return {name: scale * (index + 1) for index, name in enumerate(supply_split.METERED)}
+
+
+def test_split_known_answer(tmp_path):
+    loads = block_loads()
+    output = run_deck(tmp_path, split_deck(loads))
+    for name, current in loads.items():
+        assert printed(output, f"idle_{name}_na") == [pytest.approx(current, rel=1e-3)]
+        assert printed(output, f"idle_{name}_early_na") == [pytest.approx(current, rel=1e-3)]
+    assert printed(output, "idd_ua") == [pytest.approx(sum(loads.values()) * 1e-3, rel=1e-3)]
+
+
+def test_split_unsettled_gives_no_total(tmp_path):
+    output = run_deck(tmp_path, split_deck(block_loads(), block_loads(1.5)))
+    assert printed(output, "idd_ua") == []
+    assert printed(output, "idle_array_early_na")[0] > printed(output, "idle_array_na")[0]
+    assert "not settled" in output
+
+
+def test_split_short_run_gives_no_figures(tmp_path):
+    output = run_deck(tmp_path, split_deck(block_loads(), stop_us=5.5))
+    assert printed(output, "idd_ua") == []
+    assert printed(output, "idle_array_na") == []
+    assert "measurements failed" in output
+
+
+def test_split_windows_equal_and_late():
+    (_, early_start, early_stop), (_, late_start, late_stop) = supply_split.IDLE_WINDOWS
+    assert early_stop - early_start == pytest.approx(late_stop - late_start)
+    assert early_stop <= late_start and late_stop == supply_split.IDLE_STOP_US

@@ -213,11 +213,15 @@ cload1 Q1 0 20f
 cload2 Q2 0 20f
 cload3 Q3 0 20f"""
 
-# Idle current is the mean over the last 10 ns of a 200 ns run, as in the
-# leakage bench. Nodes between two off devices start at 0 V and charge
-# through leakage alone; at 40 ns they still moved the total by 0.15 uA.
-IDLE_FROM = 190.0
-IDLE_TO = 200.0
+# Idle current over two late windows of equal length, as in the leakage
+# bench. Nodes between two off devices start at 0 V and charge through
+# leakage alone, which takes microseconds; no input moves, so the step grows
+# to 50 ns once the first nanoseconds have settled, and the trapezoidal rule
+# rings at that step, so the run takes Gear integration.
+IDLE_STOP_US = 6.0
+IDLE_STEP_NS = 50.0
+IDLE_WINDOWS = [("early", 4.0, 5.0), ("late", 5.0, 6.0)]
+SETTLED = 0.1
 
 
 def idle_deck():
@@ -230,20 +234,42 @@ def idle_deck():
     lines += split_column() + [""] + split_macro() + [""]
     lines += with_split_macro(IDLE_SOURCES.splitlines())
     lines += ["",
+              ".options method=gear",
               ".save v(vdd) i(vdd) " + " ".join(f"i(v.xmacro.vmeter_{n})" for n in METERED),
-              f".tran 100p {IDLE_TO:.1f}n uic",
-              "", ".control", "run",
-              f"meas tran charge integ i(vdd) from={IDLE_FROM:.1f}n to={IDLE_TO:.1f}n"]
-    for name in METERED:
-        lines.append(f"meas tran q_{name} integ i(v.xmacro.vmeter_{name}) "
-                     f"from={IDLE_FROM:.1f}n to={IDLE_TO:.1f}n")
-    window = (IDLE_TO - IDLE_FROM) * 1e-9
-    lines += ["", f"let total_ua = -charge / {window:.1e} * 1e6"]
-    lines += [f"let {n}_na = q_{n} / {window:.1e} * 1e9" for n in METERED]
-    names = ["charge"] + [f"q_{n}" for n in METERED]
-    figures = [("idd_ua", "total_ua")] + [(f"idle_{n}_na", f"{n}_na") for n in METERED]
+              f".tran 1n {IDLE_STOP_US:.1f}u 0 {IDLE_STEP_NS:.0f}n uic",
+              "", ".control", "run"]
+
+    names, figures = [], []
+    for window, start, stop in IDLE_WINDOWS:
+        span = f"from={start:.1f}u to={stop:.1f}u"
+        length = (stop - start) * 1e-6
+        lines.append(f"meas tran charge_{window} integ i(vdd) {span}")
+        names.append(f"charge_{window}")
+        for name in METERED:
+            lines.append(f"meas tran q_{name}_{window} integ i(v.xmacro.vmeter_{name}) {span}")
+            names.append(f"q_{name}_{window}")
+        lines.append(f"let total_{window}_ua = -charge_{window} / {length:.1e} * 1e6")
+        lines += [f"let {n}_{window}_na = q_{n}_{window} / {length:.1e} * 1e9" for n in METERED]
+        figures.append((f"idd_{window}_ua", f"total_{window}_ua"))
+        suffix = "" if window == "late" else f"_{window}"
+        figures += [(f"idle_{n}{suffix}_na", f"{n}_{window}_na") for n in METERED]
+
+    # integ stops at the end of a short run without failing
+    stop = IDLE_WINDOWS[-1][2]
+    lines.append(f"meas tran supply_end find v(vdd) at={stop:.1f}u")
+    names.append("supply_end")
     preset_and_check(lines, names, figures)
-    lines += [".endc", ".end"]
+
+    lines += ["",
+              f"* the total stands once the two windows agree within {SETTLED:.0%}",
+              "if failed eq 0",
+              f"  if abs(total_late_ua - total_early_ua) le {SETTLED} * abs(total_late_ua)",
+              "    echo \"idd_ua = $&total_late_ua\"",
+              "  else",
+              "    echo \"split: the windows differ by more than 10%, not settled, no idd_ua\"",
+              "  end",
+              "end",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
