@@ -108,14 +108,18 @@ slice: $(SLICE)
 # ============================================================================
 
 # The model bench at ss and fs, 1.50 V, both temperatures: each run makes its
-# own block runs and its own transistor access run at that point.
-MODEL_RUN := build/model
+# own block runs and its own transistor access run at that point. The drawn
+# slice lags the schematic's ports until it is redrawn, so these runs take
+# the schematic slice.
+MODEL_RUN  ?= build/model
+MODEL_VIEW ?= --schematic
 
 model-corners:
+	mkdir -p $(dir $(MODEL_RUN))
 	$(SIGNOFF) sim signoff/sram.toml model --corner ss --at vdd=1.5 --at temp=-40,85 -j $(JOBS) \
-	  --out $(MODEL_RUN)/ss > $(MODEL_RUN).ss.log 2>&1 || { cat $(MODEL_RUN).ss.log; exit 1; }
+	  $(MODEL_VIEW) --out $(MODEL_RUN)/ss > $(MODEL_RUN).ss.log 2>&1 || { cat $(MODEL_RUN).ss.log; exit 1; }
 	$(SIGNOFF) sim signoff/sram.toml model --corner fs --at vdd=1.5 --at temp=-40,85 -j $(JOBS) \
-	  --out $(MODEL_RUN)/fs > $(MODEL_RUN).fs.log 2>&1 || { cat $(MODEL_RUN).fs.log; exit 1; }
+	  $(MODEL_VIEW) --out $(MODEL_RUN)/fs > $(MODEL_RUN).fs.log 2>&1 || { cat $(MODEL_RUN).fs.log; exit 1; }
 	@grep -h '^model ' $(MODEL_RUN).ss.log $(MODEL_RUN).fs.log
 
 # ============================================================================

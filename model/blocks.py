@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import re
 import statistics
@@ -199,37 +200,77 @@ def wire_loads():
 
 
 SLICE = ("xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3\n"
-         "+ selb0 selb1 selb2 selb3 pchb wren sae d out outb vdd 0 sram_column\n")
+         "+ selb0 selb1 selb2 selb3 pchb wren sae saeb d out outb vdd 0 sram_column\n")
+
+# SAEB as the control makes it, one inverter of SAE
+SAEB = "xinv_sae sae 0 0 vio vio saeb sky130_fd_sc_hd__inv_2\n"
+
+# The mux's lag is strobed three times after the bitline's step, at equal
+# spacing, from which its swing and time constant follow.
+STEP_SPACING_NS = 0.1
 
 BITLINE_MEASURE = """
 .control
-tran 10p 9n uic
+tran 10p 12n uic
 let t_upper = 1e30
 let t_lower = 1e30
+let t_step = 1e30
+let dl_start = 1e30
+let dlb_start = 1e30
+let dl_first = 1e30
+let dl_second = 1e30
+let dl_third = 1e30
+let dlb_third = 1e30
 let t_wren = 1e30
 let written = 1e30
 let q_after = 1e30
 let upper = v(vdd)[0] - 0.05
 let lower = v(vdd)[0] - 0.25
 let half = v(vdd)[0] / 2
-let middle = v(vdd)[0] - 0.15
-let t_bitline = 1e30
-let t_dataline = 1e30
-meas tran t_bitline when v(bl3)=$&middle fall=1 from=3.5n to=5.5n
-meas tran t_dataline when v(xslice.dl)=$&middle fall=1 from=3.5n to=5.5n
+
+* capacitance from the current ramp
 meas tran t_upper when v(bl3)=$&upper fall=1 from=3.5n to=5.5n
 meas tran t_lower when v(bl3)=$&lower fall=1 from=3.5n to=5.5n
-meas tran t_wren when v(wren)=$&half rise=1 from=7n to=8n
+
+* data lines after the bitline's step to ground
+meas tran dl_start find v(xslice.dl) at=7.6n
+meas tran dlb_start find v(xslice.dlb) at=7.6n
+meas tran t_step when v(bl3)=$&half fall=1 from=7.5n to=8.5n
+let t_first = t_step + {spacing}
+let t_second = t_step + 2 * {spacing}
+let t_third = t_step + 3 * {spacing}
+meas tran dl_first find v(xslice.dl) at=$&t_first
+meas tran dl_second find v(xslice.dl) at=$&t_second
+meas tran dl_third find v(xslice.dl) at=$&t_third
+meas tran dlb_third find v(xslice.dlb) at=$&t_third
+
+* written level
+meas tran t_wren when v(wren)=$&half rise=1 from=10n to=11n
 let t_written = t_wren + 1n
 meas tran written find v(bl3) at=$&t_written
-meas tran q_after find v(xc3_15.q) at=8.9n
-if (t_upper lt 1e29) & (t_lower lt 1e29) & (t_bitline lt 1e29) & (t_dataline lt 1e29) & (written lt 1e29) & (q_after lt 1e29)
+meas tran q_after find v(xc3_15.q) at=11.9n
+
+let failed = (t_upper gt 1e29) + (t_lower gt 1e29) + (t_step gt 1e29) + (dl_start gt 1e29)
+let failed = failed + (dlb_start gt 1e29) + (dl_first gt 1e29) + (dl_second gt 1e29)
+let failed = failed + (dl_third gt 1e29) + (dlb_third gt 1e29) + (t_wren gt 1e29)
+let failed = failed + (written gt 1e29) + (q_after gt 1e29)
+if failed eq 0
   let c_bitline_ff = {current} * (t_lower - t_upper) / 0.2 * 1e15
-  let t_mux_ns = (t_dataline - t_bitline) * 1e9
-  echo "figure t_mux_ns = $&t_mux_ns"
+  let dl_start_mv = dl_start * 1e3
+  let dl_first_mv = dl_first * 1e3
+  let dl_second_mv = dl_second * 1e3
+  let dl_third_mv = dl_third * 1e3
+  let dlb_start_mv = dlb_start * 1e3
+  let dlb_third_mv = dlb_third * 1e3
   let v_write_bitline_mv = written * 1e3
   let q_after_mv = q_after * 1e3
   echo "figure c_bitline_ff = $&c_bitline_ff"
+  echo "figure dl_start_mv = $&dl_start_mv"
+  echo "figure dl_first_mv = $&dl_first_mv"
+  echo "figure dl_second_mv = $&dl_second_mv"
+  echo "figure dl_third_mv = $&dl_third_mv"
+  echo "figure dlb_start_mv = $&dlb_start_mv"
+  echo "figure dlb_third_mv = $&dlb_third_mv"
   echo "figure v_write_bitline_mv = $&v_write_bitline_mv"
   echo "figure written_cell_q_mv = $&q_after_mv"
 end
@@ -239,33 +280,72 @@ rusage totalcputime
 """
 
 
+def mux_lag(start_mv, levels_mv, spacing_ns):
+    """Swing and time constant of the data line's first-order approach to
+    its final level, from its start and three equally spaced levels."""
+    first, second, third = (start_mv - level for level in levels_mv)
+    if not 0 < first < second < third:
+        raise BlockError(f"data line does not fall steadily after the step: "
+                         f"falls {first:.1f}, {second:.1f}, {third:.1f} mV")
+    curvature = 2 * second - first - third
+    if not curvature > 0:
+        raise BlockError(f"data line fall does not slow after the step: "
+                         f"falls {first:.1f}, {second:.1f}, {third:.1f} mV")
+    swing_mv = (second * second - first * third) / curvature
+    ratio = (swing_mv - second) / (swing_mv - first)
+    return swing_mv, -spacing_ns / math.log(ratio)
+
+
 def bitline(folder, env):
     # A constant current pulls BL3 down through the precharged, open read
-    # path, and the fall from 50 mV to 250 mV below the supply gives C, and
-    # the data line's lag behind the bitline at 150 mV gives the mux's. The
+    # path, and its fall from 50 mV to 250 mV below the supply gives C. The
     # deck starts from 0 V, so precharge lasts 3 ns: after 1 ns the slice's
     # inner nodes were still charging and fed 7 uA into the bitline at tt.
-    # Then a write of 0 with cell 15 (holding 1) on gives the written level.
+    # A switch then grounds BL3 at once, as a read's bitline is near ground
+    # when the latch fires, and the data line's fall behind it gives the
+    # mux's lag, its swing and the held data line's share. The switch is
+    # ideal: a 20 um NMOS raised C by 12 fF during the ramp. Last, a write of
+    # 0 with cell 15 (holding 1) on gives the written level.
     stimulus = (
         "vdd vdd 0 {vdd}\nvio vio 0 {vdd}\n"
-        + buffered("pchb", "0 0 3.0n 0 3.1n {vdd} 6.0n {vdd} 6.1n 0 7.0n 0 7.1n {vdd}")
-        + buffered("sel3", "0 0 7.2n 0 7.3n {vdd}")
-        + buffered("wren", "0 0 7.3n 0 7.4n {vdd}")
-        + buffered("wl15", "0 0 7.2n 0 7.3n {vdd}", "sky130_fd_sc_hd__buf_4")
+        + buffered("pchb", "0 0 3.0n 0 3.1n {vdd} 6.0n {vdd} 6.1n 0 7.2n 0 7.3n {vdd} "
+                           "9.0n {vdd} 9.1n 0 10.0n 0 10.1n {vdd}")
+        + buffered("sel3", "0 0 10.2n 0 10.3n {vdd}")
+        + buffered("wren", "0 0 10.3n 0 10.4n {vdd}")
+        + buffered("wl15", "0 0 10.2n 0 10.3n {vdd}", "sky130_fd_sc_hd__buf_4")
         + static("selb3", 0)
         + "".join(static(f"sel{pair}", 0) + static(f"selb{pair}", 1) for pair in range(3))
         + static("sae", 0) + static("d", 0)
         + f"ibl bl3 0 pwl(0 0 3.5n 0 3.55n {SENSE_CURRENT_UA}u 5.5n {SENSE_CURRENT_UA}u 5.55n 0)\n"
+        + "vstep step 0 pwl(0 0 7.6n 0 7.61n {vdd} 8.6n {vdd} 8.61n 0)\n"
+        + "sstep bl3 0 step 0 ground_switch\n"
+        + ".model ground_switch sw vt={vdd / 2} ron=10 roff=1e12\n"
     )
-    circuit = (SLICE + column_cells(3, {15: "wl15"}, ones={15, 13, 11, 9, 7, 5, 3, 1})
+    circuit = (SLICE + SAEB + column_cells(3, {15: "wl15"}, ones={15, 13, 11, 9, 7, 5, 3, 1})
                + wire_loads() + f"cwire_wl15 wl15 0 {WORDLINE_WIRE_FF}f\n")
-    measure = BITLINE_MEASURE.replace("{current}", f"{SENSE_CURRENT_UA}e-6")
-    deck = (preamble("bitline: capacitance with the read path and the written level",
+    measure = (BITLINE_MEASURE.replace("{current}", f"{SENSE_CURRENT_UA}e-6")
+               .replace("{spacing}", f"{STEP_SPACING_NS}n"))
+    deck = (preamble("bitline: capacitance, the mux's lag and the written level",
                      env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
             + stimulus + circuit + measure)
-    values = simulate(folder, deck, ["c_bitline_ff", "t_mux_ns", "v_write_bitline_mv",
-                                     "written_cell_q_mv"])
+    values = simulate(folder, deck, ["c_bitline_ff", "dl_start_mv", "dl_first_mv", "dl_second_mv",
+                                     "dl_third_mv", "dlb_start_mv", "dlb_third_mv",
+                                     "v_write_bitline_mv", "written_cell_q_mv"])
+
+    swing_mv, tau_ns = mux_lag(values["dl_start_mv"], [values["dl_first_mv"], values["dl_second_mv"],
+                                                       values["dl_third_mv"]], STEP_SPACING_NS)
+    values["v_mux_swing_mv"] = swing_mv
+    values["tau_mux_ns"] = tau_ns
+    values["dl_coupling_pct"] = coupling_pct(values["dl_start_mv"] - values["dl_third_mv"],
+                                             values["dlb_start_mv"] - values["dlb_third_mv"])
     return values
+
+
+def coupling_pct(fall_mv, held_fall_mv):
+    """The held data line's fall as a share of the falling one's."""
+    if not fall_mv > 0 or not 0 <= held_fall_mv < fall_mv:
+        raise BlockError(f"data line falls {fall_mv:.1f} mV and the held one {held_fall_mv:.1f} mV")
+    return 100.0 * held_fall_mv / fall_mv
 
 
 # ============================================================================
@@ -316,11 +396,11 @@ def wordline(folder, env):
                       for name in ["csb", "web"] + [f"a{bit}" for bit in range(6)]
                       + [f"d{bit}" for bit in range(4)])
     blocks = (
-        "xcontrol clk csb_l web_l sae saen rwl pchb wlen wren read open vdd 0 sram_control\n"
+        "xcontrol clk csb_l web_l sae saen rwl pchb wlen wren read open saeb vdd 0 sram_control\n"
         "xreplica wlen pchb read sae saen rwl vdd 0 sram_replica\n"
         "xrow_decoder a2_l a3_l a4_l a5_l wlen " + " ".join(f"wl{row}" for row in range(16))
         + " vdd 0 sram_row_decoder\n"
-        "xcol_decoder a1_l a0_l wlen web_l saen sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3"
+        "xcol_decoder a1_l a0_l wlen web_l saen saeb sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3"
         " vdd 0 sram_col_decoder\n"
     )
     slices = ""
@@ -329,7 +409,7 @@ def wordline(folder, env):
         pairs = [4 * bit + group for group in range(4)]
         slices += (f"xcolumn{bit} " + " ".join(f"bl{pair}" for pair in pairs) + " "
                    + " ".join(f"blb{pair}" for pair in pairs)
-                   + f"\n+ sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 pchb wren sae d{bit}_l"
+                   + f"\n+ sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 pchb wren sae saeb d{bit}_l"
                    f" out{bit} outb{bit} vdd 0 sram_column\n")
     for pair in range(16):
         high, low = ("{vdd}", "0") if pair % 2 else ("0", "{vdd}")
@@ -353,7 +433,7 @@ def wordline(folder, env):
 
 SENSE_MEASURE = """
 .control
-save vdd bl3 blb3 wl14 wl15 sae out outb q
+save vdd bl3 blb3 xslice.dl xslice.dlb wl14 wl15 sae saeb selb3 out outb q
 tran 10p 11n uic
 let half = v(vdd)[0] / 2
 let failed = 0
@@ -374,8 +454,8 @@ while read lt 2
   meas tran t_out when v(out)=$&half rise=1 from=$&t_sae to=$&stop
   meas tran t_outb when v(outb)=$&half rise=1 from=$&t_sae to=$&stop
   meas tran t_q when v(q)=$&half cross=1 from=$&t_sae to=$&stop
-  meas tran dl find v(bl3) at=$&t_sae
-  meas tran dlb find v(blb3) at=$&t_sae
+  meas tran dl find v(xslice.dl) at=$&t_sae
+  meas tran dlb find v(xslice.dlb) at=$&t_sae
   let t_first = min(t_out, t_outb)
   if (t_sae gt 1e29) | (t_first gt 1e29) | (t_q gt 1e29) | (dl gt 1e29) | (dlb gt 1e29)
     let failed = failed + 1
@@ -403,15 +483,19 @@ rusage totalcputime
 def sense(folder, env, replica_ns):
     # Two reads of pair 3: row 15 holds 1 and Q rises, then row 14 holds 0
     # and Q falls. SAE rises the replica's time after the word line source,
-    # both through standard-cell buffers of equal delay.
+    # both through standard-cell buffers of equal delay. As in the macro,
+    # the selected SELB closes the mux just before SAE rises and reopens it
+    # after SAE has fallen, and SAEB is an inverter of SAE.
     def read_points(start):
         sae = start + replica_ns
         return (f"{start:.3f}n", f"{start + 0.1:.3f}n", f"{sae:.3f}n", f"{sae + 0.1:.3f}n",
-                f"{sae + 0.4:.3f}n", f"{sae + 0.5:.3f}n")
+                f"{sae + 0.4:.3f}n", f"{sae + 0.5:.3f}n", f"{sae - 0.1:.3f}n")
 
     first, second = read_points(1.2), read_points(6.2)
     sae_points = (f"0 0 {first[2]} 0 {first[3]} {{vdd}} 4.0n {{vdd}} 4.1n 0 "
                   f"{second[2]} 0 {second[3]} {{vdd}} 9.0n {{vdd}} 9.1n 0")
+    selb_points = (f"0 0 {first[6]} 0 {first[2]} {{vdd}} 4.2n {{vdd}} 4.3n 0 "
+                   f"{second[6]} 0 {second[2]} {{vdd}} 9.2n {{vdd}} 9.3n 0")
     stimulus = (
         "vdd vdd 0 {vdd}\nvio vio 0 {vdd}\n"
         + buffered("pchb", "0 0 1.0n 0 1.1n {vdd} 4.2n {vdd} 4.3n 0 6.0n 0 6.1n {vdd}")
@@ -420,11 +504,11 @@ def sense(folder, env, replica_ns):
         + buffered("wl14", f"0 0 {second[0]} 0 {second[1]} {{vdd}} {second[4]} {{vdd}} {second[5]} 0",
                    "sky130_fd_sc_hd__buf_4")
         + buffered("sae", sae_points, "sky130_fd_sc_hd__buf_4")
-        + static("selb3", 0) + static("sel3", 0)
+        + buffered("selb3", selb_points) + static("sel3", 0)
         + "".join(static(f"sel{pair}", 0) + static(f"selb{pair}", 1) for pair in range(3))
         + static("wren", 0) + static("d", 0)
     )
-    circuit = (SLICE + column_cells(3, {15: "wl15", 14: "wl14"}, ones={15, 13, 11, 9, 7, 5, 3, 1})
+    circuit = (SLICE + SAEB + column_cells(3, {15: "wl15", 14: "wl14"}, ones={15, 13, 11, 9, 7, 5, 3, 1})
                + wire_loads()
                + f"cwire_wl15 wl15 0 {WORDLINE_WIRE_FF}f\ncwire_wl14 wl14 0 {WORDLINE_WIRE_FF}f\n"
                + "xdout out outb q vdd 0 sram_dout\n"
@@ -456,16 +540,6 @@ def mismatch_header(header_path, seed, folder):
     return path
 
 
-def flatten_probes(body, netlist_path):
-    """An extracted slice is flat, so the probe xcol.xsense.sl is the net
-    xsense_sl of instance xcol, as signoff renames it in its own runs."""
-    with open(netlist_path) as handle:
-        flat = "xsense_sl " in handle.read()
-    if not flat:
-        return body
-    return re.sub(r"\b(xcol)\.(\w+)\.(\w+)", r"\1.\2_\3", body)
-
-
 def offset(folder, env):
     samples = []
     for seed in OFFSET_SEEDS:
@@ -473,7 +547,7 @@ def offset(folder, env):
         header = mismatch_header(env["SIGNOFF_HEADER"], seed, run)
         deck = bench_deck("offset.sp", header, env["SIGNOFF_NETLIST"],
                           f"offset: sense offset, mismatch seed {seed}")
-        simulate(run, flatten_probes(deck, env["SIGNOFF_NETLIST"]), [])
+        simulate(run, deck, [])
         try:
             samples.append(offset_measure.offset_mv(run))
         except offset_measure.OffsetError as error:

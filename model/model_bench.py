@@ -49,6 +49,13 @@ def access_error_pct(model_ns, transistor_ns):
     return 100.0 * abs(model_ns - transistor_ns) / transistor_ns
 
 
+def bl_diff_error_pct(model_mv, transistor_mv):
+    """Distance of the model's differential at SAE from the transistors', in percent."""
+    if not transistor_mv > 0 or not model_mv > 0:
+        raise BenchError(f"differentials must be positive: model {model_mv}, transistors {transistor_mv}")
+    return 100.0 * abs(model_mv - transistor_mv) / transistor_mv
+
+
 # ============================================================================
 # Model in Icarus
 # ============================================================================
@@ -100,6 +107,7 @@ def main():
             os.path.join(folder, "model_params.txt")))
         transistors = run_transistors(os.path.join(folder, "access"), env)
         error = access_error_pct(model["t_access_ns"], transistors["t_access_ns"])
+        diff_error = bl_diff_error_pct(model["bl_diff_mv"], transistors["bl_diff_mv"])
     except (BenchError, blocks.BlockError, params.ParameterError) as failure:
         print(f"model bench: {failure}", file=sys.stderr)
         return 1
@@ -112,6 +120,7 @@ def main():
     print(f"t_access_ns = {model['t_access_ns']:.4f}")
     print(f"bl_diff_mv = {model['bl_diff_mv']:.2f}")
     print(f"access_error_pct = {error:.2f}")
+    print(f"bl_diff_error_pct = {diff_error:.2f}")
     return 0
 
 

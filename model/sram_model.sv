@@ -24,7 +24,9 @@ module sram_model (
   real t_replica_ns;        // wordline run: far word line to SAE, set by the replica bitline
   real i_cell_ua;           // cell run: read current of one cell
   real c_bitline_ff;        // bitline run: bitline with cells, wire and read path
-  real t_mux_ns;            // bitline run: sense input's lag behind the bitline
+  real tau_mux_ns;          // bitline run: data line's lag behind a grounded bitline
+  real v_mux_swing_mv;      // bitline run: most that the PMOS mux lets the data line fall
+  real dl_coupling_pct;     // bitline run: held data line's share of the falling one's fall
   real v_write_bitline_mv;  // bitline run: written bitline against a cell holding 1
   real v_write_trip_mv;     // write run: bitline voltage that flips a stored 1
   real t_sense_ns;          // sense run: SAE to the sense amplifier's output
@@ -35,9 +37,12 @@ module sram_model (
   // Derived figures
   // ==========================================================================
 
-  real t_develop_ns;        // development at the sense inputs before SAE
-  real bl_diff_mv;          // bitline differential at SAE
-  real t_access_ns;         // CLK to valid Q
+  real slope_bitline_v_per_ns;  // bitline fall rate, I_cell / C_BL
+  real t_swing_ns;              // time for the bitline to fall by the mux's swing
+  real v_swing_reached_mv;      // data line fall at that time
+  real v_dataline_fall_mv;      // data line fall at SAE
+  real bl_diff_mv;              // differential at the sense inputs at SAE
+  real t_access_ns;             // CLK to valid Q
   logic read_ok;
   logic write_ok;
 
@@ -53,21 +58,34 @@ module sram_model (
     fetch("t_replica_ns",       t_replica_ns,       1'b1);
     fetch("i_cell_ua",          i_cell_ua,          1'b1);
     fetch("c_bitline_ff",       c_bitline_ff,       1'b1);
-    fetch("t_mux_ns",           t_mux_ns,           1'b0);
+    fetch("tau_mux_ns",         tau_mux_ns,         1'b1);
+    fetch("v_mux_swing_mv",     v_mux_swing_mv,     1'b1);
+    fetch("dl_coupling_pct",    dl_coupling_pct,    1'b0);
     fetch("v_write_bitline_mv", v_write_bitline_mv, 1'b0);
     fetch("v_write_trip_mv",    v_write_trip_mv,    1'b1);
     fetch("t_sense_ns",         t_sense_ns,         1'b1);
     fetch("t_output_ns",        t_output_ns,        1'b1);
     fetch("sigma_offset_mv",    sigma_offset_mv,    1'b1);
 
-    // The replica fires SAE once its own bitline, loaded like a real one
-    // and pulled by four cells, reaches the detector's threshold. The sense
-    // inputs follow the selected bitline through the mux with a lag, so they
-    // have developed for the replica's time less that lag.
-    t_develop_ns = t_replica_ns - t_mux_ns;
-    if (t_develop_ns < 0.0)
-      t_develop_ns = 0.0;
-    bl_diff_mv = 1.0e3 * i_cell_ua * t_develop_ns / c_bitline_ff;   // uA * ns / fF = V
+    // The replica fires SAE once its own bitline, loaded like a real one,
+    // reaches its detector's threshold, t_replica after the word line. The
+    // selected bitline falls at I_cell / C_BL from the word line's rise. The
+    // data line follows it through the mux's first-order lag, towards the
+    // bitline but never more than v_mux_swing below the supply, as the PMOS
+    // mux passes a low only down to about its threshold. The held data line
+    // follows the falling one by its coupling through the latch.
+    slope_bitline_v_per_ns = i_cell_ua / c_bitline_ff;              // uA / fF = V/ns
+    t_swing_ns = 1.0e-3 * v_mux_swing_mv / slope_bitline_v_per_ns;
+    if (t_replica_ns <= t_swing_ns)
+      v_dataline_fall_mv = 1.0e3 * slope_bitline_v_per_ns
+                           * (t_replica_ns - tau_mux_ns * (1.0 - $exp(-t_replica_ns / tau_mux_ns)));
+    else begin
+      v_swing_reached_mv = 1.0e3 * slope_bitline_v_per_ns
+                           * (t_swing_ns - tau_mux_ns * (1.0 - $exp(-t_swing_ns / tau_mux_ns)));
+      v_dataline_fall_mv = v_mux_swing_mv - (v_mux_swing_mv - v_swing_reached_mv)
+                           * $exp(-(t_replica_ns - t_swing_ns) / tau_mux_ns);
+    end
+    bl_diff_mv = v_dataline_fall_mv * (1.0 - 1.0e-2 * dl_coupling_pct);
 
     t_access_ns = t_wordline_ns + t_replica_ns + t_sense_ns + t_output_ns;
 

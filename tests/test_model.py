@@ -2,6 +2,7 @@
 # test_model.py  Model parameters, equations and its bench's arithmetic
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import shutil
 import subprocess
@@ -71,16 +72,44 @@ def test_model_known_answer(tmp_path):
     run = run_model(tmp_path, values)
     found = model_bench.figures(run.stdout, ["t_access_ns", "bl_diff_mv", "read_errors"])
     assert found["t_access_ns"] == pytest.approx(1.75, abs=1e-3)
-    assert found["bl_diff_mv"] == pytest.approx(240.0, abs=0.01)
+    assert found["bl_diff_mv"] == pytest.approx(171.06, abs=0.01)
     assert found["read_errors"] == 0
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-def test_model_reads_unknown_under_six_sigma(tmp_path):
+def model_differential(tmp_path, **changes):
     values = params.read(case("model_params_known.txt"))
-    values["sigma_offset_mv"] = 41.0          # 6 sigma = 246 mV, above the 240 mV
+    values.update(changes)
     run = run_model(tmp_path, values)
-    assert model_bench.figures(run.stdout, ["read_errors"])["read_errors"] == 3
+    return model_bench.figures(run.stdout, ["bl_diff_mv"])["bl_diff_mv"]
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+def test_model_differential_before_the_swing(tmp_path):
+    # the swing of 500 mV is not reached by 0.45 ns:
+    # 0.9 * 800 * (0.45 - 0.1 (1 - e^-4.5)) = 252.80 mV
+    assert model_differential(tmp_path, v_mux_swing_mv=500.0) == pytest.approx(252.80, abs=0.01)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+def test_model_differential_order(tmp_path):
+    known = 171.06
+    assert model_differential(tmp_path, tau_mux_ns=0.2) < known
+    assert model_differential(tmp_path, i_cell_ua=20.0) < known
+    assert model_differential(tmp_path, c_bitline_ff=25.0) > known
+    assert model_differential(tmp_path, v_mux_swing_mv=150.0) < known
+    assert model_differential(tmp_path, dl_coupling_pct=20.0) == pytest.approx(
+        known * 0.8 / 0.9, abs=0.01)
+    assert model_differential(tmp_path, t_replica_ns=2.0) == pytest.approx(180.0, abs=0.01)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+@pytest.mark.parametrize("sigma,errors", [(29.0, 3), (28.0, 0)])
+def test_model_reads_unknown_under_six_sigma(tmp_path, sigma, errors):
+    # 6 sigma is 174 mV or 168 mV against the differential of 171.06 mV
+    values = params.read(case("model_params_known.txt"))
+    values["sigma_offset_mv"] = sigma
+    run = run_model(tmp_path, values)
+    assert model_bench.figures(run.stdout, ["read_errors"])["read_errors"] == errors
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
@@ -92,15 +121,25 @@ def test_model_write_short_of_trip(tmp_path):
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-def test_model_stops_without_parameter(tmp_path):
+@pytest.mark.parametrize("name", ["t_sense_ns", "tau_mux_ns", "v_mux_swing_mv", "dl_coupling_pct"])
+def test_model_stops_without_parameter(tmp_path, name):
     values = params.read(case("model_params_known.txt"))
     binary = str(tmp_path / "tb_access.vvp")
     sources = [os.path.join(ROOT, source) for source in model_bench.MODEL_SOURCES]
     subprocess.run(["iverilog", "-g2012", "-o", binary] + sources, check=True)
-    arguments = [a for a in params.plusargs(values) if not a.startswith("+t_sense_ns=")]
+    arguments = [a for a in params.plusargs(values) if not a.startswith(f"+{name}=")]
     run = subprocess.run(["vvp", "-n", binary] + arguments, capture_output=True, text=True)
     assert run.returncode != 0
-    assert "t_sense_ns" in run.stdout + run.stderr
+    assert name in run.stdout + run.stderr
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+def test_model_stops_on_zero_time_constant(tmp_path):
+    values = params.read(case("model_params_known.txt"))
+    values["tau_mux_ns"] = 0.0
+    run = run_model(tmp_path, values)
+    assert run.returncode != 0
+    assert "tau_mux_ns" in run.stdout + run.stderr
 
 
 # ============================================================================
@@ -122,6 +161,23 @@ def test_error_needs_positive_times():
         model_bench.access_error_pct(1.0, 0.0)
     with pytest.raises(model_bench.BenchError):
         model_bench.access_error_pct(-1.0, 1.0)
+
+
+def test_differential_error_known_answer():
+    assert model_bench.bl_diff_error_pct(440.0, 400.0) == pytest.approx(10.0)
+    assert model_bench.bl_diff_error_pct(800.0, 400.0) == pytest.approx(100.0)
+
+
+def test_differential_error_sign_and_order():
+    assert model_bench.bl_diff_error_pct(360.0, 400.0) == pytest.approx(10.0)
+    assert model_bench.bl_diff_error_pct(400.0, 360.0) == pytest.approx(100 * 40 / 360)
+
+
+def test_differential_error_needs_positive_differentials():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.bl_diff_error_pct(400.0, 0.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.bl_diff_error_pct(-400.0, 400.0)
 
 
 def test_figures_parsed():
@@ -186,11 +242,39 @@ def test_mismatch_header_needs_switch(tmp_path):
         blocks.mismatch_header(str(header), 3, str(tmp_path / "seed_3"))
 
 
-def test_probes_flattened_for_extracted_slice(tmp_path):
-    body = "let d = v(xcol.xsense.sl) - v(xcol.xsense.slb)\n"
-    flat = tmp_path / "flat.spice"
-    flat.write_text("X5 xsense_tail xsense_sl xsense_slb VSS nfet\n")
-    drawn = tmp_path / "drawn.spice"
-    drawn.write_text("xsense DL DLB PCHB SAE WREN OUT OUTB VDD VSS sram_sense_amp\n")
-    assert "v(xcol.xsense_sl) - v(xcol.xsense_slb)" in blocks.flatten_probes(body, str(flat))
-    assert blocks.flatten_probes(body, str(drawn)) == body
+def approach(swing_mv, tau_ns, times_ns, start_mv=1500.0):
+    """Levels of a data line falling towards start - swing with time constant tau."""
+    return [start_mv - swing_mv * (1 - math.exp(-time / tau_ns)) for time in times_ns]
+
+
+@pytest.mark.parametrize("offset_ns", [0.0, 0.03])
+def test_mux_lag_known_answer(offset_ns):
+    times = [offset_ns + 0.1, offset_ns + 0.2, offset_ns + 0.3]
+    swing, tau = blocks.mux_lag(1500.0, approach(450.0, 0.18, times), 0.1)
+    assert swing == pytest.approx(450.0, rel=1e-6)
+    assert tau == pytest.approx(0.18, rel=1e-6)
+
+
+def test_mux_lag_spacing_scales_time_constant():
+    levels = approach(800.0, 0.13, [0.1, 0.2, 0.3])
+    assert blocks.mux_lag(1500.0, levels, 0.2)[1] == pytest.approx(0.26, rel=1e-6)
+
+
+@pytest.mark.parametrize("levels", [
+    [1400.0, 1300.0, 1200.0],          # linear, no final level
+    [1400.0, 1350.0, 1360.0],          # rises again
+    [1300.0, 1350.0, 1400.0],          # order swapped
+    [1600.0, 1550.0, 1520.0],          # above the start
+])
+def test_mux_lag_garbled_fails(levels):
+    with pytest.raises(blocks.BlockError):
+        blocks.mux_lag(1500.0, levels, 0.1)
+
+
+def test_coupling_known_answer_and_garbled():
+    assert blocks.coupling_pct(400.0, 48.0) == pytest.approx(12.0)
+    assert blocks.coupling_pct(400.0, 0.0) == 0.0
+    for fall, held in [(48.0, 400.0), (0.0, 0.0), (400.0, -5.0)]:
+        with pytest.raises(blocks.BlockError):
+            blocks.coupling_pct(fall, held)
+
