@@ -23,16 +23,31 @@ The access time is the sum of the read path's stages::
    t_access = t_wordline + t_replica + t_sense + t_output
 
 The replica fires SAE when its own bitline, loaded like a real one and
-pulled by four cells, reaches its detector's threshold. The sense inputs
-follow the selected bitline through the column mux with a lag, so the
-differential at SAE is::
+pulled by its active cells, reaches its detector's threshold, t_replica
+after the far word line. The sense latch sits on the data lines, so the
+differential at SAE is the one that the data lines have developed by then.
+The selected bitline falls at I_cell / C_BL from the word line's rise. In a
+read the column mux passes the data line through its PMOS alone, which acts
+as a first-order lag of time constant tau_mux, and it passes a low only down
+to about its threshold, so the data line falls by V_swing at most. The held
+data line follows the falling one by a share k, its coupling through the
+latch's cross-coupled gates. With the time t_swing at which the bitline has
+fallen by V_swing, the data line's fall and the differential are::
 
-   bl_diff = I_cell * (t_replica - t_mux) / C_BL
+   t_swing  = V_swing * C_BL / I_cell
 
-A read returns X when bl_diff is under six times the sense offset sigma,
-because there is no trim. A write stores X when the written bitline does not
-fall below the cell's write trip. An unknown CSB, WEB or address spoils the
-addressed word (every word for an unknown address).
+   dV_DL(t) = (I_cell / C_BL) * (t - tau_mux * (1 - exp(-t / tau_mux)))          t <= t_swing
+   dV_DL(t) = V_swing - (V_swing - dV_DL(t_swing)) * exp(-(t - t_swing) / tau_mux)   t > t_swing
+
+   bl_diff  = (1 - k) * dV_DL(t_replica)
+
+At every corner measured the bitline passes V_swing before SAE, so the
+differential is set mostly by the mux's swing and the lag towards it, and
+little by the cell current. A read returns X when bl_diff is under six times
+the sense offset sigma, because there is no trim. A write stores X when the
+written bitline does not fall below the cell's write trip. An unknown CSB,
+WEB or address spoils the addressed word (every word for an unknown
+address).
 
 2. Parameters
 =============
@@ -40,6 +55,8 @@ addressed word (every word for an unknown address).
 Each parameter comes from one block run of model/blocks.py, as listed in the
 table below. Every deck starts from initial conditions, drives its controls
 through sky130_fd_sc_hd buffers and loads each block with its next stage.
+Where a run drives the column slice, SAEB comes from an inverter of SAE, as
+in the control.
 
 +--------------------+--------------+--------------------------------------------------------------+
 | Parameter          | Block run    | What is simulated                                            |
@@ -56,7 +73,13 @@ through sky130_fd_sc_hd buffers and loads each block with its next stage.
 | c_bitline_ff       | bitline      | one bitline with 16 cells, 7.2 fF of wire and the open read  |
 |                    |              | path of the column slice, from a 20 uA ramp of 200 mV        |
 +--------------------+--------------+--------------------------------------------------------------+
-| t_mux_ns           | bitline      | lag of the data line behind the bitline at 150 mV of fall    |
+| tau_mux_ns         | bitline      | time constant of the data line's fall after an ideal switch  |
+|                    |              | grounds the precharged bitline, mux open, SAE low            |
++--------------------+--------------+--------------------------------------------------------------+
+| v_mux_swing_mv     | bitline      | final fall of the data line in the same step                 |
++--------------------+--------------+--------------------------------------------------------------+
+| dl_coupling_pct    | bitline      | fall of the held data line over that of the falling one,     |
+|                    |              | 0.3 ns after the step                                        |
 +--------------------+--------------+--------------------------------------------------------------+
 | v_write_bitline_mv | bitline      | written bitline 1 ns after WREN, with a cell holding 1 on    |
 +--------------------+--------------+--------------------------------------------------------------+
@@ -64,7 +87,9 @@ through sky130_fd_sc_hd buffers and loads each block with its next stage.
 |                    |              | no mismatch)                                                 |
 +--------------------+--------------+--------------------------------------------------------------+
 | t_sense_ns         | sense        | SAE to the first sense output at half supply, two reads of   |
-|                    |              | real cells with SAE fired t_replica after the word line      |
+|                    |              | real cells with SAE fired t_replica after the word line, the |
+|                    |              | selected SELB closing the mux 0.1 ns before SAE rises and    |
+|                    |              | opening it 0.2 ns after SAE falls                            |
 +--------------------+--------------+--------------------------------------------------------------+
 | t_output_ns        | sense        | sense output to Q through sram_dout into 20 fF               |
 +--------------------+--------------+--------------------------------------------------------------+
@@ -72,68 +97,90 @@ through sky130_fd_sc_hd buffers and loads each block with its next stage.
 |                    |              | of bench/offset.sp                                           |
 +--------------------+--------------+--------------------------------------------------------------+
 
+The bitline run strobes the data lines 0.1, 0.2 and 0.3 ns after the
+bitline crosses half supply in the step. A first-order approach to a final
+level gives falls f1, f2 and f3 at equal spacing, so model/blocks.py takes::
+
+   V_swing = (f2^2 - f1 * f3) / (2 * f2 - f1 - f3)
+   tau_mux = 0.1 ns / ln((V_swing - f1) / (V_swing - f2))
+
+and fails the run when the falls do not rise and slow down. The data line
+keeps creeping down slowly after the fast approach, which the fit leaves
+out, because the latch fires within the first nanosecond.
+
 3. Benches
 ==========
 
 The model bench (``model``, model/model_bench.py) makes the block runs,
 writes model_params.txt, runs the model in Icarus through the access bench's
 cycles (model/tb_access.sv), runs the transistor access bench itself at the
-same corner and prints access_error_pct, the model's t_access_ns and
-bl_diff_mv, and the transistor figures beside them. It shares no results
-with the other benches and exits non-zero when any run or measure fails. The
-sign-off runs it at tt (row model_agreement) and at ss (the project's row
-model_access_slow), about 2.5 and 3.5 CPU-minutes. The BIST bench runs the
-same block script at tt before it runs the March C- engine on the model.
+same corner and prints the model's t_access_ns and bl_diff_mv, the
+transistor figures beside them, access_error_pct and bl_diff_error_pct
+(each the distance from the transistor figure, in percent of it). It shares
+no results with the other benches and exits non-zero when any run or
+measure fails. The sign-off runs it at tt (row model_agreement) and at ss,
+1.50 V, -40 C (the project's rows model_access_slow and
+model_differential_slow). One run took 2.1 CPU-minutes at tt
+(``signoff sim signoff/sram.toml model --corner tt -j 1 --schematic``, 120 s
+user and 5 s system). The BIST bench runs the same block script at tt
+before it runs the March C- engine on the model.
 
 4. Agreement with the transistors
 =================================
 
 The table below gives the model against the transistor access bench at the
-typical corner and at ss and fs, 1.50 V, both temperatures. The tt figures
-come from the sign-off run (``make signoff``) at commit e70a998, the others
-from ``make model-corners`` at commit b8d8765, whose model, block runs and
-cells are those of e70a998.
-The sign-off run gave the same figures at ss, 1.50 V, -40 C. The transistor
-figures are the macro with the extracted slice.
+typical corner and at ss and fs, 1.50 V, both temperatures. Every figure
+comes from the model bench at commit e1dc1f4, with the schematic slice for
+the block runs and the transistor runs alike, because the drawn slice did
+not yet match the schematic's ports. The tt row comes from ``signoff sim
+signoff/sram.toml model --corner tt -j 1 --schematic``, the others from
+``make model-corners``, whose signoff calls take ``--schematic``. The four
+corner runs took 520 CPU-seconds in all.
 
-+------------------+--------------+--------------+-------+--------------+--------------+
-| Point            | Model access | Transistors  | Error | Model        | Transistor   |
-|                  | (ns)         | access (ns)  | (%)   | bl_diff (mV) | bl_diff (mV) |
-+==================+==============+==============+=======+==============+==============+
-| tt, 1.80 V, 27 C | 1.673        | 1.757        | 4.77  | 340          | 354          |
-+------------------+--------------+--------------+-------+--------------+--------------+
-| ss, 1.50 V, -40 C| 3.240        | 3.373        | 3.95  | 539          | 220          |
-+------------------+--------------+--------------+-------+--------------+--------------+
-| ss, 1.50 V, 85 C | 2.874        | 2.982        | 3.61  | 372          | 285          |
-+------------------+--------------+--------------+-------+--------------+--------------+
-| fs, 1.50 V, -40 C| 2.499        | 2.615        | 4.44  | 401          | 262          |
-+------------------+--------------+--------------+-------+--------------+--------------+
-| fs, 1.50 V, 85 C | 2.419        | 2.522        | 4.10  | 316          | 301          |
-+------------------+--------------+--------------+-------+--------------+--------------+
++------------------+--------------+--------------+-------+--------------+--------------+-------+
+| Point            | Model access | Transistor   | Error | Model        | Transistor   | Error |
+|                  | (ns)         | access (ns)  | (%)   | bl_diff (mV) | bl_diff (mV) | (%)   |
++==================+==============+==============+=======+==============+==============+=======+
+| tt, 1.80 V, 27 C | 1.363        | 1.446        | 5.71  | 611          | 553          | 10.50 |
++------------------+--------------+--------------+-------+--------------+--------------+-------+
+| ss, 1.50 V, -40 C| 2.553        | 2.646        | 3.51  | 370          | 363          | 2.06  |
++------------------+--------------+--------------+-------+--------------+--------------+-------+
+| ss, 1.50 V, 85 C | 2.355        | 2.436        | 3.31  | 489          | 450          | 8.59  |
++------------------+--------------+--------------+-------+--------------+--------------+-------+
+| fs, 1.50 V, -40 C| 2.016        | 2.089        | 3.48  | 486          | 438          | 10.95 |
++------------------+--------------+--------------+-------+--------------+--------------+-------+
+| fs, 1.50 V, 85 C | 2.012        | 2.095        | 3.98  | 554          | 491          | 12.78 |
++------------------+--------------+--------------+-------+--------------+--------------+-------+
 
-The model's access time is 3.6% to 4.8% short of the transistors' at every
+The model's access time is 3.3% to 5.7% short of the transistors' at every
 point. The stages are measured one block at a time, and the macro's own
 wiring between them (the array's 256 cells on the word lines and bitlines,
-four output latches) adds a little to each. The differential agrees within
-4% at tt and 85 C, but the model overstates it at -40 C (539 mV against 220
-mV at ss). There the bitline's linear fall at the static cell current runs
-ahead of what the data lines take through the mux, so the model's read
-criterion (six offset sigmas, about 45 mV) is met by a wider margin than the
-transistors show. The transistor differential is the figure that the
-specification's row judges.
+four output latches) adds a little to each. The model's differential is
+above the transistors' at every point, by 2% to 13%. In the macro the
+held data line has fallen further by SAE's half-supply crossing than the
+bitline run's coupling share gives, as SAE's rise already turns the latch's
+tail on, and the model leaves that out. The transistor differential is the
+figure that the specification's row judges.
+
+The model used to take the differential as I_cell * (t_replica - t_mux) /
+C_BL, with t_mux the data line's lag at 150 mV of a slow bitline ramp. In
+the sign-off run at commit e70a998 that gave 539 mV against the
+transistors' 220 mV at ss, -40 C, because the bitline swings fully before
+SAE and the PMOS mux never passes that swing to the data line.
 
 5. Replica timing
 =================
 
 Most of t_replica is the replica's logic, not its bitline. By
-C_BL * (VDD / 2) / (4 * I_cell), with the tt parameters of the run in
-section 4 (67.5 fF, 176.7 uA), the four active cells take RBL to the
-detector's threshold in about 0.09 ns of the 0.343 ns. The detector, the
-NAND gate with READ and the SAE driver, which carries four sense amplifiers
-and 56 um of line, take the rest. A copy of the project at
-commit 911dae8 with all 16 replica cells on RWL gave t_replica = 0.315 ns at
-tt against 0.343 ns, and a transistor access of 1.721 ns against 1.757 ns,
-from ``signoff sim signoff/sram.toml model --corner tt``. The differential
-at SAE therefore tracks the cell current less than the replica's name
-suggests, and the margin at the weak corners rests on the fixed delay of
-the SAE path as much as on the replica bitline.
+C_BL * (VDD / 2) / (4 * I_cell), with the tt parameters of the sign-off run
+at commit e70a998 (67.5 fF, 176.7 uA), the four active cells then took RBL
+to the detector's threshold in about 0.09 ns of the 0.343 ns. The detector,
+the NAND gate with READ and the SAE driver take the rest. A copy of the
+project at commit 911dae8 with all 16 replica cells on RWL gave
+t_replica = 0.315 ns at tt against 0.343 ns, and a transistor access of
+1.721 ns against 1.757 ns, from ``signoff sim signoff/sram.toml model
+--corner tt``. The replica now has two active cells on a bitline with half
+the read path's load, and the wordline run at commit e1dc1f4 gives the same
+0.343 ns at tt. The differential at SAE therefore tracks the cell current
+less than the replica's name suggests, and the margin at the weak corners
+rests on the fixed delay of the SAE path and on the mux's swing.
