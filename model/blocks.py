@@ -400,7 +400,7 @@ def wordline(folder, env):
         "xreplica wlen pchb read sae saen rwl vdd 0 sram_replica\n"
         "xrow_decoder a2_l a3_l a4_l a5_l wlen " + " ".join(f"wl{row}" for row in range(16))
         + " vdd 0 sram_row_decoder\n"
-        "xcol_decoder a1_l a0_l wlen web_l saen saeb sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3"
+        "xcol_decoder a1_l a0_l wlen web_l saen sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3"
         " vdd 0 sram_col_decoder\n"
     )
     slices = ""

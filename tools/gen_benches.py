@@ -342,12 +342,15 @@ def access_deck(tstep=ACCESS_TSTEP):
         lags.append(f"(twl{n}-trwl{n})")
     lines.append("let lag = " + nested("max", lags))
 
-    lines += ["", "* Latch reset order. SAE is the tail's gate. After SAE has risen, PCHB",
-              "* falls once, as precharge turns on, and the selected SELB once, as the",
-              "* mux reopens in the next access. Both must follow the tail's turn-off.",
-              "* The last read has no next access in the run, so its mux is not timed."]
-    muxes, precharges = [], []
+    lines += ["", "* Latch isolation and reset order. SAE is the tail's gate. The selected",
+              "* SELB rises, closing the mux, ahead of SAE. After SAE has risen, PCHB",
+              "* falls once, as precharge turns on, and SELB once, as the mux reopens",
+              "* in the next access. Both must follow the tail's turn-off. The last",
+              "* read has no next access in the run, so its reopening is not timed."]
+    muxes, precharges, isolations = [], [], []
     for n, k in enumerate(reads):
+        lines.append(f"meas tran tiso{n} when v({selb})=$&half td={stimulus.edge(k):.3f}n rise=1")
+        isolations.append(f"(tsae{n}-tiso{n})")
         lines.append(f"meas tran toff{n} when v(xmacro.sae)=$&half td={stimulus.edge(k):.3f}n fall=1")
         lines.append(f"meas tran tpre{n} when v(xmacro.pchb)=$&half td=$&tsae{n} fall=1")
         precharges.append(f"(tpre{n}-toff{n})")
@@ -356,6 +359,7 @@ def access_deck(tstep=ACCESS_TSTEP):
             muxes.append(f"(tmux{n}-toff{n})")
     lines.append("let mux_after = " + nested("min", muxes))
     lines.append("let precharge_after = " + nested("min", precharges))
+    lines.append("let isolation_ahead = " + nested("min", isolations))
 
     lines += ["", "* supply energy of the last read, one full cycle after a write",
               f"meas tran charge integ i(vdd) from={stimulus.edge(energy_cycle):.3f}n "
@@ -367,7 +371,8 @@ def access_deck(tstep=ACCESS_TSTEP):
               "let lag_ps = lag * 1e12",
               "let mux_ps = mux_after * 1e12",
               "let precharge_ps = precharge_after * 1e12",
-              "let order_ps = min(mux_ps, precharge_ps)",
+              "let isolation_ps = isolation_ahead * 1e12",
+              "let order_ps = min(isolation_ps, min(mux_ps, precharge_ps))",
               "let energy_pj = -charge * vsupply * 1e12",
               "",
               "* a failed meas keeps the sentinel: print figures only if none did",
@@ -377,6 +382,7 @@ def access_deck(tstep=ACCESS_TSTEP):
               "  echo \"t_q_min_ns = $&q_min_ns\"",
               "  echo \"bl_diff_mv = $&diff_mv\"",
               "  echo \"wl_lag_ps = $&lag_ps\"",
+              "  echo \"t_mux_closed_before_tail_ps = $&isolation_ps\"",
               "  echo \"t_mux_after_tail_ps = $&mux_ps\"",
               "  echo \"t_precharge_after_tail_ps = $&precharge_ps\"",
               "  echo \"reset_order_ps = $&order_ps\"",
