@@ -12,7 +12,9 @@ col_rw: write 0 and 1 into a loaded column and read them back
 * Four cycles of 5 ns on cell 5 of pair 0, which starts at 1: write 0,
 * read, write 1, read. The bench stands in for the control block. The
 * column select and WREN lead the word line by 0.1 ns, SAE fires tdev after the
-* word line, and the word line falls 0.3 ns after SAE.
+* word line, and the word line falls 0.3 ns after SAE. As in the macro, the
+* mux NMOS (SEL) opens in writes alone, and in reads the mux PMOS closes
+* just before SAE, isolating the latch on the data lines.
 * All times in ns.
 
 .param tdev = 0.15
@@ -31,13 +33,11 @@ vsrc_wl   src_wl   0 PWL(0 0 1.2n 0 1.3n {vdd} 3.0n {vdd} 3.1n 0
 +                        11.2n 0 11.3n {vdd} 13.0n {vdd} 13.1n 0
 +                        15.2n 0 15.3n {vdd} {tsae2 * 1n + 0.3n} {vdd} {tsae2 * 1n + 0.4n} 0)
 vsrc_sel  src_sel  0 PWL(0 0 1.1n 0 1.2n {vdd} 3.0n {vdd} 3.1n 0
-+                        5.1n 0 5.2n {vdd} {tsae1 * 1n + 0.3n} {vdd} {tsae1 * 1n + 0.4n} 0
-+                        11.1n 0 11.2n {vdd} 13.0n {vdd} 13.1n 0
-+                        15.1n 0 15.2n {vdd} {tsae2 * 1n + 0.3n} {vdd} {tsae2 * 1n + 0.4n} 0)
++                        11.1n 0 11.2n {vdd} 13.0n {vdd} 13.1n 0)
 vsrc_selb src_selb 0 PWL(0 {vdd} 1.1n {vdd} 1.2n 0 3.0n 0 3.1n {vdd}
-+                        5.1n {vdd} 5.2n 0 {tsae1 * 1n + 0.3n} 0 {tsae1 * 1n + 0.4n} {vdd}
++                        5.1n {vdd} 5.2n 0 {tsae1 * 1n - 0.1n} 0 {tsae1 * 1n} {vdd}
 +                        11.1n {vdd} 11.2n 0 13.0n 0 13.1n {vdd}
-+                        15.1n {vdd} 15.2n 0 {tsae2 * 1n + 0.3n} 0 {tsae2 * 1n + 0.4n} {vdd})
++                        15.1n {vdd} 15.2n 0 {tsae2 * 1n - 0.1n} 0 {tsae2 * 1n} {vdd})
 vsrc_wren src_wren 0 PWL(0 0 1.1n 0 1.2n {vdd} 3.0n {vdd} 3.1n 0
 +                        11.1n 0 11.2n {vdd} 13.0n {vdd} 13.1n 0)
 vsrc_d    src_d    0 PWL(0 0 9.0n 0 9.1n {vdd})
@@ -59,13 +59,14 @@ xbuf_slb3 src_high 0 0 vio vio selb3 sky130_fd_sc_hd__buf_2
 xbuf_wren src_wren 0 0 vio vio wren  sky130_fd_sc_hd__buf_2
 xbuf_d    src_d    0 0 vio vio d     sky130_fd_sc_hd__buf_2
 xbuf_sae  src_sae  0 0 vio vio sae   sky130_fd_sc_hd__buf_2
+xinv_sae  sae      0 0 vio vio saeb  sky130_fd_sc_hd__inv_2
 
 * ============================================================================
 * Column slice, 16 cells on pair 0, output latch
 * ============================================================================
 
 xcol bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3
-+    selb0 selb1 selb2 selb3 pchb wren sae d out outb vdd 0 sram_column
++    selb0 selb1 selb2 selb3 pchb wren sae saeb d out outb vdd 0 sram_column
 xdout out outb q vdd 0 sram_dout
 cload_q q 0 20f
 
@@ -112,7 +113,7 @@ xcell15 bl0 blb0 0   vdd 0 sram_cell
 .ic v(xdout.state)={vdd} v(xdout.stateb)=0
 
 .save v(vdd) v(sae) v(wl5) v(q) v(out) v(outb) v(bl0) v(blb0) v(xcol.dl) v(xcol.dlb)
-+     v(xcol.xsense.sl) v(xcol.xsense.slb) v(xcol.xsense.iso) v(xcell5.q) v(xcell5.qb) i(vdd)
++     v(xcell5.q) v(xcell5.qb) i(vdd)
 .tran 20p 20n
 
 * ============================================================================
@@ -144,15 +145,10 @@ meas tran t_q_r0   when v(q)=$&half fall=1
 meas tran t_q_r1   when v(q)=$&half rise=1
 let bl_diff = v(bl0) - v(blb0)
 let dl_diff = v(xcol.dl) - v(xcol.dlb)
-let latch_diff = v(xcol.xsense.sl) - v(xcol.xsense.slb)
 meas tran bl_r0    find bl_diff    when v(sae)=$&half rise=1
 meas tran bl_r1    find bl_diff    when v(sae)=$&half rise=2
 meas tran dl_r0    find dl_diff    when v(sae)=$&half rise=1
 meas tran dl_r1    find dl_diff    when v(sae)=$&half rise=2
-
-* The latch samples when its isolation opens, which a write does too.
-meas tran latch_r0 find latch_diff when v(xcol.xsense.iso)=$&half rise=2
-meas tran latch_r1 find latch_diff when v(xcol.xsense.iso)=$&half rise=4
 
 let bit_errors = (cell_w0 gt half) + (cell_w1 lt half) + (q_r0 gt half) + (q_r1 lt half)
 let write0_ns = (t_flip_w0 - t_wl_w0) * 1e9
@@ -163,8 +159,6 @@ let bl_diff_r0_mv = -bl_r0 * 1000
 let bl_diff_r1_mv = bl_r1 * 1000
 let dl_diff_r0_mv = -dl_r0 * 1000
 let dl_diff_r1_mv = dl_r1 * 1000
-let latch_diff_r0_mv = -latch_r0 * 1000
-let latch_diff_r1_mv = latch_r1 * 1000
 echo "bit_errors = $&bit_errors"
 echo "write0_ns = $&write0_ns"
 echo "write1_ns = $&write1_ns"
@@ -174,7 +168,5 @@ echo "bl_diff_r0_mv = $&bl_diff_r0_mv"
 echo "bl_diff_r1_mv = $&bl_diff_r1_mv"
 echo "dl_diff_r0_mv = $&dl_diff_r0_mv"
 echo "dl_diff_r1_mv = $&dl_diff_r1_mv"
-echo "latch_diff_r0_mv = $&latch_diff_r0_mv"
-echo "latch_diff_r1_mv = $&latch_diff_r1_mv"
 .endc
 .end
