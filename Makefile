@@ -104,6 +104,29 @@ slice: $(SLICE)
 	done
 
 # ============================================================================
+# Wire energy of the drawn slice, run once outside CI
+# ============================================================================
+
+# One access run at tt writes the nets of one slice over the read, and each
+# extracted capacitance of the slice is weighed against them. WIRE_OUT must
+# be a folder of its own, as signoff empties it.
+EXTRACTED := build/extracted/sram_column.spice
+WIRE_OUT  ?= build/wire_energy
+
+.PHONY: wire-energy
+
+$(EXTRACTED): $(SLICE)
+	$(SIGNOFF) extract signoff/sram_column.toml sram_column
+
+wire-energy: $(EXTRACTED)
+	mkdir -p $(dir $(WIRE_OUT))
+	$(SIGNOFF) sim signoff/sram.toml wire_energy --corner tt --at vdd=1.8 --at temp=27 -j 1 \
+	  --out $(WIRE_OUT) > $(WIRE_OUT).log 2>&1 || { cat $(WIRE_OUT).log; exit 1; }
+	@table=$$(find $(WIRE_OUT) -name wire_energy.md); \
+	  test -n "$$table" || { echo "make $@: no table in $(WIRE_OUT)"; cat $(WIRE_OUT).log; exit 1; }; \
+	  cat $$table; grep -h "^ngspice_cpu_s" $$(find $(WIRE_OUT) -name command.log)
+
+# ============================================================================
 # Model against transistors at the slow corners, run once outside CI
 # ============================================================================
 
