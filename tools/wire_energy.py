@@ -14,14 +14,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import blocks  # noqa: E402
 
-SLICE = "sram_column"
-MACRO = "sram_macro"
-INSTANCE = "xcolumn0"
-SLICES = 4
+SLICE       = "sram_column"
+MACRO       = "sram_macro"
+INSTANCE    = "xcolumn0"
+SLICES      = 4
 SUPPLY_PORT = "VDD"
-GROUND = {"0", "gnd"}
-WAVES = "waves.dat"
-TABLE = "wire_energy.md"
+GROUND      = {"0", "gnd"}
+WAVES       = "waves.dat"
+TABLE       = "wire_energy.md"
 
 # The window is the access bench's own read energy window, so both figures
 # cover the same read.
