@@ -47,7 +47,6 @@ vsrc_high src_high 0 {vdd}
 vsrc_low  src_low  0 0
 xbuf_pchb src_pchb 0 0 vio vio pchb  sky130_fd_sc_hd__buf_2
 xbuf_sae  src_sae  0 0 vio vio sae   sky130_fd_sc_hd__buf_2
-xinv_sae  sae      0 0 vio vio saeb  sky130_fd_sc_hd__inv_2
 xbuf_sel0 src_low  0 0 vio vio sel0  sky130_fd_sc_hd__buf_2
 xbuf_sel1 src_low  0 0 vio vio sel1  sky130_fd_sc_hd__buf_2
 xbuf_sel2 src_low  0 0 vio vio sel2  sky130_fd_sc_hd__buf_2
@@ -75,7 +74,7 @@ rsrc_blb src_blb blb0 2k
 * ============================================================================
 
 xcol bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3
-+    selb0 selb1 selb2 selb3 pchb wren sae saeb d out outb vdd 0 sram_column
++    selb0 selb1 selb2 selb3 pchb wren sae d out outb vdd 0 sram_column
 xdout out outb q vdd 0 sram_dout
 cload_q q 0 20f
 

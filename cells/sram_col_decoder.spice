@@ -11,7 +11,8 @@
 * device, so no node of a SEL driver is left between two off devices.
 * SELB is a NAND2 of the decode and SAEN, so in a read the mux turns off
 * at the replica trip and isolates the sense latch, which sits on the data
-* lines. WLEN falls at the trip too, so the mux stays off until the next
+* lines. The SAEN pull-up is 2 um, so SELB rises across its 56 um ahead of
+* SAE; at 0.64 um the latch fired with the mux still half open. WLEN falls at the trip too, so the mux stays off until the next
 * access, long after SAE has turned the latch tail off. In writes SAEN
 * stays high.
 
@@ -47,7 +48,7 @@ XMNW0    SEL0   WEB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  
 XMPM0    M0     N0     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNM0    M0     N0     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMPT0    SELB0  M0     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
-XMPU0    SELB0  SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMPU0    SELB0  SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 XMNT0    SELB0  M0     NF     VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
 * select 1
@@ -63,7 +64,7 @@ XMNW1    SEL1   WEB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  
 XMPM1    M1     N1     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNM1    M1     N1     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMPT1    SELB1  M1     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
-XMPU1    SELB1  SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMPU1    SELB1  SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 XMNT1    SELB1  M1     NF     VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
 * select 2
@@ -79,7 +80,7 @@ XMNW2    SEL2   WEB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  
 XMPM2    M2     N2     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNM2    M2     N2     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMPT2    SELB2  M2     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
-XMPU2    SELB2  SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMPU2    SELB2  SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 XMNT2    SELB2  M2     NF     VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
 * select 3
@@ -95,7 +96,7 @@ XMNW3    SEL3   WEB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  
 XMPM3    M3     N3     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNM3    M3     N3     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMPT3    SELB3  M3     VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
-XMPU3    SELB3  SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMPU3    SELB3  SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 XMNT3    SELB3  M3     NF     VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
 * SELB footer, shared as one SELB is low at a time

@@ -2,7 +2,7 @@
 * sram_control.spice  Access sequencing of precharge, word lines and writes
 * ----------------------------------------------------------------------------
 
-.subckt sram_control CLK CSB WEB SAE SAEN RWL PCHB WLEN WREN READ OPEN SAEB VDD VSS
+.subckt sram_control CLK CSB WEB SAE SAEN RWL PCHB WLEN WREN READ OPEN VDD VSS
 
 * ============================================================================
 * Clock buffer and input complements
@@ -141,16 +141,5 @@ XMPO3    OPB    OPN    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.84  L=0.15  
 XMNO3    OPB    OPN    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPO4    OPEN   OPB    VDD    VDD  sky130_fd_pr__pfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 XMNO4    OPEN   OPB    VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.75  L=0.15  ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-
-* ============================================================================
-* Shared sense enable complement, SAEB = not SAE
-* ============================================================================
-
-* One inverter serves the four sense amplifiers' output gates and the
-* column mux's reopening, across 56 um of the drawn slices. Its fall
-* releases the outputs, so the pull-down is wide; its rise reopens the mux
-* only after SAE has turned the latch tails off.
-XMPSB    SAEB   SAE    VDD    VDD  sky130_fd_pr__pfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
-XMNSB    SAEB   SAE    VSS    VSS  sky130_fd_pr__nfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 
 .ends sram_control

@@ -19,7 +19,7 @@ xlatch_d2   D2  CLK OPEN d2_l VDD VSS sram_latch
 xlatch_d3   D3  CLK OPEN d3_l VDD VSS sram_latch
 
 * control and replica timing
-xcontrol CLK csb_l web_l SAE SAEN RWL PCHB WLEN WREN READ OPEN SAEB VDD VSS sram_control
+xcontrol CLK csb_l web_l SAE SAEN RWL PCHB WLEN WREN READ OPEN VDD VSS sram_control
 xreplica WLEN PCHB READ SAE SAEN RWL VDD VSS sram_replica
 
 * decoders
@@ -33,19 +33,19 @@ xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 
 * read column slices and output latches, bit b on array columns 4b to 4b+3
 xcolumn0 BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3
-+ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 PCHB WREN SAE SAEB d0_l OUT0 OUTB0 VDD VSS sram_column
++ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 PCHB WREN SAE d0_l OUT0 OUTB0 VDD VSS sram_column
 xcolumn1 BL4 BL5 BL6 BL7 BLB4 BLB5 BLB6 BLB7
-+ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 PCHB WREN SAE SAEB d1_l OUT1 OUTB1 VDD VSS sram_column
++ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 PCHB WREN SAE d1_l OUT1 OUTB1 VDD VSS sram_column
 xcolumn2 BL8 BL9 BL10 BL11 BLB8 BLB9 BLB10 BLB11
-+ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 PCHB WREN SAE SAEB d2_l OUT2 OUTB2 VDD VSS sram_column
++ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 PCHB WREN SAE d2_l OUT2 OUTB2 VDD VSS sram_column
 xcolumn3 BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15
-+ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 PCHB WREN SAE SAEB d3_l OUT3 OUTB3 VDD VSS sram_column
++ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 PCHB WREN SAE d3_l OUT3 OUTB3 VDD VSS sram_column
 xdout0 OUT0 OUTB0 Q0 VDD VSS sram_dout
 xdout1 OUT1 OUTB1 Q1 VDD VSS sram_dout
 xdout2 OUT2 OUTB2 Q2 VDD VSS sram_dout
 xdout3 OUT3 OUTB3 Q3 VDD VSS sram_dout
 
-* PCHB, WREN, SAE, SAEB, SEL and SELB carry no estimated wire load here: they
+* PCHB, WREN, SAE, SEL and SELB carry no estimated wire load here: they
 * cross the macro's 56 um width inside the four drawn column slices, whose
 * extracted netlists hold that wiring.
 

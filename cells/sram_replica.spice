@@ -107,12 +107,25 @@ XMPR     SAEN   READ   VDD    VDD  sky130_fd_pr__pfet_01v8      W=2.00  L=0.15  
 XMNG     SAEN   TRIP   SG     VSS  sky130_fd_pr__nfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 XMNR     SG     READ   VSS    VSS  sky130_fd_pr__nfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 
-* driver for 4 sense-latch tails, the control's precharge gate and SAEB
-* inverter, and 56 um; L = 0.18 pull-up, as it idles off over a low SAE and its rise
-* starts the sense; the 1.5 um pull-down ends SAE, and with it the wait of
-* precharge, within 0.3 ns at ss, -40 C
-XMPS     SAE    SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=3.00  L=0.18  ad=0.8700 as=0.8700 pd=6.58 ps=6.58
-XMNS     SAE    SAEN   VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
+* SAE delay, two stages skewed for the firing edge. In a read the mux
+* closes on SAEN through the column decoder, and SAE must rise after it, as
+* the mux is the isolation of the latch on the data lines; SAEN's one-stage
+* inverter fired the latch with the mux still half open. The reset edge
+* takes the strong devices, so SAE still falls within a stage or two of
+* SAEN and precharge is not held back. The SAED pull-up idles off over a
+* low node and is the slow edge, so hvt.
+XMPD1    SAED   SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.64  L=0.18  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMND1    SAED   SAEN   VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMPD2    SAEDB  SAED   VDD    VDD  sky130_fd_pr__pfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+XMND2    SAEDB  SAED   VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+
+* driver for 4 sense-latch tails, the 8 sense output pull-ups that it
+* supplies, the control's precharge gate and 56 um; L = 0.18 pull-up, as it
+* idles off over a low SAE and its rise starts the sense; the 1.5 um
+* pull-down ends SAE, and with it the wait of precharge, within 0.3 ns at
+* ss, -40 C
+XMPS     SAE    SAEDB  VDD    VDD  sky130_fd_pr__pfet_01v8      W=3.00  L=0.18  ad=0.8700 as=0.8700 pd=6.58 ps=6.58
+XMNS     SAE    SAEDB  VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.50  L=0.15  ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 
 * estimated wire load, 56 um of the SAEN line to the control at 0.15 fF/um;
 * the SAE line's 56 um lies in the drawn column slices

@@ -2,7 +2,7 @@
 * sram_sense_amp.spice  Clocked voltage-latch sense amplifier
 * ----------------------------------------------------------------------------
 
-.subckt sram_sense_amp DL DLB PCHB SAE SAEB OUT OUTB VDD VSS
+.subckt sram_sense_amp DL DLB PCHB SAE OUT OUTB VDD VSS
 
 * data line precharge and equalizer, minimum, as PCHB switches every
 * cycle; they restore the data line from ground within the 3.0 ns low phase
@@ -28,22 +28,14 @@ XMNR   DLB   DL    TAIL  VSS sky130_fd_pr__nfet_01v8_lvt W=4.00 L=0.25 ad=1.1600
 * next access.
 XMNT   TAIL  SAE   VSS   VSS sky130_fd_pr__nfet_01v8 W=2.00 L=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 
-* Outputs are NOR2 of the shared SAEB and the far data line, so both stay
-* low while SAE is low, in writes too. The narrow NMOS sets a low
-* threshold, which the winning line's common-mode dip does not reach.
-* The 1 um pull-ups drive only the output latch's input and its wire, and
-* keep the load on SAEB and the data lines small, as both swing in every
-* read. The SAEB headers idle off over a low output but sit on the access path,
-* so they are regular-Vt at L = 0.18 and not hvt. One header per output,
-* as a shared one raised the offset sigma of the earlier latch, whose
-* nodes were isolated from the data lines, at tt from 4.1 to 6.5 mV.
-XMPO1  NO    SAEB  VDD   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.18 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
-XMPO2  OUT   DLB   NO    VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
-XMNO1  OUT   SAEB  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNO2  OUT   DLB   VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPOB1 NOB   SAEB  VDD   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.18 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
-XMPOB2 OUTB  DL    NOB   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
-XMNOB1 OUTB  SAEB  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNOB2 OUTB  DL    VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Output inverters of the far data lines, with SAE as their pull-up
+* supply: while SAE is low neither output can rise, in writes too, and no
+* SAEB is needed. A rising output draws its charge from the SAE driver.
+* The narrow NMOS sets a low threshold, which the winning line's
+* common-mode dip does not reach.
+XMPO   OUT   DLB   SAE   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMNO   OUT   DLB   VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPOB  OUTB  DL    SAE   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMNOB  OUTB  DL    VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends sram_sense_amp

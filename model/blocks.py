@@ -200,10 +200,7 @@ def wire_loads():
 
 
 SLICE = ("xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3\n"
-         "+ selb0 selb1 selb2 selb3 pchb wren sae saeb d out outb vdd 0 sram_column\n")
-
-# SAEB as the control makes it, one inverter of SAE
-SAEB = "xinv_sae sae 0 0 vio vio saeb sky130_fd_sc_hd__inv_2\n"
+         "+ selb0 selb1 selb2 selb3 pchb wren sae d out outb vdd 0 sram_column\n")
 
 # The mux's lag is strobed three times after the bitline's step, at equal
 # spacing, from which its swing and time constant follow.
@@ -321,7 +318,7 @@ def bitline(folder, env):
         + "sstep bl3 0 step 0 ground_switch\n"
         + ".model ground_switch sw vt={vdd / 2} ron=10 roff=1e12\n"
     )
-    circuit = (SLICE + SAEB + column_cells(3, {15: "wl15"}, ones={15, 13, 11, 9, 7, 5, 3, 1})
+    circuit = (SLICE + column_cells(3, {15: "wl15"}, ones={15, 13, 11, 9, 7, 5, 3, 1})
                + wire_loads() + f"cwire_wl15 wl15 0 {WORDLINE_WIRE_FF}f\n")
     measure = (BITLINE_MEASURE.replace("{current}", f"{SENSE_CURRENT_UA}e-6")
                .replace("{spacing}", f"{STEP_SPACING_NS}n"))
@@ -396,7 +393,7 @@ def wordline(folder, env):
                       for name in ["csb", "web"] + [f"a{bit}" for bit in range(6)]
                       + [f"d{bit}" for bit in range(4)])
     blocks = (
-        "xcontrol clk csb_l web_l sae saen rwl pchb wlen wren read open saeb vdd 0 sram_control\n"
+        "xcontrol clk csb_l web_l sae saen rwl pchb wlen wren read open vdd 0 sram_control\n"
         "xreplica wlen pchb read sae saen rwl vdd 0 sram_replica\n"
         "xrow_decoder a2_l a3_l a4_l a5_l wlen " + " ".join(f"wl{row}" for row in range(16))
         + " vdd 0 sram_row_decoder\n"
@@ -409,7 +406,7 @@ def wordline(folder, env):
         pairs = [4 * bit + group for group in range(4)]
         slices += (f"xcolumn{bit} " + " ".join(f"bl{pair}" for pair in pairs) + " "
                    + " ".join(f"blb{pair}" for pair in pairs)
-                   + f"\n+ sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 pchb wren sae saeb d{bit}_l"
+                   + f"\n+ sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 pchb wren sae d{bit}_l"
                    f" out{bit} outb{bit} vdd 0 sram_column\n")
     for pair in range(16):
         high, low = ("{vdd}", "0") if pair % 2 else ("0", "{vdd}")
@@ -433,7 +430,7 @@ def wordline(folder, env):
 
 SENSE_MEASURE = """
 .control
-save vdd bl3 blb3 xslice.dl xslice.dlb wl14 wl15 sae saeb selb3 out outb q
+save vdd bl3 blb3 xslice.dl xslice.dlb wl14 wl15 sae selb3 out outb q
 tran 10p 11n uic
 let half = v(vdd)[0] / 2
 let failed = 0
@@ -485,7 +482,7 @@ def sense(folder, env, replica_ns):
     # and Q falls. SAE rises the replica's time after the word line source,
     # both through standard-cell buffers of equal delay. As in the macro,
     # the selected SELB closes the mux just before SAE rises and reopens it
-    # after SAE has fallen, and SAEB is an inverter of SAE.
+    # after SAE has fallen.
     def read_points(start):
         sae = start + replica_ns
         return (f"{start:.3f}n", f"{start + 0.1:.3f}n", f"{sae:.3f}n", f"{sae + 0.1:.3f}n",
@@ -508,7 +505,7 @@ def sense(folder, env, replica_ns):
         + "".join(static(f"sel{pair}", 0) + static(f"selb{pair}", 1) for pair in range(3))
         + static("wren", 0) + static("d", 0)
     )
-    circuit = (SLICE + SAEB + column_cells(3, {15: "wl15", 14: "wl14"}, ones={15, 13, 11, 9, 7, 5, 3, 1})
+    circuit = (SLICE + column_cells(3, {15: "wl15", 14: "wl14"}, ones={15, 13, 11, 9, 7, 5, 3, 1})
                + wire_loads()
                + f"cwire_wl15 wl15 0 {WORDLINE_WIRE_FF}f\ncwire_wl14 wl14 0 {WORDLINE_WIRE_FF}f\n"
                + "xdout out outb q vdd 0 sram_dout\n"

@@ -59,14 +59,13 @@ xbuf_slb3 src_high 0 0 vio vio selb3 sky130_fd_sc_hd__buf_2
 xbuf_wren src_wren 0 0 vio vio wren  sky130_fd_sc_hd__buf_2
 xbuf_d    src_d    0 0 vio vio d     sky130_fd_sc_hd__buf_2
 xbuf_sae  src_sae  0 0 vio vio sae   sky130_fd_sc_hd__buf_2
-xinv_sae  sae      0 0 vio vio saeb  sky130_fd_sc_hd__inv_2
 
 * ============================================================================
 * Column slice, 16 cells on pair 0, output latch
 * ============================================================================
 
 xcol bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3
-+    selb0 selb1 selb2 selb3 pchb wren sae saeb d out outb vdd 0 sram_column
++    selb0 selb1 selb2 selb3 pchb wren sae d out outb vdd 0 sram_column
 xdout out outb q vdd 0 sram_dout
 cload_q q 0 20f
 

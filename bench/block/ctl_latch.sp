@@ -54,7 +54,7 @@ xbuf_d12 s_d12 0 0 vddi vddi d12 sky130_fd_sc_hd__buf_2
 * ============================================================================
 
 * the control makes OPEN, deselected so that it follows the clock alone
-xcontrol clk vdd vdd 0 vdd 0 pchb wlen wren read open saeb vdd 0 sram_control
+xcontrol clk vdd vdd 0 vdd 0 pchb wlen wren read open vdd 0 sram_control
 
 xlatcht  dt  clk open qt  vdd 0 sram_latch
 xlatch0  d0  clk open q0  vdd 0 sram_latch
