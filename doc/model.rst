@@ -55,8 +55,6 @@ address).
 Each parameter comes from one block run of model/blocks.py, as listed in the
 table below. Every deck starts from initial conditions, drives its controls
 through sky130_fd_sc_hd buffers and loads each block with its next stage.
-Where a run drives the column slice, SAEB comes from an inverter of SAE, as
-in the control.
 
 +--------------------+--------------+--------------------------------------------------------------+
 | Parameter          | Block run    | What is simulated                                            |
