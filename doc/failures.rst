@@ -336,6 +336,17 @@ Fix
    settled current's order, not a precise value, and single blocks read
    either sign.
 
+Second fix
+   The leakage bench and split_idle run 6 us from the initial conditions
+   with a 50 ns largest step and Gear integration (trapezoidal steps of
+   50 ns swung by about 13 uA from step to step), and read the current
+   over two windows, 4 to 5 us and 5 to 6 us. idd_ua is printed only when
+   the two agree within 10 %. At commit 9b42d23 on the schematic slice the
+   windows gave 0.0575 and 0.0574 uA, and split_idle gave every block
+   above zero (row decoder 17.8 nA, Q drivers 12.0, replica 7.9, control
+   5.8, precharge 4.6, input latches 3.4, array 3.1, sense amplifiers 2.2,
+   column decoder 0.7).
+
 F14. Ending the word line at the trip did not shorten it at tt
 ===============================================================
 

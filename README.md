@@ -35,6 +35,8 @@ The macro is built from the blocks below. The array has 16 rows and 16 columns, 
 
 Three ports go beyond the block table of geomargin-sram architecture, section 4. sram_col_decoder takes the latched WEB, because the column mux's NMOS opens in writes alone and a read passes through its PMOS only (Design failures, F1 and F3, in doc/failures.rst). sram_replica gives SAEN, the replica bitline's trip gated by the read flag, which ends the word lines through the WLEN gate of sram_control and closes the column mux through sram_col_decoder, so the bitlines and data lines stop with it. sram_control takes SAE as well, because precharge returns only after SAE falls (PCHB = CK.CSBB + RWL + WREN + SAE).
 
+The sense amplifier is a latch on the data lines. In a read the column mux passes the selected bitline pair to the data lines through its PMOS, and SAEN closes the mux at the replica trip, so the mux is also the latch's isolation. SAE rises two skewed stages and a driver after SAEN, once the mux has closed, turns on the latch tails of the four slices directly and supplies their output inverters, so no output can rise while SAE is low. When SAE falls the tails turn off at once, precharge follows, as it waits for SAE, and the mux stays off until the next access. One SAE line crosses the four slices, and no slice holds an enable chain of its own.
+
 Each block is one subcircuit under cells/, with the reason for each device's size beside it. tools/gen_array.py types out the array and its initial conditions, tools/gen_benches.py the macro benches, tools/gen_write_hold.py the write completion bench, and tools/supply_split.py the supply split decks (a 0 V source on each block, on the schematic slice) under bench/.
 
 ## 2. Ports and timing
