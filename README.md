@@ -138,6 +138,7 @@ The commands below run the macro.
 | `make crossings` | The crossings of the supply and temperature ranges, once, outside CI. |
 | `make cpu` | A table of each bench's runs and their time, from the logs of the last `signoff run`. |
 | `make model-corners` | The model bench at ss and fs, 1.50 V, -40 C and 85 C, once, outside CI (doc/model.rst). |
+| `make wire-energy` | The drawn slice's wire energy net by net, from one access run at tt, 1.80 V, 27 C, outside CI. |
 | `make flow` | The engine through the stock ORFS flow into build/flow, printing its slacks and route violations. |
 | `make bist-transistor` | One March C- pass of eight words on the transistor macro at tt, replayed into the engine, outside CI. |
 | `make datasheet` | doc/datasheet.md and its plots from the last `make signoff` and `make crossings`, outside CI. |
