@@ -51,14 +51,10 @@ set devices {
     sense/XMNL    nfet_01v8_lvt  4.00  0.25  2
     sense/XMNR    nfet_01v8_lvt  4.00  0.25  2
     sense/XMNT    nfet_01v8      2.00  0.15  2
-    sense/XMPO1   pfet_01v8      1.00  0.18  1
-    sense/XMPO2   pfet_01v8      1.00  0.15  1
-    sense/XMNO1   nfet_01v8      0.42  0.15  1
-    sense/XMNO2   nfet_01v8      0.42  0.15  1
-    sense/XMPOB1  pfet_01v8      1.00  0.18  1
-    sense/XMPOB2  pfet_01v8      1.00  0.15  1
-    sense/XMNOB1  nfet_01v8      0.42  0.15  1
-    sense/XMNOB2  nfet_01v8      0.42  0.15  1
+    sense/XMPO    pfet_01v8      1.00  0.15  1
+    sense/XMNO    nfet_01v8      0.42  0.15  1
+    sense/XMPOB   pfet_01v8      1.00  0.15  1
+    sense/XMNOB   nfet_01v8      0.42  0.15  1
 }
 
 # ============================================================================
@@ -97,7 +93,7 @@ set end_reach    26
 set crossing {
     {A PCHB} {A SELB0} {A SELB1} {A SELB2} {A SELB3}
     {C SEL0} {C SEL1} {C SEL2} {C SEL3}
-    {S2G SAE} {S1G SAEB} {S1G WREN}
+    {S2G SAE} {S1G WREN}
 }
 
 # ============================================================================
@@ -148,33 +144,30 @@ set bitline_group {BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3}
 
 # sense core about the slice axis: the latch pairs ABBA (A = XMNL, XMPL,
 # drain on DL; B = XMNR, XMPR, drain on DLB), the tail's two fingers
-# outside them, and each output NOR's data-line input beside the latch on
-# the side of the node it reads; the NORs' SAEB devices sit in the write
-# rows, on SAEB's channel
+# outside them, and each output inverter beside the latch on the side of
+# the node it reads, its pull-up source on a local SAE track
 set core_n [list \
-    [list [slot -4] sense/XMNOB2 0 OUTB  VSS   DL  ] \
+    [list [slot -4] sense/XMNOB  0 OUTB  VSS   DL  ] \
     [list [slot -3] sense/XMNT   0 VSS   TAIL  SAE ] \
     [list [slot -2] sense/XMNL   0 TAIL  DL    DLB ] \
     [list [slot -1] sense/XMNR   0 DLB   TAIL  DL  ] \
     [list [slot  1] sense/XMNR   1 TAIL  DLB   DL  ] \
     [list [slot  2] sense/XMNL   1 DL    TAIL  DLB ] \
     [list [slot  3] sense/XMNT   1 TAIL  VSS   SAE ] \
-    [list [slot  4] sense/XMNO2  0 VSS   OUT   DLB ] ]
+    [list [slot  4] sense/XMNO   0 VSS   OUT   DLB ] ]
 set core_p [list \
-    [list [slot -4] sense/XMPOB2 0 NOB   OUTB  DL  ] \
+    [list [slot -4] sense/XMPOB  0 SAE   OUTB  DL  ] \
     [list [slot -2] sense/XMPL   0 VDD   DL    DLB ] \
     [list [slot -1] sense/XMPR   0 DLB   VDD   DL  ] \
     [list [slot  1] sense/XMPR   1 VDD   DLB   DL  ] \
     [list [slot  2] sense/XMPL   1 DL    VDD   DLB ] \
-    [list [slot  4] sense/XMPO2  0 OUT   NO    DLB ] ]
+    [list [slot  4] sense/XMPO   0 OUT   SAE   DLB ] ]
 
 # write driver, on a closer pitch, mirrored pair by pair about the axis:
 # each side's NAND2 of WREN and the data (HDL, HDLB) drives its own hold
 # and, through an inverter, the other side's pull-down; the D inverter
-# takes the one slot without a mirror, at the edge; the output NORs' SAEB
-# devices sit at the ends
+# takes the one slot without a mirror, at the edge
 set write_n [list \
-    [list [write_slot -6] sense/XMNOB1 0 VSS    OUTB   SAEB ] \
     [list [write_slot -5] write/XMND   0 DB     VSS    D    ] \
     [list [write_slot -4] write/XMNHA2 0 VSS    NHA    D    ] \
     [list [write_slot -3] write/XMNHA1 0 NHA    HDL    WREN ] \
@@ -183,10 +176,8 @@ set write_n [list \
     [list [write_slot  1] write/XMNDLB 0 VSS    DLB    GDLB ] \
     [list [write_slot  2] write/XMNGA  0 VSS    GDL    HDLB ] \
     [list [write_slot  3] write/XMNHB1 0 HDLB   NHB    WREN ] \
-    [list [write_slot  4] write/XMNHB2 0 NHB    VSS    DB   ] \
-    [list [write_slot  6] sense/XMNO1  0 OUT    VSS    SAEB ] ]
+    [list [write_slot  4] write/XMNHB2 0 NHB    VSS    DB   ] ]
 set write_p [list \
-    [list [write_slot -6] sense/XMPOB1  0 NOB   VDD    SAEB ] \
     [list [write_slot -5] write/XMPD    0 DB    VDD    D    ] \
     [list [write_slot -4] write/XMPHA2  0 VDD   HDL    D    ] \
     [list [write_slot -3] write/XMPHA1  0 HDL   VDD    WREN ] \
@@ -195,8 +186,7 @@ set write_p [list \
     [list [write_slot  1] write/XMPHDLB 0 VDD   DLB    HDLB ] \
     [list [write_slot  2] write/XMPGA   0 VDD   GDL    HDLB ] \
     [list [write_slot  3] write/XMPHB1  0 VDD   HDLB   WREN ] \
-    [list [write_slot  4] write/XMPHB2  0 HDLB  VDD    DB   ] \
-    [list [write_slot  6] sense/XMPO1   0 VDD   NO     SAEB ] ]
+    [list [write_slot  4] write/XMPHB2  0 HDLB  VDD    DB   ] ]
 
 # In each sense channel the data lines take two tracks of one extent, with
 # the switching line (TAIL, SAE) on the track between them. The data line
@@ -216,11 +206,11 @@ set stack [list \
     [list row     N2  n up   $core_n] \
     [list channel S2G metal2 {DL | SAE DLB}] \
     [list row     P2  p down $core_p] \
-    [list channel S2P metal2 {{NOB NO} {OUTB OUT} DL DLB}] \
+    [list channel S2P metal2 {SAE {OUTB OUT} DL DLB}] \
     [list rail    mid_vdd  VDD n] \
-    [list channel S1P metal2 {{NOB DB HDL GDLB DL DLB GDL HDLB NO}}] \
+    [list channel S1P metal2 {{DB HDL GDLB DL DLB GDL HDLB}}] \
     [list row     P1  p up   $write_p] \
-    [list channel S1G metal2 {WREN SAEB {D HDL HDLB} | GDL GDLB DB}] \
+    [list channel S1G metal2 {WREN {D HDL HDLB} | GDL GDLB DB}] \
     [list row     N1  n down $write_n] \
     [list channel S1N metal2 {{OUTB NHA GDLB DL DLB GDL NHB OUT} {DB HDL HDLB}}] \
     [list rail    bot_vss  VSS p] ]
@@ -249,8 +239,8 @@ lappend risers \
     {DLB     8.2  {B S2N S2G S2P S1P S1N}} \
     {OUTB    2.05 {S2N S2P S1N bottom}} \
     {OUT    11.95 {S2N S2P S1N bottom}} \
-    {NOB     0.55 {S2P S1P}} \
-    {NO     13.45 {S2P S1P}} \
+    {SAE     0.55 {S2G S2P}} \
+    {SAE    13.45 {S2G S2P}} \
     {D       0.55 {S1G bottom}} \
     {DB      1.3  {S1N S1G S1P}} \
     {HDL     4.05 {S1N S1G S1P}} \
@@ -270,7 +260,7 @@ set straps {
 # port labels on the top cell
 set port_labels {
     BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SEL0 SEL1 SEL2 SEL3
-    SELB0 SELB1 SELB2 SELB3 PCHB WREN SAE SAEB D OUT OUTB VDD VSS
+    SELB0 SELB1 SELB2 SELB3 PCHB WREN SAE D OUT OUTB VDD VSS
 }
 
 # ============================================================================
