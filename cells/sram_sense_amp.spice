@@ -4,11 +4,15 @@
 
 .subckt sram_sense_amp DL DLB PCHB SAE OUT OUTB VDD VSS
 
-* data line precharge and equalizer, minimum, as PCHB switches every
-* cycle; they restore the data line from ground within the 3.0 ns low phase
-XMPDL  DL    PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPDLB DLB   PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMEDL  DL    PCHB  DLB   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Data line precharge and equalizer. After a write at ss, -40 C, 1.50 V
+* precharge starts about 2.2 ns after CLK falls, as it waits for the
+* replica word line, and the data lines, which carry the latch and about
+* 20 fF of drawn wire, must be back at VDD within the 0.8 ns left of the
+* 3.0 ns low phase. At 0.42 um DLB was still at 0.94 V when the next read's
+* latch fired, and the read returned the written word.
+XMPDL  DL    PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMPDLB DLB   PCHB  VDD   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
+XMEDL  DL    PCHB  DLB   VDD sky130_fd_pr__pfet_01v8 W=1.00 L=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 
 * The latch sits on the data lines. The column mux, closed at the replica
 * trip, is its isolation, so there is no isolation pair and no latch-node

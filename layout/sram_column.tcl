@@ -43,9 +43,9 @@ set devices {
     write/XMPHDL  pfet_01v8      2.00  0.15  1
     write/XMPHDLB pfet_01v8      2.00  0.15  1
 
-    sense/XMPDL   pfet_01v8      0.42  0.15  1
-    sense/XMPDLB  pfet_01v8      0.42  0.15  1
-    sense/XMEDL   pfet_01v8      0.42  0.15  1
+    sense/XMPDL   pfet_01v8      1.00  0.15  1
+    sense/XMPDLB  pfet_01v8      1.00  0.15  1
+    sense/XMEDL   pfet_01v8      1.00  0.15  1
     sense/XMPL    pfet_01v8      2.00  0.25  2
     sense/XMPR    pfet_01v8      2.00  0.25  2
     sense/XMNL    nfet_01v8_lvt  4.00  0.25  2
