@@ -621,3 +621,82 @@ Fix
    edge, as the pattern benches do. The same copy then gave a model access
    of 5.866 ns against 5.993 ns on the transistors, and model_access_slow
    catches the fault in the sign-off run.
+
+F23. Unresolved latch decisions in the offset bench at ss
+=========================================================
+
+Seen
+   ``signoff sim signoff/sram_column.toml offset --corner ss --at vdd=1.5
+   --samples 30`` on the first drawn slice with the latch on the data
+   lines: samples 8, 14 and 22 had not resolved 1.2 ns after SAE with an
+   input 4.5 to 5 mV from their flip points, so the bench failed.
+
+Cause
+   The bench held the mux NMOS (SEL0) on, as the first cut's column mux
+   was used. With the latch on the data lines that tied DL to BL0, its 16
+   cells and the 2 kOhm source through the whole firing. The macro opens
+   the NMOS in writes alone.
+
+Fix
+   SEL0 stays off in the bench, and SELB0 closes the mux just before SAE,
+   as in a read. The same command gave all 30 samples resolved, sigma
+   9.37 mV and mean -3.0 mV.
+
+F24. The latch fired with the column mux still open
+====================================================
+
+Seen
+   The model's block-run waveforms, then the access bench's new figure
+   t_mux_closed_before_tail_ps: at ss, -40 C, 1.50 V the selected SELB3
+   crossed half supply 441 ps after SAE, at tt about at the same time.
+
+Cause
+   SAEN closes the mux through a 0.64 um SELB pull-up into 56 um of line
+   and eight mux gates, while SAE followed SAEN by one stage. The latch on
+   the data lines then fired with its isolation half open.
+
+Fix
+   The SELB pull-up on SAEN is 2 um, and SAE rises two skewed stages and
+   its driver after SAEN. At commit a2fecc0 with the drawn slice the mux
+   closes 126 to 264 ps ahead of SAE (tt, ss and ff points), and the
+   access time at ss, -40 C, 1.50 V rose from 3.15 to 3.54 ns. The row
+   latch_reset_order holds the order at the ten 1.50 V access points.
+
+F25. A reopening gate that had nothing to order
+================================================
+
+Seen
+   The first reset-order measure looked for the selected SELB's fall
+   after each read's SAE, and in the last read of the access bench found
+   none.
+
+Cause
+   WLEN falls at the trip, so the column decoder holds the mux off until
+   the next access. A NAND3 of the decode, SAEN and SAEB, added so that
+   the mux would reopen only after the latch tail was off, gated an edge
+   that does not occur within the read.
+
+Fix
+   The column select is a NAND2 of the decode and SAEN again, and the
+   measure times the mux's reopening only for reads followed by another
+   access.
+
+F26. A read after a write at the minimum low phase returned the written word
+============================================================================
+
+Seen
+   ``signoff sim signoff/sram.toml pattern_short --corner ss --at vdd=1.5
+   --at temp=-40`` at commit a2fecc0: 4 bit errors. The read of the first
+   word after writes to both words returned the second word's data.
+
+Cause
+   After a write, precharge starts about 2.2 ns after CLK falls, as it
+   waits for the replica word line, which leaves about 0.8 ns of the 3.0 ns
+   low phase. The latch now sits on the data lines, which carry its gates
+   and about 20 fF of drawn wire, and the 0.42 um data line precharge left
+   DLB at 0.94 V when the next read's latch fired.
+
+Fix
+   The data line precharge and equalizer are 1 um. The same run gave
+   0 bit errors at ss and fs, 1.50 V, -40 C and 85 C, and the read energy
+   at tt rose by 0.045 pJ.
