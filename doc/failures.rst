@@ -639,8 +639,9 @@ Cause
 
 Fix
    SEL0 stays off in the bench, and SELB0 closes the mux just before SAE,
-   as in a read. The same command gave all 30 samples resolved, sigma
-   9.37 mV and mean -3.0 mV.
+   as in a read. The same command, with the latch pairs then at 6/0.25
+   and 4/0.25, gave all 30 samples resolved, sigma 9.37 mV and mean
+   -3.0 mV.
 
 F24. The latch fired with the column mux still open
 ====================================================
@@ -658,8 +659,9 @@ Cause
 Fix
    The SELB pull-up on SAEN is 2 um, and SAE rises two skewed stages and
    its driver after SAEN. At commit a2fecc0 with the drawn slice the mux
-   closes 126 to 264 ps ahead of SAE (tt, ss and ff points), and the
-   access time at ss, -40 C, 1.50 V rose from 3.15 to 3.54 ns. The row
+   closes 153 ps ahead of SAE at tt, 1.80 V, and 329 and 327 ps at ss and
+   sf, -40 C, 1.50 V, and the access time at ss, -40 C, 1.50 V rose from
+   3.15 to 3.54 ns. The row
    latch_reset_order holds the order at the ten 1.50 V access points.
 
 F25. A reopening gate that had nothing to order
