@@ -3,10 +3,10 @@
 # ----------------------------------------------------------------------------
 # Four bitline pairs enter at the top edge; precharge and mux sit on the
 # column pitch, mirrored per bitline pair. Below them the sense core (the
-# latch on the data lines, its tail and the output NORs) and the write
-# driver. D, OUT and OUTB leave at the bottom edge. Every line that passes
-# a data line runs mirrored about the slice's vertical axis, so that DL and
-# DLB see the same wiring.
+# latch on the data lines and its tail), then the write driver with the
+# output NORs. D, OUT and OUTB leave at the bottom edge. Every line that
+# passes a data line runs mirrored about the slice's vertical axis, so that
+# DL and DLB see the same wiring.
 
 # ============================================================================
 # Devices
@@ -75,7 +75,7 @@ set track_pitch  0.48
 set track_width  0.30
 set riser_width  0.40
 set rail_half    0.25
-set strap_width  0.60
+set strap_width  0.40
 
 # clearance from an element's edge to the nearest track centre
 set clear_sd     0.45
@@ -147,124 +147,137 @@ lappend mux_p \
 set bitline_group {BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3}
 
 # sense core about the slice axis: the latch pairs ABBA (A = XMNL, XMPL,
-# drain on DL; B = XMNR, XMPR, drain on DLB), the tail's two fingers
-# outside them, and each output NOR's data-line input beside the latch on
-# the side of the node it reads; the NORs' SAEB devices sit in the write
-# rows, on SAEB's channel
+# drain on DL; B = XMNR, XMPR, drain on DLB) with the tail's two fingers
+# outside them
 set core_n [list \
-    [list [slot -4] sense/XMNOB2 0 OUTB  VSS   DL  ] \
     [list [slot -3] sense/XMNT   0 VSS   TAIL  SAE ] \
     [list [slot -2] sense/XMNL   0 TAIL  DL    DLB ] \
     [list [slot -1] sense/XMNR   0 DLB   TAIL  DL  ] \
     [list [slot  1] sense/XMNR   1 TAIL  DLB   DL  ] \
     [list [slot  2] sense/XMNL   1 DL    TAIL  DLB ] \
-    [list [slot  3] sense/XMNT   1 TAIL  VSS   SAE ] \
-    [list [slot  4] sense/XMNO2  0 VSS   OUT   DLB ] ]
+    [list [slot  3] sense/XMNT   1 TAIL  VSS   SAE ] ]
 set core_p [list \
-    [list [slot -4] sense/XMPOB2 0 NOB   OUTB  DL  ] \
     [list [slot -2] sense/XMPL   0 VDD   DL    DLB ] \
     [list [slot -1] sense/XMPR   0 DLB   VDD   DL  ] \
     [list [slot  1] sense/XMPR   1 VDD   DLB   DL  ] \
-    [list [slot  2] sense/XMPL   1 DL    VDD   DLB ] \
-    [list [slot  4] sense/XMPO2  0 OUT   NO    DLB ] ]
+    [list [slot  2] sense/XMPL   1 DL    VDD   DLB ] ]
 
-# write driver, on a closer pitch, mirrored pair by pair about the axis:
-# each side's NAND2 of WREN and the data (HDL, HDLB) drives its own hold
-# and, through an inverter, the other side's pull-down; the D inverter
-# takes the one slot without a mirror, at the edge; the output NORs' SAEB
-# devices sit at the ends
+# write driver and output NORs, on a closer pitch, mirrored pair by pair
+# about the axis: each side's NAND2 of WREN and the data (HDL, HDLB)
+# drives its own hold and, through an inverter, the other side's
+# pull-down; each NOR sits beside its data line's driver, so that OUT and
+# OUTB stay in these rows; the D inverter takes the axis
 set write_n [list \
-    [list [write_slot -6] sense/XMNOB1 0 VSS    OUTB   SAEB ] \
-    [list [write_slot -5] write/XMND   0 DB     VSS    D    ] \
-    [list [write_slot -4] write/XMNHA2 0 VSS    NHA    D    ] \
-    [list [write_slot -3] write/XMNHA1 0 NHA    HDL    WREN ] \
-    [list [write_slot -2] write/XMNGB  0 GDLB   VSS    HDL  ] \
+    [list [write_slot -6] write/XMNHA2 0 VSS    NHA    D    ] \
+    [list [write_slot -5] write/XMNHA1 0 NHA    HDL    WREN ] \
+    [list [write_slot -4] write/XMNGB  0 GDLB   VSS    HDL  ] \
+    [list [write_slot -3] sense/XMNOB1 0 VSS    OUTB   SAEB ] \
+    [list [write_slot -2] sense/XMNOB2 0 OUTB   VSS    DL~n gate] \
     [list [write_slot -1] write/XMNDL  0 DL     VSS    GDL  ] \
+    [list [write_slot  0] write/XMND   0 DB     VSS    D    ] \
     [list [write_slot  1] write/XMNDLB 0 VSS    DLB    GDLB ] \
-    [list [write_slot  2] write/XMNGA  0 VSS    GDL    HDLB ] \
-    [list [write_slot  3] write/XMNHB1 0 HDLB   NHB    WREN ] \
-    [list [write_slot  4] write/XMNHB2 0 NHB    VSS    DB   ] \
-    [list [write_slot  6] sense/XMNO1  0 OUT    VSS    SAEB ] ]
+    [list [write_slot  2] sense/XMNO2  0 VSS    OUT    DLB~n gate] \
+    [list [write_slot  3] sense/XMNO1  0 OUT    VSS    SAEB ] \
+    [list [write_slot  4] write/XMNGA  0 VSS    GDL    HDLB ] \
+    [list [write_slot  5] write/XMNHB1 0 HDLB   NHB    WREN ] \
+    [list [write_slot  6] write/XMNHB2 0 NHB    VSS    DB   ] ]
 set write_p [list \
-    [list [write_slot -6] sense/XMPOB1  0 NOB   VDD    SAEB ] \
-    [list [write_slot -5] write/XMPD    0 DB    VDD    D    ] \
-    [list [write_slot -4] write/XMPHA2  0 VDD   HDL    D    ] \
-    [list [write_slot -3] write/XMPHA1  0 HDL   VDD    WREN ] \
-    [list [write_slot -2] write/XMPGB   0 GDLB  VDD    HDL  ] \
+    [list [write_slot -6] write/XMPHA2  0 VDD   HDL    D    ] \
+    [list [write_slot -5] write/XMPHA1  0 HDL   VDD    WREN ] \
+    [list [write_slot -4] write/XMPGB   0 GDLB  VDD    HDL  ] \
+    [list [write_slot -3] sense/XMPOB1  0 VDD   NOB    SAEB ] \
+    [list [write_slot -2] sense/XMPOB2  0 NOB   OUTB   DL   ] \
     [list [write_slot -1] write/XMPHDL  0 DL    VDD    HDL  ] \
+    [list [write_slot  0] write/XMPD    0 DB    VDD    D    ] \
     [list [write_slot  1] write/XMPHDLB 0 VDD   DLB    HDLB ] \
-    [list [write_slot  2] write/XMPGA   0 VDD   GDL    HDLB ] \
-    [list [write_slot  3] write/XMPHB1  0 VDD   HDLB   WREN ] \
-    [list [write_slot  4] write/XMPHB2  0 HDLB  VDD    DB   ] \
-    [list [write_slot  6] sense/XMPO1   0 VDD   NO     SAEB ] ]
+    [list [write_slot  2] sense/XMPO2   0 OUT   NO     DLB  ] \
+    [list [write_slot  3] sense/XMPO1   0 NO    VDD    SAEB ] \
+    [list [write_slot  4] write/XMPGA   0 VDD   GDL    HDLB ] \
+    [list [write_slot  5] write/XMPHB1  0 VDD   HDLB   WREN ] \
+    [list [write_slot  6] write/XMPHB2  0 HDLB  VDD    DB   ] ]
 
 # In each sense channel the data lines take two tracks of one extent, with
-# the switching line (TAIL, SAE) on the track between them. The data line
-# next to a rail alternates (DL in S2N, DLB in S2P), so that the two
-# lines carry the same total capacitance.
+# the switching line (TAIL, SAE) on the track between them.
 set stack [list \
     [list rail    top_vdd  VDD n] \
     [list channel T   metal1 [list $bitline_group]] \
     [list row     R1  p up   $precharge] \
     [list channel A   metal2 {PCHB SELB0 SELB1 SELB2 SELB3}] \
     [list row     R2  p down $mux_p] \
-    [list channel B   metal2 [list $bitline_group | {} DL DLB]] \
+    [list channel B   metal2 {{} | {}}] \
     [list row     R3  n up   $mux_n] \
     [list channel C   metal2 {SEL0 SEL1 SEL2 SEL3}] \
     [list rail    mux_vss  VSS p] \
-    [list channel S2N metal2 {DL {OUTB TAIL OUT} DLB}] \
+    [list channel S2N metal2 {DL TAIL DLB}] \
     [list row     N2  n up   $core_n] \
     [list channel S2G metal2 {DL | SAE DLB}] \
     [list row     P2  p down $core_p] \
-    [list channel S2P metal2 {{NOB NO} {OUTB OUT} DL DLB}] \
+    [list channel S2P metal2 {DL {} DLB}] \
     [list rail    mid_vdd  VDD n] \
-    [list channel S1P metal2 {{NOB DB HDL GDLB DL DLB GDL HDLB NO}}] \
+    [list channel S1P metal2 {{HDL GDLB NOB DL DB DLB NO GDL HDLB} {OUTB OUT}}] \
     [list row     P1  p up   $write_p] \
-    [list channel S1G metal2 {WREN SAEB {D HDL HDLB} | GDL GDLB DB}] \
+    [list channel S1G metal2 {{DL DLB} WREN SAEB {D HDLB} {HDL DB} | GDLB GDL {DL~n DLB~n}}] \
     [list row     N1  n down $write_n] \
-    [list channel S1N metal2 {{OUTB NHA GDLB DL DLB GDL NHB OUT} {DB HDL HDLB}}] \
+    [list channel S1N metal2 {{NHA GDLB OUTB DL DB DLB OUT GDL NHB} {HDL HDLB}}] \
     [list rail    bot_vss  VSS p] ]
 
 # tracks drawn to a given extent at least, so that the data lines' tracks
 # in each sense channel are alike: {channel net x1 x2}
 set track_extents {
     {S2N DL  4.67 9.33} {S2N DLB 4.67 9.33}
-    {S2G DL  2.00 12.00} {S2G DLB 2.00 12.00}
+    {S2G DL  4.40 9.60} {S2G DLB 4.40 9.60}
     {S2P DL  4.67 9.33} {S2P DLB 4.67 9.33}
 }
 
+# data line buses, metal3, across the mux channel below the bitline
+# risers, as {net channel depth below the row above}. Every mux drain
+# drops straight across the channel onto the drain facing it, so that
+# each bus lands on wires that are there anyway.
+set buses {
+    {DL  B 0.55}
+    {DLB B 1.25}
+}
+
+# data line risers run on metal4, over the crossing lines rather than
+# beside them
+set upper_risers {DL DLB}
+
 # ============================================================================
-# Risers, metal3
+# Risers, metal3 and metal4
 # ============================================================================
-# {net x channels}; top and bottom extend a riser to the slice edge. The
-# data lines' risers are a mirrored pair, as are every pair beside them.
+# {net x landings}; top and bottom extend a riser to the slice edge, and a
+# row as a landing puts the riser straight onto the device metal of its
+# net there. The data lines' risers are a mirrored pair, as are every pair
+# beside them.
 
 set risers {}
 for {set i 0} {$i < 4} {incr i} {
-    lappend risers [list BL$i  [column_x $i 1.175] {top T B}]
-    lappend risers [list BLB$i [column_x $i 2.325] {top T B}]
+    lappend risers [list BL$i  [column_x $i 1.270] {top T R2}]
+    lappend risers [list BLB$i [column_x $i 2.230] {top T R2}]
 }
 lappend risers \
-    {DL      5.8  {B S2N S2G S2P S1P S1N}} \
-    {DLB     8.2  {B S2N S2G S2P S1P S1N}} \
-    {OUTB    2.05 {S2N S2P S1N bottom}} \
-    {OUT    11.95 {S2N S2P S1N bottom}} \
-    {NOB     0.55 {S2P S1P}} \
-    {NO     13.45 {S2P S1P}} \
+    {DL      5.25 {B S2N S2G S2P S1P S1G S1N}} \
+    {DLB     8.75 {B S2N S2G S2P S1P S1G S1N}} \
+    {OUTB    3.75 {S1P S1N bottom}} \
+    {OUT    10.25 {S1P S1N bottom}} \
     {D       0.55 {S1G bottom}} \
-    {DB      1.3  {S1N S1G S1P}} \
-    {HDL     4.05 {S1N S1G S1P}} \
-    {HDLB    9.95 {S1N S1G S1P}} \
-    {GDLB    4.85 {S1N S1G S1P}} \
-    {GDL     9.15 {S1N S1G S1P}}
+    {HDL     1.75 {S1N S1G S1P}} \
+    {HDLB   12.25 {S1N S1G S1P}} \
+    {GDLB    2.45 {S1N S1G S1P}} \
+    {GDL    11.55 {S1N S1G S1P}} \
+    {DB      7.0  {S1N S1G S1P}}
 
-# supply straps, metal4, landing on every rail of their net and on the
-# source of any device right under them (the data line precharge, whose
-# row has no supply track): a mirrored VDD pair and VSS on the axis
+# supply straps, metal4, as {net x rails}, each landing on the rails named
+# and on the source of any device right under it (the data line
+# precharge, whose row has no supply track). The VDD pair that joins the
+# rails runs at the edges, away from the data line risers, and VSS on the
+# axis shields one riser from the other.
 set straps {
-    {VDD 3.28}
-    {VDD 10.72}
-    {VSS 7.0}
+    {VDD  0.30 {top_vdd mid_vdd}}
+    {VDD 13.70 {top_vdd mid_vdd}}
+    {VDD  3.28 {top_vdd}}
+    {VDD 10.72 {top_vdd}}
+    {VSS  7.00 {mux_vss bot_vss}}
 }
 
 # port labels on the top cell
@@ -283,6 +296,7 @@ set shapes {}
 
 proc rect {layer x1 y1 x2 y2 {net ""}} {
     global shapes
+    set net [lindex [split $net ~] 0]
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     lappend shapes [list $layer $x1 $y1 $x2 $y2 $net]
@@ -294,18 +308,18 @@ proc square {layer x y size {net ""}} {
 }
 
 # stacked vias from metal1 up to the named metal
-proc via_stack {x y from to net} {
+proc via_stack {x y from to net {top_pad 1}} {
     set levels {metal1 metal2 metal3 metal4}
     set cuts   {via1 via2 via3}
     set sizes  {0.26 0.28 0.32}
-    set pads   {0.32 0.40 0.50 0.60}
+    set pads   {0.32 0.37 0.50 0.40}
     set first [lsearch $levels $from]
     set last  [lsearch $levels $to]
     for {set i $first} {$i < $last} {incr i} {
         square [lindex $levels $i] $x $y [lindex $pads $i] $net
         square [lindex $cuts $i]   $x $y [lindex $sizes $i] $net
     }
-    square [lindex $levels $last] $x $y [lindex $pads $last] $net
+    if {$top_pad} { square [lindex $levels $last] $x $y [lindex $pads $last] $net }
 }
 
 proc device_kind {model} {
@@ -315,6 +329,17 @@ proc device_kind {model} {
 # ============================================================================
 # Vertical placement
 # ============================================================================
+
+# Source and drain metal covers 30% of a finger wider than 0.5 um, at the
+# end its wire leaves from, as the full strip beside every gate was most
+# of a data line's device wiring; local interconnect carries the rest of
+# the finger. Extraction is capacitance only, so that interconnect's
+# resistance (up to about 100 ohm along a 2 um finger) is not simulated.
+array set cover_row {R2 30 R3 30 N2 30 P2 30 P1 30 N1 30}
+proc partial {row w} {
+    global cover_row
+    return [expr {[info exists cover_row($row)] && $w > 0.5}]
+}
 
 array set device_model {}
 array set device_w {}
@@ -433,9 +458,11 @@ proc beyond {name direction} {
 # ============================================================================
 # Each terminal's metal1 runs from the device to its track and drops a via1
 # there; a supply terminal runs on to the rail beyond the channel. A gate
-# with no track of its own joins the gate across the channel.
+# with no track of its own joins the gate across the channel, and a drain
+# that faces a drain of its own net across a channel joins it straight.
 
 array set track_xs {}
+array set bus_xs {}
 array set strap_landings {}
 set instances {}
 
@@ -453,10 +480,45 @@ proc add_track_x {channel net x} {
     lappend track_xs($channel,$net) $x
 }
 
+proc bus_y {net channel} {
+    global buses row_edge
+    foreach bus $buses {
+        lassign $bus bus_net bus_channel depth
+        if {$bus_net eq $net && $bus_channel eq $channel} {
+            return [expr {$row_edge([neighbour $channel up]) - $depth}]
+        }
+    }
+    return ""
+}
+
+# a terminal of the net at x in the row
+proc has_terminal {row net x} {
+    global row_devices device_l element_kind
+    if {$element_kind($row) ne "row"} { return 0 }
+    foreach entry $row_devices($row) {
+        lassign $entry dx name finger left right
+        set offset [expr {$device_l($name) / 2 + 0.145}]
+        if {$left eq $net && abs($dx - $offset - $x) < 0.01} { return 1 }
+        if {$right eq $net && abs($dx + $offset - $x) < 0.01} { return 1 }
+    }
+    return 0
+}
+
 proc terminal_wire {row x y_start direction net width {across ""}} {
-    global track_y element_kind rail_y rail_net channel_layer
+    global track_y element_kind rail_y rail_net channel_layer bus_xs row_edge
     set channel [neighbour $row $direction]
     set sign [expr {$direction eq "up" ? 1 : -1}]
+    set facing [neighbour $channel $direction]
+    set y [bus_y $net $channel]
+    if {$y ne "" || [has_terminal $facing $net $x]} {
+        set end [expr {$row_edge($facing) + $sign * 0.35}]
+        rect metal1 [expr {$x - $width / 2}] $y_start [expr {$x + $width / 2}] $end $net
+        if {$y ne ""} {
+            via_stack $x $y metal1 metal3 $net 0
+            lappend bus_xs($net) $x
+        }
+        return
+    }
     if {[info exists track_y($channel,$net)]} {
         set y $track_y($channel,$net)
         rect metal1 [expr {$x - $width / 2}] $y_start [expr {$x + $width / 2}] \
@@ -483,13 +545,24 @@ proc terminal_wire {row x y_start direction net width {across ""}} {
     error "no track for $net in channel $channel below row $row at x = $x"
 }
 
+# source and drain edge of a device; one marked "gate" sits against the
+# row's gate side instead, which shortens a gate wire that matters more
+# than its source and drain wires
+proc device_edge {row entry} {
+    global row_edge row_sd row_devices
+    set e $row_edge($row)
+    if {[lindex $entry 6] ne "gate"} { return $e }
+    set shift [expr {[row_height $row_devices($row)] - [finger_w [lindex $entry 1]]}]
+    return [expr {$row_sd($row) eq "up" ? $e - $shift : $e + $shift}]
+}
+
 # gate pad y, from the gate side of the row, for a device at x
 proc gate_pad {row x} {
     global row_devices row_edge row_sd row_type
     foreach entry $row_devices($row) {
         if {abs([lindex $entry 0] - $x) < 0.01} {
             set w [finger_w [lindex $entry 1]]
-            set e $row_edge($row)
+            set e [device_edge $row $entry]
             set gate [lindex $entry 5]
             if {$row_sd($row) eq "up"} {
                 return [list $gate [expr {$e - $w - 0.25}]]
@@ -505,9 +578,9 @@ foreach row $row_order {
     set type $row_type($row)
     set sd $row_sd($row)
     set gate_side [expr {$sd eq "up" ? "down" : "up"}]
-    set e $row_edge($row)
     foreach entry $row_devices($row) {
         lassign $entry x name finger left right gate
+        set e [device_edge $row $entry]
         set model $device_model($name)
         if {[device_kind $model] ne $type} {
             error "$name is [device_kind $model] but row $row is $type"
@@ -515,20 +588,20 @@ foreach row $row_order {
         set w [finger_w $name]
         set l $device_l($name)
         set offset [expr {$l / 2 + 0.145}]
-        lappend instances [list $row $name $finger $x $model $w $l]
+        lappend instances [list $row $name $finger $x $model $w $l $e]
 
         # source and drain
         if {$sd eq "up"} {
-            set start [expr {$e - 0.05}]
+            set start [expr {$e - ([partial $row $w] ? 0.35 : 0.05)}]
         } else {
-            set start [expr {$e + 0.05}]
+            set start [expr {$e + ([partial $row $w] ? 0.35 : 0.05)}]
         }
         foreach {tx net} [list [expr {$x - $offset}] $left [expr {$x + $offset}] $right] {
             if {[strap_at $net $tx]} {
                 # the strap drops onto the device's own source metal
                 set ymid [expr {$sd eq "up" ? $e - $w / 2 : $e + $w / 2}]
                 via_stack $tx $ymid metal1 metal4 $net
-                lappend strap_landings($net,$tx) $ymid
+                lappend strap_landings($net,[format %.3f $tx]) $ymid
             } else {
                 terminal_wire $row $tx $start $sd $net 0.23
             }
@@ -554,25 +627,58 @@ foreach row $row_order {
 # Risers
 # ============================================================================
 
+# cuts from a track up to a riser, which covers the last cut; a track
+# encloses its cut along its length, a lone pad must on its own
+proc riser_landing {x y from to net} {
+    set levels {metal1 metal2 metal3 metal4}
+    set cuts   {via1 via2 via3}
+    set sizes  {0.26 0.28 0.32}
+    set pads   {0.32 0.40 0.50}
+    set first [lsearch $levels $from]
+    set last  [lsearch $levels $to]
+    for {set i $first} {$i < $last} {incr i} {
+        set pad [lindex $pads $i]
+        if {$i == $first && $from eq "metal2"} { set pad 0.34 }
+        if {$i == $first && $from eq "metal3"} { set pad 0.40 }
+        square [lindex $levels $i] $x $y $pad $net
+        square [lindex $cuts $i] $x $y [lindex $sizes $i] $net
+    }
+}
+
 foreach riser $risers {
     lassign $riser net x landings
+    set layer [expr {[lsearch $upper_risers $net] >= 0 ? "metal4" : "metal3"}]
     set ys {}
     foreach landing $landings {
         switch $landing {
             top    { lappend ys 0.0 }
             bottom { lappend ys $bottom_edge }
             default {
-                if {![info exists track_y($landing,$net)]} {
+                set y [expr {$element_kind($landing) eq "channel" ? [bus_y $net $landing] : ""}]
+                if {$y ne ""} {
+                    lappend ys $y
+                    lappend bus_xs($net) $x
+                    square via3 $x $y 0.32 $net
+                    continue
+                }
+                if {$element_kind($landing) eq "row"} {
+                    # straight onto the device's own source or drain metal
+                    set y [expr {$row_edge($landing) + ($row_sd($landing) eq "up" ? -0.25 : 0.25)}]
+                    lappend ys $y
+                    riser_landing $x $y metal1 $layer $net
+                    continue
+                }
+                set keys [array names track_y $landing,$net]
+                lappend keys {*}[array names track_y $landing,$net~*]
+                if {$keys eq ""} {
                     error "riser $net lands on channel $landing, which has no $net track"
                 }
-                set y $track_y($landing,$net)
-                lappend ys $y
-                add_track_x $landing $net $x
-                if {$channel_layer($landing) eq "metal1"} {
-                    via_stack $x $y metal1 metal3 $net
-                } else {
-                    square metal2 $x $y 0.34 $net
-                    square via2 $x $y 0.28 $net
+                foreach key $keys {
+                    set track [lindex [split $key ,] 1]
+                    set y $track_y($key)
+                    lappend ys $y
+                    add_track_x $landing $track $x
+                    riser_landing $x $y $channel_layer($landing) $layer $net
                 }
             }
         }
@@ -582,7 +688,7 @@ foreach riser $risers {
     if {$top < 0.0} { set top [expr {$top + 0.2}] }
     if {$bottom > $bottom_edge} { set bottom [expr {$bottom - 0.2}] }
     set h [expr {$riser_width / 2}]
-    rect metal3 [expr {$x - $h}] $bottom [expr {$x + $h}] $top $net
+    rect $layer [expr {$x - $h}] $bottom [expr {$x + $h}] $top $net
 }
 
 # ============================================================================
@@ -618,6 +724,14 @@ foreach key [array names track_y] {
     rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}] $net
 }
 
+foreach bus $buses {
+    lassign $bus net channel
+    set y [bus_y $net $channel]
+    set x1 [expr {[tcl::mathfunc::min {*}$bus_xs($net)] - 0.20}]
+    set x2 [expr {[tcl::mathfunc::max {*}$bus_xs($net)] + 0.20}]
+    rect metal3 $x1 [expr {$y - 0.20}] $x2 [expr {$y + 0.20}] $net
+}
+
 # ============================================================================
 # Rails, wells and straps
 # ============================================================================
@@ -648,16 +762,15 @@ for {set i 0} {$i < [llength $edges] - 1} {incr i 2} {
 }
 
 foreach strap $straps {
-    lassign $strap net x
+    lassign $strap net x rails
     set ys {}
-    foreach rail $rail_order {
-        if {$rail_net($rail) eq $net} {
-            via_stack $x $rail_y($rail) metal1 metal4 $net
-            lappend ys $rail_y($rail)
-        }
+    foreach rail $rails {
+        via_stack $x $rail_y($rail) metal1 metal4 $net
+        lappend ys $rail_y($rail)
     }
-    if {[info exists strap_landings($net,$x)]} {
-        lappend ys {*}$strap_landings($net,$x)
+    set key $net,[format %.3f $x]
+    if {[info exists strap_landings($key)]} {
+        lappend ys {*}$strap_landings($key)
     }
     set h [expr {$strap_width / 2}]
     rect metal4 [expr {$x - $h}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
@@ -698,10 +811,10 @@ set lift $height
 
 array set generated {}
 foreach instance $instances {
-    lassign $instance row name finger x model w l
+    lassign $instance row name finger x model w l edge
     set kind [device_kind $model]
     set sd $row_sd($row)
-    set key "$model,$w,$l,$sd"
+    set key "$model,$w,$l,$sd,$row"
     if {![info exists generated($key)]} {
         set parameters [sky130::sky130_fd_pr__${model}_defaults]
         dict set parameters w $w
@@ -710,6 +823,11 @@ foreach instance $instances {
         dict set parameters guard 0
         dict set parameters topc [expr {$sd eq "down" ? 1 : 0}]
         dict set parameters botc [expr {$sd eq "up" ? 1 : 0}]
+        if {[partial $row $w]} {
+            set cover [expr {$sd eq "up" ? "-" : "+"}]$cover_row($row)
+            dict set parameters viasrc $cover
+            dict set parameters viadrn $cover
+        }
         set generated($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$parameters]
         load sram_column
         units internal
@@ -719,7 +837,7 @@ foreach instance $instances {
     set w_units [iu $w]
     set total [expr {$w_units + $pad_reach($kind) + $end_reach}]
     set half_pad [expr {$total / 2}]
-    set e [iu [expr {$row_edge($row) + $lift}]]
+    set e [iu [expr {$edge + $lift}]]
     if {$sd eq "down"} {
         set origin_y [expr {$e - ($half_pad - $pad_reach($kind) - $w_units)}]
     } else {
