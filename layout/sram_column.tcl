@@ -330,12 +330,12 @@ proc device_kind {model} {
 # Vertical placement
 # ============================================================================
 
-# Source and drain metal covers 30% of a finger wider than 0.5 um, at the
+# Source and drain metal covers 10% of a finger wider than 0.5 um, at the
 # end its wire leaves from, as the full strip beside every gate was most
 # of a data line's device wiring; local interconnect carries the rest of
 # the finger. Extraction is capacitance only, so that interconnect's
-# resistance (up to about 100 ohm along a 2 um finger) is not simulated.
-array set cover_row {R2 30 R3 30 N2 30 P2 30 P1 30 N1 30}
+# resistance (up to about 130 ohm along a 2.4 um finger) is not simulated.
+array set cover_row {R2 10 R3 10 N2 10 P2 10 P1 10 N1 10}
 proc partial {row w} {
     global cover_row
     return [expr {[info exists cover_row($row)] && $w > 0.5}]
