@@ -197,7 +197,7 @@ set write_p [list \
     [list [write_slot  6] write/XMPHB2  0 HDLB  VDD    DB   ] ]
 
 # In each sense channel the data lines take two tracks of one extent, with
-# the switching line (TAIL, SAE) on the track between them.
+# the switching line (TAIL, SAE) or an empty track between them.
 set stack [list \
     [list rail    top_vdd  VDD n] \
     [list channel T   metal1 [list $bitline_group]] \
@@ -210,13 +210,13 @@ set stack [list \
     [list rail    mux_vss  VSS p] \
     [list channel S2N metal2 {DL TAIL DLB}] \
     [list row     N2  n up   $core_n] \
-    [list channel S2G metal2 {DL | SAE DLB}] \
+    [list channel S2G metal2 {DLB | SAE DL}] \
     [list row     P2  p down $core_p] \
     [list channel S2P metal2 {DL {} DLB}] \
     [list rail    mid_vdd  VDD n] \
     [list channel S1P metal2 {{HDL GDLB NOB DL DB DLB NO GDL HDLB} {OUTB OUT}}] \
     [list row     P1  p up   $write_p] \
-    [list channel S1G metal2 {{DL DLB} WREN SAEB {D HDLB} {HDL DB} | GDLB GDL {DL~n DLB~n}}] \
+    [list channel S1G metal2 {{DL DLB} SAEB WREN {D HDLB} {HDL DB} | GDLB GDL {DL~n DLB~n}}] \
     [list row     N1  n down $write_n] \
     [list channel S1N metal2 {{NHA GDLB OUTB DL DB DLB OUT GDL NHB} {HDL HDLB}}] \
     [list rail    bot_vss  VSS p] ]
