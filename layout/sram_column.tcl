@@ -103,10 +103,11 @@ set crossing {
 # ============================================================================
 # Rows and channels, top to bottom
 # ============================================================================
-# A row lists {x device finger left right gate}. Its source and drain
-# wires leave on its sd side, its gates on the other. A channel lists its
+# A row lists {x device finger left right gate ?gate?}. Its source and
+# drain wires leave on its sd side, its gates on the other; a trailing
+# "gate" puts a narrow device against the gate side. A channel lists its
 # tracks; nets in braces share one track, {} leaves a track empty, and |
-# marks an nwell edge.
+# marks an nwell edge. NET~n is a second track of NET in one channel.
 
 proc column_x {column offset} {
     global column_pitch
