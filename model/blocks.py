@@ -346,30 +346,44 @@ def coupling_pct(fall_mv, held_fall_mv):
 
 
 # ============================================================================
-# Word line: CLK to the far word line, and the replica's time to SAE
+# Word line: CLK to the far word line, the replica's time to SAE and the
+# mux's isolation
 # ============================================================================
 
 WORDLINE_MEASURE = """
 .options klu
 .control
-save vdd clk wl15 rwl sae pchb wlen
+save vdd clk wl15 rwl sae pchb wlen selb3
 tran 20p 7n uic
 let half = v(vdd)[0] / 2
 let t_clk = 1e30
 let t_wl = 1e30
 let t_rwl = 1e30
 let t_sae = 1e30
+let t_open = 1e30
+let t_closed = 1e30
 meas tran t_clk when v(clk)=$&half rise=1 from=2.5n
 meas tran t_wl when v(wl15)=$&half rise=1 from=2.5n
 meas tran t_rwl when v(rwl)=$&half rise=1 from=2.5n
 meas tran t_sae when v(sae)=$&half rise=1 from=2.5n
-if (t_clk lt 1e29) & (t_wl lt 1e29) & (t_rwl lt 1e29) & (t_sae lt 1e29)
+
+* selected mux, opened by the decode and closed by SAEN
+meas tran t_open when v(selb3)=$&half fall=1 from=2.5n
+meas tran t_closed when v(selb3)=$&half rise=1 from=$&t_open
+
+let failed = (t_clk gt 1e29) + (t_wl gt 1e29) + (t_rwl gt 1e29) + (t_sae gt 1e29)
+let failed = failed + (t_open gt 1e29) + (t_closed gt 1e29)
+if failed eq 0
   let t_wordline_ns = (t_wl - t_clk) * 1e9
   let t_replica_ns = (t_sae - t_wl) * 1e9
+  let t_isolation_ns = (t_closed - t_wl) * 1e9
   let wl_lag_ps = (t_wl - t_rwl) * 1e12
+  let isolation_ahead_ps = (t_sae - t_closed) * 1e12
   echo "figure t_wordline_ns = $&t_wordline_ns"
   echo "figure t_replica_ns = $&t_replica_ns"
+  echo "figure t_isolation_ns = $&t_isolation_ns"
   echo "figure wl_lag_ps = $&wl_lag_ps"
+  echo "figure isolation_ahead_ps = $&isolation_ahead_ps"
 end
 rusage totalcputime
 .endc
@@ -421,7 +435,8 @@ def wordline(folder, env):
     deck = (preamble("wordline: CLK to the far word line and the replica's time to SAE",
                      env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
             + decoder + stimulus + latches + blocks + slices + row + WORDLINE_MEASURE)
-    return simulate(folder, deck, ["t_wordline_ns", "t_replica_ns", "wl_lag_ps"])
+    return simulate(folder, deck, ["t_wordline_ns", "t_replica_ns", "t_isolation_ns", "wl_lag_ps",
+                                   "isolation_ahead_ps"])
 
 
 # ============================================================================
@@ -477,22 +492,23 @@ rusage totalcputime
 """
 
 
-def sense(folder, env, replica_ns):
+def sense(folder, env, replica_ns, isolation_ns):
     # Two reads of pair 3: row 15 holds 1 and Q rises, then row 14 holds 0
-    # and Q falls. SAE rises the replica's time after the word line source,
-    # both through standard-cell buffers of equal delay. As in the macro,
-    # the selected SELB closes the mux just before SAE rises and reopens it
-    # after SAE has fallen.
+    # and Q falls. SAE and the selected SELB rise the replica's and the
+    # isolation's time after the word line source, all through standard-cell
+    # buffers, with the same 0.1 ns ramp. As in the macro, SELB closes the
+    # mux ahead of SAE and reopens it after SAE has fallen.
     def read_points(start):
         sae = start + replica_ns
+        closed = start + isolation_ns
         return (f"{start:.3f}n", f"{start + 0.1:.3f}n", f"{sae:.3f}n", f"{sae + 0.1:.3f}n",
-                f"{sae + 0.4:.3f}n", f"{sae + 0.5:.3f}n", f"{sae - 0.1:.3f}n")
+                f"{sae + 0.4:.3f}n", f"{sae + 0.5:.3f}n", f"{closed:.3f}n", f"{closed + 0.1:.3f}n")
 
     first, second = read_points(1.2), read_points(6.2)
     sae_points = (f"0 0 {first[2]} 0 {first[3]} {{vdd}} 4.0n {{vdd}} 4.1n 0 "
                   f"{second[2]} 0 {second[3]} {{vdd}} 9.0n {{vdd}} 9.1n 0")
-    selb_points = (f"0 0 {first[6]} 0 {first[2]} {{vdd}} 4.2n {{vdd}} 4.3n 0 "
-                   f"{second[6]} 0 {second[2]} {{vdd}} 9.2n {{vdd}} 9.3n 0")
+    selb_points = (f"0 0 {first[6]} 0 {first[7]} {{vdd}} 4.2n {{vdd}} 4.3n 0 "
+                   f"{second[6]} 0 {second[7]} {{vdd}} 9.2n {{vdd}} 9.3n 0")
     stimulus = (
         "vdd vdd 0 {vdd}\nvio vio 0 {vdd}\n"
         + buffered("pchb", "0 0 1.0n 0 1.1n {vdd} 4.2n {vdd} 4.3n 0 6.0n 0 6.1n {vdd}")
@@ -563,7 +579,8 @@ def run_all(out):
     values.update(write_trip(os.path.join(out, "write"), env))
     values.update(bitline(os.path.join(out, "bitline"), env))
     values.update(wordline(os.path.join(out, "wordline"), env))
-    values.update(sense(os.path.join(out, "sense"), env, values["t_replica_ns"]))
+    values.update(sense(os.path.join(out, "sense"), env, values["t_replica_ns"],
+                        values["t_isolation_ns"]))
     values.update(offset(os.path.join(out, "offset"), env))
     return values
 

@@ -22,6 +22,7 @@ module sram_model (
 
   real t_wordline_ns;       // wordline run: CLK to the far word line
   real t_replica_ns;        // wordline run: far word line to SAE, set by the replica bitline
+  real t_isolation_ns;      // wordline run: far word line to the selected SELB closing the mux
   real i_cell_ua;           // cell run: read current of one cell
   real c_bitline_ff;        // bitline run: bitline with cells, wire and read path
   real tau_mux_ns;          // bitline run: data line's lag behind a grounded bitline
@@ -39,12 +40,22 @@ module sram_model (
 
   real slope_bitline_v_per_ns;  // bitline fall rate, I_cell / C_BL
   real t_swing_ns;              // time for the bitline to fall by the mux's swing
-  real v_swing_reached_mv;      // data line fall at that time
-  real v_dataline_fall_mv;      // data line fall at SAE
+  real t_develop_ns;            // word line to the end of the data lines' development
+  real v_dataline_fall_mv;      // data line fall when the mux closes
   real bl_diff_mv;              // differential at the sense inputs at SAE
   real t_access_ns;             // CLK to valid Q
   logic read_ok;
   logic write_ok;
+
+  // data line fall t after the word line's rise, dV_DL(t)
+  function automatic real dataline_fall_mv(input real t_ns);
+    real v_swing_reached_mv;
+    if (t_ns <= t_swing_ns)
+      return 1.0e3 * slope_bitline_v_per_ns * (t_ns - tau_mux_ns * (1.0 - $exp(-t_ns / tau_mux_ns)));
+    v_swing_reached_mv = 1.0e3 * slope_bitline_v_per_ns
+                         * (t_swing_ns - tau_mux_ns * (1.0 - $exp(-t_swing_ns / tau_mux_ns)));
+    return v_mux_swing_mv - (v_mux_swing_mv - v_swing_reached_mv) * $exp(-(t_ns - t_swing_ns) / tau_mux_ns);
+  endfunction
 
   task automatic fetch(input string name, output real value, input logic positive);
     if (!$value$plusargs({name, "=%f"}, value))
@@ -56,6 +67,7 @@ module sram_model (
   initial begin
     fetch("t_wordline_ns",      t_wordline_ns,      1'b1);
     fetch("t_replica_ns",       t_replica_ns,       1'b1);
+    fetch("t_isolation_ns",     t_isolation_ns,     1'b1);
     fetch("i_cell_ua",          i_cell_ua,          1'b1);
     fetch("c_bitline_ff",       c_bitline_ff,       1'b1);
     fetch("tau_mux_ns",         tau_mux_ns,         1'b1);
@@ -76,15 +88,12 @@ module sram_model (
     // follows the falling one by its coupling through the latch.
     slope_bitline_v_per_ns = i_cell_ua / c_bitline_ff;              // uA / fF = V/ns
     t_swing_ns = 1.0e-3 * v_mux_swing_mv / slope_bitline_v_per_ns;
-    if (t_replica_ns <= t_swing_ns)
-      v_dataline_fall_mv = 1.0e3 * slope_bitline_v_per_ns
-                           * (t_replica_ns - tau_mux_ns * (1.0 - $exp(-t_replica_ns / tau_mux_ns)));
-    else begin
-      v_swing_reached_mv = 1.0e3 * slope_bitline_v_per_ns
-                           * (t_swing_ns - tau_mux_ns * (1.0 - $exp(-t_swing_ns / tau_mux_ns)));
-      v_dataline_fall_mv = v_mux_swing_mv - (v_mux_swing_mv - v_swing_reached_mv)
-                           * $exp(-(t_replica_ns - t_swing_ns) / tau_mux_ns);
-    end
+
+    // The trip closes the selected mux at t_isolation, ahead of SAE, and the
+    // data lines hold from then on. Should SAE ever lead, the latch would
+    // fire on the data lines as they stood at SAE.
+    t_develop_ns = (t_isolation_ns < t_replica_ns) ? t_isolation_ns : t_replica_ns;
+    v_dataline_fall_mv = dataline_fall_mv(t_develop_ns);
     bl_diff_mv = v_dataline_fall_mv * (1.0 - 1.0e-2 * dl_coupling_pct);
 
     t_access_ns = t_wordline_ns + t_replica_ns + t_sense_ns + t_output_ns;

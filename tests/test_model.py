@@ -28,6 +28,7 @@ def case(name):
 def test_parameters_read():
     values = params.read(case("model_params_known.txt"))
     assert values["t_replica_ns"] == 0.45
+    assert values["t_isolation_ns"] == 0.35
     assert values["c_bitline_ff"] == 50.0
     assert set(values) == set(params.PARAMETERS)
 
@@ -35,6 +36,11 @@ def test_parameters_read():
 def test_parameter_missing_fails():
     with pytest.raises(params.ParameterError, match="sigma_offset_mv"):
         params.read(case("model_params_missing.txt"))
+
+
+def test_parameter_isolation_missing_fails():
+    with pytest.raises(params.ParameterError, match="t_isolation_ns"):
+        params.read(case("model_params_no_isolation.txt"))
 
 
 def test_parameter_garbled_fails():
@@ -72,7 +78,7 @@ def test_model_known_answer(tmp_path):
     run = run_model(tmp_path, values)
     found = model_bench.figures(run.stdout, ["t_access_ns", "bl_diff_mv", "read_errors"])
     assert found["t_access_ns"] == pytest.approx(1.75, abs=1e-3)
-    assert found["bl_diff_mv"] == pytest.approx(171.06, abs=0.01)
+    assert found["bl_diff_mv"] == pytest.approx(155.69, abs=0.01)
     assert found["read_errors"] == 0
 
 
@@ -85,27 +91,45 @@ def model_differential(tmp_path, **changes):
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 def test_model_differential_before_the_swing(tmp_path):
-    # the swing of 500 mV is not reached by 0.45 ns:
-    # 0.9 * 800 * (0.45 - 0.1 (1 - e^-4.5)) = 252.80 mV
-    assert model_differential(tmp_path, v_mux_swing_mv=500.0) == pytest.approx(252.80, abs=0.01)
+    # the swing of 500 mV is not reached by the mux's closing at 0.35 ns:
+    # 0.9 * 800 * (0.35 - 0.1 (1 - e^-3.5)) = 182.17 mV
+    assert model_differential(tmp_path, v_mux_swing_mv=500.0) == pytest.approx(182.17, abs=0.01)
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 def test_model_differential_order(tmp_path):
-    known = 171.06
+    known = 155.69
     assert model_differential(tmp_path, tau_mux_ns=0.2) < known
     assert model_differential(tmp_path, i_cell_ua=20.0) < known
     assert model_differential(tmp_path, c_bitline_ff=25.0) > known
     assert model_differential(tmp_path, v_mux_swing_mv=150.0) < known
     assert model_differential(tmp_path, dl_coupling_pct=20.0) == pytest.approx(
         known * 0.8 / 0.9, abs=0.01)
-    assert model_differential(tmp_path, t_replica_ns=2.0) == pytest.approx(180.0, abs=0.01)
+    assert model_differential(tmp_path, t_isolation_ns=2.0, t_replica_ns=2.0) == pytest.approx(
+        180.0, abs=0.01)
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-@pytest.mark.parametrize("sigma,errors", [(29.0, 3), (28.0, 0)])
+def test_model_differential_stops_at_isolation(tmp_path):
+    # the mux closes at 0.35 ns, so a later SAE adds nothing:
+    # 0.9 * (200 - 73.43 e^-1) = 155.69 mV at 0.35 ns, 171.06 mV at 0.45 ns
+    assert model_differential(tmp_path, t_replica_ns=2.0) == pytest.approx(155.69, abs=0.01)
+    assert model_differential(tmp_path, t_isolation_ns=0.45) == pytest.approx(171.06, abs=0.01)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+def test_model_differential_takes_the_earlier_edge(tmp_path):
+    # isolation and SAE swapped: the latch fires at 0.35 ns on open data lines
+    swapped = model_differential(tmp_path, t_isolation_ns=0.45, t_replica_ns=0.35)
+    assert swapped == pytest.approx(155.69, abs=0.01)
+    assert model_differential(tmp_path, t_isolation_ns=0.25) == pytest.approx(
+        0.9 * 126.57, abs=0.01)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+@pytest.mark.parametrize("sigma,errors", [(26.0, 3), (25.0, 0)])
 def test_model_reads_unknown_under_six_sigma(tmp_path, sigma, errors):
-    # 6 sigma is 174 mV or 168 mV against the differential of 171.06 mV
+    # 6 sigma is 156 mV or 150 mV against the differential of 155.69 mV
     values = params.read(case("model_params_known.txt"))
     values["sigma_offset_mv"] = sigma
     run = run_model(tmp_path, values)
@@ -121,7 +145,8 @@ def test_model_write_short_of_trip(tmp_path):
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-@pytest.mark.parametrize("name", ["t_sense_ns", "tau_mux_ns", "v_mux_swing_mv", "dl_coupling_pct"])
+@pytest.mark.parametrize("name", ["t_sense_ns", "t_isolation_ns", "tau_mux_ns", "v_mux_swing_mv",
+                                  "dl_coupling_pct"])
 def test_model_stops_without_parameter(tmp_path, name):
     values = params.read(case("model_params_known.txt"))
     binary = str(tmp_path / "tb_access.vvp")
@@ -134,12 +159,26 @@ def test_model_stops_without_parameter(tmp_path, name):
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-def test_model_stops_on_zero_time_constant(tmp_path):
+@pytest.mark.parametrize("name,value", [("tau_mux_ns", 0.0), ("t_isolation_ns", -0.1)])
+def test_model_stops_on_time_not_positive(tmp_path, name, value):
     values = params.read(case("model_params_known.txt"))
-    values["tau_mux_ns"] = 0.0
+    values[name] = value
     run = run_model(tmp_path, values)
     assert run.returncode != 0
-    assert "tau_mux_ns" in run.stdout + run.stderr
+    assert name in run.stdout + run.stderr
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+def test_model_stops_on_garbled_isolation(tmp_path):
+    values = params.read(case("model_params_known.txt"))
+    binary = str(tmp_path / "tb_access.vvp")
+    sources = [os.path.join(ROOT, source) for source in model_bench.MODEL_SOURCES]
+    subprocess.run(["iverilog", "-g2012", "-o", binary] + sources, check=True)
+    arguments = [a for a in params.plusargs(values) if not a.startswith("+t_isolation_ns=")]
+    run = subprocess.run(["vvp", "-n", binary] + arguments + ["+t_isolation_ns=early"],
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "t_isolation_ns" in run.stdout + run.stderr
 
 
 # ============================================================================
