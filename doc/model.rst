@@ -24,22 +24,34 @@ The access time is the sum of the read path's stages::
 
 The replica fires SAE when its own bitline, loaded like a real one and
 pulled by its active cells, reaches its detector's threshold, t_replica
-after the far word line. The sense latch sits on the data lines, so the
-differential at SAE is the one that the data lines have developed by then.
-The selected bitline falls at I_cell / C_BL from the word line's rise. In a
-read the column mux passes the data line through its PMOS alone, which acts
-as a first-order lag of time constant tau_mux, and it passes a low only down
-to about its threshold, so the data line falls by V_swing at most. The held
-data line follows the falling one by a share k, its coupling through the
-latch's cross-coupled gates. With the time t_swing at which the bitline has
-fallen by V_swing, the data line's fall and the differential are::
+after the far word line. The sense latch sits on the data lines, and in a
+read the column mux passes the selected bitline through its PMOS alone. The
+replica's trip drives SAEN low, which ends the word lines and closes the
+selected mux at once (SELB is a NAND2 of the decode and SAEN), t_isolation
+after the far word line. SAE rises two skewed stages and a driver later,
+so the latch fires on data lines that have been isolated since the mux
+closed, and the differential is the one that they had developed by then.
+
+The selected bitline falls at I_cell / C_BL from the word line's rise. The
+PMOS mux acts as a first-order lag of time constant tau_mux, and it passes a
+low only down to about its threshold, so the data line falls by V_swing at
+most. The held data line follows the falling one by a share k, its coupling
+through the latch's cross-coupled gates. With the time t_swing at which the
+bitline has fallen by V_swing, the data line's fall and the differential
+are::
 
    t_swing  = V_swing * C_BL / I_cell
 
    dV_DL(t) = (I_cell / C_BL) * (t - tau_mux * (1 - exp(-t / tau_mux)))          t <= t_swing
    dV_DL(t) = V_swing - (V_swing - dV_DL(t_swing)) * exp(-(t - t_swing) / tau_mux)   t > t_swing
 
-   bl_diff  = (1 - k) * dV_DL(t_replica)
+   bl_diff  = (1 - k) * dV_DL(min(t_isolation, t_replica))
+
+The access time still runs through t_replica, as the latch fires at SAE.
+Should the mux ever close after SAE, the latch would fire on data lines
+that were still open, which the min() covers. The access bench's own order
+check (t_mux_closed_before_tail_ps) keeps the mux ahead of SAE in the
+macro.
 
 At every corner measured the bitline passes V_swing before SAE, so the
 differential is set mostly by the mux's swing and the lag towards it, and
@@ -66,6 +78,9 @@ through sky130_fd_sc_hd buffers and loads each block with its next stage.
 +--------------------+--------------+--------------------------------------------------------------+
 | t_replica_ns       | wordline     | far word line to SAE, both at half supply, in the same run   |
 +--------------------+--------------+--------------------------------------------------------------+
+| t_isolation_ns     | wordline     | far word line to the rise of the selected SELB (SELB3), both |
+|                    |              | at half supply, in the same run                              |
++--------------------+--------------+--------------------------------------------------------------+
 | i_cell_ua          | cell         | read current of one sram_cell, bitline 0.1 V below supply    |
 +--------------------+--------------+--------------------------------------------------------------+
 | c_bitline_ff       | bitline      | one bitline with 16 cells, 7.2 fF of wire and the open read  |
@@ -85,9 +100,9 @@ through sky130_fd_sc_hd buffers and loads each block with its next stage.
 |                    |              | no mismatch)                                                 |
 +--------------------+--------------+--------------------------------------------------------------+
 | t_sense_ns         | sense        | SAE to the first sense output at half supply, two reads of   |
-|                    |              | real cells with SAE fired t_replica after the word line, the |
-|                    |              | selected SELB closing the mux 0.1 ns before SAE rises and    |
-|                    |              | opening it 0.2 ns after SAE falls                            |
+|                    |              | real cells with the selected SELB closing the mux            |
+|                    |              | t_isolation and SAE rising t_replica after the word line,    |
+|                    |              | and SELB opening the mux 0.2 ns after SAE falls              |
 +--------------------+--------------+--------------------------------------------------------------+
 | t_output_ns        | sense        | sense output to Q through sram_dout into 20 fF               |
 +--------------------+--------------+--------------------------------------------------------------+

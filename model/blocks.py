@@ -356,27 +356,35 @@ WORDLINE_MEASURE = """
 save vdd clk wl15 rwl sae pchb wlen selb3
 tran 20p 7n uic
 let half = v(vdd)[0] / 2
+let quarter = v(vdd)[0] / 4
 let t_clk = 1e30
 let t_wl = 1e30
 let t_rwl = 1e30
 let t_sae = 1e30
 let t_open = 1e30
+let t_closing = 1e30
 let t_closed = 1e30
 meas tran t_clk when v(clk)=$&half rise=1 from=2.5n
 meas tran t_wl when v(wl15)=$&half rise=1 from=2.5n
 meas tran t_rwl when v(rwl)=$&half rise=1 from=2.5n
 meas tran t_sae when v(sae)=$&half rise=1 from=2.5n
 
-* selected mux, opened by the decode and closed by SAEN
+* Selected mux, opened by the decode and closed by SAEN. Isolation is
+* taken at a quarter of the supply on SELB's rise, not half: in the macro
+* the falling data line levels off once SELB has risen by 15 to 25% of the
+* supply, as SELB's edge coupled through the mux gate then outweighs the
+* PMOS's waning pull. The half-supply time is kept to compare with the
+* access bench.
 meas tran t_open when v(selb3)=$&half fall=1 from=2.5n
+meas tran t_closing when v(selb3)=$&quarter rise=1 from=$&t_open
 meas tran t_closed when v(selb3)=$&half rise=1 from=$&t_open
 
 let failed = (t_clk gt 1e29) + (t_wl gt 1e29) + (t_rwl gt 1e29) + (t_sae gt 1e29)
-let failed = failed + (t_open gt 1e29) + (t_closed gt 1e29)
+let failed = failed + (t_open gt 1e29) + (t_closing gt 1e29) + (t_closed gt 1e29)
 if failed eq 0
   let t_wordline_ns = (t_wl - t_clk) * 1e9
   let t_replica_ns = (t_sae - t_wl) * 1e9
-  let t_isolation_ns = (t_closed - t_wl) * 1e9
+  let t_isolation_ns = (t_closing - t_wl) * 1e9
   let wl_lag_ps = (t_wl - t_rwl) * 1e12
   let isolation_ahead_ps = (t_sae - t_closed) * 1e12
   echo "figure t_wordline_ns = $&t_wordline_ns"
@@ -494,10 +502,10 @@ rusage totalcputime
 
 def sense(folder, env, replica_ns, isolation_ns):
     # Two reads of pair 3: row 15 holds 1 and Q rises, then row 14 holds 0
-    # and Q falls. SAE and the selected SELB rise the replica's and the
-    # isolation's time after the word line source, all through standard-cell
-    # buffers, with the same 0.1 ns ramp. As in the macro, SELB closes the
-    # mux ahead of SAE and reopens it after SAE has fallen.
+    # and Q falls. SAE rises the replica's time after the word line source,
+    # and the selected SELB starts to rise the isolation's time after it,
+    # all through standard-cell buffers with 0.1 ns ramps. As in the macro,
+    # SELB closes the mux ahead of SAE and reopens it after SAE has fallen.
     def read_points(start):
         sae = start + replica_ns
         closed = start + isolation_ns

@@ -8,7 +8,7 @@ import math
 PARAMETERS = {
     "t_wordline_ns":      "wordline: CLK at the macro pin to the far word line at half supply",
     "t_replica_ns":       "wordline: far word line to SAE, both at half supply",
-    "t_isolation_ns":     "wordline: far word line to the selected SELB's rise, which closes the mux",
+    "t_isolation_ns":     "wordline: far word line to the selected SELB at a quarter of the supply, closing the mux",
     "i_cell_ua":          "cell: read current of one cell, bitline 0.1 V below supply",
     "c_bitline_ff":       "bitline: one bitline with its cells, wire and read path",
     "tau_mux_ns":         "bitline: time constant of the data line's lag behind a grounded bitline",
