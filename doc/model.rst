@@ -31,6 +31,8 @@ selected mux at once (SELB is a NAND2 of the decode and SAEN), t_isolation
 after the far word line. SAE rises two skewed stages and a driver later,
 so the latch fires on data lines that have been isolated since the mux
 closed, and the differential is the one that they had developed by then.
+t_isolation is taken where SELB has risen to a quarter of the supply,
+because the data line stops falling early in SELB's edge (section 4).
 
 The selected bitline falls at I_cell / C_BL from the word line's rise. The
 PMOS mux acts as a first-order lag of time constant tau_mux, and it passes a
@@ -49,12 +51,12 @@ are::
 
 The access time still runs through t_replica, as the latch fires at SAE.
 Should the mux ever close after SAE, the latch would fire on data lines
-that were still open, which the min() covers. The access bench's own order
-check (t_mux_closed_before_tail_ps) keeps the mux ahead of SAE in the
-macro.
+that were still open, and the minimum covers that case. In the macro the
+access bench's t_mux_closed_before_tail_ps, part of the row
+latch_reset_order, keeps the mux ahead of SAE.
 
-At every corner measured the bitline passes V_swing before SAE, so the
-differential is set mostly by the mux's swing and the lag towards it, and
+At every corner measured the bitline passes V_swing before the mux closes,
+so the differential is set mostly by the mux's swing and the lag towards it, and
 little by the cell current. A read returns X when bl_diff is under six times
 the sense offset sigma, because there is no trim. A write stores X when the
 written bitline does not fall below the cell's write trip. An unknown CSB,
@@ -78,8 +80,8 @@ through sky130_fd_sc_hd buffers and loads each block with its next stage.
 +--------------------+--------------+--------------------------------------------------------------+
 | t_replica_ns       | wordline     | far word line to SAE, both at half supply, in the same run   |
 +--------------------+--------------+--------------------------------------------------------------+
-| t_isolation_ns     | wordline     | far word line to the rise of the selected SELB (SELB3), both |
-|                    |              | at half supply, in the same run                              |
+| t_isolation_ns     | wordline     | far word line at half supply to the selected SELB (SELB3)    |
+|                    |              | rising through a quarter of the supply, in the same run      |
 +--------------------+--------------+--------------------------------------------------------------+
 | i_cell_ua          | cell         | read current of one sram_cell, bitline 0.1 V below supply    |
 +--------------------+--------------+--------------------------------------------------------------+
@@ -100,9 +102,9 @@ through sky130_fd_sc_hd buffers and loads each block with its next stage.
 |                    |              | no mismatch)                                                 |
 +--------------------+--------------+--------------------------------------------------------------+
 | t_sense_ns         | sense        | SAE to the first sense output at half supply, two reads of   |
-|                    |              | real cells with the selected SELB closing the mux            |
-|                    |              | t_isolation and SAE rising t_replica after the word line,    |
-|                    |              | and SELB opening the mux 0.2 ns after SAE falls              |
+|                    |              | real cells with the selected SELB starting to rise           |
+|                    |              | t_isolation and SAE t_replica after the word line, and SELB  |
+|                    |              | opening the mux 0.2 ns after SAE falls                       |
 +--------------------+--------------+--------------------------------------------------------------+
 | t_output_ns        | sense        | sense output to Q through sram_dout into 20 fF               |
 +--------------------+--------------+--------------------------------------------------------------+
@@ -133,53 +135,76 @@ transistor figures beside them, access_error_pct and bl_diff_error_pct
 no results with the other benches and exits non-zero when any run or
 measure fails. The sign-off runs it at tt (row model_agreement) and at ss,
 1.50 V, -40 C (the project's rows model_access_slow and
-model_differential_slow). One run took 2.1 CPU-minutes at tt
-(``signoff sim signoff/sram.toml model --corner tt -j 1 --schematic``, 120 s
-user and 5 s system). The BIST bench runs the same block script at tt
-before it runs the March C- engine on the model.
+model_differential_slow). One run took 1.9 CPU-minutes at tt
+(``signoff sim signoff/sram.toml model --corner tt -j 2 --schematic`` at
+commit 51ca054, 111 s user and 5 s system). The BIST bench runs the same
+block script at tt before it runs the March C- engine on the model. At
+commit 51ca054 ``signoff sim signoff/sram.toml bist --schematic -j 2`` gave
+failures = 0 and reset_unknowns = 0 in 65 s user and 3 s system.
 
 4. Agreement with the transistors
 =================================
 
 The table below gives the model against the transistor access bench at the
 typical corner and at ss and fs, 1.50 V, both temperatures. Every figure
-comes from the model bench at commit e1dc1f4, with the schematic slice for
-the block runs and the transistor runs alike, because the drawn slice did
-not yet match the schematic's ports. The tt row comes from ``signoff sim
-signoff/sram.toml model --corner tt -j 1 --schematic``, the others from
-``make model-corners``, whose signoff calls take ``--schematic``. The four
-corner runs took 520 CPU-seconds in all.
+comes from the model bench at commit 51ca054, on the schematic slice for the
+block runs and the transistor runs alike, because the drawn slice is being
+redrawn. The tt row comes from ``signoff sim signoff/sram.toml model
+--corner tt -j 2 --schematic``, the others from ``make model-corners
+JOBS=2``, whose signoff calls take ``--schematic``. The four corner runs
+took 473 s user and 22 s system in all.
 
-+------------------+--------------+--------------+-------+--------------+--------------+-------+
-| Point            | Model access | Transistor   | Error | Model        | Transistor   | Error |
-|                  | (ns)         | access (ns)  | (%)   | bl_diff (mV) | bl_diff (mV) | (%)   |
-+==================+==============+==============+=======+==============+==============+=======+
-| tt, 1.80 V, 27 C | 1.363        | 1.446        | 5.71  | 611          | 553          | 10.50 |
-+------------------+--------------+--------------+-------+--------------+--------------+-------+
-| ss, 1.50 V, -40 C| 2.553        | 2.646        | 3.51  | 370          | 363          | 2.06  |
-+------------------+--------------+--------------+-------+--------------+--------------+-------+
-| ss, 1.50 V, 85 C | 2.355        | 2.436        | 3.31  | 489          | 450          | 8.59  |
-+------------------+--------------+--------------+-------+--------------+--------------+-------+
-| fs, 1.50 V, -40 C| 2.016        | 2.089        | 3.48  | 486          | 438          | 10.95 |
-+------------------+--------------+--------------+-------+--------------+--------------+-------+
-| fs, 1.50 V, 85 C | 2.012        | 2.095        | 3.98  | 554          | 491          | 12.78 |
-+------------------+--------------+--------------+-------+--------------+--------------+-------+
++-------------------+--------------+--------------+-------+--------------+--------------+-------+
+| Point             | Model access | Transistor   | Error | Model        | Transistor   | Error |
+|                   | (ns)         | access (ns)  | (%)   | bl_diff (mV) | bl_diff (mV) | (%)   |
++===================+==============+==============+=======+==============+==============+=======+
+| tt, 1.80 V, 27 C  | 1.414        | 1.511        | 6.44  | 594          | 598          | 0.65  |
++-------------------+--------------+--------------+-------+--------------+--------------+-------+
+| ss, 1.50 V, -40 C | 2.687        | 2.875        | 6.54  | 393          | 350          | 12.28 |
++-------------------+--------------+--------------+-------+--------------+--------------+-------+
+| ss, 1.50 V, 85 C  | 2.435        | 2.577        | 5.52  | 495          | 431          | 14.80 |
++-------------------+--------------+--------------+-------+--------------+--------------+-------+
+| fs, 1.50 V, -40 C | 2.081        | 2.220        | 6.25  | 491          | 426          | 15.42 |
++-------------------+--------------+--------------+-------+--------------+--------------+-------+
+| fs, 1.50 V, 85 C  | 2.057        | 2.175        | 5.43  | 519          | 444          | 16.96 |
++-------------------+--------------+--------------+-------+--------------+--------------+-------+
 
-The model's access time is 3.3% to 5.7% short of the transistors' at every
+The model's access time is 5.4% to 6.5% short of the transistors' at every
 point. The stages are measured one block at a time, and the macro's own
 wiring between them (the array's 256 cells on the word lines and bitlines,
-four output latches) adds a little to each. The model's differential is
-above the transistors' at every point, by 2% to 13%. In the macro the
-held data line has fallen further by SAE's half-supply crossing than the
-bitline run's coupling share gives, as SAE's rise already turns the latch's
-tail on, and the model leaves that out. The transistor differential is the
-figure that the specification's row judges.
+four output latches) adds a little to each. The transistor differential is
+the figure that the specification's row judges.
 
-The model used to take the differential as I_cell * (t_replica - t_mux) /
-C_BL, with t_mux the data line's lag at 150 mV of a slow bitline ramp. In
-the sign-off run at commit e70a998 that gave 539 mV against the
-transistors' 220 mV at ss, -40 C, because the bitline swings fully before
-SAE and the PMOS mux never passes that swing to the data line.
+The isolation level was set from the macro itself. Copies of the access
+bench's deck at commit 6c3cc34, with the selected data lines and SELB3 also
+saved, were run with ngspice on the schematic slice at the five points
+above. At every point the
+falling data line levelled off within a few millivolts of its lowest value
+once SELB3 had risen by 10% to 25% of the supply, 35 to 70 ps before SELB3's
+half-supply crossing, as SELB3's edge couples into the data line through the
+mux gate while the PMOS turns off. With t_isolation taken at half supply
+(model bench at commit 6c3cc34, same commands) the model's differential was
+5.8% high at tt and 14.5% to 25.3% high at 1.50 V, the fs, 85 C point
+outside 20%.
+
+The model's differential is still 12% to 17% high at 1.50 V. The same
+waveforms show two causes. The held data line, which the coupling share k
+lowers in the model, has recovered to within about 10 mV of its precharge
+level by SAE at every point. The falling data line lags the bitline more
+near the end of its fall than the first-order fit from a grounded bitline
+gives, because in a read the bitline is still well above ground there. At tt
+the latch has already widened the differential by about 60 mV when SAE
+crosses half supply, where the access bench takes it, which hides the same
+excess at that point.
+
+The model used to take the differential at SAE, dV_DL(t_replica). With SAE
+rising well after the mux closes, the tt command above at commit a3fb0bc
+gave 732.7 mV against the transistors' 598.2 mV (22.5%). Before that it took
+I_cell * (t_replica - t_mux) / C_BL, with t_mux the data line's lag at
+150 mV of a slow bitline ramp. In the sign-off run at commit e70a998 that
+gave 539 mV against the transistors' 220 mV at ss, -40 C, because the
+bitline swings fully before SAE and the PMOS mux never passes that swing to
+the data line.
 
 5. Replica timing
 =================
@@ -193,7 +218,9 @@ project at commit 911dae8 with all 16 replica cells on RWL gave
 t_replica = 0.315 ns at tt against 0.343 ns, and a transistor access of
 1.721 ns against 1.757 ns, from ``signoff sim signoff/sram.toml model
 --corner tt``. The replica now has two active cells on a bitline with half
-the read path's load, and the wordline run at commit e1dc1f4 gives the same
-0.343 ns at tt. The differential at SAE therefore tracks the cell current
-less than the replica's name suggests, and the margin at the weak corners
-rests on the fixed delay of the SAE path and on the mux's swing.
+the read path's load. SAE now rises two skewed stages and a driver after the
+trip, and the wordline run at commit 51ca054 gives t_replica = 0.412 ns at
+tt, of which the mux's closing takes the first 0.255 ns (t_isolation). The
+differential therefore tracks the cell current less than the replica's name
+suggests, and the margin at the weak corners rests on the fixed delay of
+the SAEN path and on the mux's swing.

@@ -371,7 +371,7 @@ meas tran t_sae when v(sae)=$&half rise=1 from=2.5n
 
 * Selected mux, opened by the decode and closed by SAEN. Isolation is
 * taken at a quarter of the supply on SELB's rise, not half: in the macro
-* the falling data line levels off once SELB has risen by 15 to 25% of the
+* the falling data line levels off once SELB has risen by 10 to 25% of the
 * supply, as SELB's edge coupled through the mux gate then outweighs the
 * PMOS's waning pull. The half-supply time is kept to compare with the
 * access bench.
