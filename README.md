@@ -66,13 +66,13 @@ A register that drives the macro, or takes its Q, can rely on the bounds in the 
 
 ## 3. Layout
 
-The read column slice, sram_column, is drawn by layout/sram_column.tcl, one Magic Tcl script that places the kit's device generators and wires them by hand-placed segments. The slice is 14.0 um wide, four columns at the 3.5 um column pitch, and 55.9 um high (783 um2). The precharge pairs and the mux sit on the column pitch, mirrored per bitline pair. The sense amplifier's latch NMOS and PMOS pairs are each two fingers placed ABBA about the slice's axis, with the isolation pair and the data-line precharge mirrored about the same axis. PCHB, WREN, SAE, SEL0 to SEL3, SELB0 to SELB3, VDD and VSS cross the slice from edge to edge at equal heights, so four slices abut under the array and carry the whole 56 um of those lines, and the parent netlists hold no estimated wire for them. The bitlines enter at the top edge, and D, OUT and OUTB leave at the bottom. doc/sram_column.png, made by tools/plot_slice.py from the GDS, shows the drawn slice.
+The read column slice, sram_column, is drawn by layout/sram_column.tcl, one Magic Tcl script that places the kit's device generators and wires them by hand-placed segments. The slice is 14.0 um wide, four columns at the 3.5 um column pitch, and 32.16 um high (450.24 um2). From the top it holds the precharge pairs, the column mux with the data line precharge between its columns, the sense latch and its tail, and the write driver with the two output inverters. The precharge pairs and the mux sit on the column pitch, mirrored per bitline pair. The latch's NMOS and PMOS pairs are each two fingers placed ABBA about the slice's axis, with the tail's two fingers outside them. The data lines collect the mux on metal3 buses and run down the slice on a mirrored pair of metal4 risers with VSS on the axis between them, so each line that passes one data line passes the other alike. Each data line carries 17.4 fF of drawn wire (`signoff extract signoff/sram_column.toml sram_column` at commit 450e994). PCHB, WREN, SAE, SEL0 to SEL3, SELB0 to SELB3, VDD and VSS cross the slice from edge to edge at equal heights, so four slices abut under the array and carry the whole 56 um of those lines, and the parent netlists hold no estimated wire for them. The bitlines enter at the top edge, and D, OUT and OUTB leave at the bottom. doc/sram_column.png, made by tools/plot_slice.py from the GDS, shows the drawn slice.
 
 `make layout` draws build/layout/sram_column.gds. signoff/sram.toml lists the slice with its layout, so every macro bench simulates its extracted netlist (capacitance only), and signoff/sram_column.toml, of kind analog, runs DRC, LVS and extraction on it and holds it to the specification's sense offset row. The GDS is built, never committed.
 
 ## 4. Model and self-test
 
-model/sram_model.sv is a real-number SystemVerilog model of the macro. Its access time is the sum of the stages CLK to the far word line, the replica's time from word line to SAE, sense resolution and the output latch and driver, and its differential at SAE is I_cell (t_replica - t_mux) / C_BL, where t_mux is the sense inputs' lag behind the bitline through the mux. A read returns X when that differential is under six offset sigmas, and a write stores X when the written bitline stays above the cell's write trip. model/blocks.py simulates each parameter in a block run at the bench's corner, and the model bench runs the transistor access bench beside it. doc/model.rst gives the equations, the block runs and the agreement at tt, ss and fs, and doc/bist.rst the engine, its testbench, its flow and its transistor pass.
+model/sram_model.sv is a real-number SystemVerilog model of the macro. Its access time is the sum of the stages CLK to the far word line, the replica's time from word line to SAE, sense resolution and the output latch and driver, and its differential at SAE is the data line's fall by the time the column mux closes, which follows the bitline's fall at I_cell / C_BL through the mux's first-order lag, up to the swing that the PMOS mux passes, less the share that the held data line follows through the latch. A read returns X when that differential is under six offset sigmas, and a write stores X when the written bitline stays above the cell's write trip. model/blocks.py simulates each parameter in a block run at the bench's corner, and the model bench runs the transistor access bench beside it. doc/model.rst gives the equations, the block runs and the agreement at tt, ss and fs, and doc/bist.rst the engine, its testbench, its flow and its transistor pass.
 
 rtl/march_bist.sv is a synthesisable March C- engine for production screening at 100 MHz. It runs up-or-down(w0), up(r0,w1), up(r1,w0), down(r0,w1), down(r1,w0) and up-or-down(r0) over the 64 words with solid backgrounds, compares each read on the edge after the macro takes it, and keeps the first failing address and data. Every output comes from a register. Its ports are listed in the table below.
 
