@@ -256,3 +256,90 @@ extracted slice.
      - pattern at tt, 0 bit errors; pattern_short_low; write_completion
        (0.912 to 0.756 ns at sf from this change alone)
 
+
+4. Findings of the review of the whole build
+============================================
+
+With every part of the specification built and every row met but read
+energy, the access bench was rerun at tt, 1.80 V, 27 C and at ss, -40 C,
+1.50 V with the sense path's nodes written out, and the extracted slice's
+capacitances were weighed against a tt read, net by net. Findings R18 to
+R23 come from those runs, and R25 from a reading of the revised plan. The
+findings, their fixes and the runs that cover them are given in the table
+below. R24 and R26 to R28 concern the drawn array and the retention mode,
+which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R18
+     - The latch reset out of order. At ss, -40 C, 1.50 V its isolation
+       reopened about 0.40 ns and precharge turned on about 0.15 ns before
+       the tail was off, so the powered latch pulled a data line down
+       while precharge fought it.
+     - high
+     - The latch sits on the data lines with the column mux as its
+       isolation, and its tail is gated by SAE itself, so it turns off on
+       SAE's fall. Precharge waits for SAE, and the mux stays off until
+       the next access. The mux closes before SAE rises (Design failures,
+       F24).
+     - access bench figures t_mux_closed_before_tail_ps,
+       t_precharge_after_tail_ps and t_mux_after_tail_ps, and the
+       project's row latch_reset_order at the ten 1.50 V access points
+   * - R19
+     - Four enable chains of four stages, one an amplifier, took about
+       0.57 pJ of drawn wire for four slices before their devices.
+     - high
+     - No slice holds an enable chain. One SAE line crosses the slices and
+       drives the four tails and supplies the output inverters, so SAEB,
+       ISO, SAED, SAEDB and TAILEN are gone from the slice.
+     - read_energy at tt with the drawn slice; the split per block and the
+       wire weighing in the read energy document
+   * - R20
+     - ISO coupled 1.44 fF to SL and 0.84 fF to SLB, and the offset means
+       ran from -1.8 to -8.3 mV over the corners.
+     - medium
+     - The data lines run on mirrored tracks and risers with VSS on the
+       axis between them, and no line passes one data line alone.
+     - offset at 1.50 V, mean and sigma printed at every corner in the
+       datasheet
+   * - R21
+     - The bitlines swing fully before SAE, and the model, which developed
+       the bitline as I t / C, overstated the differential 2.4 times at
+       ss, -40 C.
+     - medium
+     - The bitlines are taken as a floor. The model develops the data
+       line through the mux's first-order lag and takes it when the mux
+       closes.
+     - model bench, bl_diff_error_pct, and the project's row
+       model_differential_slow at ss, -40 C, 1.50 V; the agreement table
+       of the model document
+   * - R22
+     - The leakage transient still fell at its end, and the split per
+       block read -180 to +208 nA.
+     - low
+     - The leakage bench and split_idle run 6 us and read two late
+       windows, and idd_ua is printed only when they agree within 10 %.
+     - leakage at ff, 1.95 V, 85 C; split_idle with every block above
+       zero (Design failures, F13)
+   * - R23
+     - The slice was 14.0 by 55.9 um in rows of devices joined by long
+       wires.
+     - medium
+     - The slice is redrawn compact, 14.0 by 32.16 um, with the sense core
+       in about 10 um of height.
+     - layout/sram_column.tcl prints the size; DRC, LVS and extraction in
+       ``signoff run signoff/sram_column.toml``
+   * - R25
+     - The first energy budget cut rows that had no lever.
+     - high
+     - The budget keeps unlevered rows at their measured values and takes
+       the savings from the sense core and the replica.
+     - read_energy at tt with the drawn slice, beside the budget in the
+       read energy document
