@@ -702,3 +702,54 @@ Fix
    The data line precharge and equalizer are 1 um. The same run gave
    0 bit errors at ss and fs, 1.50 V, -40 C and 85 C, and the read energy
    at tt rose by 0.045 pJ.
+
+F27. Read energy with the latch on the data lines
+==================================================
+
+Seen
+   ``signoff sim signoff/sram.toml access --corner tt --at vdd=1.8 --at
+   temp=27`` with the latch on the data lines and the first compact slice
+   (14.0 by 34.2 um): 4.235 pJ, against 3.49 pJ on the schematic slice.
+
+Cause
+   The latch's gates and the drawn data lines, about 23 fF of wire each,
+   swing fully on one line in every read. The weighing of the drawn slice
+   gave 0.080 pJ a slice on DL alone.
+
+Steps
+   Each step below was one access run at tt, 1.80 V, 27 C with the drawn
+   slice of its commit.
+
+   1. Latch pairs from 6/0.25 and 4/0.25 to 4/0.25 and 2/0.25: 4.059 pJ.
+      The offset sigma at ss and sf on the drawn slice stayed near 9.5 mV.
+   2. Output pull-ups halved, then the SAEB-gated NOR replaced by
+      inverters powered from SAE, which removes SAEB and its 56 um line:
+      3.900 pJ (commit a2fecc0), with the mux isolation of F24 included.
+   3. The data line recovery of F26 added 0.045 pJ, and the slice redrawn
+      with the data lines on metal3 buses and metal4 risers (17.4 fF of
+      wire each) took it to 3.841 pJ at commit 450e994, which the sign-off
+      run at 3275606 repeated. The row is met.
+
+F28. The replica's share of the read energy
+============================================
+
+Seen
+   ``signoff sim signoff/sram.toml split_read --corner tt --schematic``:
+   the replica block took 0.56 pJ at commit 2abb3fd, against 0.40 pJ in
+   the energy budget.
+
+Attempts
+   1. Two active cells in place of four, and no sense latch on the
+      replica's data line copy: 0.509 pJ.
+   2. A replica bitline of 8 cells, 2 of them active, with no copy of the
+      read path: 0.474 pJ, and the differential at sf, -40 C, 1.50 V still
+      about 300 mV on the schematic slice.
+   3. The sense outputs now take their pull-up charge from SAE, whose
+      driver sits in the replica, and SAE rises through two more stages
+      (F24): 0.585 pJ, while the macro's total fell by 0.075 pJ.
+
+   The replica stays above its budget line. Most of its charge is the
+   copies that set its timing (the predecoder gate, the P line with its
+   idle final gates, the replica word line with 32 gates) and the SAEN
+   and SAE lines, which every read needs. The sense core came in under
+   its own line by more, so the total meets the row.
