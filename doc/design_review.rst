@@ -291,7 +291,13 @@ which are not built yet.
        F24).
      - access bench figures t_mux_closed_before_tail_ps,
        t_precharge_after_tail_ps and t_mux_after_tail_ps, and the
-       project's row latch_reset_order at the ten 1.50 V access points
+       project's row latch_reset_order at the ten 1.50 V access points.
+       In ``signoff run signoff/sram.toml`` at commit 3275606, over the 21
+       access runs, the mux closed 100 to 312 ps before SAE rose, precharge
+       turned on 282 to 711 ps after SAE fell, and the mux reopened 5.55 ns
+       or more after it, in the next access. At ss, -40 C, 1.50 V the
+       figures were 312, 711 and 5,831 ps, at tt, 1.80 V 151, 359 and
+       5,637 ps.
    * - R19
      - Four enable chains of four stages, one an amplifier, took about
        0.57 pJ of drawn wire for four slices before their devices.
@@ -299,8 +305,9 @@ which are not built yet.
      - No slice holds an enable chain. One SAE line crosses the slices and
        drives the four tails and supplies the output inverters, so SAEB,
        ISO, SAED, SAEDB and TAILEN are gone from the slice.
-     - read_energy at tt with the drawn slice; the split per block and the
-       wire weighing in the read energy document
+     - read_energy at tt with the drawn slice, 3.841 pJ at commit 3275606
+       (5.415 pJ before); the split per block and the wire weighing in the
+       read energy document
    * - R20
      - ISO coupled 1.44 fF to SL and 0.84 fF to SLB, and the offset means
        ran from -1.8 to -8.3 mV over the corners.
@@ -308,7 +315,8 @@ which are not built yet.
      - The data lines run on mirrored tracks and risers with VSS on the
        axis between them, and no line passes one data line alone.
      - offset at 1.50 V, mean and sigma printed at every corner in the
-       datasheet
+       datasheet. At commit 3275606 the means were +1.6 to +2.4 mV and the
+       sigmas 8.3 to 9.7 mV over the five corners on the extracted slice.
    * - R21
      - The bitlines swing fully before SAE, and the model, which developed
        the bitline as I t / C, overstated the differential 2.4 times at
@@ -334,8 +342,9 @@ which are not built yet.
      - medium
      - The slice is redrawn compact, 14.0 by 32.16 um, with the sense core
        in about 10 um of height.
-     - layout/sram_column.tcl prints the size; DRC, LVS and extraction in
-       ``signoff run signoff/sram_column.toml``
+     - layout/sram_column.tcl prints the size (450.24 um2); DRC, LVS,
+       extraction and the layout fault in ``signoff run
+       signoff/sram_column.toml``, SIGNOFF PASS at commit 12c968e
    * - R25
      - The first energy budget cut rows that had no lever.
      - high
