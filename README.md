@@ -91,38 +91,40 @@ Its testbench (bench/bist/) runs the engine in Icarus against the model, once cl
 
 ## 5. Results
 
-The table below gives each row of the specification with its figure. The figures come from `make signoff` at commit e70a998 (sign-off 1.6c; the slice's configuration ran at 9b2d8ae, which changed documents only), with the drawn slice extracted and the other blocks as schematics with estimated wire loads. signoff labels every figure of the macro configuration "on the schematic", as only the slice has a layout; the Source column says which view each bench simulated. Rows marked open are on the pending list, each with its reason. doc/datasheet.md, made from the same runs by `make datasheet`, gives every row with its worst point, the crossings and the plots.
+The table below gives each row of the specification with its figure. The figures come from `make signoff` at commit 3275606 (sign-off 1.6c; the slice's configuration ran at 12c968e, which changed documents only), with the drawn slice extracted and the other blocks as schematics with estimated wire loads. signoff labels every figure of the macro configuration "on the schematic", as only the slice has a layout; the Source column says which view each bench simulated. Rows marked open are on the pending list, each with its reason. doc/datasheet.md, made from the same runs by `make datasheet`, gives every row with its worst point, the offset mean and sigma at every corner, the crossings and the plots.
 
 | Row | Figure | Limit | Worst at | Source |
 |---|---|---|---|---|
 | pattern_typical | 0 bit errors | at most 0 | tt, 1.80 V, 27 C | extracted slice |
 | pattern_corners | 0 bit errors at each of tt, ss, ff, sf and fs | at most 0 | every corner | extracted slice |
 | pattern_short_low (own) | 0 bit errors at all four points | at most 0 | ss and fs, 1.50 V, -40 C and 85 C | extracted slice |
-| access_time | 3.373 ns (2.141 ns to 3.373 ns over the ten 1.50 V points) | at most 4 ns | ss, 1.50 V, -40 C | extracted slice |
-| bitline_differential | 199.6 mV (199.6 mV to 410.5 mV over 20 points) | at least 100 mV | sf, 1.50 V, -40 C | extracted slice |
+| access_time | 3.475 ns (2.133 ns to 3.475 ns over the ten 1.50 V points) | at most 4 ns | ss, 1.50 V, -40 C | extracted slice |
+| bitline_differential | 217.5 mV (217.5 mV to 427.1 mV over 20 points) | at least 100 mV | sf, 1.50 V, -40 C | extracted slice |
 | read_snm | 223.4 mV, mean - 3 sigma of 50 samples | at least 60 mV | sf, 1.50 V, 85 C | schematic |
 | write_margin | 411.2 mV, mean - 3 sigma of 50 samples | at least 200 mV | fs, 1.50 V, -40 C | schematic |
-| sense_offset, slice configuration | 6.74 mV sigma of 30 samples | at most 12 mV | tt, 1.50 V | extracted slice |
-| sense_offset, macro configuration | 9.07 mV sigma of 30 samples (ss 8.40, tt 6.93, ff 6.40, fs 5.98) | at most 12 mV | sf, 1.50 V | extracted slice |
-| read_energy | 5.415 pJ, open | at most 4 pJ | tt, 1.80 V, 27 C | schematic with extracted slice |
-| write_completion (own) | 0.874 ns at sf, 0.677 ns at fs | at most 1.0 ns | sf, 1.50 V, -40 C | extracted slice |
-| word_line_lag (own) | -4.01 ps | at most 0 ps | tt, 1.80 V, 27 C | extracted slice |
+| sense_offset, slice configuration | 8.74 mV sigma of 30 samples, mean +1.80 mV | at most 12 mV | tt, 1.50 V | extracted slice |
+| sense_offset, macro configuration | 9.72 mV sigma of 30 samples (ss 9.68, tt 8.74, fs 8.53, ff 8.31), means +1.6 to +2.4 mV | at most 12 mV | sf, 1.50 V | extracted slice |
+| read_energy | 3.841 pJ | at most 4 pJ | tt, 1.80 V, 27 C | schematic with extracted slice |
+| write_completion (own) | 0.851 ns at sf, 0.669 ns at fs | at most 1.0 ns | sf, 1.50 V, -40 C | extracted slice |
+| latch_reset_order (own) | 165.6 ps (165.6 ps to 311.7 ps over the ten 1.50 V points) | at least 0 ps | ff, 1.50 V, 85 C | extracted slice |
+| word_line_lag (own) | -4.15 ps | at most 0 ps | tt, 1.80 V, 27 C | extracted slice |
 | pattern_1v40 (stretch) | 0 bit errors | at most 0 | ss, 1.40 V, 0 C | extracted slice |
-| leakage (stretch) | 0.078 uA, from a transient that still falls slowly at its end (Design failures, F13), so an upper bound of its order | at most 1 uA | ff, 1.95 V, 85 C | extracted slice |
-| clock_to_q_min (own) | 1.197 ns (1.197 ns to 2.171 ns over the four ff points) | at least 1.0 ns | ff, 1.95 V, -40 C | extracted slice |
-| model_agreement | 4.77 % (model 1.673 ns, transistors 1.757 ns) | at most 10 % | tt, 1.80 V, 27 C | model against the extracted slice |
-| model_access_slow (own) | 3.240 ns (transistors 3.373 ns, 3.95 %) | at most 4.0 ns | ss, 1.50 V, -40 C | model |
+| leakage (stretch) | 0.0575 uA, the mean over 5 to 6 us of a 6 us idle transient | at most 1 uA | ff, 1.95 V, 85 C | extracted slice |
+| clock_to_q_min (own) | 1.230 ns (1.230 ns to 2.225 ns over the four ff points) | at least 1.0 ns | ff, 1.95 V, -40 C | extracted slice |
+| model_agreement | 9.24 % (model 1.603 ns, transistors 1.766 ns) | at most 10 % | tt, 1.80 V, 27 C | model against the extracted slice |
+| model_access_slow (own) | 3.106 ns (transistors 3.475 ns) | at most 4.0 ns | ss, 1.50 V, -40 C | model |
+| model_differential_slow (own) | 25.62 % (model 299.6 mV, transistors 238.5 mV), open | at most 20 % | ss, 1.50 V, -40 C | model against the extracted slice |
 | bist_bench | 0 failures over 12 cases (two clean, ten with a memory fault) | at most 0 | tt | engine on the model |
 | bist_reset | 0 unknown outputs | at most 0 | tt | Icarus |
 | bist_setup_slack | 0.228 ns | at least 0 ns | slow Liberty, sram_din outputs | routed engine |
 | bist_hold_slack | 0.032 ns | at least 0 ns | fast Liberty, sram_addr outputs | routed engine |
 | bist_route | 0 violations | at most 0 | | routed engine |
 
-The slice's own configuration passed DRC (the kit's KLayout deck and Magic's rules), LVS, extraction and its planted layout fault in the same run, and ended SIGNOFF PASS. Its area is 782.88 um2. The macro configuration ended SIGNOFF OPEN, with read_energy alone open. It caught its three planted faults: a replica word line with half its dummy gates on word_line_lag (6.52 ps at tt), a Q driver pull-up drawn at L = 1.80 um on the model's model_access_slow (5.866 ns at ss, with the transistors at 5.993 ns), and an engine whose descending elements run upward on bist_bench (2 failures, the two coupling faults that only the descending order exposes). The engine's flow placed 215 cells (43 registers) on a 4,670 um2 die. Its hold margin is thin, because an input of the macro may change only between 0.3 ns after the edge at the fast corner and 2.1 ns after it at the slow one.
+The slice's own configuration passed DRC (the kit's KLayout deck and Magic's rules), LVS, extraction and its planted layout fault, and ended SIGNOFF PASS. Its area is 450.24 um2. The macro configuration passed every row but model_differential_slow, and caught its three planted faults: a replica word line with half its dummy gates on word_line_lag (9.02 ps at tt), a Q driver pull-up drawn at L = 1.80 um on the model's model_access_slow (5.733 ns at ss), and an engine whose descending elements run upward on bist_bench (2 failures, the two coupling faults that only the descending order exposes). The engine's flow placed 215 cells (43 registers) on a 4,670 um2 die. Its hold margin is thin, because an input of the macro may change only between 0.3 ns after the edge at the fast corner and 2.1 ns after it at the slow one.
 
-Read energy is open after the three attempts of Design failures F17. With the schematic slice, `signoff sim signoff/sram.toml access --corner tt --at vdd=1.8 --at temp=27 --schematic` at commit 2abb3fd gave 4.029 pJ, against 3.369 pJ at commit cf8a307: the fixes of the sense offset (F16) and the precharge restore (F18) cost about 0.5 pJ, and the drawn slice adds about 1.4 pJ of switched wiring. The sense offset at ss needed a low-Vt latch pair, sized for the drawn node load, and an offset bench whose firings no longer leave history on the data lines (F16); pattern_short_low needed precharge back on sooner after CLK falls (F18), and write_completion a write driver without series hvt stages (F19). Since access at ss, -40 C, 1.50 V is above 3.0 ns with the drawn slice, the sense amplifier's output headers and the word-line driver's pull-up no longer take hvt (design review R12); the word-line driver's change alone took access there from 3.424 to 3.373 ns.
+Read energy is met since the sense core was rebuilt, from 5.415 pJ at commit 7c44a6d. The latch sits on the data lines with the column mux as its isolation, its tails hang on the one SAE line and its outputs are inverters powered from SAE, so no slice holds an enable chain, and the slice was redrawn 32.16 um high in place of 55.9 um. doc/energy.rst gives the split by block on the schematic slice (3.179 pJ) and the drawn slice's wire net by net (0.707 pJ for four slices) beside the budget, and Design failures F23 to F28 the steps and what each cost. The price is access time at ss, -40 C, 1.50 V: SAE now waits for the mux to close, and the access there rose from 3.373 to 3.475 ns.
 
-The leakage split per block, from `signoff sim signoff/sram.toml split_idle --corner ff --at vdd=1.95 --at temp=85` on the schematic slice, fell from 6.18 uA in the first cut to well under 0.2 uA once the idle-off periphery pull-ups took pfet_01v8_hvt or L = 0.18 um. The first cut's current came from those regular-Vt, minimum-length PMOS (input latches 2.05 uA, replica 1.03, row decoder 1.02, control 0.84, Q drivers 0.67, sense amplifiers 0.62). One sram_cell leaks 57 pA at ff, 1.95 V, 85 C, about 15 nA for all 256. At commit 9c69ada the same run gave -0.114 uA in all, with single blocks from -180 nA (array) to +208 nA (input latches): over its 190 to 200 ns window the transient has not settled to the tens of nA that remain (Design failures, F13), so the split bounds the idle current's order and does not resolve it per block.
+The idle current is read from a settled transient. `signoff sim signoff/sram.toml split_idle --corner ff --at vdd=1.95 --at temp=85` runs 6 us and reads two 1 us windows, and at commit 9b42d23 on the schematic slice it gave 0.0574 uA in all, within 0.2 % of the earlier window, with every block above zero: row decoder 17.8 nA, Q drivers 12.0, replica 7.9, control 5.8, precharge 4.6, input latches 3.4, array 3.1, sense amplifiers 2.2 and column decoder 0.7 nA. One sram_cell leaks 57 pA at ff, 1.95 V, 85 C, about 15 nA for all 256. The first cut's 6.18 uA came from regular-Vt, minimum-length periphery PMOS that idle off over a low node, which now take pfet_01v8_hvt or L = 0.18 um.
 
 The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst, and the CPU time of each bench in doc/cpu.rst.
 
