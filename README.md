@@ -122,7 +122,7 @@ The table below gives each row of the specification with its figure. The figures
 
 The slice's own configuration passed DRC (the kit's KLayout deck and Magic's rules), LVS, extraction and its planted layout fault, and ended SIGNOFF PASS. Its area is 450.24 um2. The macro configuration passed every row but model_differential_slow, and caught its three planted faults: a replica word line with half its dummy gates on word_line_lag (9.02 ps at tt), a Q driver pull-up drawn at L = 1.80 um on the model's model_access_slow (5.733 ns at ss), and an engine whose descending elements run upward on bist_bench (2 failures, the two coupling faults that only the descending order exposes). The engine's flow placed 215 cells (43 registers) on a 4,670 um2 die. Its hold margin is thin, because an input of the macro may change only between 0.3 ns after the edge at the fast corner and 2.1 ns after it at the slow one.
 
-Read energy is met since the sense core was rebuilt, from 5.415 pJ at commit 7c44a6d. The latch sits on the data lines with the column mux as its isolation, its tails hang on the one SAE line and its outputs are inverters powered from SAE, so no slice holds an enable chain, and the slice was redrawn 32.16 um high in place of 55.9 um. doc/energy.rst gives the split by block on the schematic slice (3.179 pJ) and the drawn slice's wire net by net (0.707 pJ for four slices) beside the budget, and Design failures F23 to F28 the steps and what each cost. The price is access time at ss, -40 C, 1.50 V: SAE now waits for the mux to close, and the access there rose from 3.373 to 3.475 ns.
+Read energy, 5.415 pJ at commit 7c44a6d, is met since the sense core was rebuilt. The latch sits on the data lines with the column mux as its isolation, its tails hang on the one SAE line and its outputs are inverters powered from SAE, so no slice holds an enable chain, and the slice was redrawn 32.16 um high in place of 55.9 um. doc/energy.rst gives the split by block on the schematic slice (3.179 pJ) and the drawn slice's wire net by net (0.707 pJ for four slices) beside the budget, and Design failures F23 to F28 the steps and what each cost. The price is access time at ss, -40 C, 1.50 V: SAE now waits for the mux to close, and the access there rose from 3.373 to 3.475 ns.
 
 The idle current is read from a settled transient. `signoff sim signoff/sram.toml split_idle --corner ff --at vdd=1.95 --at temp=85` runs 6 us and reads two 1 us windows, and at commit 9b42d23 on the schematic slice it gave 0.0574 uA in all, within 0.2 % of the earlier window, with every block above zero: row decoder 17.8 nA, Q drivers 12.0, replica 7.9, control 5.8, precharge 4.6, input latches 3.4, array 3.1, sense amplifiers 2.2 and column decoder 0.7 nA. One sram_cell leaks 57 pA at ff, 1.95 V, 85 C, about 15 nA for all 256. The first cut's 6.18 uA came from regular-Vt, minimum-length periphery PMOS that idle off over a low node, which now take pfet_01v8_hvt or L = 0.18 um.
 
