@@ -70,13 +70,14 @@ table, and makes the command fail.
 3. One sign-off run
 ===================
 
-The table below is the output of ``make cpu`` in the fresh clone in which
-.ci/run ran at commit 4a07171, with the drawn slice extracted, on eight
-cores with up to eight runs at a time, so each run reads somewhat high. A
-command bench's ngspice runs sit in folders below its own (model/tt/blocks,
-with the offset samples in model/tt/blocks/offset), and the folder of the
-bench itself holds the model bench's transistor access run. Icarus, Yosys
-and OpenROAD are not in the table.
+The table below is the output of ``make cpu`` after ``make signoff`` at
+commit 3275606 (the slice's configuration at 12c968e, which changed
+documents only), with the drawn slice extracted, on eight cores with up to
+eight runs at a time, so each run reads somewhat high. A command bench's
+ngspice runs sit in folders below its own (model/tt/blocks, with the offset
+samples in model/tt/blocks/offset), and the folder of the bench itself
+holds the model bench's transistor access run. Icarus, Yosys and OpenROAD
+are not in the table.
 
 .. list-table::
    :header-rows: 1
@@ -87,70 +88,68 @@ and OpenROAD are not in the table.
      - Total
    * - pattern
      - 6
-     - 314 to 463 s
-     - 42.5 min
+     - 251 to 327 s
+     - 29.5 min
    * - pattern_short
      - 4
-     - 52 to 65 s
-     - 3.9 min
+     - 38 to 46 s
+     - 2.8 min
    * - access
      - 21
-     - 75 to 108 s
-     - 31.1 min
+     - 54 to 71 s
+     - 20.9 min
    * - snm
      - 500
-     - 0.3 to 0.7 s
-     - 3.5 min
+     - 0.3 to 0.4 s
+     - 2.6 min
    * - write
      - 500
      - 0.3 to 0.5 s
-     - 3.0 min
+     - 2.8 min
    * - offset (macro configuration)
      - 150
-     - 6.3 to 9.9 s
-     - 18.7 min
+     - 5.4 to 6.1 s
+     - 14.1 min
    * - write_hold
      - 2
-     - 43 to 45 s
-     - 1.5 min
-   * - leakage
+     - 31 to 32 s
+     - 1.0 min
+   * - leakage (6 us, two windows)
      - 1
-     - 68 s
-     - 1.1 min
+     - 9.8 s
+     - 0.2 min
    * - model at tt (access run, five block runs, ten offset samples)
      - 16
-     - 0.4 to 75 s
-     - 2.7 min
+     - 0.2 to 54 s
+     - 2.1 min
    * - model at ss
      - 16
-     - 0.4 to 65 s
-     - 2.5 min
+     - 0.3 to 54 s
+     - 2.0 min
    * - bist (five block runs, ten offset samples at tt)
      - 15
-     - 0.3 to 9.5 s
-     - 1.5 min
+     - 0.3 to 6.4 s
+     - 1.2 min
    * - planted faults (replica on access at tt, Q driver on the model at
        ss, engine on the BIST bench)
      - 32
-     - 0.2 to 64 s
-     - 4.8 min
+     - 0.3 to 60 s
+     - 4.3 min
    * - offset (slice configuration)
      - 30
-     - 6.2 to 8.0 s
-     - 3.3 min
+     - 5.8 to 6.9 s
+     - 3.1 min
    * - Total
      - 1,293
-     -
-     - 120.1 min
+     - 
+     - 86.6 min
 
 The sum is the ngspice runs alone, by their elapsed time on a loaded
-machine. The CPU time of the whole CI run, which .ci/run printed, was 119.0
-minutes (user 114.2, system 4.8), in 1,230 s of wall time. It holds the
-Python tests, signoff's own work, the DRC, LVS and extraction of the slice,
-the Icarus runs and the flow (about 1.5 CPU-minutes, measured alone), so
-the ngspice runs' elapsed times read high against their CPU time. On a
-2-core machine the run would take at least 60 minutes of wall time, under
-the 100 that CI allows.
+machine. Against the run at commit 4a07171 (120.1 minutes), the access and
+pattern runs are shorter, as the slice holds fewer devices and less wire,
+and the leakage run reads two late windows of a coarse-stepped 6 us
+transient in 10 s. On a 2-core machine the run would take at least 45
+minutes of wall time, under the 100 that CI allows.
 
 4. Levers
 =========
