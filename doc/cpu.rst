@@ -148,7 +148,7 @@ The sum is the ngspice runs alone, by their elapsed time on a loaded
 machine. Against the run at commit 4a07171 (120.1 minutes), the access and
 pattern runs are shorter, as the slice holds fewer devices and less wire,
 and the leakage run reads two late windows of a coarse-stepped 6 us
-transient in 10 s. On a 2-core machine the run would take at least 45
+transient in 10 s. On a 2-core machine the run would take at least 43
 minutes of wall time, under the 100 that CI allows.
 
 4. Levers
