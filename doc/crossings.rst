@@ -31,14 +31,12 @@ One crossing can be run alone, for example ``make crossing-snm_tt_1v95``.
 3. Results
 ==========
 
-Every crossing was run once by ``make crossing-NAME``. The pattern_short
-crossing ran again at commit 28fb629, after the short pattern bench took
-its late input change (2.0 ns after each edge), on the extracted slice.
-The pattern and offset crossings ran at commit 9c69ada on the extracted
-slice, seven crossings side by side with one run at a time each
-(``JOBS=1``). The snm and write crossings, which simulate sram_cell alone,
-ran three at a time at an earlier commit whose sram_cell and decks are the
-same. The table below gives each command, its figure and the verdict
+Every crossing was run again after the sense core was rebuilt, by ``make
+crossing-NAME JOBS=1`` at commit 12c968e, on the extracted slice, with up
+to six crossings side by side. The snm and write crossings simulate
+sram_cell alone, which did not change, and repeated the figures of their
+earlier run to the digits shown. The table below gives each command, its
+figure and the verdict
 against the row that the bench's figure feeds. Every crossing met its row,
 so none is listed as a miss.
 
@@ -95,8 +93,8 @@ so none is listed as a miss.
      - write_margin_mv = 707.5, mean - 3 sigma, worst at -40 C
      - met (at least 200 mV)
    * - ``offset --corner ss --at vdd=1.95 --samples 30``
-     - offset_mv sigma = 6.85
+     - offset_mv sigma = 8.62
      - met (at most 12 mV)
    * - ``offset --corner ff --at vdd=1.95 --samples 30``
-     - offset_mv sigma = 6.21
+     - offset_mv sigma = 8.05
      - met (at most 12 mV)
