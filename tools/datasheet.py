@@ -57,6 +57,7 @@ SOURCES = {
     "write":                  ("schematic", "schematic of the cell",                True),
     "model":                  ("model",     "model",                                True),
     "model.access_error_pct": ("model",     "model against transistors",            True),
+    "model.bl_diff_error_pct": ("model",    "model against transistors",            True),
     "bist":                   ("model",     "model under the March C- engine",      False),
     "flow":                   ("extracted", "extracted from the engine's routed layout", False),
 }
@@ -580,9 +581,9 @@ def offset_section(offsets):
         "",
         "The table below gives the mean and sigma of the sense offset over the samples at each "
         f"corner, from {label}, on the schematic with extracted slice. The row "
-        "judges the sigma. The mean is the offset that the layout and the circuit add to every "
-        "sample. A sample with a positive offset reads a 1 only when BL is more than its "
-        "offset above BLB.",
+        "judges the sigma. The mean estimates the offset that the layout and the circuit add to "
+        "every sample, within about sigma / sqrt(samples) of it. A sample with a positive offset "
+        "reads a 1 only when BL is more than its offset above BLB.",
         "",
         table(["Corner", "Supply, V", "Samples", "Mean, mV", "Sigma, mV"], rows)])
 

@@ -5,7 +5,7 @@
 
 ## 1. Description
 
-geomargin-sram is a 64-word by 4-bit single-port SRAM hard macro on SKY130, built from 6T cells in a 16 by 16 array with one read column slice for each output bit. It is specified to read in 4 ns at 1.50 V at every corner. A replica bitline fires the sense amplifier once the data lines behind the column mux have split by a budgeted differential, so a read never waits for a full swing. In the sign-off run below, the slowest access is 3.373 ns at ss, 1.50 V, -40 C, and the row is met. The supply range is 1.50 V to 1.95 V and the temperature range -40 C to 85 C.
+geomargin-sram is a 64-word by 4-bit single-port SRAM hard macro on SKY130, built from 6T cells in a 16 by 16 array with one read column slice for each output bit. It is specified to read in 4 ns at 1.50 V at every corner. A replica bitline fires the sense amplifier once the data lines behind the column mux have split by a budgeted differential, so a read never waits for a full swing. In the sign-off run below, the slowest access is 3.475 ns at ss, 1.50 V, -40 C, and the row is met. The supply range is 1.50 V to 1.95 V and the temperature range -40 C to 85 C.
 
 ## 2. Ports and timing
 
@@ -38,83 +38,97 @@ Every figure in this datasheet comes from the sign-off runs in the table below, 
 
 | Configuration | File                     | signoff | Commit  | Verdict |
 |---------------|--------------------------|---------|---------|---------|
-| sram          | signoff/sram.toml        | 1.6c    | e70a998 | OPEN    |
-| sram_column   | signoff/sram_column.toml | 1.6c    | 9b2d8ae | PASS    |
+| sram          | signoff/sram.toml        | 1.6c    | 3275606 | FAIL    |
+| sram_column   | signoff/sram_column.toml | 1.6c    | 12c968e | PASS    |
 
 ## 4. Characteristics
 
 The table below gives every row of both configurations with its figure, the specification's limit and the point where the figure is worst. The worst point is the corner with its supply and temperature, and the figure of a mismatch row is its statistic over the samples at that point. Stretch rows gate nothing. A row marked pending is missed or not measured yet, and its reason is in section 8.
 
-| Row                  | Figure                                 | Limit                | Worst at              | Status          | Source                                    | Run                                   |
-|----------------------|----------------------------------------|----------------------|-----------------------|-----------------|-------------------------------------------|---------------------------------------|
-| pattern_typical      | 0 bits                                 | at most 0 bits       | tt, 1.80 V, 27 C      | met             | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
-| pattern_corners      | 0 bits                                 | at most 0 bits       | equal at all 5 points | met             | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
-| access_time          | 3.373 ns                               | at most 4 ns         | ss, 1.50 V, -40 C     | met             | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
-| read_snm             | 223.4 mV, mean - 3 sigma of 50 samples | at least 60 mV       | sf, 1.50 V, 85 C      | met             | schematic of the cell                     | sram at e70a998 (signoff 1.6c)        |
-| write_margin         | 411.2 mV, mean - 3 sigma of 50 samples | at least 200 mV      | fs, 1.50 V, -40 C     | met             | schematic of the cell                     | sram at e70a998 (signoff 1.6c)        |
-| sense_offset         | 9.067 mV, sigma of 30 samples          | at most 12 mV        | sf, 1.50 V, -40 C     | met             | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
-| bitline_differential | 199.6 mV                               | at least 100 mV      | sf, 1.50 V, -40 C     | met             | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
-| read_energy          | 5.415 pJ                               | at most 4 pJ         | tt, 1.80 V, 27 C      | missed, pending | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
-| pattern_1v40         | 0 bits                                 | at most 0 bits       | ss, 1.40 V, 0 C       | met, stretch    | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
-| leakage              | 0.07752 uA                             | at most 1 uA         | ff, 1.95 V, 85 C      | met, stretch    | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
-| model_agreement      | 4.77 %                                 | at most 10 %         | tt, 1.80 V, 27 C      | met             | model against transistors                 | sram at e70a998 (signoff 1.6c)        |
-| bist_bench           | 0 checks                               | at most 0 checks     | no analog corner      | met             | model under the March C- engine           | sram at e70a998 (signoff 1.6c)        |
-| bist_reset           | 0 outputs                              | at most 0 outputs    | no analog corner      | met             | model under the March C- engine           | sram at e70a998 (signoff 1.6c)        |
-| bist_setup_slack     | 0.2276 ns                              | at least 0 ns        | no analog corner      | met             | extracted from the engine's routed layout | sram at e70a998 (signoff 1.6c)        |
-| bist_hold_slack      | 0.0322 ns                              | at least 0 ns        | no analog corner      | met             | extracted from the engine's routed layout | sram at e70a998 (signoff 1.6c)        |
-| bist_route           | 0 violations                           | at most 0 violations | no analog corner      | met             | extracted from the engine's routed layout | sram at e70a998 (signoff 1.6c)        |
-| pattern_short_low    | 0 bits                                 | at most 0 bits       | equal at all 4 points | met             | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
-| write_completion     | 0.8742 ns                              | at most 1 ns         | sf, 1.50 V, -40 C     | met             | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
-| clock_to_q_min       | 1.197 ns                               | at least 1 ns        | ff, 1.95 V, -40 C     | met             | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
-| model_access_slow    | 3.24 ns                                | at most 4 ns         | ss, 1.50 V, -40 C     | met             | model                                     | sram at e70a998 (signoff 1.6c)        |
-| word_line_lag        | -4.01 ps                               | at most 0 ps         | tt, 1.80 V, 27 C      | met             | schematic with extracted slice            | sram at e70a998 (signoff 1.6c)        |
-| sense_offset         | 6.741 mV, sigma of 30 samples          | at most 12 mV        | tt, 1.50 V, 27 C      | met             | schematic with extracted slice            | sram_column at 9b2d8ae (signoff 1.6c) |
+| Row                     | Figure                                 | Limit                | Worst at              | Status       | Source                                    | Run                                   |
+|-------------------------|----------------------------------------|----------------------|-----------------------|--------------|-------------------------------------------|---------------------------------------|
+| pattern_typical         | 0 bits                                 | at most 0 bits       | tt, 1.80 V, 27 C      | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
+| pattern_corners         | 0 bits                                 | at most 0 bits       | equal at all 5 points | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
+| access_time             | 3.475 ns                               | at most 4 ns         | ss, 1.50 V, -40 C     | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
+| read_snm                | 223.4 mV, mean - 3 sigma of 50 samples | at least 60 mV       | sf, 1.50 V, 85 C      | met          | schematic of the cell                     | sram at 3275606 (signoff 1.6c)        |
+| write_margin            | 411.2 mV, mean - 3 sigma of 50 samples | at least 200 mV      | fs, 1.50 V, -40 C     | met          | schematic of the cell                     | sram at 3275606 (signoff 1.6c)        |
+| sense_offset            | 9.719 mV, sigma of 30 samples          | at most 12 mV        | sf, 1.50 V, -40 C     | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
+| bitline_differential    | 217.5 mV                               | at least 100 mV      | sf, 1.50 V, -40 C     | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
+| read_energy             | 3.841 pJ                               | at most 4 pJ         | tt, 1.80 V, 27 C      | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
+| pattern_1v40            | 0 bits                                 | at most 0 bits       | ss, 1.40 V, 0 C       | met, stretch | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
+| leakage                 | 0.05751 uA                             | at most 1 uA         | ff, 1.95 V, 85 C      | met, stretch | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
+| model_agreement         | 9.24 %                                 | at most 10 %         | tt, 1.80 V, 27 C      | met          | model against transistors                 | sram at 3275606 (signoff 1.6c)        |
+| bist_bench              | 0 checks                               | at most 0 checks     | no analog corner      | met          | model under the March C- engine           | sram at 3275606 (signoff 1.6c)        |
+| bist_reset              | 0 outputs                              | at most 0 outputs    | no analog corner      | met          | model under the March C- engine           | sram at 3275606 (signoff 1.6c)        |
+| bist_setup_slack        | 0.2276 ns                              | at least 0 ns        | no analog corner      | met          | extracted from the engine's routed layout | sram at 3275606 (signoff 1.6c)        |
+| bist_hold_slack         | 0.0322 ns                              | at least 0 ns        | no analog corner      | met          | extracted from the engine's routed layout | sram at 3275606 (signoff 1.6c)        |
+| bist_route              | 0 violations                           | at most 0 violations | no analog corner      | met          | extracted from the engine's routed layout | sram at 3275606 (signoff 1.6c)        |
+| pattern_short_low       | 0 bits                                 | at most 0 bits       | equal at all 4 points | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
+| write_completion        | 0.8514 ns                              | at most 1 ns         | sf, 1.50 V, -40 C     | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
+| clock_to_q_min          | 1.23 ns                                | at least 1 ns        | ff, 1.95 V, -40 C     | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
+| latch_reset_order       | 165.6 ps                               | at least 0 ps        | ff, 1.50 V, 85 C      | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
+| model_access_slow       | 3.106 ns                               | at most 4 ns         | ss, 1.50 V, -40 C     | met          | model                                     | sram at 3275606 (signoff 1.6c)        |
+| model_differential_slow | 25.62 %                                | at most 20 %         | ss, 1.50 V, -40 C     | missed       | model against transistors                 | sram at 3275606 (signoff 1.6c)        |
+| word_line_lag           | -4.15 ps                               | at most 0 ps         | tt, 1.80 V, 27 C      | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
+| sense_offset            | 8.742 mV, sigma of 30 samples          | at most 12 mV        | tt, 1.50 V, 27 C      | met          | schematic with extracted slice            | sram_column at 12c968e (signoff 1.6c) |
 
 The source says what was simulated. The macro benches and the slice's offset bench simulate the drawn read column slice as extracted (capacitance only), with every other block as its schematic. Read SNM and write margin simulate the schematic of the cell alone. signoff labels every such figure as met or missed on the schematic, because only the slice has a layout. Rows of the real-number model and of the March C- engine, which runs on the model, are tagged model, and rows of the engine's routed layout are tagged extracted.
 
 ### 4.1 Access time and bitline differential
 
-The plot below gives the access time at 1.50 V and the bitline differential at sense enable over every corner and point of their rows, from run sram at e70a998 (signoff 1.6c), on the schematic with extracted slice. The dashed lines are the specification's limits.
+The plot below gives the access time at 1.50 V and the bitline differential at sense enable over every corner and point of their rows, from run sram at 3275606 (signoff 1.6c), on the schematic with extracted slice. The dashed lines are the specification's limits.
 
 ![Access time and bitline differential](datasheet_access.png)
 
 ### 4.2 Read butterfly
 
-The butterfly below is that of the sample with the least read SNM at the worst point of the read SNM row (sf, 1.50 V, 85 C), from run sram at e70a998 (signoff 1.6c), on the schematic of the cell. The other samples of that point are drawn in grey.
+The butterfly below is that of the sample with the least read SNM at the worst point of the read SNM row (sf, 1.50 V, 85 C), from run sram at 3275606 (signoff 1.6c), on the schematic of the cell. The other samples of that point are drawn in grey.
 
 ![Read butterfly](datasheet_butterfly.png)
 
 ### 4.3 Sense offset against the bitline differential
 
-The plot below gives each sample's sense offset at each corner at 1.50 V, against the least bitline differential that the access bench delivers at that corner and 1.50 V, both from run sram at e70a998 (signoff 1.6c), on the schematic with extracted slice.
+The plot below gives each sample's sense offset at each corner at 1.50 V, against the least bitline differential that the access bench delivers at that corner and 1.50 V, both from run sram at 3275606 (signoff 1.6c), on the schematic with extracted slice.
 
 ![Sense offset against the bitline differential](datasheet_offset.png)
 
+### 4.4 Sense offset by corner
+
+The table below gives the mean and sigma of the sense offset over the samples at each corner, from run sram at 3275606, on the schematic with extracted slice. The row judges the sigma. The mean estimates the offset that the layout and the circuit add to every sample, within about sigma / sqrt(samples) of it. A sample with a positive offset reads a 1 only when BL is more than its offset above BLB.
+
+| Corner | Supply, V | Samples | Mean, mV | Sigma, mV |
+|--------|-----------|---------|----------|-----------|
+| tt     | 1.50      | 30      | +1.80    | 8.74      |
+| ss     | 1.50      | 30      | +2.13    | 9.68      |
+| ff     | 1.50      | 30      | +1.63    | 8.31      |
+| sf     | 1.50      | 30      | +2.37    | 9.72      |
+| fs     | 1.50      | 30      | +1.87    | 8.53      |
+
 ## 5. Read energy by block
 
-The read energy is split by block in a run of its own, `signoff sim signoff/sram.toml split_read --corner tt --schematic` at commit e8f55b7, made by `make datasheet`. It simulates the schematic slice, whose precharge pairs take a supply meter of their own, at tt, 1.80 V, 27 C, and meters the last read of the bench, one full cycle after a write. The table and the plot below give each block's share.
+The read energy is split by block in a run of its own, `signoff sim signoff/sram.toml split_read --corner tt --schematic` at commit 29eb9ed, made by `make datasheet`. It simulates the schematic slice, whose precharge pairs take a supply meter of their own, at tt, 1.80 V, 27 C, and meters the last read of the bench, one full cycle after a write. The table and the plot below give each block's share.
 
 | Block             | Energy, pJ | Share, % |
 |-------------------|------------|----------|
-| sense             | 1.255      | 31.2     |
-| precharge         | 0.844      | 21.0     |
-| control           | 0.622      | 15.5     |
-| replica           | 0.560      | 13.9     |
-| latches           | 0.287      | 7.1      |
-| row_decoder       | 0.236      | 5.9      |
-| dout              | 0.137      | 3.4      |
-| col_decoder       | 0.076      | 1.9      |
-| array             | 0.001      | 0.0      |
-| sum of the blocks | 4.019      | 100.0    |
-| whole supply      | 4.019      | 100.0    |
+| precharge         | 0.852      | 26.8     |
+| control           | 0.624      | 19.6     |
+| replica           | 0.585      | 18.4     |
+| sense             | 0.375      | 11.8     |
+| latches           | 0.291      | 9.2      |
+| row_decoder       | 0.232      | 7.3      |
+| dout              | 0.137      | 4.3      |
+| col_decoder       | 0.082      | 2.6      |
+| array             | 0.000      | 0.0      |
+| sum of the blocks | 3.179      | 100.0    |
+| whole supply      | 3.179      | 100.0    |
 
 ![Read energy by block](datasheet_energy.png)
 
-The read energy row is judged on the extracted slice, which switches more wiring than the schematic slice, and gave 5.415 pJ in its sign-off run.
+The read energy row is judged on the extracted slice, which switches more wiring than the schematic slice, and gave 3.841 pJ in its sign-off run.
 
 ## 6. Layout
 
-The read column slice, sram_column, is drawn by a Magic Tcl script from the kit's device generators. The picture below is made by tools/plot_slice.py from the GDS of the slice as drawn. Its area is 782.88 um2 in run sram_column at 9b2d8ae (signoff 1.6c).
+The read column slice, sram_column, is drawn by a Magic Tcl script from the kit's device generators. The picture below is made by tools/plot_slice.py from the GDS of the slice as drawn. Its area is 450.24 um2 in run sram_column at 12c968e (signoff 1.6c).
 
 ![Drawn read column slice](sram_column.png)
 
@@ -139,13 +153,12 @@ The crossings hold each bench at the pairings of supply, temperature and corner 
 | write --corner sf --at vdd=1.95 --at temp=-40,85 --samples 50 | 885.2 mV, mean - 3 sigma of 50 samples at sf, 1.95 V, -40 C | write_margin met                                           | schematic of the cell          |
 | snm --corner fs --at vdd=1.95 --at temp=-40,85 --samples 50   | 364 mV, mean - 3 sigma of 50 samples at fs, 1.95 V, 85 C    | read_snm met                                               | schematic of the cell          |
 | write --corner fs --at vdd=1.95 --at temp=-40,85 --samples 50 | 707.5 mV, mean - 3 sigma of 50 samples at fs, 1.95 V, -40 C | write_margin met                                           | schematic of the cell          |
-| offset --corner ss --at vdd=1.95 --samples 30                 | 6.855 mV, sigma of 30 samples at ss, 1.95 V, -40 C          | sense_offset met                                           | schematic with extracted slice |
-| offset --corner ff --at vdd=1.95 --samples 30                 | 6.213 mV, sigma of 30 samples at ff, 1.95 V, 85 C           | sense_offset met                                           | schematic with extracted slice |
+| offset --corner ss --at vdd=1.95 --samples 30                 | 8.618 mV, sigma of 30 samples at ss, 1.95 V, -40 C          | sense_offset met                                           | schematic with extracted slice |
+| offset --corner ff --at vdd=1.95 --samples 30                 | 8.054 mV, sigma of 30 samples at ff, 1.95 V, 85 C           | sense_offset met                                           | schematic with extracted slice |
 
 ## 8. Pending
 
 The items below are on the pending list, each with its reason. Keys of the form NAME:spec:ROW are rows of a configuration that are missed or not measured yet, and the others are parts of the project that are not built yet.
 
-| Item                    | Reason                                                                                                                                                                                                                                                                                                        |
-|-------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| `sram:spec:read_energy` | 5.415 pJ at tt, 1.80 V with the extracted slice (4.029 pJ with the schematic slice at 2abb3fd); three attempts in Design failures F17 left 4.905 pJ, and the sense latch that resolves at ss (F16) and the faster precharge restore (F18) added 0.50 pJ; the drawn slice adds about 1.4 pJ of switched wiring |
+| Item | Reason |
+|------|--------|
