@@ -13,6 +13,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import blocks  # noqa: E402
+from tools.supply_split import wrap  # noqa: E402
 
 SLICE       = "sram_column"
 MACRO       = "sram_macro"
@@ -321,17 +322,6 @@ def waveform_deck(access_text, header, netlist, nodes):
     lines[run + 1:run + 1] = ["set wr_singlescale", "set wr_vecnames",
                               f"wrdata {WAVES} " + " ".join(probes)]
     return "\n".join(lines) + "\n"
-
-
-def wrap(tokens, width=100):
-    lines, line = [], ""
-    for token in tokens:
-        if line and len(line) + 1 + len(token) > width:
-            lines.append(line)
-            line = "+ " + token
-        else:
-            line = f"{line} {token}" if line else token
-    return lines + [line]
 
 
 # ============================================================================
