@@ -202,22 +202,32 @@ def wire_loads():
 SLICE = ("xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3\n"
          "+ selb0 selb1 selb2 selb3 pchb wren sae d out outb vdd 0 sram_column\n")
 
-# The mux's lag is strobed three times after the bitline's step, at equal
-# spacing, from which its swing and time constant follow.
-STEP_SPACING_NS = 0.1
+# The data line's fall behind the grounded bitline is strobed over several
+# of its half times, to which the square law of the PMOS mux is fitted.
+STEP_STROBES_NS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
+COUPLING_STROBE_NS = 0.3
+SQUARE_LAW_TOLERANCE = 0.05
+
+# Unselected lines that fall with the selected BL3 in the macro's read of a
+# row of the power-up checkerboard with the selected cell holding 0. Two of
+# them fall on the held side and reach DLB through the drawn slice's wiring.
+NEIGHBOUR_LINES = ("blb0", "bl1", "blb2")
 
 BITLINE_MEASURE = """
 .control
-tran 10p 12n uic
+tran 10p 20n uic
 let t_upper = 1e30
 let t_lower = 1e30
+let t_upper_closed = 1e30
+let t_lower_closed = 1e30
 let t_step = 1e30
 let dl_start = 1e30
 let dlb_start = 1e30
-let dl_first = 1e30
-let dl_second = 1e30
-let dl_third = 1e30
-let dlb_third = 1e30
+let dl_row_start = 1e30
+let dlb_row_start = 1e30
+let t_row_step = 1e30
+let dl_coupled = 1e30
+let dlb_coupled = 1e30
 let t_wren = 1e30
 let written = 1e30
 let q_after = 1e30
@@ -225,49 +235,58 @@ let upper = v(vdd)[0] - 0.05
 let lower = v(vdd)[0] - 0.25
 let half = v(vdd)[0] / 2
 
-* capacitance from the current ramp
+* capacitance from the current ramps, mux open then closed
 meas tran t_upper when v(bl3)=$&upper fall=1 from=3.5n to=5.5n
 meas tran t_lower when v(bl3)=$&lower fall=1 from=3.5n to=5.5n
+meas tran t_upper_closed when v(bl3)=$&upper fall=1 from=17.3n to=19.3n
+meas tran t_lower_closed when v(bl3)=$&lower fall=1 from=17.3n to=19.3n
 
 * data lines after the bitline's step to ground
 meas tran dl_start find v(xslice.dl) at=7.6n
 meas tran dlb_start find v(xslice.dlb) at=7.6n
 meas tran t_step when v(bl3)=$&half fall=1 from=7.5n to=8.5n
-let t_first = t_step + {spacing}
-let t_second = t_step + 2 * {spacing}
-let t_third = t_step + 3 * {spacing}
-meas tran dl_first find v(xslice.dl) at=$&t_first
-meas tran dl_second find v(xslice.dl) at=$&t_second
-meas tran dl_third find v(xslice.dl) at=$&t_third
-meas tran dlb_third find v(xslice.dlb) at=$&t_third
+{strobes}
+
+* both data lines after the step of the bitline and its neighbours
+meas tran dl_row_start find v(xslice.dl) at=10.4n
+meas tran dlb_row_start find v(xslice.dlb) at=10.4n
+meas tran t_row_step when v(bl3)=$&half fall=1 from=10.3n to=11.3n
+let t_coupled = t_row_step + {coupling}
+meas tran dl_coupled find v(xslice.dl) at=$&t_coupled
+meas tran dlb_coupled find v(xslice.dlb) at=$&t_coupled
 
 * written level
-meas tran t_wren when v(wren)=$&half rise=1 from=10n to=11n
+meas tran t_wren when v(wren)=$&half rise=1 from=13n to=14n
 let t_written = t_wren + 1n
 meas tran written find v(bl3) at=$&t_written
-meas tran q_after find v(xc3_15.q) at=11.9n
+meas tran q_after find v(xc3_15.q) at=14.7n
 
-let failed = (t_upper gt 1e29) + (t_lower gt 1e29) + (t_step gt 1e29) + (dl_start gt 1e29)
-let failed = failed + (dlb_start gt 1e29) + (dl_first gt 1e29) + (dl_second gt 1e29)
-let failed = failed + (dl_third gt 1e29) + (dlb_third gt 1e29) + (t_wren gt 1e29)
-let failed = failed + (written gt 1e29) + (q_after gt 1e29)
+let failed = (t_upper gt 1e29) + (t_lower gt 1e29) + (t_upper_closed gt 1e29)
+let failed = failed + (t_lower_closed gt 1e29) + (t_step gt 1e29) + (dl_start gt 1e29)
+let failed = failed + (dlb_start gt 1e29) + (dl_row_start gt 1e29) + (dlb_row_start gt 1e29)
+let failed = failed + (t_row_step gt 1e29) + (dl_coupled gt 1e29) + (dlb_coupled gt 1e29)
+let failed = failed + (t_wren gt 1e29)
+let failed = failed + (written gt 1e29) + (q_after gt 1e29){strobe_failed}
 if failed eq 0
-  let c_bitline_ff = {current} * (t_lower - t_upper) / 0.2 * 1e15
+  let c_open_ff = {current} * (t_lower - t_upper) / 0.2 * 1e15
+  let c_closed_ff = {current} * (t_lower_closed - t_upper_closed) / 0.2 * 1e15
   let dl_start_mv = dl_start * 1e3
-  let dl_first_mv = dl_first * 1e3
-  let dl_second_mv = dl_second * 1e3
-  let dl_third_mv = dl_third * 1e3
   let dlb_start_mv = dlb_start * 1e3
-  let dlb_third_mv = dlb_third * 1e3
+  let dl_row_start_mv = dl_row_start * 1e3
+  let dlb_row_start_mv = dlb_row_start * 1e3
+  let dl_coupled_mv = dl_coupled * 1e3
+  let dlb_coupled_mv = dlb_coupled * 1e3
   let v_write_bitline_mv = written * 1e3
   let q_after_mv = q_after * 1e3
-  echo "figure c_bitline_ff = $&c_bitline_ff"
+  echo "figure c_open_ff = $&c_open_ff"
+  echo "figure c_closed_ff = $&c_closed_ff"
   echo "figure dl_start_mv = $&dl_start_mv"
-  echo "figure dl_first_mv = $&dl_first_mv"
-  echo "figure dl_second_mv = $&dl_second_mv"
-  echo "figure dl_third_mv = $&dl_third_mv"
   echo "figure dlb_start_mv = $&dlb_start_mv"
-  echo "figure dlb_third_mv = $&dlb_third_mv"
+  echo "figure dl_row_start_mv = $&dl_row_start_mv"
+  echo "figure dlb_row_start_mv = $&dlb_row_start_mv"
+  echo "figure dl_coupled_mv = $&dl_coupled_mv"
+  echo "figure dlb_coupled_mv = $&dlb_coupled_mv"
+{strobe_echo}
   echo "figure v_write_bitline_mv = $&v_write_bitline_mv"
   echo "figure written_cell_q_mv = $&q_after_mv"
 end
@@ -277,65 +296,116 @@ rusage totalcputime
 """
 
 
-def mux_lag(start_mv, levels_mv, spacing_ns):
-    """Swing and time constant of the data line's first-order approach to
-    its final level, from its start and three equally spaced levels."""
-    first, second, third = (start_mv - level for level in levels_mv)
-    if not 0 < first < second < third:
-        raise BlockError(f"data line does not fall steadily after the step: "
-                         f"falls {first:.1f}, {second:.1f}, {third:.1f} mV")
-    curvature = 2 * second - first - third
-    if not curvature > 0:
-        raise BlockError(f"data line fall does not slow after the step: "
-                         f"falls {first:.1f}, {second:.1f}, {third:.1f} mV")
-    swing_mv = (second * second - first * third) / curvature
-    ratio = (swing_mv - second) / (swing_mv - first)
-    return swing_mv, -spacing_ns / math.log(ratio)
+def strobe_lines():
+    """Measures, failure terms and echoes of the data line's strobes."""
+    measures, failed, echoes = [], [], []
+    for index, strobe in enumerate(STEP_STROBES_NS):
+        name = f"dl_strobe{index}"
+        measures += [f"let {name} = 1e30", f"let t_{name} = t_step + {strobe}n",
+                     f"meas tran {name} find v(xslice.dl) at=$&t_{name}"]
+        failed.append(f"let failed = failed + ({name} gt 1e29)")
+        echoes += [f"  let {name}_mv = {name} * 1e3", f'  echo "figure {name}_mv = $&{name}_mv"']
+    return "\n".join(measures), "\n" + "\n".join(failed), "\n".join(echoes)
+
+
+def square_law(times_ns, falls_mv):
+    """Swing S and half time T of a data line pulled by a saturated PMOS,
+    fall = S * t / (T + t), fitted by least squares as 1/fall against 1/t."""
+    if len(times_ns) != len(falls_mv) or len(times_ns) < 3:
+        raise BlockError(f"{len(times_ns)} times and {len(falls_mv)} falls: need 3 or more pairs")
+    pairs = sorted(zip(times_ns, falls_mv))
+    if not all(time > 0 for time, _ in pairs):
+        raise BlockError(f"strobe times must be positive: {[time for time, _ in pairs]}")
+    falls = [fall for _, fall in pairs]
+    if not 0 < falls[0] or not all(later > earlier for earlier, later in zip(falls, falls[1:])):
+        raise BlockError(f"data line does not fall steadily after the step: falls "
+                         + ", ".join(f"{fall:.1f}" for fall in falls) + " mV")
+
+    inverse_times = [1.0 / time for time, _ in pairs]
+    inverse_falls = [1.0 / fall for fall in falls]
+    count = len(pairs)
+    mean_x = sum(inverse_times) / count
+    mean_y = sum(inverse_falls) / count
+    spread = sum((x - mean_x) ** 2 for x in inverse_times)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(inverse_times, inverse_falls)) / spread
+    intercept = mean_y - slope * mean_x
+    if not intercept > 0 or not slope > 0:
+        raise BlockError(f"data line fall has no final level: 1/fall = {intercept:.4g} + "
+                         f"{slope:.4g}/t")
+
+    swing_mv = 1.0 / intercept
+    half_ns = slope * swing_mv
+    worst = max(abs(swing_mv * time / (half_ns + time) - fall) / fall for time, fall in pairs)
+    if worst > SQUARE_LAW_TOLERANCE:
+        raise BlockError(f"data line fall departs from the square law by {100 * worst:.1f}%: "
+                         f"falls " + ", ".join(f"{fall:.1f}" for fall in falls) + " mV")
+    return swing_mv, half_ns
 
 
 def bitline(folder, env):
     # A constant current pulls BL3 down through the precharged, open read
-    # path, and its fall from 50 mV to 250 mV below the supply gives C. The
-    # deck starts from 0 V, so precharge lasts 3 ns: after 1 ns the slice's
-    # inner nodes were still charging and fed 7 uA into the bitline at tt.
-    # A switch then grounds BL3 at once, as a read's bitline is near ground
-    # when the latch fires, and the data line's fall behind it gives the
-    # mux's lag, its swing and the held data line's share. The switch is
-    # ideal: a 20 um NMOS raised C by 12 fF during the ramp. Last, a write of
-    # 0 with cell 15 (holding 1) on gives the written level.
+    # path, and its fall from 50 mV to 250 mV below the supply gives the
+    # bitline and data line together. The deck starts from 0 V, so precharge
+    # lasts 3 ns: after 1 ns the slice's inner nodes were still charging and
+    # fed 7 uA into the bitline at tt. A switch then grounds BL3 at once, and
+    # the data line's fall behind it gives the mux's square law. A second
+    # step grounds the neighbours' falling lines with BL3, as a read of the
+    # row does, and gives the held data line's share. The switches are
+    # ideal: a 20 um NMOS raised C by 12 fF during the ramp. A write of 0
+    # with cell 15 (holding 1) on gives the written level. Last, after 2 ns
+    # of precharge, the same ramp with the mux closed gives the bitline
+    # alone.
     stimulus = (
         "vdd vdd 0 {vdd}\nvio vio 0 {vdd}\n"
         + buffered("pchb", "0 0 3.0n 0 3.1n {vdd} 6.0n {vdd} 6.1n 0 7.2n 0 7.3n {vdd} "
-                           "9.0n {vdd} 9.1n 0 10.0n 0 10.1n {vdd}")
-        + buffered("sel3", "0 0 10.2n 0 10.3n {vdd}")
-        + buffered("wren", "0 0 10.3n 0 10.4n {vdd}")
-        + buffered("wl15", "0 0 10.2n 0 10.3n {vdd}", "sky130_fd_sc_hd__buf_4")
-        + static("selb3", 0)
+                           "9.0n {vdd} 9.1n 0 10.0n 0 10.1n {vdd} 11.8n {vdd} 11.9n 0 "
+                           "12.8n 0 12.9n {vdd} 14.8n {vdd} 14.9n 0 16.9n 0 17.0n {vdd}")
+        + buffered("sel3", "0 0 13.0n 0 13.1n {vdd} 14.8n {vdd} 14.9n 0")
+        + buffered("wren", "0 0 13.1n 0 13.2n {vdd} 14.8n {vdd} 14.9n 0")
+        + buffered("wl15", "0 0 13.0n 0 13.1n {vdd} 14.8n {vdd} 14.9n 0", "sky130_fd_sc_hd__buf_4")
+        + buffered("selb3", "0 0 14.8n 0 14.9n {vdd}")
         + "".join(static(f"sel{pair}", 0) + static(f"selb{pair}", 1) for pair in range(3))
         + static("sae", 0) + static("d", 0)
-        + f"ibl bl3 0 pwl(0 0 3.5n 0 3.55n {SENSE_CURRENT_UA}u 5.5n {SENSE_CURRENT_UA}u 5.55n 0)\n"
-        + "vstep step 0 pwl(0 0 7.6n 0 7.61n {vdd} 8.6n {vdd} 8.61n 0)\n"
+        + f"ibl bl3 0 pwl(0 0 3.5n 0 3.55n {SENSE_CURRENT_UA}u 5.5n {SENSE_CURRENT_UA}u 5.55n 0 "
+          f"17.3n 0 17.35n {SENSE_CURRENT_UA}u 19.3n {SENSE_CURRENT_UA}u 19.35n 0)\n"
+        + "vstep step 0 pwl(0 0 7.6n 0 7.61n {vdd} 8.6n {vdd} 8.61n 0 "
+          "10.4n 0 10.41n {vdd} 11.4n {vdd} 11.41n 0)\n"
+        + "vrow row 0 pwl(0 0 10.4n 0 10.41n {vdd} 11.4n {vdd} 11.41n 0)\n"
         + "sstep bl3 0 step 0 ground_switch\n"
+        + "".join(f"srow_{line} {line} 0 row 0 ground_switch\n" for line in NEIGHBOUR_LINES)
         + ".model ground_switch sw vt={vdd / 2} ron=10 roff=1e12\n"
     )
     circuit = (SLICE + column_cells(3, {15: "wl15"}, ones={15, 13, 11, 9, 7, 5, 3, 1})
                + wire_loads() + f"cwire_wl15 wl15 0 {WORDLINE_WIRE_FF}f\n")
+    measures, failed, echoes = strobe_lines()
     measure = (BITLINE_MEASURE.replace("{current}", f"{SENSE_CURRENT_UA}e-6")
-               .replace("{spacing}", f"{STEP_SPACING_NS}n"))
-    deck = (preamble("bitline: capacitance, the mux's lag and the written level",
+               .replace("{coupling}", f"{COUPLING_STROBE_NS}n")
+               .replace("{strobes}", measures).replace("{strobe_failed}", failed)
+               .replace("{strobe_echo}", echoes))
+    deck = (preamble("bitline: capacitance, the mux's square law and the written level",
                      env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
             + stimulus + circuit + measure)
-    values = simulate(folder, deck, ["c_bitline_ff", "dl_start_mv", "dl_first_mv", "dl_second_mv",
-                                     "dl_third_mv", "dlb_start_mv", "dlb_third_mv",
-                                     "v_write_bitline_mv", "written_cell_q_mv"])
+    strobes = [f"dl_strobe{index}_mv" for index in range(len(STEP_STROBES_NS))]
+    values = simulate(folder, deck, ["c_open_ff", "c_closed_ff", "dl_start_mv", "dlb_start_mv",
+                                     "dl_row_start_mv", "dlb_row_start_mv", "dl_coupled_mv", "dlb_coupled_mv",
+                                     "v_write_bitline_mv", "written_cell_q_mv"]
+                      + strobes)
 
-    swing_mv, tau_ns = mux_lag(values["dl_start_mv"], [values["dl_first_mv"], values["dl_second_mv"],
-                                                       values["dl_third_mv"]], STEP_SPACING_NS)
-    values["v_mux_swing_mv"] = swing_mv
-    values["tau_mux_ns"] = tau_ns
-    values["dl_coupling_pct"] = coupling_pct(values["dl_start_mv"] - values["dl_third_mv"],
-                                             values["dlb_start_mv"] - values["dlb_third_mv"])
+    values["c_bitline_ff"], values["c_dataline_ff"] = capacitances(values["c_open_ff"],
+                                                                   values["c_closed_ff"])
+    falls = [values["dl_start_mv"] - values[name] for name in strobes]
+    values["v_mux_swing_mv"], values["t_mux_half_ns"] = square_law(list(STEP_STROBES_NS), falls)
+    values["dl_coupling_pct"] = coupling_pct(values["dl_row_start_mv"] - values["dl_coupled_mv"],
+                                             values["dlb_row_start_mv"] - values["dlb_coupled_mv"])
     return values
+
+
+def capacitances(open_ff, closed_ff):
+    """Bitline alone and data line, from the ramps with the mux closed and open."""
+    if not 0 < closed_ff < open_ff:
+        raise BlockError(f"bitline {closed_ff:.2f} fF with the mux closed and {open_ff:.2f} fF "
+                         f"with it open: the open read path must add to it")
+    return closed_ff, open_ff - closed_ff
 
 
 def coupling_pct(fall_mv, held_fall_mv):
@@ -346,19 +416,25 @@ def coupling_pct(fall_mv, held_fall_mv):
 
 
 # ============================================================================
-# Word line: CLK to the far word line, the replica's time to SAE and the
-# mux's isolation
+# Read path: CLK to the far word line, the replica's time to SAE, the mux's
+# closing, and SAE through the sense outputs to Q
 # ============================================================================
+
+# Word 63 of the read: bits 0 and 1 read 0 and bits 2 and 3 read 1, each
+# output latch starting from the other value, so that Q falls and rises.
+READ_ONES = (2, 3)
 
 WORDLINE_MEASURE = """
 .options klu
 .control
-save vdd clk wl15 rwl sae pchb wlen selb3
-tran 20p 7n uic
+save vdd clk wl15 rwl sae pchb wlen selb3 {outputs}
+tran 20p 7.5n uic
 let half = v(vdd)[0] / 2
-let quarter = v(vdd)[0] / 4
+let tenth = v(vdd)[0] / 10
+let upper = v(vdd)[0] * 0.9
 let t_clk = 1e30
 let t_wl = 1e30
+let t_wl_upper = 1e30
 let t_rwl = 1e30
 let t_sae = 1e30
 let t_open = 1e30
@@ -366,43 +442,80 @@ let t_closing = 1e30
 let t_closed = 1e30
 meas tran t_clk when v(clk)=$&half rise=1 from=2.5n
 meas tran t_wl when v(wl15)=$&half rise=1 from=2.5n
+meas tran t_wl_upper when v(wl15)=$&upper rise=1 from=2.5n
 meas tran t_rwl when v(rwl)=$&half rise=1 from=2.5n
 meas tran t_sae when v(sae)=$&half rise=1 from=2.5n
 
-* Selected mux, opened by the decode and closed by SAEN. Isolation is
-* taken at a quarter of the supply on SELB's rise, not half: in the macro
-* the falling data line levels off once SELB has risen by 10 to 25% of the
-* supply, as SELB's edge coupled through the mux gate then outweighs the
-* PMOS's waning pull. The half-supply time is kept to compare with the
-* access bench.
+* selected mux, opened by the decode and closed by SAEN
 meas tran t_open when v(selb3)=$&half fall=1 from=2.5n
-meas tran t_closing when v(selb3)=$&quarter rise=1 from=$&t_open
+meas tran t_closing when v(selb3)=$&tenth rise=1 from=$&t_open
 meas tran t_closed when v(selb3)=$&half rise=1 from=$&t_open
 
-let failed = (t_clk gt 1e29) + (t_wl gt 1e29) + (t_rwl gt 1e29) + (t_sae gt 1e29)
-let failed = failed + (t_open gt 1e29) + (t_closing gt 1e29) + (t_closed gt 1e29)
+* sense outputs and Q of each bit
+let t_sense = 0
+let t_output = 0
+{bits}
+
+let failed = failed + (t_clk gt 1e29) + (t_wl gt 1e29) + (t_wl_upper gt 1e29) + (t_rwl gt 1e29)
+let failed = failed + (t_sae gt 1e29) + (t_open gt 1e29) + (t_closing gt 1e29) + (t_closed gt 1e29)
 if failed eq 0
   let t_wordline_ns = (t_wl - t_clk) * 1e9
+  let t_wordline_rise_ns = (t_wl_upper - t_wl) * 1e9
   let t_replica_ns = (t_sae - t_wl) * 1e9
-  let t_isolation_ns = (t_closing - t_wl) * 1e9
+  let t_selb_tenth_ns = (t_closing - t_wl) * 1e9
+  let t_selb_half_ns = (t_closed - t_wl) * 1e9
+  let t_sense_ns = t_sense * 1e9
+  let t_output_ns = t_output * 1e9
   let wl_lag_ps = (t_wl - t_rwl) * 1e12
   let isolation_ahead_ps = (t_sae - t_closed) * 1e12
+  let supply_v = v(vdd)[0]
   echo "figure t_wordline_ns = $&t_wordline_ns"
+  echo "figure t_wordline_rise_ns = $&t_wordline_rise_ns"
   echo "figure t_replica_ns = $&t_replica_ns"
-  echo "figure t_isolation_ns = $&t_isolation_ns"
+  echo "figure t_selb_tenth_ns = $&t_selb_tenth_ns"
+  echo "figure t_selb_half_ns = $&t_selb_half_ns"
+  echo "figure t_sense_ns = $&t_sense_ns"
+  echo "figure t_output_ns = $&t_output_ns"
   echo "figure wl_lag_ps = $&wl_lag_ps"
   echo "figure isolation_ahead_ps = $&isolation_ahead_ps"
+  echo "figure supply_v = $&supply_v"
 end
 rusage totalcputime
 .endc
 .end
 """
 
+BIT_MEASURE = """let t_out{bit} = 1e30
+let t_outb{bit} = 1e30
+let t_q{bit} = 1e30
+meas tran t_out{bit} when v(out{bit})=$&half rise=1 from=$&t_sae
+meas tran t_outb{bit} when v(outb{bit})=$&half rise=1 from=$&t_sae
+meas tran t_q{bit} when v(q{bit})=$&half cross=1 from=$&t_sae
+let t_first{bit} = min(t_out{bit}, t_outb{bit})
+let failed = failed + (t_first{bit} gt 1e29) + (t_q{bit} gt 1e29)
+let t_sense = max(t_sense, t_first{bit} - t_sae)
+let t_output = max(t_output, t_q{bit} - t_first{bit})
+"""
+
+
+def selb_edge(tenth_ns, half_ns, vdd_v):
+    """Start and slope of SELB's rise, as the line through its 10% and 50%
+    crossings, both taken after the far word line."""
+    if not 0 < tenth_ns < half_ns:
+        raise BlockError(f"SELB crosses 10% of the supply at {tenth_ns:.4f} ns and half at "
+                         f"{half_ns:.4f} ns after the word line: not a rising edge after it")
+    if not vdd_v > 0:
+        raise BlockError(f"supply {vdd_v} V")
+    slope_v_per_ns = 0.4 * vdd_v / (half_ns - tenth_ns)
+    return tenth_ns - 0.1 * vdd_v / slope_v_per_ns, slope_v_per_ns
+
 
 def wordline(folder, env):
     # A read of word 63 (row 15, column group 3) from the first rising edge,
     # with the control, replica and decoders loaded by the four column
-    # slices, the 16 cells of row 15 and their bitlines.
+    # slices, the 16 cells of row 15 and their bitlines. SAE is the
+    # replica's own and powers the four slices' output inverters, which
+    # drive the output latches and their 20 fF, as in the macro.
     clock = "0 0 3.0n 0 3.1n {vdd} 7.5n {vdd} 7.6n 0"
     stimulus = (
         "vdd vdd 0 {vdd}\nvio vio 0 {vdd}\n"
@@ -423,6 +536,7 @@ def wordline(folder, env):
         " vdd 0 sram_col_decoder\n"
     )
     slices = ""
+    outputs = ""
     row = ""
     for bit in range(4):
         pairs = [4 * bit + group for group in range(4)]
@@ -430,115 +544,34 @@ def wordline(folder, env):
                    + " ".join(f"blb{pair}" for pair in pairs)
                    + f"\n+ sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 pchb wren sae d{bit}_l"
                    f" out{bit} outb{bit} vdd 0 sram_column\n")
+        state, stateb = ("0", "{vdd}") if bit in READ_ONES else ("{vdd}", "0")
+        outputs += (f"xdout{bit} out{bit} outb{bit} q{bit} vdd 0 sram_dout\n"
+                    f"cload{bit} q{bit} 0 {LOAD_FF}f\n"
+                    f".ic v(xdout{bit}.state)={state} v(xdout{bit}.stateb)={stateb}\n")
     for pair in range(16):
-        high, low = ("{vdd}", "0") if pair % 2 else ("0", "{vdd}")
+        selected = pair % 4 == 3
+        one = pair // 4 in READ_ONES if selected else pair % 2 == 1
+        high, low = ("{vdd}", "0") if one else ("0", "{vdd}")
         row += (f"xcell{pair} bl{pair} blb{pair} wl15 vdd 0 sram_cell\n"
                 f".ic v(xcell{pair}.q)={high} v(xcell{pair}.qb)={low}\n"
                 f"cwire_bl{pair} bl{pair} 0 {BITLINE_WIRE_FF}f\n"
                 f"cwire_blb{pair} blb{pair} 0 {BITLINE_WIRE_FF}f\n")
     row += f"cwire_wl15 wl15 0 {WORDLINE_WIRE_FF}f\n"
 
+    saved = " ".join(f"out{bit} outb{bit} q{bit}" for bit in range(4))
+    bits = "let failed = 0\n" + "".join(BIT_MEASURE.replace("{bit}", str(bit)) for bit in range(4))
+    measure = WORDLINE_MEASURE.replace("{outputs}", saved).replace("{bits}", bits)
     with open(os.path.join(ROOT, "cells", "sram_row_decoder.spice")) as handle:
         decoder = handle.read()
-    deck = (preamble("wordline: CLK to the far word line and the replica's time to SAE",
+    deck = (preamble("wordline: the read path from CLK through the word line and SAE to Q",
                      env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-            + decoder + stimulus + latches + blocks + slices + row + WORDLINE_MEASURE)
-    return simulate(folder, deck, ["t_wordline_ns", "t_replica_ns", "t_isolation_ns", "wl_lag_ps",
-                                   "isolation_ahead_ps"])
-
-
-# ============================================================================
-# Sense: SAE to the sense output, and the output latch to Q
-# ============================================================================
-
-SENSE_MEASURE = """
-.control
-save vdd bl3 blb3 xslice.dl xslice.dlb wl14 wl15 sae selb3 out outb q
-tran 10p 11n uic
-let half = v(vdd)[0] / 2
-let failed = 0
-let t_sense = 0
-let t_output = 0
-let diff_min = 1e30
-let read = 0
-while read lt 2
-  let start = 1n + read * 5n
-  let stop = start + 4.9n
-  let t_sae = 1e30
-  let t_out = 1e30
-  let t_outb = 1e30
-  let t_q = 1e30
-  let dl = 1e30
-  let dlb = 1e30
-  meas tran t_sae when v(sae)=$&half rise=1 from=$&start to=$&stop
-  meas tran t_out when v(out)=$&half rise=1 from=$&t_sae to=$&stop
-  meas tran t_outb when v(outb)=$&half rise=1 from=$&t_sae to=$&stop
-  meas tran t_q when v(q)=$&half cross=1 from=$&t_sae to=$&stop
-  meas tran dl find v(xslice.dl) at=$&t_sae
-  meas tran dlb find v(xslice.dlb) at=$&t_sae
-  let t_first = min(t_out, t_outb)
-  if (t_sae gt 1e29) | (t_first gt 1e29) | (t_q gt 1e29) | (dl gt 1e29) | (dlb gt 1e29)
-    let failed = failed + 1
-  else
-    let t_sense = max(t_sense, t_first - t_sae)
-    let t_output = max(t_output, t_q - t_first)
-    let diff_min = min(diff_min, abs(dl - dlb))
-  end
-  let read = read + 1
-end
-if failed eq 0
-  let t_sense_ns = t_sense * 1e9
-  let t_output_ns = t_output * 1e9
-  let diff_mv = diff_min * 1e3
-  echo "figure t_sense_ns = $&t_sense_ns"
-  echo "figure t_output_ns = $&t_output_ns"
-  echo "figure sense_diff_mv = $&diff_mv"
-end
-rusage totalcputime
-.endc
-.end
-"""
-
-
-def sense(folder, env, replica_ns, isolation_ns):
-    # Two reads of pair 3: row 15 holds 1 and Q rises, then row 14 holds 0
-    # and Q falls. SAE rises the replica's time after the word line source,
-    # and the selected SELB starts to rise the isolation's time after it,
-    # all through standard-cell buffers with 0.1 ns ramps. As in the macro,
-    # SELB closes the mux ahead of SAE and reopens it after SAE has fallen.
-    def read_points(start):
-        sae = start + replica_ns
-        closed = start + isolation_ns
-        return (f"{start:.3f}n", f"{start + 0.1:.3f}n", f"{sae:.3f}n", f"{sae + 0.1:.3f}n",
-                f"{sae + 0.4:.3f}n", f"{sae + 0.5:.3f}n", f"{closed:.3f}n", f"{closed + 0.1:.3f}n")
-
-    first, second = read_points(1.2), read_points(6.2)
-    sae_points = (f"0 0 {first[2]} 0 {first[3]} {{vdd}} 4.0n {{vdd}} 4.1n 0 "
-                  f"{second[2]} 0 {second[3]} {{vdd}} 9.0n {{vdd}} 9.1n 0")
-    selb_points = (f"0 0 {first[6]} 0 {first[7]} {{vdd}} 4.2n {{vdd}} 4.3n 0 "
-                   f"{second[6]} 0 {second[7]} {{vdd}} 9.2n {{vdd}} 9.3n 0")
-    stimulus = (
-        "vdd vdd 0 {vdd}\nvio vio 0 {vdd}\n"
-        + buffered("pchb", "0 0 1.0n 0 1.1n {vdd} 4.2n {vdd} 4.3n 0 6.0n 0 6.1n {vdd}")
-        + buffered("wl15", f"0 0 {first[0]} 0 {first[1]} {{vdd}} {first[4]} {{vdd}} {first[5]} 0",
-                   "sky130_fd_sc_hd__buf_4")
-        + buffered("wl14", f"0 0 {second[0]} 0 {second[1]} {{vdd}} {second[4]} {{vdd}} {second[5]} 0",
-                   "sky130_fd_sc_hd__buf_4")
-        + buffered("sae", sae_points, "sky130_fd_sc_hd__buf_4")
-        + buffered("selb3", selb_points) + static("sel3", 0)
-        + "".join(static(f"sel{pair}", 0) + static(f"selb{pair}", 1) for pair in range(3))
-        + static("wren", 0) + static("d", 0)
-    )
-    circuit = (SLICE + column_cells(3, {15: "wl15", 14: "wl14"}, ones={15, 13, 11, 9, 7, 5, 3, 1})
-               + wire_loads()
-               + f"cwire_wl15 wl15 0 {WORDLINE_WIRE_FF}f\ncwire_wl14 wl14 0 {WORDLINE_WIRE_FF}f\n"
-               + "xdout out outb q vdd 0 sram_dout\n"
-               + f"cload q 0 {LOAD_FF}f\n"
-               + ".ic v(xdout.state)=0 v(xdout.stateb)={vdd}\n")
-    deck = (preamble("sense: SAE to the sense output and the output latch to Q",
-                     env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-            + stimulus + circuit + SENSE_MEASURE)
-    return simulate(folder, deck, ["t_sense_ns", "t_output_ns", "sense_diff_mv"])
+            + decoder + stimulus + latches + blocks + slices + outputs + row + measure)
+    values = simulate(folder, deck, ["t_wordline_ns", "t_wordline_rise_ns", "t_replica_ns",
+                                     "t_selb_tenth_ns", "t_selb_half_ns", "t_sense_ns",
+                                     "t_output_ns", "wl_lag_ps", "isolation_ahead_ps", "supply_v"])
+    values["t_isolation_ns"], values["selb_slope_v_per_ns"] = selb_edge(
+        values["t_selb_tenth_ns"], values["t_selb_half_ns"], values["supply_v"])
+    return values
 
 
 # ============================================================================
@@ -587,8 +620,6 @@ def run_all(out):
     values.update(write_trip(os.path.join(out, "write"), env))
     values.update(bitline(os.path.join(out, "bitline"), env))
     values.update(wordline(os.path.join(out, "wordline"), env))
-    values.update(sense(os.path.join(out, "sense"), env, values["t_replica_ns"],
-                        values["t_isolation_ns"]))
     values.update(offset(os.path.join(out, "offset"), env))
     return values
 

@@ -20,41 +20,61 @@ module sram_model (
   // Block parameters
   // ==========================================================================
 
-  real t_wordline_ns;       // wordline run: CLK to the far word line
-  real t_replica_ns;        // wordline run: far word line to SAE, set by the replica bitline
-  real t_isolation_ns;      // wordline run: far word line to the selected SELB closing the mux
-  real i_cell_ua;           // cell run: read current of one cell
-  real c_bitline_ff;        // bitline run: bitline with cells, wire and read path
-  real tau_mux_ns;          // bitline run: data line's lag behind a grounded bitline
-  real v_mux_swing_mv;      // bitline run: most that the PMOS mux lets the data line fall
-  real dl_coupling_pct;     // bitline run: held data line's share of the falling one's fall
-  real v_write_bitline_mv;  // bitline run: written bitline against a cell holding 1
-  real v_write_trip_mv;     // write run: bitline voltage that flips a stored 1
-  real t_sense_ns;          // sense run: SAE to the sense amplifier's output
-  real t_output_ns;         // sense run: output latch and Q driver into 20 fF
-  real sigma_offset_mv;     // offset run: sense offset sigma over mismatch samples
+  real t_wordline_ns;        // wordline run: CLK to the far word line
+  real t_wordline_rise_ns;   // wordline run: far word line from half supply to 90%
+  real t_replica_ns;         // wordline run: far word line to SAE, set by the replica bitline
+  real t_isolation_ns;       // wordline run: far word line to the start of SELB's rise
+  real selb_slope_v_per_ns;  // wordline run: SELB's rise, closing the selected mux
+  real i_cell_ua;            // cell run: read current of one cell
+  real c_bitline_ff;         // bitline run: bitline with cells, wire and slice, mux closed
+  real c_dataline_ff;        // bitline run: data line and latch behind the open mux
+  real v_mux_swing_mv;       // bitline run: data line's final fall behind a grounded bitline
+  real t_mux_half_ns;        // bitline run: time to half that fall
+  real dl_coupling_pct;      // bitline run: held data line's share of the falling one's fall
+  real v_write_bitline_mv;   // bitline run: written bitline against a cell holding 1
+  real v_write_trip_mv;      // write run: bitline voltage that flips a stored 1
+  real t_sense_ns;           // wordline run: SAE to the sense amplifier's output
+  real t_output_ns;          // wordline run: output latch and Q driver into 20 fF
+  real sigma_offset_mv;      // offset run: sense offset sigma over mismatch samples
 
   // ==========================================================================
   // Derived figures
   // ==========================================================================
 
-  real slope_bitline_v_per_ns;  // bitline fall rate, I_cell / C_BL
-  real t_swing_ns;              // time for the bitline to fall by the mux's swing
-  real t_develop_ns;            // word line to the end of the data lines' development
-  real v_dataline_fall_mv;      // data line fall when the mux closes
-  real bl_diff_mv;              // differential at the sense inputs at SAE
-  real t_access_ns;             // CLK to valid Q
+  localparam real STEP_NS = 0.001;
+
+  real v_dataline_fall_mv;   // data line fall at SAE, held from the mux's closing on
+  real bl_diff_mv;           // differential at the sense inputs at SAE
+  real t_access_ns;          // CLK to valid Q
   logic read_ok;
   logic write_ok;
 
-  // data line fall t after the word line's rise, dV_DL(t)
-  function automatic real dataline_fall_mv(input real t_ns);
-    real v_swing_reached_mv;
-    if (t_ns <= t_swing_ns)
-      return 1.0e3 * slope_bitline_v_per_ns * (t_ns - tau_mux_ns * (1.0 - $exp(-t_ns / tau_mux_ns)));
-    v_swing_reached_mv = 1.0e3 * slope_bitline_v_per_ns
-                         * (t_swing_ns - tau_mux_ns * (1.0 - $exp(-t_swing_ns / tau_mux_ns)));
-    return v_mux_swing_mv - (v_mux_swing_mv - v_swing_reached_mv) * $exp(-(t_ns - t_swing_ns) / tau_mux_ns);
+  // Falls of the selected bitline and its data line from the word line's
+  // rise to t_end, by forward Euler. The mux PMOS is a square-law device
+  // whose overdrive is what is left of the swing, less SELB's rise.
+  function automatic real dataline_fall_mv(input real t_end_ns);
+    real t_ns, i_now_ua, v_gate_mv, overdrive_mv, v_sd_mv, triode_mv, rate_mv_per_ns;
+    real bitline_fall_mv, dataline_mv;
+    bitline_fall_mv = 0.0;
+    dataline_mv = 0.0;
+    for (t_ns = 0.0; t_ns < t_end_ns; t_ns += STEP_NS) begin
+      i_now_ua = (t_ns < t_wordline_rise_ns) ? i_cell_ua * t_ns / t_wordline_rise_ns : i_cell_ua;
+      v_gate_mv = (t_ns > t_isolation_ns) ? 1.0e3 * selb_slope_v_per_ns * (t_ns - t_isolation_ns) : 0.0;
+
+      // saturated once the bitline is an overdrive below the data line
+      overdrive_mv = v_mux_swing_mv - dataline_mv - v_gate_mv;
+      if (overdrive_mv < 0.0)
+        overdrive_mv = 0.0;
+      v_sd_mv = bitline_fall_mv - dataline_mv;
+      triode_mv = (overdrive_mv > v_sd_mv) ? overdrive_mv - v_sd_mv : 0.0;
+      rate_mv_per_ns = (overdrive_mv * overdrive_mv - triode_mv * triode_mv)
+                       / (v_mux_swing_mv * t_mux_half_ns);
+
+      dataline_mv += rate_mv_per_ns * STEP_NS;
+      bitline_fall_mv += (1.0e3 * i_now_ua / c_bitline_ff
+                          - rate_mv_per_ns * c_dataline_ff / c_bitline_ff) * STEP_NS;
+    end
+    return dataline_mv;
   endfunction
 
   task automatic fetch(input string name, output real value, input logic positive);
@@ -65,35 +85,29 @@ module sram_model (
   endtask
 
   initial begin
-    fetch("t_wordline_ns",      t_wordline_ns,      1'b1);
-    fetch("t_replica_ns",       t_replica_ns,       1'b1);
-    fetch("t_isolation_ns",     t_isolation_ns,     1'b1);
-    fetch("i_cell_ua",          i_cell_ua,          1'b1);
-    fetch("c_bitline_ff",       c_bitline_ff,       1'b1);
-    fetch("tau_mux_ns",         tau_mux_ns,         1'b1);
-    fetch("v_mux_swing_mv",     v_mux_swing_mv,     1'b1);
-    fetch("dl_coupling_pct",    dl_coupling_pct,    1'b0);
-    fetch("v_write_bitline_mv", v_write_bitline_mv, 1'b0);
-    fetch("v_write_trip_mv",    v_write_trip_mv,    1'b1);
-    fetch("t_sense_ns",         t_sense_ns,         1'b1);
-    fetch("t_output_ns",        t_output_ns,        1'b1);
-    fetch("sigma_offset_mv",    sigma_offset_mv,    1'b1);
+    fetch("t_wordline_ns",       t_wordline_ns,       1'b1);
+    fetch("t_wordline_rise_ns",  t_wordline_rise_ns,  1'b1);
+    fetch("t_replica_ns",        t_replica_ns,        1'b1);
+    fetch("t_isolation_ns",      t_isolation_ns,      1'b1);
+    fetch("selb_slope_v_per_ns", selb_slope_v_per_ns, 1'b1);
+    fetch("i_cell_ua",           i_cell_ua,           1'b1);
+    fetch("c_bitline_ff",        c_bitline_ff,        1'b1);
+    fetch("c_dataline_ff",       c_dataline_ff,       1'b1);
+    fetch("v_mux_swing_mv",      v_mux_swing_mv,      1'b1);
+    fetch("t_mux_half_ns",       t_mux_half_ns,       1'b1);
+    fetch("dl_coupling_pct",     dl_coupling_pct,     1'b0);
+    fetch("v_write_bitline_mv",  v_write_bitline_mv,  1'b0);
+    fetch("v_write_trip_mv",     v_write_trip_mv,     1'b1);
+    fetch("t_sense_ns",          t_sense_ns,          1'b1);
+    fetch("t_output_ns",         t_output_ns,         1'b1);
+    fetch("sigma_offset_mv",     sigma_offset_mv,     1'b1);
 
-    // The replica fires SAE once its own bitline, loaded like a real one,
-    // reaches its detector's threshold, t_replica after the word line. The
-    // selected bitline falls at I_cell / C_BL from the word line's rise. The
-    // data line follows it through the mux's first-order lag, towards the
-    // bitline but never more than v_mux_swing below the supply, as the PMOS
-    // mux passes a low only down to about its threshold. The held data line
-    // follows the falling one by its coupling through the latch.
-    slope_bitline_v_per_ns = i_cell_ua / c_bitline_ff;              // uA / fF = V/ns
-    t_swing_ns = 1.0e-3 * v_mux_swing_mv / slope_bitline_v_per_ns;
-
-    // The trip closes the selected mux at t_isolation, ahead of SAE, and the
-    // data lines hold from then on. Should SAE ever lead, the latch would
-    // fire on the data lines as they stood at SAE.
-    t_develop_ns = (t_isolation_ns < t_replica_ns) ? t_isolation_ns : t_replica_ns;
-    v_dataline_fall_mv = dataline_fall_mv(t_develop_ns);
+    // The selected bitline is pulled by the cell, whose current builds up
+    // over the word line's upper edge, and feeds the data line through the
+    // mux. SELB's rise takes the mux's overdrive away, so the data line
+    // stops falling before SAE, and the latch fires on what it held then.
+    // The held data line follows the falling one by its coupling share.
+    v_dataline_fall_mv = dataline_fall_mv(t_replica_ns);
     bl_diff_mv = v_dataline_fall_mv * (1.0 - 1.0e-2 * dl_coupling_pct);
 
     t_access_ns = t_wordline_ns + t_replica_ns + t_sense_ns + t_output_ns;
