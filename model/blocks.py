@@ -206,7 +206,7 @@ SLICE = ("xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3\n"
 # of its half times, to which the square law of the PMOS mux is fitted.
 STEP_STROBES_NS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
 COUPLING_STROBE_NS = 0.3
-SQUARE_LAW_TOLERANCE = 0.05
+SQUARE_LAW_TOLERANCE = 0.03
 
 # Unselected lines that fall with the selected BL3 in the macro's read of a
 # row of the power-up checkerboard with the selected cell holding 0. Two of
@@ -335,6 +335,9 @@ def square_law(times_ns, falls_mv):
 
     swing_mv = 1.0 / intercept
     half_ns = slope * swing_mv
+    if not half_ns < pairs[-1][0] / 2:
+        raise BlockError(f"data line's half time {half_ns:.3f} ns is beyond half the last strobe "
+                         f"at {pairs[-1][0]:.3f} ns, so the swing is not pinned")
     worst = max(abs(swing_mv * time / (half_ns + time) - fall) / fall for time, fall in pairs)
     if worst > SQUARE_LAW_TOLERANCE:
         raise BlockError(f"data line fall departs from the square law by {100 * worst:.1f}%: "

@@ -28,8 +28,8 @@ def case(name):
 def test_parameters_read():
     values = params.read(case("model_params_known.txt"))
     assert values["t_replica_ns"] == 0.45
-    assert values["t_isolation_ns"] == 0.35
-    assert values["c_bitline_ff"] == 50.0
+    assert values["t_isolation_ns"] == 0.3
+    assert values["c_dataline_ff"] == 20.0
     assert set(values) == set(params.PARAMETERS)
 
 
@@ -56,7 +56,7 @@ def test_parameter_file_absent_fails():
 def test_plusargs():
     arguments = params.plusargs(params.read(case("model_params_known.txt")))
     assert "+t_wordline_ns=0.8" in arguments
-    assert "+i_cell_ua=40" in arguments
+    assert "+i_cell_ua=100000" in arguments
     assert len(arguments) == len(params.PARAMETERS)
 
 
@@ -78,7 +78,7 @@ def test_model_known_answer(tmp_path):
     run = run_model(tmp_path, values)
     found = model_bench.figures(run.stdout, ["t_access_ns", "bl_diff_mv", "read_errors"])
     assert found["t_access_ns"] == pytest.approx(1.75, abs=1e-3)
-    assert found["bl_diff_mv"] == pytest.approx(155.69, abs=0.01)
+    assert found["bl_diff_mv"] == pytest.approx(216.0, abs=1.0)
     assert found["read_errors"] == 0
 
 
@@ -89,47 +89,51 @@ def model_differential(tmp_path, **changes):
     return model_bench.figures(run.stdout, ["bl_diff_mv"])["bl_diff_mv"]
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-def test_model_differential_before_the_swing(tmp_path):
-    # the swing of 500 mV is not reached by the mux's closing at 0.35 ns:
-    # 0.9 * 800 * (0.35 - 0.1 (1 - e^-3.5)) = 182.17 mV
-    assert model_differential(tmp_path, v_mux_swing_mv=500.0) == pytest.approx(182.17, abs=0.01)
+# The mux tracks a slow bitline: 40 uA into 50 fF is 0.8 V/ns, the current
+# builds over 0.1 ns and the strong mux lags by 5 ps, so by SAE at 0.35 ns
+# the data line is 0.8 * (0.35 - 0.05 - 0.005) = 236 mV down.
+TRACKING = dict(t_isolation_ns=2.0, t_replica_ns=0.35, i_cell_ua=40.0, c_bitline_ff=50.0,
+                c_dataline_ff=0.001, v_mux_swing_mv=1.0e5, t_mux_half_ns=0.01,
+                t_wordline_rise_ns=0.1)
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-def test_model_differential_order(tmp_path):
-    known = 155.69
-    assert model_differential(tmp_path, tau_mux_ns=0.2) < known
-    assert model_differential(tmp_path, i_cell_ua=20.0) < known
-    assert model_differential(tmp_path, c_bitline_ff=25.0) > known
-    assert model_differential(tmp_path, v_mux_swing_mv=150.0) < known
-    assert model_differential(tmp_path, dl_coupling_pct=20.0) == pytest.approx(
-        known * 0.8 / 0.9, abs=0.01)
-    assert model_differential(tmp_path, t_isolation_ns=2.0, t_replica_ns=2.0) == pytest.approx(
-        180.0, abs=0.01)
+def test_model_differential_tracks_a_slow_bitline(tmp_path):
+    assert model_differential(tmp_path, **TRACKING) == pytest.approx(0.9 * 236.0, abs=1.0)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+def test_model_differential_saturated_until_sae(tmp_path):
+    # SELB rises after SAE, so the data line falls 400 * 0.45 / 0.65 mV
+    assert model_differential(tmp_path, t_isolation_ns=2.0) == pytest.approx(
+        0.9 * 276.92, abs=1.0)
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 def test_model_differential_stops_at_isolation(tmp_path):
-    # the mux closes at 0.35 ns, so a later SAE adds nothing:
-    # 0.9 * (200 - 73.43 e^-1) = 155.69 mV at 0.35 ns, 171.06 mV at 0.45 ns
-    assert model_differential(tmp_path, t_replica_ns=2.0) == pytest.approx(155.69, abs=0.01)
-    assert model_differential(tmp_path, t_isolation_ns=0.45) == pytest.approx(171.06, abs=0.01)
+    # the steep SELB closes the mux at 0.2 ns: 400 * 0.2 / 0.4 = 200 mV
+    assert model_differential(tmp_path, t_isolation_ns=0.2) == pytest.approx(180.0, abs=1.0)
+    assert model_differential(tmp_path, t_replica_ns=2.0) == pytest.approx(216.0, abs=1.0)
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-def test_model_differential_takes_the_earlier_edge(tmp_path):
-    # isolation and SAE swapped: the latch fires at 0.35 ns on open data lines
-    swapped = model_differential(tmp_path, t_isolation_ns=0.45, t_replica_ns=0.35)
-    assert swapped == pytest.approx(155.69, abs=0.01)
-    assert model_differential(tmp_path, t_isolation_ns=0.25) == pytest.approx(
-        0.9 * 126.57, abs=0.01)
+def test_model_differential_order(tmp_path):
+    known = 216.0
+    assert model_differential(tmp_path, t_mux_half_ns=0.4) < known - 10
+    assert model_differential(tmp_path, v_mux_swing_mv=300.0) < known - 10
+    assert model_differential(tmp_path, selb_slope_v_per_ns=1.0) > known + 10
+    assert model_differential(tmp_path, dl_coupling_pct=20.0) == pytest.approx(
+        known * 0.8 / 0.9, abs=1.0)
+    tracking = model_differential(tmp_path, **TRACKING)
+    assert model_differential(tmp_path, **dict(TRACKING, i_cell_ua=20.0)) < tracking - 10
+    assert model_differential(tmp_path, **dict(TRACKING, c_dataline_ff=50.0)) < tracking - 10
+    assert model_differential(tmp_path, **dict(TRACKING, t_wordline_rise_ns=0.3)) < tracking - 10
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-@pytest.mark.parametrize("sigma,errors", [(26.0, 3), (25.0, 0)])
+@pytest.mark.parametrize("sigma,errors", [(36.1, 3), (35.0, 0)])
 def test_model_reads_unknown_under_six_sigma(tmp_path, sigma, errors):
-    # 6 sigma is 156 mV or 150 mV against the differential of 155.69 mV
+    # 6 sigma is 216.6 mV or 210 mV against the differential of 216 mV
     values = params.read(case("model_params_known.txt"))
     values["sigma_offset_mv"] = sigma
     run = run_model(tmp_path, values)
@@ -145,8 +149,9 @@ def test_model_write_short_of_trip(tmp_path):
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-@pytest.mark.parametrize("name", ["t_sense_ns", "t_isolation_ns", "tau_mux_ns", "v_mux_swing_mv",
-                                  "dl_coupling_pct"])
+@pytest.mark.parametrize("name", ["t_sense_ns", "t_isolation_ns", "t_mux_half_ns", "v_mux_swing_mv",
+                                  "dl_coupling_pct", "c_dataline_ff", "selb_slope_v_per_ns",
+                                  "t_wordline_rise_ns"])
 def test_model_stops_without_parameter(tmp_path, name):
     values = params.read(case("model_params_known.txt"))
     binary = str(tmp_path / "tb_access.vvp")
@@ -159,7 +164,8 @@ def test_model_stops_without_parameter(tmp_path, name):
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-@pytest.mark.parametrize("name,value", [("tau_mux_ns", 0.0), ("t_isolation_ns", -0.1)])
+@pytest.mark.parametrize("name,value", [("t_mux_half_ns", 0.0), ("t_isolation_ns", -0.1),
+                                        ("c_dataline_ff", 0.0), ("t_wordline_rise_ns", -0.05)])
 def test_model_stops_on_time_not_positive(tmp_path, name, value):
     values = params.read(case("model_params_known.txt"))
     values[name] = value
@@ -281,33 +287,75 @@ def test_mismatch_header_needs_switch(tmp_path):
         blocks.mismatch_header(str(header), 3, str(tmp_path / "seed_3"))
 
 
-def approach(swing_mv, tau_ns, times_ns, start_mv=1500.0):
-    """Levels of a data line falling towards start - swing with time constant tau."""
-    return [start_mv - swing_mv * (1 - math.exp(-time / tau_ns)) for time in times_ns]
+STROBES = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]
 
 
-@pytest.mark.parametrize("offset_ns", [0.0, 0.03])
-def test_mux_lag_known_answer(offset_ns):
-    times = [offset_ns + 0.1, offset_ns + 0.2, offset_ns + 0.3]
-    swing, tau = blocks.mux_lag(1500.0, approach(450.0, 0.18, times), 0.1)
-    assert swing == pytest.approx(450.0, rel=1e-6)
-    assert tau == pytest.approx(0.18, rel=1e-6)
+def hyperbola(swing_mv, half_ns, times_ns):
+    return [swing_mv * time / (half_ns + time) for time in times_ns]
 
 
-def test_mux_lag_spacing_scales_time_constant():
-    levels = approach(800.0, 0.13, [0.1, 0.2, 0.3])
-    assert blocks.mux_lag(1500.0, levels, 0.2)[1] == pytest.approx(0.26, rel=1e-6)
+def test_square_law_known_answer():
+    swing, half = blocks.square_law(STROBES, hyperbola(600.0, 0.24, STROBES))
+    assert swing == pytest.approx(600.0, rel=1e-6)
+    assert half == pytest.approx(0.24, rel=1e-6)
 
 
-@pytest.mark.parametrize("levels", [
-    [1400.0, 1300.0, 1200.0],          # linear, no final level
-    [1400.0, 1350.0, 1360.0],          # rises again
-    [1300.0, 1350.0, 1400.0],          # order swapped
-    [1600.0, 1550.0, 1520.0],          # above the start
+def test_square_law_either_order():
+    falls = hyperbola(1100.0, 0.17, STROBES)
+    forward = blocks.square_law(STROBES, falls)
+    backward = blocks.square_law(STROBES[::-1], falls[::-1])
+    assert forward == pytest.approx(backward)
+    assert forward[0] == pytest.approx(1100.0, rel=1e-6)
+
+
+def test_square_law_slow_half_time_fails():
+    # a half time beyond half the last strobe leaves the swing unpinned
+    with pytest.raises(blocks.BlockError, match="half time"):
+        blocks.square_law(STROBES, hyperbola(2000.0, 0.5, STROBES))
+
+
+@pytest.mark.parametrize("falls", [
+    [100.0 * time for time in STROBES],                          # linear, no final level
+    [450.0 * (1 - math.exp(-time / 0.1)) for time in STROBES],   # exponential, as an RC would give
+    hyperbola(600.0, 0.24, STROBES)[:-1] + [300.0],              # rises again
+    [-fall for fall in hyperbola(600.0, 0.24, STROBES)],         # rises above the start
 ])
-def test_mux_lag_garbled_fails(levels):
+def test_square_law_garbled_fails(falls):
     with pytest.raises(blocks.BlockError):
-        blocks.mux_lag(1500.0, levels, 0.1)
+        blocks.square_law(STROBES, falls)
+
+
+@pytest.mark.parametrize("times,falls", [
+    ([0.1, 0.2], [100.0, 150.0]),                 # too few
+    ([0.1, 0.2, 0.3], [100.0, 150.0]),            # lengths differ
+    ([0.0, 0.2, 0.3], [100.0, 150.0, 180.0]),     # strobe at the step
+])
+def test_square_law_missing_input_fails(times, falls):
+    with pytest.raises(blocks.BlockError):
+        blocks.square_law(times, falls)
+
+
+def test_selb_edge_known_answer():
+    start, slope = blocks.selb_edge(0.467, 0.599, 1.5)
+    assert slope == pytest.approx(0.6 / 0.132, rel=1e-6)
+    assert start == pytest.approx(0.467 - 0.15 * 0.132 / 0.6, rel=1e-6)
+
+
+@pytest.mark.parametrize("tenth,half,vdd", [
+    (0.599, 0.467, 1.5),      # crossings swapped
+    (-0.1, 0.3, 1.5),         # before the word line
+    (0.2, 0.3, 0.0),          # no supply
+])
+def test_selb_edge_garbled_fails(tenth, half, vdd):
+    with pytest.raises(blocks.BlockError):
+        blocks.selb_edge(tenth, half, vdd)
+
+
+def test_capacitances_known_answer_and_order():
+    assert blocks.capacitances(47.1, 18.3) == pytest.approx((18.3, 28.8))
+    for open_ff, closed_ff in [(18.3, 47.1), (20.0, 20.0), (47.1, 0.0)]:
+        with pytest.raises(blocks.BlockError):
+            blocks.capacitances(open_ff, closed_ff)
 
 
 def test_coupling_known_answer_and_garbled():
