@@ -702,3 +702,28 @@ Fix
    The data line precharge and equalizer are 1 um. The same run gave
    0 bit errors at ss and fs, 1.50 V, -40 C and 85 C, and the read energy
    at tt rose by 0.045 pJ.
+
+F27. The model's differential on the extracted slice
+=====================================================
+
+Seen
+   ``signoff sim signoff/sram.toml model --corner ss --at vdd=1.5 --at
+   temp=-40 -j 2`` at commit 12c968e, extracted slice: bl_diff_error_pct
+   25.62 (model 299.6 mV, transistors 238.5 mV), so model_differential_slow
+   missed. At tt the access time was 9.24% short.
+
+Cause
+   Copies of the access bench's deck with the data lines, bitlines and SELB3
+   saved showed the data line behind the drawn 17 fF of wire falling by the
+   PMOS square law, not by a first-order lag, and levelling off early in
+   SELB's edge at ss. The held line fell by 27% of the falling one, as two
+   unselected bitlines of the row fall on its side. SAE rose more slowly
+   than in the sense run, because in the macro it supplies four slices'
+   output inverters.
+
+Fix
+   The model integrates the bitline and data line through a square-law mux
+   whose gate is SELB's measured ramp, and takes the sense and output stages
+   from the wordline run (geomargin-sram model, sections 1 and 4). The same command
+   at commit 2aaa0a4 gave 9.21% on the differential and 0.67% on access
+   time at ss, and 1.60% on access time at tt.

@@ -18,193 +18,286 @@ values. model/blocks.py makes the block runs that give them, at the corner
 of the bench that calls it, through the header and netlist that signoff
 hands a command bench.
 
+1.1 Access time
+---------------
+
 The access time is the sum of the read path's stages::
 
    t_access = t_wordline + t_replica + t_sense + t_output
 
-The replica fires SAE when its own bitline, loaded like a real one and
-pulled by its active cells, reaches its detector's threshold, t_replica
-after the far word line. The sense latch sits on the data lines, and in a
-read the column mux passes the selected bitline through its PMOS alone. The
-replica's trip drives SAEN low, which ends the word lines and closes the
-selected mux at once (SELB is a NAND2 of the decode and SAEN), t_isolation
-after the far word line. SAE rises two skewed stages and a driver later,
-so the latch fires on data lines that have been isolated since the mux
-closed, and the differential is the one that they had developed by then.
-t_isolation is taken where SELB has risen to a quarter of the supply,
-because the data line stops falling early in SELB's edge (section 4).
+The replica fires SAE t_replica after the far word line. The sense latch
+sits on the data lines, and its output inverters take their supply from
+SAE, so SAE's driver carries the four slices' output edges. t_sense and
+t_output are therefore timed behind the replica's own SAE driver with all
+four slices and their output latches on it (section 2).
 
-The selected bitline falls at I_cell / C_BL from the word line's rise. The
-PMOS mux acts as a first-order lag of time constant tau_mux, and it passes a
-low only down to about its threshold, so the data line falls by V_swing at
-most. The held data line follows the falling one by a share k, its coupling
-through the latch's cross-coupled gates. With the time t_swing at which the
-bitline has fallen by V_swing, the data line's fall and the differential
-are::
+1.2 Differential
+----------------
 
-   t_swing  = V_swing * C_BL / I_cell
+In a read the column mux passes the selected bitline to its data line
+through its PMOS alone. The replica's trip drives SAEN low, which ends the
+word lines and raises the selected SELB (a NAND2 of the decode and SAEN),
+so the mux closes ahead of SAE and the latch fires on data lines that have
+been isolated since then.
 
-   dV_DL(t) = (I_cell / C_BL) * (t - tau_mux * (1 - exp(-t / tau_mux)))          t <= t_swing
-   dV_DL(t) = V_swing - (V_swing - dV_DL(t_swing)) * exp(-(t - t_swing) / tau_mux)   t > t_swing
+Time t runs from the far word line's half-supply crossing, and the falls
+below precharge are dV_BL for the selected bitline and dV_DL for its data
+line. The cell's current builds up over the word line's upper edge and is
+taken as linear up to its 90% crossing::
 
-   bl_diff  = (1 - k) * dV_DL(min(t_isolation, t_replica))
+   I(t) = I_cell * min(1, t / t_wl_rise)
 
-The access time still runs through t_replica, as the latch fires at SAE.
-Should the mux ever close after SAE, the latch would fire on data lines
-that were still open, and the minimum covers that case. In the macro the
-access bench's t_mux_closed_before_tail_ps, part of the row
-latch_reset_order, keeps the mux ahead of SAE.
+The mux PMOS has its gate on SELB and its source on the data line, so its
+overdrive is what is left of the swing V_swing (the data line's final fall
+behind a grounded bitline, down to about the PMOS threshold) less SELB's
+rise. It is a square-law device, in triode while the bitline is within the
+overdrive of the data line and saturated below that::
 
-At every corner measured the bitline passes V_swing before the mux closes,
-so the differential is set mostly by the mux's swing and the lag towards it, and
-little by the cell current. A read returns X when bl_diff is under six times
-the sense offset sigma, because there is no trim. A write stores X when the
-written bitline does not fall below the cell's write trip. An unknown CSB,
-WEB or address spoils the addressed word (every word for an unknown
-address).
+   V_G(t)   = s_SELB * max(0, t - t_isolation)
+   x        = max(0, V_swing - dV_DL - V_G)
+   v_SD     = dV_BL - dV_DL
+   d(dV_DL)/dt = (x^2 - max(0, x - v_SD)^2) / (V_swing * T_mux)
+   d(dV_BL)/dt = I(t) / C_BL - (C_DL / C_BL) * d(dV_DL)/dt
+
+Behind a grounded bitline the data line falls by V_swing * t / (T_mux + t),
+which sets the square law's factor to 1 / (V_swing * T_mux). The charge
+that the data line gives up flows through the mux into the bitline, which
+the last term carries. The bitline's fall is not limited at ground,
+because by then the mux is saturated and the data line no longer depends
+on it. The model integrates both falls by forward Euler in 1 ps steps up
+to SAE. SELB's rise takes the overdrive away, so the data line stops
+falling by itself when the mux closes, with no level of SELB chosen for
+it. The held data line follows the falling one by its coupling share k,
+and the differential is::
+
+   bl_diff = (1 - k) * dV_DL(t_replica)
+
+1.3 Reads and writes
+--------------------
+
+A read returns X when bl_diff is under six times the sense offset sigma,
+because there is no trim. A write stores X when the written bitline does
+not fall below the cell's write trip. An unknown CSB, WEB or address spoils
+the addressed word (every word for an unknown address).
 
 2. Parameters
 =============
 
-Each parameter comes from one block run of model/blocks.py, as listed in the
-table below. Every deck starts from initial conditions, drives its controls
-through sky130_fd_sc_hd buffers and loads each block with its next stage.
+Each parameter comes from one block run of model/blocks.py, as listed in
+the table below. Every deck starts from initial conditions, drives its
+controls through sky130_fd_sc_hd buffers and loads each block with its
+next stage. The read column slice is whatever the bench's netlist holds,
+the extracted slice in the runs of section 4.
 
-+--------------------+--------------+--------------------------------------------------------------+
-| Parameter          | Block run    | What is simulated                                            |
-+====================+==============+==============================================================+
-| t_wordline_ns      | wordline     | CLK at the macro pin to the far word line (row 15) at half   |
-|                    |              | supply, through the input latches, sram_control,             |
-|                    |              | sram_replica, the row and column decoders, four column       |
-|                    |              | slices and the cells of row 15                               |
-+--------------------+--------------+--------------------------------------------------------------+
-| t_replica_ns       | wordline     | far word line to SAE, both at half supply, in the same run   |
-+--------------------+--------------+--------------------------------------------------------------+
-| t_isolation_ns     | wordline     | far word line at half supply to the selected SELB (SELB3)    |
-|                    |              | rising through a quarter of the supply, in the same run      |
-+--------------------+--------------+--------------------------------------------------------------+
-| i_cell_ua          | cell         | read current of one sram_cell, bitline 0.1 V below supply    |
-+--------------------+--------------+--------------------------------------------------------------+
-| c_bitline_ff       | bitline      | one bitline with 16 cells, 7.2 fF of wire and the open read  |
-|                    |              | path of the column slice, from a 20 uA ramp of 200 mV        |
-+--------------------+--------------+--------------------------------------------------------------+
-| tau_mux_ns         | bitline      | time constant of the data line's fall after an ideal switch  |
-|                    |              | grounds the precharged bitline, mux open, SAE low            |
-+--------------------+--------------+--------------------------------------------------------------+
-| v_mux_swing_mv     | bitline      | final fall of the data line in the same step                 |
-+--------------------+--------------+--------------------------------------------------------------+
-| dl_coupling_pct    | bitline      | fall of the held data line over that of the falling one,     |
-|                    |              | 0.3 ns after the step                                        |
-+--------------------+--------------+--------------------------------------------------------------+
-| v_write_bitline_mv | bitline      | written bitline 1 ns after WREN, with a cell holding 1 on    |
-+--------------------+--------------+--------------------------------------------------------------+
-| v_write_trip_mv    | write        | bitline voltage at which a stored 1 flips (bench/write.sp,   |
-|                    |              | no mismatch)                                                 |
-+--------------------+--------------+--------------------------------------------------------------+
-| t_sense_ns         | sense        | SAE to the first sense output at half supply, two reads of   |
-|                    |              | real cells with the selected SELB starting to rise           |
-|                    |              | t_isolation and SAE t_replica after the word line, and SELB  |
-|                    |              | opening the mux 0.2 ns after SAE falls                       |
-+--------------------+--------------+--------------------------------------------------------------+
-| t_output_ns        | sense        | sense output to Q through sram_dout into 20 fF               |
-+--------------------+--------------+--------------------------------------------------------------+
-| sigma_offset_mv    | offset       | sigma of the offset of 10 mismatch samples (seeds 1 to 10)   |
-|                    |              | of bench/offset.sp                                           |
-+--------------------+--------------+--------------------------------------------------------------+
++---------------------+--------------+-------------------------------------------------------------+
+| Parameter           | Block run    | What is simulated                                           |
++=====================+==============+=============================================================+
+| t_wordline_ns       | wordline     | CLK at the macro pin to the far word line (row 15) at half  |
+|                     |              | supply, through the input latches, sram_control,            |
+|                     |              | sram_replica, the row and column decoders, four column      |
+|                     |              | slices, their output latches and the cells of row 15        |
++---------------------+--------------+-------------------------------------------------------------+
+| t_wordline_rise_ns  | wordline     | far word line from half supply to 90%, in the same run      |
++---------------------+--------------+-------------------------------------------------------------+
+| t_replica_ns        | wordline     | far word line to SAE, both at half supply                   |
++---------------------+--------------+-------------------------------------------------------------+
+| t_isolation_ns      | wordline     | far word line to the start of the selected SELB's (SELB3)   |
+|                     |              | rise, where the line through its 10% and 50% crossings      |
+|                     |              | meets ground                                                |
++---------------------+--------------+-------------------------------------------------------------+
+| selb_slope_v_per_ns | wordline     | slope of that line                                          |
++---------------------+--------------+-------------------------------------------------------------+
+| t_sense_ns          | wordline     | SAE to the first sense output at half supply, the latest of |
+|                     |              | the four bits                                               |
++---------------------+--------------+-------------------------------------------------------------+
+| t_output_ns         | wordline     | sense output to Q at half supply into 20 fF, the latest of  |
+|                     |              | the four bits, two of which fall and two rise               |
++---------------------+--------------+-------------------------------------------------------------+
+| i_cell_ua           | cell         | read current of one sram_cell, bitline 0.1 V below supply   |
++---------------------+--------------+-------------------------------------------------------------+
+| c_bitline_ff        | bitline      | one bitline with 16 cells, 7.2 fF of wire and the slice,    |
+|                     |              | mux closed, from a 20 uA ramp of 200 mV                     |
++---------------------+--------------+-------------------------------------------------------------+
+| c_dataline_ff       | bitline      | what the same ramp adds with the mux open                   |
++---------------------+--------------+-------------------------------------------------------------+
+| v_mux_swing_mv      | bitline      | square law fitted to the data line's fall after an ideal    |
+| t_mux_half_ns       |              | switch grounds the precharged bitline, mux open, SAE low    |
++---------------------+--------------+-------------------------------------------------------------+
+| dl_coupling_pct     | bitline      | fall of the held data line over that of the falling one,    |
+|                     |              | 0.3 ns after a step that also grounds the neighbours'       |
+|                     |              | falling lines                                               |
++---------------------+--------------+-------------------------------------------------------------+
+| v_write_bitline_mv  | bitline      | written bitline 1 ns after WREN, with a cell holding 1 on   |
++---------------------+--------------+-------------------------------------------------------------+
+| v_write_trip_mv     | write        | bitline voltage at which a stored 1 flips (bench/write.sp,  |
+|                     |              | no mismatch)                                                |
++---------------------+--------------+-------------------------------------------------------------+
+| sigma_offset_mv     | offset       | sigma of the offset of 10 mismatch samples (seeds 1 to 10)  |
+|                     |              | of bench/offset.sp                                          |
++---------------------+--------------+-------------------------------------------------------------+
 
-The bitline run strobes the data lines 0.1, 0.2 and 0.3 ns after the
-bitline crosses half supply in the step. A first-order approach to a final
-level gives falls f1, f2 and f3 at equal spacing, so model/blocks.py takes::
+The bitline run strobes the data line at eight times from 0.1 ns to 0.8 ns
+after the bitline crosses half supply in the step, which covers three to
+four half times at every corner. model/blocks.py fits::
 
-   V_swing = (f2^2 - f1 * f3) / (2 * f2 - f1 - f3)
-   tau_mux = 0.1 ns / ln((V_swing - f1) / (V_swing - f2))
+   1 / dV_DL = 1 / V_swing + (T_mux / V_swing) * (1 / t)
 
-and fails the run when the falls do not rise and slow down. The data line
-keeps creeping down slowly after the fast approach, which the fit leaves
-out, because the latch fires within the first nanosecond.
+by least squares, and fails the run when the falls do not rise, when the
+fit has no final level, when its half time exceeds half the last strobe,
+or when it misses any strobe by more than 3%. On the extracted slice the
+fit missed by at most 0.6% at ss, -40 C and 1.7% at tt, where an
+exponential approach misses by 4% or more.
+
+In the macro's read of row 15, which holds the power-up checkerboard, the
+three unselected pairs of each slice also discharge one line each. With
+the selected cell holding 0, two of them fall on the held side and couple
+into DLB through the drawn slice's wiring (0.77 fF together, beside 4.1 fF
+between DL and DLB). The coupling step therefore grounds BLB0, BL1 and
+BLB2 with BL3. The square law comes from a step of BL3 alone, so that the
+neighbours' coupling does not enter the mux's fit.
 
 3. Benches
 ==========
 
 The model bench (``model``, model/model_bench.py) makes the block runs,
-writes model_params.txt, runs the model in Icarus through the access bench's
-cycles (model/tb_access.sv), runs the transistor access bench itself at the
-same corner and prints the model's t_access_ns and bl_diff_mv, the
-transistor figures beside them, access_error_pct and bl_diff_error_pct
-(each the distance from the transistor figure, in percent of it). It shares
-no results with the other benches and exits non-zero when any run or
-measure fails. The sign-off runs it at tt (row model_agreement) and at ss,
-1.50 V, -40 C (the project's rows model_access_slow and
-model_differential_slow). One run took 1.9 CPU-minutes at tt
-(``signoff sim signoff/sram.toml model --corner tt -j 2 --schematic`` at
-commit 51ca054, 111 s user and 5 s system). The BIST bench runs the same
-block script at tt before it runs the March C- engine on the model. At
-commit 51ca054 ``signoff sim signoff/sram.toml bist --schematic -j 2`` gave
-failures = 0 and reset_unknowns = 0 in 65 s user and 3 s system.
+writes model_params.txt, runs the model in Icarus through the access
+bench's cycles (model/tb_access.sv), runs the transistor access bench
+itself at the same corner and prints the model's t_access_ns and
+bl_diff_mv, the transistor figures beside them, access_error_pct and
+bl_diff_error_pct (each the distance from the transistor figure, in
+percent of it). It shares no results with the other benches and exits
+non-zero when any run or measure fails. The sign-off runs it at tt (row
+model_agreement) and at ss, 1.50 V, -40 C (the project's rows
+model_access_slow and model_differential_slow). The BIST bench runs the
+same block script at tt before it runs the March C- engine on the model.
+
+The runs of this section and the next were made at commit 2aaa0a4 on the
+extracted slice, after ``make layout``, with the commands and CPU times in
+the table below.
+
++---------------------------------------------------------------------------+-------------------+-------------------+
+| Command                                                                   | Result            | CPU (user, system)|
++===========================================================================+===================+===================+
+| ``signoff sim signoff/sram.toml model --corner tt -j 2``                  | section 4         | 124 s, 5 s        |
++---------------------------------------------------------------------------+-------------------+-------------------+
+| ``signoff sim signoff/sram.toml model --corner ss --at vdd=1.5            | section 4         | 123 s, 5 s        |
+| --at temp=-40 -j 2``                                                      |                   |                   |
++---------------------------------------------------------------------------+-------------------+-------------------+
+| ``make model-corners JOBS=2 MODEL_VIEW=``                                 | section 4         | 475 s, 21 s       |
++---------------------------------------------------------------------------+-------------------+-------------------+
+| ``signoff sim signoff/sram.toml bist -j 2``                               | failures = 0,     | 67 s, 3 s         |
+|                                                                           | reset_unknowns = 0|                   |
++---------------------------------------------------------------------------+-------------------+-------------------+
+
+``make model-corners`` takes ``--schematic`` unless MODEL_VIEW is set
+empty, as it was here. Its four runs share the time above.
 
 4. Agreement with the transistors
 =================================
 
 The table below gives the model against the transistor access bench at the
 typical corner and at ss and fs, 1.50 V, both temperatures. Every figure
-comes from the model bench at commit 51ca054, on the schematic slice for the
-block runs and the transistor runs alike, because the drawn slice is being
-redrawn. The tt row comes from ``signoff sim signoff/sram.toml model
---corner tt -j 2 --schematic``, the others from ``make model-corners
-JOBS=2``, whose signoff calls take ``--schematic``. The four corner runs
-took 473 s user and 22 s system in all.
+comes from the model bench at commit 2aaa0a4, with the extracted slice in
+the block runs and the transistor runs alike, from the commands of
+section 3.
 
 +-------------------+--------------+--------------+-------+--------------+--------------+-------+
 | Point             | Model access | Transistor   | Error | Model        | Transistor   | Error |
 |                   | (ns)         | access (ns)  | (%)   | bl_diff (mV) | bl_diff (mV) | (%)   |
 +===================+==============+==============+=======+==============+==============+=======+
-| tt, 1.80 V, 27 C  | 1.414        | 1.511        | 6.44  | 594          | 598          | 0.65  |
+| tt, 1.80 V, 27 C  | 1.738        | 1.766        | 1.60  | 388.8        | 353.8        | 9.89  |
 +-------------------+--------------+--------------+-------+--------------+--------------+-------+
-| ss, 1.50 V, -40 C | 2.687        | 2.875        | 6.54  | 393          | 350          | 12.28 |
+| ss, 1.50 V, -40 C | 3.452        | 3.475        | 0.67  | 260.5        | 238.5        | 9.21  |
 +-------------------+--------------+--------------+-------+--------------+--------------+-------+
-| ss, 1.50 V, 85 C  | 2.435        | 2.577        | 5.52  | 495          | 431          | 14.80 |
+| ss, 1.50 V, 85 C  | 2.999        | 3.019        | 0.65  | 325.0        | 291.1        | 11.63 |
 +-------------------+--------------+--------------+-------+--------------+--------------+-------+
-| fs, 1.50 V, -40 C | 2.081        | 2.220        | 6.25  | 491          | 426          | 15.42 |
+| fs, 1.50 V, -40 C | 2.623        | 2.630        | 0.27  | 325.4        | 277.2        | 17.36 |
 +-------------------+--------------+--------------+-------+--------------+--------------+-------+
-| fs, 1.50 V, 85 C  | 2.057        | 2.175        | 5.43  | 519          | 444          | 16.96 |
+| fs, 1.50 V, 85 C  | 2.508        | 2.529        | 0.82  | 336.7        | 303.6        | 10.91 |
 +-------------------+--------------+--------------+-------+--------------+--------------+-------+
 
-The model's access time is 5.4% to 6.5% short of the transistors' at every
-point. The stages are measured one block at a time, and the macro's own
-wiring between them (the array's 256 cells on the word lines and bitlines,
-four output latches) adds a little to each. The transistor differential is
-the figure that the specification's row judges.
+4.1 Access time
+---------------
 
-The isolation level was set from the macro itself. Copies of the access
-bench's deck at commit 6c3cc34, with the selected data lines and SELB3 also
-saved, were run with ngspice on the schematic slice at the five points
-above. At every point the
-falling data line levelled off within a few millivolts of its lowest value
-once SELB3 had risen by 10% to 25% of the supply, 35 to 70 ps before SELB3's
-half-supply crossing, as SELB3's edge couples into the data line through the
-mux gate while the PMOS turns off. With t_isolation taken at half supply
-(model bench at commit 6c3cc34, same commands) the model's differential was
-5.8% high at tt and 14.5% to 25.3% high at 1.50 V, the fs, 85 C point
-outside 20%.
+The stage times were read from copies of the access bench's deck at commit
+12c968e with the word line, SAE, SELB3, the data lines, the sense outputs
+and Q saved, run with ngspice on the extracted slice. The table below sets
+them beside the model's stages before and after the change (read of the
+falling Q at 53 ns).
 
-The model's differential is still 12% to 17% high at 1.50 V. The same
-waveforms show two causes. The held data line, which the coupling share k
-lowers in the model, has recovered to within about 10 mV of its precharge
-level by SAE at every point. The falling data line lags the bitline more
-near the end of its fall than the first-order fit from a grounded bitline
-gives, because in a read the bitline is still well above ground there. At tt
-the latch has already widened the differential by about 60 mV when SAE
-crosses half supply, where the access bench takes it, which hides the same
-excess at that point.
++--------------+--------------+--------------+------------+--------------+--------------+------------+
+| Stage        | tt, before   | tt, now      | tt,        | ss -40 C,    | ss -40 C,    | ss -40 C,  |
+|              | (ns)         | (ns)         | transistor | before (ns)  | now (ns)     | transistor |
++==============+==============+==============+============+==============+==============+============+
+| t_wordline   | 0.733        | 0.733        | 0.751      | 1.407        | 1.407        | 1.420      |
++--------------+--------------+--------------+------------+--------------+--------------+------------+
+| t_replica    | 0.470        | 0.470        | 0.481      | 0.916        | 0.916        | 0.922      |
++--------------+--------------+--------------+------------+--------------+--------------+------------+
+| t_sense      | 0.157        | 0.272        | 0.273      | 0.308        | 0.595        | 0.596      |
++--------------+--------------+--------------+------------+--------------+--------------+------------+
+| t_output     | 0.243        | 0.263        | 0.261      | 0.475        | 0.534        | 0.537      |
++--------------+--------------+--------------+------------+--------------+--------------+------------+
 
-The model used to take the differential at SAE, dV_DL(t_replica). With SAE
-rising well after the mux closes, the tt command above at commit a3fb0bc
-gave 732.7 mV against the transistors' 598.2 mV (22.5%). Before that it took
-I_cell * (t_replica - t_mux) / C_BL, with t_mux the data line's lag at
-150 mV of a slow bitline ramp. In the sign-off run at commit e70a998 that
-gave 539 mV against the transistors' 220 mV at ss, -40 C, because the
-bitline swings fully before SAE and the PMOS mux never passes that swing to
-the data line.
+The sense stage was the miss. It used to come from a separate sense run in
+which a sky130_fd_sc_hd__buf_4 drove SAE into one slice. In the macro SAE
+is the output inverters' supply in four slices, so its driver rises slowly
+once the outputs start to draw from it, and the sense outputs follow it.
+The wordline run already held that driver and the four slices, so the
+output latches and their loads were added to it and the sense run was
+dropped. The remaining 1% to 2% is the array's other 240 cells and the
+macro's input buffers, which the wordline run leaves out.
+
+4.2 Differential
+----------------
+
+The model's differential is 9% to 17% above the transistors' at all five
+points, so the model errs on one side. The same waveforms at ss, -40 C
+show where. The modelled bitline leads the macro's by about 20% from
+0.1 ns on, and the falling data line is about 40 mV ahead of the macro's
+when SELB starts to rise (the model's 344 mV against 318 mV once the mux
+has closed). The far word line is still below the supply until about
+0.3 ns (1.45 V of 1.50 V at 0.2 ns), and the cell current grows with it
+for longer than the linear build-up to the 90% crossing allows. The held
+line's share agreed (27% in the macro against 26.7%). Not modelled are
+SELB's and SAE's edges, which couple into both data lines, the held line's
+recovery through the latch PMOS at tt between the mux's closing and SAE,
+and the latch's regeneration before SAE crosses half supply, where the
+access bench takes the differential. A row in which all three neighbours
+fall on the held side would lower the differential further, which the
+model does not cover.
+
+4.3 What changed
+----------------
+
+The model bench at commit 12c968e, on the extracted slice, gave access
+times 9.24% short at tt (1.603 ns against 1.766 ns) and 10.62% short at
+ss, -40 C (3.106 ns against 3.475 ns), and differentials 8.16% high at tt
+(382.7 mV against 353.8 mV) and 25.62% high at ss, -40 C (299.6 mV against
+238.5 mV), from the two signoff commands of section 3. The drawn data line
+wire (about 17 fF on each data line) is what the earlier model handled
+badly, for these reasons:
+
+* The mux was a first-order lag towards a swing, fitted from three strobes
+  at 0.1, 0.2 and 0.3 ns. The data line behind a grounded bitline follows
+  the PMOS square law instead, with a half time of 0.17 to 0.25 ns, so the
+  three strobes left the swing and time constant poorly pinned (448 mV and
+  0.229 ns at ss, -40 C, against 605 mV and 0.239 ns from the square law).
+* The bitline fell at I_cell / C_BL with the data line's capacitance in
+  C_BL. Once the data line lags, the bitline carries only its own 18 fF
+  and the charge that the mux lets through, which the coupled equations of
+  section 1.2 now give.
+* The mux was taken to close where SELB crossed a quarter of the supply.
+  Near the end of a slow read the PMOS is close to its threshold, so SELB
+  cuts it off early in its edge at ss and later at tt. The gate ramp in the
+  overdrive gives that difference by itself.
+* The held line's share was taken from a step of the selected bitline
+  alone, which left out the neighbours' lines that fall in the macro's read
+  (19% against 27% at ss, -40 C).
+* The sense and output stages came from the sense run described in
+  section 4.1.
+
+The earlier history of the differential's equation, on the schematic
+slice, is in the design failures (F20 and F27).
 
 5. Replica timing
 =================
@@ -218,9 +311,9 @@ project at commit 911dae8 with all 16 replica cells on RWL gave
 t_replica = 0.315 ns at tt against 0.343 ns, and a transistor access of
 1.721 ns against 1.757 ns, from ``signoff sim signoff/sram.toml model
 --corner tt``. The replica now has two active cells on a bitline with half
-the read path's load. SAE now rises two skewed stages and a driver after the
-trip, and the wordline run at commit 51ca054 gives t_replica = 0.412 ns at
-tt, of which the mux's closing takes the first 0.255 ns (t_isolation). The
-differential therefore tracks the cell current less than the replica's name
-suggests, and the margin at the weak corners rests on the fixed delay of
-the SAEN path and on the mux's swing.
+the read path's load, and SAE rises two skewed stages and a driver after
+the trip. On the extracted slice at commit 2aaa0a4 the wordline run gives
+t_replica = 0.470 ns at tt, and SELB3 starts to rise 0.229 ns after the
+far word line. The differential therefore tracks the cell current less
+than the replica's name suggests, and the margin at the weak corners rests
+on the fixed delay of the SAEN path and on the mux's swing.
