@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import math
 import os
 import re
 import statistics
@@ -222,7 +221,6 @@ let t_upper_closed = 1e30
 let t_lower_closed = 1e30
 let t_step = 1e30
 let dl_start = 1e30
-let dlb_start = 1e30
 let dl_row_start = 1e30
 let dlb_row_start = 1e30
 let t_row_step = 1e30
@@ -243,7 +241,6 @@ meas tran t_lower_closed when v(bl3)=$&lower fall=1 from=17.3n to=19.3n
 
 * data lines after the bitline's step to ground
 meas tran dl_start find v(xslice.dl) at=7.6n
-meas tran dlb_start find v(xslice.dlb) at=7.6n
 meas tran t_step when v(bl3)=$&half fall=1 from=7.5n to=8.5n
 {strobes}
 
@@ -263,15 +260,13 @@ meas tran q_after find v(xc3_15.q) at=14.7n
 
 let failed = (t_upper gt 1e29) + (t_lower gt 1e29) + (t_upper_closed gt 1e29)
 let failed = failed + (t_lower_closed gt 1e29) + (t_step gt 1e29) + (dl_start gt 1e29)
-let failed = failed + (dlb_start gt 1e29) + (dl_row_start gt 1e29) + (dlb_row_start gt 1e29)
+let failed = failed + (dl_row_start gt 1e29) + (dlb_row_start gt 1e29)
 let failed = failed + (t_row_step gt 1e29) + (dl_coupled gt 1e29) + (dlb_coupled gt 1e29)
-let failed = failed + (t_wren gt 1e29)
-let failed = failed + (written gt 1e29) + (q_after gt 1e29){strobe_failed}
+let failed = failed + (t_wren gt 1e29) + (written gt 1e29) + (q_after gt 1e29){strobe_failed}
 if failed eq 0
   let c_open_ff = {current} * (t_lower - t_upper) / 0.2 * 1e15
   let c_closed_ff = {current} * (t_lower_closed - t_upper_closed) / 0.2 * 1e15
   let dl_start_mv = dl_start * 1e3
-  let dlb_start_mv = dlb_start * 1e3
   let dl_row_start_mv = dl_row_start * 1e3
   let dlb_row_start_mv = dlb_row_start * 1e3
   let dl_coupled_mv = dl_coupled * 1e3
@@ -281,7 +276,6 @@ if failed eq 0
   echo "figure c_open_ff = $&c_open_ff"
   echo "figure c_closed_ff = $&c_closed_ff"
   echo "figure dl_start_mv = $&dl_start_mv"
-  echo "figure dlb_start_mv = $&dlb_start_mv"
   echo "figure dl_row_start_mv = $&dl_row_start_mv"
   echo "figure dlb_row_start_mv = $&dlb_row_start_mv"
   echo "figure dl_coupled_mv = $&dl_coupled_mv"
@@ -389,10 +383,9 @@ def bitline(folder, env):
                      env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
             + stimulus + circuit + measure)
     strobes = [f"dl_strobe{index}_mv" for index in range(len(STEP_STROBES_NS))]
-    values = simulate(folder, deck, ["c_open_ff", "c_closed_ff", "dl_start_mv", "dlb_start_mv",
-                                     "dl_row_start_mv", "dlb_row_start_mv", "dl_coupled_mv", "dlb_coupled_mv",
-                                     "v_write_bitline_mv", "written_cell_q_mv"]
-                      + strobes)
+    values = simulate(folder, deck, ["c_open_ff", "c_closed_ff", "dl_start_mv", "dl_row_start_mv",
+                                     "dlb_row_start_mv", "dl_coupled_mv", "dlb_coupled_mv",
+                                     "v_write_bitline_mv", "written_cell_q_mv"] + strobes)
 
     values["c_bitline_ff"], values["c_dataline_ff"] = capacitances(values["c_open_ff"],
                                                                    values["c_closed_ff"])
@@ -431,7 +424,7 @@ WORDLINE_MEASURE = """
 .options klu
 .control
 save vdd clk wl15 rwl sae pchb wlen selb3 {outputs}
-tran 20p 7.5n uic
+tran 20p 12n uic
 let half = v(vdd)[0] / 2
 let tenth = v(vdd)[0] / 10
 let upper = v(vdd)[0] * 0.9
@@ -518,7 +511,9 @@ def wordline(folder, env):
     # with the control, replica and decoders loaded by the four column
     # slices, the 16 cells of row 15 and their bitlines. SAE is the
     # replica's own and powers the four slices' output inverters, which
-    # drive the output latches and their 20 fF, as in the macro.
+    # drive the output latches and their 20 fF, as in the macro. The run
+    # goes on 4.5 ns past CLK's fall, as the latches hold, so that a slow Q
+    # is still timed.
     clock = "0 0 3.0n 0 3.1n {vdd} 7.5n {vdd} 7.6n 0"
     stimulus = (
         "vdd vdd 0 {vdd}\nvio vio 0 {vdd}\n"
