@@ -190,7 +190,9 @@ the table below.
 +---------------------------------------------------------------------------+-------------------+-------------------+
 
 ``make model-corners`` takes ``--schematic`` unless MODEL_VIEW is set
-empty, as it was here. Its four runs share the time above.
+empty, as it was here. Its four runs share the time above. At commit
+0508487, whose wordline run goes on past CLK's fall, the first two commands
+gave the same figures to the last digit (125 s and 122 s user).
 
 4. Agreement with the transistors
 =================================
