@@ -131,13 +131,13 @@ wire-energy: $(EXTRACTED)
 # ============================================================================
 
 # The model bench at ss and fs, 1.50 V, both temperatures: each run makes its
-# own block runs and its own transistor access run at that point. The drawn
-# slice lags the schematic's ports until it is redrawn, so these runs take
-# the schematic slice.
+# own block runs and its own transistor access run at that point, on the
+# drawn slice as the sign-off run takes it. MODEL_VIEW=--schematic runs them
+# on the schematic slice.
 MODEL_RUN  ?= build/model
-MODEL_VIEW ?= --schematic
+MODEL_VIEW ?=
 
-model-corners:
+model-corners: $(SLICE)
 	mkdir -p $(dir $(MODEL_RUN))
 	$(SIGNOFF) sim signoff/sram.toml model --corner ss --at vdd=1.5 --at temp=-40,85 -j $(JOBS) \
 	  $(MODEL_VIEW) --out $(MODEL_RUN)/ss > $(MODEL_RUN).ss.log 2>&1 || { cat $(MODEL_RUN).ss.log; exit 1; }
