@@ -72,7 +72,7 @@ The read column slice, sram_column, is drawn by layout/sram_column.tcl, one Magi
 
 ## 4. Model and self-test
 
-model/sram_model.sv is a real-number SystemVerilog model of the macro. Its access time is the sum of the stages CLK to the far word line, the replica's time from word line to SAE, sense resolution and the output latch and driver, and its differential at SAE is the data line's fall by the time the column mux closes, integrated through the PMOS mux as a square-law device between the bitline, which the cell pulls down as its word line rises, and the data line, with SELB's measured rise taking the mux's overdrive away, less the share that the held data line follows by coupling. A read returns X when that differential is under six offset sigmas, and a write stores X when the written bitline stays above the cell's write trip. model/blocks.py simulates each parameter in a block run at the bench's corner, and the model bench runs the transistor access bench beside it. doc/model.rst gives the equations, the block runs and the agreement at tt, ss and fs, and doc/bist.rst the engine, its testbench, its flow and its transistor pass.
+model/sram_model.sv is a real-number SystemVerilog model of the macro. Its access time is the sum of the stages CLK to the far word line, the replica's time from word line to SAE, sense resolution and the output latch and driver, and its differential at SAE is the data line's fall by the time the column mux closes, less the share that the held data line follows by coupling. The model integrates the bitline, which the cell pulls down, and the data line behind the PMOS mux, taken as a square-law device whose overdrive SELB's measured rise takes away. A read returns X when that differential is under six offset sigmas, and a write stores X when the written bitline stays above the cell's write trip. model/blocks.py simulates each parameter in a block run at the bench's corner, and the model bench runs the transistor access bench beside it. doc/model.rst gives the equations, the block runs and the agreement at tt, ss and fs, and doc/bist.rst the engine, its testbench, its flow and its transistor pass.
 
 rtl/march_bist.sv is a synthesisable March C- engine for production screening at 100 MHz. It runs up-or-down(w0), up(r0,w1), up(r1,w0), down(r0,w1), down(r1,w0) and up-or-down(r0) over the 64 words with solid backgrounds, compares each read on the edge after the macro takes it, and keeps the first failing address and data. Every output comes from a register. Its ports are listed in the table below.
 
