@@ -322,12 +322,14 @@ which are not built yet.
        the bitline as I t / C, overstated the differential 2.4 times at
        ss, -40 C.
      - medium
-     - The bitlines are taken as a floor. The model develops the data
-       line through the mux's first-order lag and takes it when the mux
-       closes.
+     - The bitlines are taken as a floor. The model integrates the
+       bitline and the data line through the mux as a square-law PMOS that
+       SELB's rise closes (Design failures, F29).
      - model bench, bl_diff_error_pct, and the project's row
-       model_differential_slow at ss, -40 C, 1.50 V; the agreement table
-       of the model document
+       model_differential_slow at ss, -40 C, 1.50 V (9.21 % at commit
+       2aaa0a4 on the extracted slice); the agreement table of the model
+       document, within 18 % at tt and at ss and fs, 1.50 V, both
+       temperatures
    * - R22
      - The leakage transient still fell at its end, and the split per
        block read -180 to +208 nA.
