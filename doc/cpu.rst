@@ -71,7 +71,7 @@ table, and makes the command fail.
 ===================
 
 The table below is the output of ``make cpu`` after ``make signoff`` at
-commit 3275606 (the slice's configuration at 12c968e, which changed
+commit 7ee215e (the slice's configuration started at 7e6dc70, which changed
 documents only), with the drawn slice extracted, on eight cores with up to
 eight runs at a time, so each run reads somewhat high. A command bench's
 ngspice runs sit in folders below its own (model/tt/blocks, with the offset
@@ -88,67 +88,67 @@ are not in the table.
      - Total
    * - pattern
      - 6
-     - 251 to 327 s
-     - 29.5 min
+     - 239 to 341 s
+     - 30.5 min
    * - pattern_short
      - 4
-     - 38 to 46 s
-     - 2.8 min
+     - 37 to 45 s
+     - 2.7 min
    * - access
      - 21
-     - 54 to 71 s
-     - 20.9 min
+     - 56 to 73 s
+     - 21.2 min
    * - snm
      - 500
-     - 0.3 to 0.4 s
-     - 2.6 min
+     - 0.3 to 0.5 s
+     - 2.7 min
    * - write
      - 500
      - 0.3 to 0.5 s
-     - 2.8 min
+     - 2.9 min
    * - offset (macro configuration)
      - 150
-     - 5.4 to 6.1 s
-     - 14.1 min
+     - 5.4 to 7.2 s
+     - 14.8 min
    * - write_hold
      - 2
      - 31 to 32 s
-     - 1.0 min
+     - 1.1 min
    * - leakage (6 us, two windows)
      - 1
-     - 9.8 s
+     - 11 s
      - 0.2 min
-   * - model at tt (access run, five block runs, ten offset samples)
-     - 16
-     - 0.2 to 54 s
+   * - model at tt (access run, four block runs, ten offset samples)
+     - 15
+     - 0.2 to 57 s
      - 2.1 min
    * - model at ss
-     - 16
-     - 0.3 to 54 s
-     - 2.0 min
-   * - bist (five block runs, ten offset samples at tt)
      - 15
-     - 0.3 to 6.4 s
-     - 1.2 min
+     - 0.2 to 51 s
+     - 1.9 min
+   * - bist (four block runs, ten offset samples at tt)
+     - 14
+     - 0.2 to 9.1 s
+     - 1.1 min
    * - planted faults (replica on access at tt, Q driver on the model at
        ss, engine on the BIST bench)
-     - 32
-     - 0.3 to 60 s
-     - 4.3 min
+     - 30
+     - 0.2 to 53 s
+     - 4.0 min
    * - offset (slice configuration)
      - 30
-     - 5.8 to 6.9 s
-     - 3.1 min
+     - 5.5 to 6.0 s
+     - 2.9 min
    * - Total
-     - 1,293
+     - 1,288
      - 
-     - 86.6 min
+     - 88.1 min
 
 The sum is the ngspice runs alone, by their elapsed time on a loaded
 machine. Against the run at commit 4a07171 (120.1 minutes), the access and
 pattern runs are shorter, as the slice holds fewer devices and less wire,
 and the leakage run reads two late windows of a coarse-stepped 6 us
-transient in 10 s. On a 2-core machine the run would take at least 43
+transient in about 10 s. On a 2-core machine the run would take at least 44
 minutes of wall time, under the 100 that CI allows.
 
 4. Levers

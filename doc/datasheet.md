@@ -38,8 +38,8 @@ Every figure in this datasheet comes from the sign-off runs in the table below, 
 
 | Configuration | File                     | signoff | Commit  | Verdict |
 |---------------|--------------------------|---------|---------|---------|
-| sram          | signoff/sram.toml        | 1.6c    | 3275606 | FAIL    |
-| sram_column   | signoff/sram_column.toml | 1.6c    | 12c968e | PASS    |
+| sram          | signoff/sram.toml        | 1.6c    | 7ee215e | PASS    |
+| sram_column   | signoff/sram_column.toml | 1.6c    | 7e6dc70 | PASS    |
 
 ## 4. Characteristics
 
@@ -47,54 +47,54 @@ The table below gives every row of both configurations with its figure, the spec
 
 | Row                     | Figure                                 | Limit                | Worst at              | Status       | Source                                    | Run                                   |
 |-------------------------|----------------------------------------|----------------------|-----------------------|--------------|-------------------------------------------|---------------------------------------|
-| pattern_typical         | 0 bits                                 | at most 0 bits       | tt, 1.80 V, 27 C      | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
-| pattern_corners         | 0 bits                                 | at most 0 bits       | equal at all 5 points | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
-| access_time             | 3.475 ns                               | at most 4 ns         | ss, 1.50 V, -40 C     | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
-| read_snm                | 223.4 mV, mean - 3 sigma of 50 samples | at least 60 mV       | sf, 1.50 V, 85 C      | met          | schematic of the cell                     | sram at 3275606 (signoff 1.6c)        |
-| write_margin            | 411.2 mV, mean - 3 sigma of 50 samples | at least 200 mV      | fs, 1.50 V, -40 C     | met          | schematic of the cell                     | sram at 3275606 (signoff 1.6c)        |
-| sense_offset            | 9.719 mV, sigma of 30 samples          | at most 12 mV        | sf, 1.50 V, -40 C     | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
-| bitline_differential    | 217.5 mV                               | at least 100 mV      | sf, 1.50 V, -40 C     | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
-| read_energy             | 3.841 pJ                               | at most 4 pJ         | tt, 1.80 V, 27 C      | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
-| pattern_1v40            | 0 bits                                 | at most 0 bits       | ss, 1.40 V, 0 C       | met, stretch | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
-| leakage                 | 0.05751 uA                             | at most 1 uA         | ff, 1.95 V, 85 C      | met, stretch | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
-| model_agreement         | 9.24 %                                 | at most 10 %         | tt, 1.80 V, 27 C      | met          | model against transistors                 | sram at 3275606 (signoff 1.6c)        |
-| bist_bench              | 0 checks                               | at most 0 checks     | no analog corner      | met          | model under the March C- engine           | sram at 3275606 (signoff 1.6c)        |
-| bist_reset              | 0 outputs                              | at most 0 outputs    | no analog corner      | met          | model under the March C- engine           | sram at 3275606 (signoff 1.6c)        |
-| bist_setup_slack        | 0.2276 ns                              | at least 0 ns        | no analog corner      | met          | extracted from the engine's routed layout | sram at 3275606 (signoff 1.6c)        |
-| bist_hold_slack         | 0.0322 ns                              | at least 0 ns        | no analog corner      | met          | extracted from the engine's routed layout | sram at 3275606 (signoff 1.6c)        |
-| bist_route              | 0 violations                           | at most 0 violations | no analog corner      | met          | extracted from the engine's routed layout | sram at 3275606 (signoff 1.6c)        |
-| pattern_short_low       | 0 bits                                 | at most 0 bits       | equal at all 4 points | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
-| write_completion        | 0.8514 ns                              | at most 1 ns         | sf, 1.50 V, -40 C     | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
-| clock_to_q_min          | 1.23 ns                                | at least 1 ns        | ff, 1.95 V, -40 C     | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
-| latch_reset_order       | 165.6 ps                               | at least 0 ps        | ff, 1.50 V, 85 C      | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
-| model_access_slow       | 3.106 ns                               | at most 4 ns         | ss, 1.50 V, -40 C     | met          | model                                     | sram at 3275606 (signoff 1.6c)        |
-| model_differential_slow | 25.62 %                                | at most 20 %         | ss, 1.50 V, -40 C     | missed       | model against transistors                 | sram at 3275606 (signoff 1.6c)        |
-| word_line_lag           | -4.15 ps                               | at most 0 ps         | tt, 1.80 V, 27 C      | met          | schematic with extracted slice            | sram at 3275606 (signoff 1.6c)        |
-| sense_offset            | 8.742 mV, sigma of 30 samples          | at most 12 mV        | tt, 1.50 V, 27 C      | met          | schematic with extracted slice            | sram_column at 12c968e (signoff 1.6c) |
+| pattern_typical         | 0 bits                                 | at most 0 bits       | tt, 1.80 V, 27 C      | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
+| pattern_corners         | 0 bits                                 | at most 0 bits       | equal at all 5 points | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
+| access_time             | 3.475 ns                               | at most 4 ns         | ss, 1.50 V, -40 C     | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
+| read_snm                | 223.4 mV, mean - 3 sigma of 50 samples | at least 60 mV       | sf, 1.50 V, 85 C      | met          | schematic of the cell                     | sram at 7ee215e (signoff 1.6c)        |
+| write_margin            | 411.2 mV, mean - 3 sigma of 50 samples | at least 200 mV      | fs, 1.50 V, -40 C     | met          | schematic of the cell                     | sram at 7ee215e (signoff 1.6c)        |
+| sense_offset            | 9.719 mV, sigma of 30 samples          | at most 12 mV        | sf, 1.50 V, -40 C     | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
+| bitline_differential    | 217.5 mV                               | at least 100 mV      | sf, 1.50 V, -40 C     | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
+| read_energy             | 3.841 pJ                               | at most 4 pJ         | tt, 1.80 V, 27 C      | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
+| pattern_1v40            | 0 bits                                 | at most 0 bits       | ss, 1.40 V, 0 C       | met, stretch | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
+| leakage                 | 0.05751 uA                             | at most 1 uA         | ff, 1.95 V, 85 C      | met, stretch | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
+| model_agreement         | 1.6 %                                  | at most 10 %         | tt, 1.80 V, 27 C      | met          | model against transistors                 | sram at 7ee215e (signoff 1.6c)        |
+| bist_bench              | 0 checks                               | at most 0 checks     | no analog corner      | met          | model under the March C- engine           | sram at 7ee215e (signoff 1.6c)        |
+| bist_reset              | 0 outputs                              | at most 0 outputs    | no analog corner      | met          | model under the March C- engine           | sram at 7ee215e (signoff 1.6c)        |
+| bist_setup_slack        | 0.2276 ns                              | at least 0 ns        | no analog corner      | met          | extracted from the engine's routed layout | sram at 7ee215e (signoff 1.6c)        |
+| bist_hold_slack         | 0.0322 ns                              | at least 0 ns        | no analog corner      | met          | extracted from the engine's routed layout | sram at 7ee215e (signoff 1.6c)        |
+| bist_route              | 0 violations                           | at most 0 violations | no analog corner      | met          | extracted from the engine's routed layout | sram at 7ee215e (signoff 1.6c)        |
+| pattern_short_low       | 0 bits                                 | at most 0 bits       | equal at all 4 points | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
+| write_completion        | 0.8514 ns                              | at most 1 ns         | sf, 1.50 V, -40 C     | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
+| clock_to_q_min          | 1.23 ns                                | at least 1 ns        | ff, 1.95 V, -40 C     | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
+| latch_reset_order       | 165.6 ps                               | at least 0 ps        | ff, 1.50 V, 85 C      | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
+| model_access_slow       | 3.452 ns                               | at most 4 ns         | ss, 1.50 V, -40 C     | met          | model                                     | sram at 7ee215e (signoff 1.6c)        |
+| model_differential_slow | 9.21 %                                 | at most 20 %         | ss, 1.50 V, -40 C     | met          | model against transistors                 | sram at 7ee215e (signoff 1.6c)        |
+| word_line_lag           | -4.15 ps                               | at most 0 ps         | tt, 1.80 V, 27 C      | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
+| sense_offset            | 8.742 mV, sigma of 30 samples          | at most 12 mV        | tt, 1.50 V, 27 C      | met          | schematic with extracted slice            | sram_column at 7e6dc70 (signoff 1.6c) |
 
 The source says what was simulated. The macro benches and the slice's offset bench simulate the drawn read column slice as extracted (capacitance only), with every other block as its schematic. Read SNM and write margin simulate the schematic of the cell alone. signoff labels every such figure as met or missed on the schematic, because only the slice has a layout. Rows of the real-number model and of the March C- engine, which runs on the model, are tagged model, and rows of the engine's routed layout are tagged extracted.
 
 ### 4.1 Access time and bitline differential
 
-The plot below gives the access time at 1.50 V and the bitline differential at sense enable over every corner and point of their rows, from run sram at 3275606 (signoff 1.6c), on the schematic with extracted slice. The dashed lines are the specification's limits.
+The plot below gives the access time at 1.50 V and the bitline differential at sense enable over every corner and point of their rows, from run sram at 7ee215e (signoff 1.6c), on the schematic with extracted slice. The dashed lines are the specification's limits.
 
 ![Access time and bitline differential](datasheet_access.png)
 
 ### 4.2 Read butterfly
 
-The butterfly below is that of the sample with the least read SNM at the worst point of the read SNM row (sf, 1.50 V, 85 C), from run sram at 3275606 (signoff 1.6c), on the schematic of the cell. The other samples of that point are drawn in grey.
+The butterfly below is that of the sample with the least read SNM at the worst point of the read SNM row (sf, 1.50 V, 85 C), from run sram at 7ee215e (signoff 1.6c), on the schematic of the cell. The other samples of that point are drawn in grey.
 
 ![Read butterfly](datasheet_butterfly.png)
 
 ### 4.3 Sense offset against the bitline differential
 
-The plot below gives each sample's sense offset at each corner at 1.50 V, against the least bitline differential that the access bench delivers at that corner and 1.50 V, both from run sram at 3275606 (signoff 1.6c), on the schematic with extracted slice.
+The plot below gives each sample's sense offset at each corner at 1.50 V, against the least bitline differential that the access bench delivers at that corner and 1.50 V, both from run sram at 7ee215e (signoff 1.6c), on the schematic with extracted slice.
 
 ![Sense offset against the bitline differential](datasheet_offset.png)
 
 ### 4.4 Sense offset by corner
 
-The table below gives the mean and sigma of the sense offset over the samples at each corner, from run sram at 3275606, on the schematic with extracted slice. The row judges the sigma. The mean estimates the offset that the layout and the circuit add to every sample, within about sigma / sqrt(samples) of it. A sample with a positive offset reads a 1 only when BL is more than its offset above BLB.
+The table below gives the mean and sigma of the sense offset over the samples at each corner, from run sram at 7ee215e, on the schematic with extracted slice. The row judges the sigma. The mean estimates the offset that the layout and the circuit add to every sample, within about sigma / sqrt(samples) of it. A sample with a positive offset reads a 1 only when BL is more than its offset above BLB.
 
 | Corner | Supply, V | Samples | Mean, mV | Sigma, mV |
 |--------|-----------|---------|----------|-----------|
@@ -106,7 +106,7 @@ The table below gives the mean and sigma of the sense offset over the samples at
 
 ## 5. Read energy by block
 
-The read energy is split by block in a run of its own, `signoff sim signoff/sram.toml split_read --corner tt --schematic` at commit 29eb9ed, made by `make datasheet`. It simulates the schematic slice, whose precharge pairs take a supply meter of their own, at tt, 1.80 V, 27 C, and meters the last read of the bench, one full cycle after a write. The table and the plot below give each block's share.
+The read energy is split by block in a run of its own, `signoff sim signoff/sram.toml split_read --corner tt --schematic` at commit 7e6dc70, made by `make datasheet`. It simulates the schematic slice, whose precharge pairs take a supply meter of their own, at tt, 1.80 V, 27 C, and meters the last read of the bench, one full cycle after a write. The table and the plot below give each block's share.
 
 | Block             | Energy, pJ | Share, % |
 |-------------------|------------|----------|
@@ -128,7 +128,7 @@ The read energy row is judged on the extracted slice, which switches more wiring
 
 ## 6. Layout
 
-The read column slice, sram_column, is drawn by a Magic Tcl script from the kit's device generators. The picture below is made by tools/plot_slice.py from the GDS of the slice as drawn. Its area is 450.24 um2 in run sram_column at 12c968e (signoff 1.6c).
+The read column slice, sram_column, is drawn by a Magic Tcl script from the kit's device generators. The picture below is made by tools/plot_slice.py from the GDS of the slice as drawn. Its area is 450.24 um2 in run sram_column at 7e6dc70 (signoff 1.6c).
 
 ![Drawn read column slice](sram_column.png)
 
