@@ -11,7 +11,7 @@ geomargin-sram read energy
 
 A read at tt, 1.80 V, 27 C takes 3.841 pJ from the macro's supply with the
 drawn slice extracted (row read_energy, ``signoff run signoff/sram.toml`` at
-commit 3275606, against the specification's 4.0 pJ). Every bitline of the
+commit 7ee215e, against the specification's 4.0 pJ). Every bitline of the
 open row swings fully in a read, because a cell takes its bitline to
 ground within about 0.3 ns at tt and the word line ends about six stages
 after the replica trip, so the sixteen bitlines and their precharge are a
@@ -25,10 +25,10 @@ the periphery's logic, which switches in every access.
 The table below sets the measured split beside the budget of geomargin-sram
 architecture, section 10.1. The first column is the supply split per block
 on the schematic slice, ``signoff sim signoff/sram.toml split_read --corner
-tt --schematic`` at commit 12c968e, whose circuits are those of the
-sign-off run. The second is the drawn slice's wire, weighed net by net from
-one access read at the same point by ``make wire-energy`` at the same
-commit: each extracted capacitance of one slice times VDD times the upward
+tt --schematic`` at commit 7e6dc70, run by ``make datasheet``. The second is
+the drawn slice's wire, weighed net by net from one access read at the same
+point by ``make wire-energy`` at commit 12c968e, whose circuits and layout
+are those of the sign-off run: each extracted capacitance of one slice times VDD times the upward
 swing of its net over the read's cycle (53 to 63 ns of the access bench),
 a coupling capacitance taking the swing of the net that moves more, times
 four slices.

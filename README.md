@@ -91,7 +91,7 @@ Its testbench (bench/bist/) runs the engine in Icarus against the model, once cl
 
 ## 5. Results
 
-The table below gives each row of the specification with its figure. The figures come from `make signoff` at commit 3275606 (sign-off 1.6c; the slice's configuration ran at 12c968e, which changed documents only), with the drawn slice extracted and the other blocks as schematics with estimated wire loads. signoff labels every figure of the macro configuration "on the schematic", as only the slice has a layout; the Source column says which view each bench simulated. Rows marked open are on the pending list, each with its reason. doc/datasheet.md, made from the same runs by `make datasheet`, gives every row with its worst point, the offset mean and sigma at every corner, the crossings and the plots.
+The table below gives each row of the specification with its figure. The figures come from `make signoff` at commit 7ee215e (sign-off 1.6c; the slice's configuration started at 7e6dc70, which changed documents only), with the drawn slice extracted and the other blocks as schematics with estimated wire loads. signoff labels every figure of the macro configuration "on the schematic", as only the slice has a layout; the Source column says which view each bench simulated. No row is open, and the pending list is empty. doc/datasheet.md, made from the same runs by `make datasheet`, gives every row with its worst point, the offset mean and sigma at every corner, the crossings and the plots.
 
 | Row | Figure | Limit | Worst at | Source |
 |---|---|---|---|---|
@@ -111,16 +111,16 @@ The table below gives each row of the specification with its figure. The figures
 | pattern_1v40 (stretch) | 0 bit errors | at most 0 | ss, 1.40 V, 0 C | extracted slice |
 | leakage (stretch) | 0.0575 uA, the mean over 5 to 6 us of a 6 us idle transient | at most 1 uA | ff, 1.95 V, 85 C | extracted slice |
 | clock_to_q_min (own) | 1.230 ns (1.230 ns to 2.225 ns over the four ff points) | at least 1.0 ns | ff, 1.95 V, -40 C | extracted slice |
-| model_agreement | 9.24 % (model 1.603 ns, transistors 1.766 ns) | at most 10 % | tt, 1.80 V, 27 C | model against the extracted slice |
-| model_access_slow (own) | 3.106 ns (transistors 3.475 ns) | at most 4.0 ns | ss, 1.50 V, -40 C | model |
-| model_differential_slow (own) | 25.62 % (model 299.6 mV, transistors 238.5 mV), open | at most 20 % | ss, 1.50 V, -40 C | model against the extracted slice |
+| model_agreement | 1.60 % (model 1.738 ns, transistors 1.766 ns) | at most 10 % | tt, 1.80 V, 27 C | model against the extracted slice |
+| model_access_slow (own) | 3.452 ns (transistors 3.475 ns) | at most 4.0 ns | ss, 1.50 V, -40 C | model |
+| model_differential_slow (own) | 9.21 % (model 260.5 mV, transistors 238.5 mV) | at most 20 % | ss, 1.50 V, -40 C | model against the extracted slice |
 | bist_bench | 0 failures over 12 cases (two clean, ten with a memory fault) | at most 0 | tt | engine on the model |
 | bist_reset | 0 unknown outputs | at most 0 | tt | Icarus |
 | bist_setup_slack | 0.228 ns | at least 0 ns | slow Liberty, sram_din outputs | routed engine |
 | bist_hold_slack | 0.032 ns | at least 0 ns | fast Liberty, sram_addr outputs | routed engine |
 | bist_route | 0 violations | at most 0 | | routed engine |
 
-The slice's own configuration passed DRC (the kit's KLayout deck and Magic's rules), LVS, extraction and its planted layout fault, and ended SIGNOFF PASS. Its area is 450.24 um2. The macro configuration passed every row but model_differential_slow, and caught its three planted faults: a replica word line with half its dummy gates on word_line_lag (9.02 ps at tt), a Q driver pull-up drawn at L = 1.80 um on the model's model_access_slow (5.733 ns at ss), and an engine whose descending elements run upward on bist_bench (2 failures, the two coupling faults that only the descending order exposes). The engine's flow placed 215 cells (43 registers) on a 4,670 um2 die. Its hold margin is thin, because an input of the macro may change only between 0.3 ns after the edge at the fast corner and 2.1 ns after it at the slow one.
+The slice's own configuration passed DRC (the kit's KLayout deck and Magic's rules), LVS, extraction and its planted layout fault, and ended SIGNOFF PASS. Its area is 450.24 um2. The macro configuration ended SIGNOFF PASS as well. It caught its three planted faults: a replica word line with half its dummy gates on word_line_lag (9.02 ps at tt), a Q driver pull-up drawn at L = 1.80 um on the model's model_access_slow (6.112 ns at ss), and an engine whose descending elements run upward on bist_bench (2 failures, the two coupling faults that only the descending order exposes). The engine's flow placed 215 cells (43 registers) on a 4,670 um2 die. Its hold margin is thin, because an input of the macro may change only between 0.3 ns after the edge at the fast corner and 2.1 ns after it at the slow one.
 
 Read energy, 5.415 pJ at commit 7c44a6d, is met since the sense core was rebuilt. The latch sits on the data lines with the column mux as its isolation, its tails hang on the one SAE line and its outputs are inverters powered from SAE, so no slice holds an enable chain, and the slice was redrawn 32.16 um high in place of 55.9 um. doc/energy.rst gives the split by block on the schematic slice (3.179 pJ) and the drawn slice's wire net by net (0.707 pJ for four slices) beside the budget, and Design failures F23 to F28 the steps and what each cost. The price is access time at ss, -40 C, 1.50 V: SAE now waits for the mux to close, and the access there rose from 3.373 to 3.475 ns.
 
@@ -161,4 +161,4 @@ The commands below run the macro.
 
 ## 7. Sign-off
 
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The slice's configuration, signoff/sram_column.toml, ends SIGNOFF PASS. The macro's, signoff/sram.toml, ends SIGNOFF OPEN, with every row that is missed or not yet built on the list in signoff/pending, which `make check` prints. The design review's findings and the test that covers each are in doc/design_review.rst, and each design failure met, with its cause and fix, is in doc/failures.rst.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The slice's configuration, signoff/sram_column.toml, ends SIGNOFF PASS. The macro's, signoff/sram.toml, ends SIGNOFF PASS too. A row that is missed or not yet built goes on the list in signoff/pending, which `make check` prints, and the list is empty. The design review's findings and the test that covers each are in doc/design_review.rst, and each design failure met, with its cause and fix, is in doc/failures.rst.
