@@ -102,6 +102,13 @@ def test_demo_run_makes_the_datasheet(demo):
     assert "| CLK | input | Clock. |" in text
 
 
+def test_empty_pending_list_is_said_plainly():
+    text = datasheet.pending_section([])
+    assert text.startswith("The pending list is empty")
+    assert "| Item | Reason |" not in text
+    assert "| `widget` | not built |" in datasheet.pending_section([("widget", "not built")])
+
+
 def test_offset_table_gives_mean_beside_sigma(demo):
     assert run_generator(demo).returncode == 0
     text = (demo / "doc/datasheet.md").read_text()

@@ -759,6 +759,9 @@ def crossings_section(crossings, runs):
 
 
 def pending_section(pending):
+    if not pending:
+        return ("The pending list is empty: every row of both configurations is met, and every "
+                "part of the project is built.")
     lines = ["The items below are on the pending list, each with its reason. Keys of the form "
              "NAME:spec:ROW are rows of a configuration that are missed or not measured yet, and "
              "the others are parts of the project that are not built yet."]

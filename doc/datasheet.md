@@ -158,7 +158,4 @@ The crossings hold each bench at the pairings of supply, temperature and corner 
 
 ## 8. Pending
 
-The items below are on the pending list, each with its reason. Keys of the form NAME:spec:ROW are rows of a configuration that are missed or not measured yet, and the others are parts of the project that are not built yet.
-
-| Item | Reason |
-|------|--------|
+The pending list is empty: every row of both configurations is met, and every part of the project is built.
