@@ -12,9 +12,9 @@
 * SELB is a NAND2 of the decode and SAEN, so in a read the mux turns off
 * at the replica trip and isolates the sense latch, which sits on the data
 * lines. The SAEN pull-up is 2 um, so SELB rises across its 56 um ahead of
-* SAE; at 0.64 um the latch fired with the mux still half open. WLEN falls at the trip too, so the mux stays off until the next
-* access, long after SAE has turned the latch tail off. In writes SAEN
-* stays high.
+* SAE; at 0.64 um the latch fired with the mux still half open. WLEN
+* falls at the trip too, so the mux stays off until the next access, long
+* after SAE has turned the latch tail off. In writes SAEN stays high.
 
 .subckt sram_col_decoder A1 A0 EN WEB SAEN SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VDD VSS
 
