@@ -36,9 +36,8 @@ crossing-NAME JOBS=1`` at commit 12c968e, on the extracted slice, with up
 to six crossings side by side. The snm and write crossings simulate
 sram_cell alone, which did not change, and repeated the figures of their
 earlier run to the digits shown. The table below gives each command, its
-figure and the verdict
-against the row that the bench's figure feeds. Every crossing met its row,
-so none is listed as a miss.
+figure and the verdict against the row that the bench's figure feeds.
+Every crossing met its row, so none is listed as a miss.
 
 .. list-table::
    :header-rows: 1
