@@ -75,7 +75,7 @@ cwire_rwl RWL VSS 8.4f
 * Replica column of 8 cells, 2 of them active, with its precharge and no
 * copy of the read path. The trip is mostly set by the logic around it, so
 * the light bitline fires SAE a little sooner, with the differential still
-* about three times the specification's 100 mV at sf, -40 C, 1.50 V.
+* about twice the specification's 100 mV at sf, -40 C, 1.50 V.
 xcell0  RBL RWL VDD VSS sram_replica_cell
 xcell1  RBL RWL VDD VSS sram_replica_cell
 xcell2  RBL VSS VDD VSS sram_replica_cell
@@ -113,7 +113,8 @@ XMNR     SG     READ   VSS    VSS  sky130_fd_pr__nfet_01v8      W=2.00  L=0.15  
 * inverter fired the latch with the mux still half open. The reset edge
 * takes the strong devices, so SAE still falls within a stage or two of
 * SAEN and precharge is not held back. The SAED pull-up idles off over a
-* low node and is the slow edge, so hvt.
+* low node and is the slow edge, so L = 0.18 for its leakage; an hvt
+* pull-up with a 0.42 um second stage was 0.13 ns slower at ss, -40 C.
 XMPD1    SAED   SAEN   VDD    VDD  sky130_fd_pr__pfet_01v8      W=0.64  L=0.18  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMND1    SAED   SAEN   VSS    VSS  sky130_fd_pr__nfet_01v8      W=1.00  L=0.15  ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 XMPD2    SAEDB  SAED   VDD    VDD  sky130_fd_pr__pfet_01v8      W=2.00  L=0.15  ad=0.5800 as=0.5800 pd=4.58 ps=4.58

@@ -30,6 +30,7 @@ PATTERN_TMAX = 0.5
 ACCESS_TSTEP = 50
 ROWS = 16
 BITS = 4
+GROUPS = 4
 
 HEADER = """\
 * ----------------------------------------------------------------------------
@@ -62,7 +63,7 @@ HEADER = """\
 
 
 def word_address(row, group):
-    return 4 * row + group
+    return GROUPS * row + group
 
 
 def cell_column(bit, group):
@@ -295,7 +296,7 @@ def access_deck(tstep=ACCESS_TSTEP):
     energy_cycle = reads[-1]
     dl = "v(xmacro.xcolumn{}.dl)"
     dlb = "v(xmacro.xcolumn{}.dlb)"
-    selb = "xmacro.selb3"
+    selb = f"xmacro.selb{far % GROUPS}"
 
     lines = ["access: clock to Q, sensing differential and read energy",
              HEADER.format(name="access.sp")]
