@@ -161,7 +161,9 @@ flow:
 # Sign-off
 # ============================================================================
 
-test:
+# The node test reads the drawn blocks' extracted netlists, as the benches
+# simulate them.
+test: $(EXTRACTED)
 	$(PYTHON) -m pytest -q tests
 
 signoff: generated $(SLICE)

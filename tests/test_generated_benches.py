@@ -12,6 +12,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
+import gen_array  # noqa: E402
 import gen_write_hold  # noqa: E402
 import supply_split  # noqa: E402
 
@@ -51,7 +52,7 @@ def synthetic_deck(delays):
     for write, edge in EDGES.items():
         side = "q" if write == 1 else "qb"
         for bit, column in enumerate(COLUMNS):
-            node = f"xmacro.xarray.xcell_r15_c{column}.{side}"
+            node = gen_array.storage_node(15, column, side)
             delay = delays[(write, bit)]
             # half of the word line's 0.2 ns ramp, then 0.9 of the node's
             start = edge + 0.5 + 0.1 + delay - 0.18 if delay is not None else 100.0

@@ -7,9 +7,11 @@ import re
 import pytest
 
 from tools import gen_benches
+from tools.gen_array import storage_node
 
 VDD = 1.8
-CELL = "xmacro.xarray.xcell_r{}_c{}"
+NODES = {f"v({storage_node(row, column, side)})": (row, column, side)
+         for row in range(16) for column in range(16) for side in ("q", "qb")}
 
 
 # ============================================================================
@@ -78,9 +80,9 @@ def ideal_waves(cycles, high_phase, flips=()):
             cycle = max(k for k in range(len(cycles)) if stimulus.edge(k) < time)
             level = q_after[cycle][bit]
         else:
-            row, column, side = re.fullmatch(r"v\(xmacro\.xarray\.xcell_r(\d+)_c(\d+)\.(qb?)\)", node).groups()
+            row, column, side = NODES[node]
             assert time == pytest.approx(end)
-            level = contents[(int(row), int(column))]
+            level = contents[(row, column)]
             level = 1 - level if side == "qb" else level
         if (node, round(time, 3)) in flips:
             level = 1 - level
@@ -112,7 +114,7 @@ def test_a_missed_read_counts_its_bit():
 def test_a_flipped_cell_counts_both_nodes():
     deck, _ = pattern_deck()
     end = round(gen_benches.Stimulus(gen_benches.pattern_cycles(), 5.0).stop_time() - 0.5, 3)
-    flips = {(f"v({CELL.format(7, 9)}.q)", end), (f"v({CELL.format(7, 9)}.qb)", end), ("v(Q0)", 642.5)}
+    flips = {(f"v({storage_node(7, 9, 'q')})", end), (f"v({storage_node(7, 9, 'qb')})", end), ("v(Q0)", 642.5)}
     assert run_control(deck, ideal_waves(gen_benches.pattern_cycles(), 5.0, flips)) == ["bit_errors = 3"]
 
 
@@ -155,7 +157,7 @@ def test_a_failed_node_compare_prints_no_figure():
     clean = ideal_waves(gen_benches.pattern_cycles(), 5.0)
 
     def waves(node, time):
-        return None if "xcell_r15_c15.qb" in node else clean(node, time)
+        return None if node == f"v({storage_node(15, 15, 'qb')})" else clean(node, time)
 
     assert not any(line.startswith("bit_errors") for line in run_control(deck, waves))
 

@@ -16,9 +16,17 @@ WORDLINE_UM = 56
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ARRAY_PATH = os.path.join(ROOT, "cells", "sram_array.spice")
 IC_PATH = os.path.join(ROOT, "bench", "ic", "array_ic.inc")
-CELL_PATH = "xmacro.xarray.xcell_r{row}_c{col}"
+
+# Storage node of a cell as every macro bench names it, in the form that the
+# array's simulated netlist gives it
+STORAGE_NODE = "xmacro.xarray.xcell_r{row}_c{col}.{side}"
 
 RULE = "* " + "-" * 76
+
+
+def storage_node(row, col, side):
+    """side is q or qb."""
+    return STORAGE_NODE.format(row=row, col=col, side=side)
 
 
 def initial_bit(row, col):
@@ -71,9 +79,8 @@ def ic_lines():
     lines = banner("array_ic.inc")
     for row in range(ROWS):
         for col in range(COLUMNS):
-            cell = CELL_PATH.format(row=row, col=col)
             high, low = ("{vdd}", "0") if initial_bit(row, col) else ("0", "{vdd}")
-            lines.append(f".ic v({cell}.q)={high} v({cell}.qb)={low}")
+            lines.append(f".ic v({storage_node(row, col, 'q')})={high} v({storage_node(row, col, 'qb')})={low}")
     return lines
 
 

@@ -7,7 +7,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from gen_array import initial_bit  # noqa: E402
+from gen_array import initial_bit, storage_node  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -191,7 +191,6 @@ def pattern_deck(title, name, cycles, high_phase, tmax=PATTERN_TMAX, input_delay
     stimulus = Stimulus(cycles, high_phase=high_phase, input_delay=input_delay)
     q_after, contents = expected_q(cycles)
     stop = stimulus.stop_time()
-    cell = "xmacro.xarray.xcell_r{}_c{}"
 
     lines = [title, HEADER.format(name=name)]
     lines += stimulus.sources()
@@ -199,7 +198,7 @@ def pattern_deck(title, name, cycles, high_phase, tmax=PATTERN_TMAX, input_delay
               "* outputs and storage nodes only",
               ".save v(vdd) " + " ".join(f"v(Q{b})" for b in range(BITS))]
     for row in range(ROWS):
-        nodes = [f"v({cell.format(row, c)}.q) v({cell.format(row, c)}.qb)" for c in range(16)]
+        nodes = [f"v({storage_node(row, c, 'q')}) v({storage_node(row, c, 'qb')})" for c in range(16)]
         lines.append(".save " + " ".join(nodes))
     lines += ["",
               f"* The largest step, {tmax:g} ns, is set apart from the {PATTERN_TSTEP:g} ns output step.",
@@ -236,10 +235,9 @@ def pattern_deck(title, name, cycles, high_phase, tmax=PATTERN_TMAX, input_delay
     for row in range(ROWS):
         names, nodes, expected = [], [], []
         for column in range(16):
-            node = cell.format(row, column)
             bit = contents[(row, column)]
             names += [f"r{row}c{column}q", f"r{row}c{column}qb"]
-            nodes += [f"v({node}.q)", f"v({node}.qb)"]
+            nodes += [f"v({storage_node(row, column, 'q')})", f"v({storage_node(row, column, 'qb')})"]
             expected += [bit, 1 - bit]
         lines += strobe(names, nodes, settled, expected)
 

@@ -7,6 +7,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gen_array import storage_node  # noqa: E402
 from gen_benches import BITS, HEADER, ROWS, Stimulus, cell_column, word_address  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -21,15 +22,14 @@ def write_hold_deck():
     far = word_address(row, group)
     cycles = [("write", far, 0b0000), ("write", far, 0b1111), ("write", far, 0b0000)]
     stimulus = Stimulus(cycles, high_phase=4.5)
-    cell = "xmacro.xarray.xcell_r{}_c{}".format
     wl = f"v(xmacro.wl{row})"
 
     lines = ["write_hold: rise of the written cell's new high node",
              HEADER.replace("tools/gen_benches.py", "tools/gen_write_hold.py")
              .format(name="write_hold.sp")]
     lines += stimulus.sources()
-    nodes = " ".join(f"v({cell(row, cell_column(b, group))}.q) v({cell(row, cell_column(b, group))}.qb)"
-                     for b in range(BITS))
+    nodes = " ".join(f"v({storage_node(row, cell_column(b, group), 'q')}) "
+                     f"v({storage_node(row, cell_column(b, group), 'qb')})" for b in range(BITS))
     lines += ["",
               f".save v(vdd) {wl} {nodes}",
               f".tran 50p {stimulus.stop_time():.1f}n uic",
@@ -46,7 +46,7 @@ def write_hold_deck():
         for b in range(BITS):
             side = "q" if (cycles[k][2] >> b) & 1 else "qb"
             name = f"thigh{k}_{b}"
-            lines.append(f"meas tran {name} when v({cell(row, cell_column(b, group))}.{side})"
+            lines.append(f"meas tran {name} when v({storage_node(row, cell_column(b, group), side)})"
                          f"=$&high td={edge:.3f}n rise=1")
             names.append(name)
             delays.append(f"({name}-twl{k})")
