@@ -39,9 +39,10 @@ margins: generated
 	done
 
 # The datasheet from the last `make signoff` and `make crossings`, outside CI.
-# The read energy split runs first, on the schematic slice at tt, with its
-# commit written beside it. The slice's GDS must be the signed-off one, so it
-# is checked for and never redrawn here.
+# The area table comes first, from the schematics and the drawn GDS. The read
+# energy split runs next, on the schematic slice at tt, with its commit
+# written beside it. The slice's GDS must be the signed-off one, so it is
+# checked for and never redrawn here.
 SPLIT := build/datasheet/split_read
 
 datasheet:
@@ -52,6 +53,7 @@ datasheet:
 	done
 	rm -rf $(SPLIT) $(SPLIT).log $(SPLIT).commit
 	mkdir -p build/datasheet
+	$(PYTHON) tools/area.py
 	$(SIGNOFF) sim signoff/sram.toml split_read --corner tt --schematic --out $(SPLIT) > $(SPLIT).log 2>&1 \
 	  || { cat $(SPLIT).log; exit 1; }
 	@cat $(SPLIT).log

@@ -33,14 +33,10 @@ SOURCE = "schematic with extracted slice"
 
 def load_run(root):
     """Configuration, row table, values and label of the macro's run."""
-    path = os.path.join(root, "signoff", f"{CONFIGURATION}.toml")
-    configuration = datasheet.load_configuration(path, root)
-    report = datasheet.read_report(root, CONFIGURATION)
-    commit = datasheet.read_commit(root, CONFIGURATION)
-    values = datasheet.read_values(root, CONFIGURATION)
-    rows = {row["name"]: row for row in configuration["rows"]}
-    return {"configuration": configuration, "rows": rows, "values": values, "report": report,
-            "label": f"run {CONFIGURATION} at {commit}"}
+    run = datasheet.read_run(root, os.path.join(root, "signoff", f"{CONFIGURATION}.toml"))
+    run["rows"] = {row["name"]: row for row in run["configuration"]["rows"]}
+    run["label"] = f"run {CONFIGURATION} at {run['commit']}"
+    return run
 
 
 def row_points(run, name):
@@ -48,11 +44,25 @@ def row_points(run, name):
     corners = run["configuration"]["corners"]
     if name not in run["values"]:
         raise DatasheetError(f"row {name}: no values in the run")
-    points = []
-    for where, value in run["values"][name]:
-        corner, vdd, temp, _ = datasheet.full_point(*datasheet.parse_where(where, corners), corners)
-        points.append((corner, vdd, temp, value))
-    return points
+    return [datasheet.parse_where(where, corners) + (value,) for where, value in run["values"][name]]
+
+
+def parse_folder(folder, corners):
+    """(corner, vdd, temp, sample) of a run folder such as 'sf_temp_85_vdd_1.5_sample_3'."""
+    matches = [name for name in corners if folder == name or folder.startswith(name + "_")]
+    if not matches:
+        raise DatasheetError(f"run folder {folder}: unknown corner")
+    corner = max(matches, key=len)
+    words = folder[len(corner):].split("_")[1:]
+    if len(words) % 2:
+        raise DatasheetError(f"run folder {folder}: unpaired '{words[-1]}'")
+    point = {"vdd": corners[corner]["vdd"], "temp": corners[corner]["temp"], "sample": None}
+    for key, text in zip(words[::2], words[1::2]):
+        try:
+            point[key] = int(text) if key == "sample" else float(text)
+        except ValueError:
+            raise DatasheetError(f"run folder {folder}: unreadable {key} '{text}'") from None
+    return corner, float(point["vdd"]), float(point["temp"]), point["sample"]
 
 
 def sample_folders(root, bench, corner, vdd, temp, corners):
@@ -64,12 +74,11 @@ def sample_folders(root, bench, corner, vdd, temp, corners):
     for name in sorted(os.listdir(base)):
         if not os.path.isdir(os.path.join(base, name)):
             continue
-        folder_corner, parameters, sample = datasheet.parse_folder(name, corners)
-        point = datasheet.full_point(folder_corner, parameters, corners)
+        point = parse_folder(name, corners)
         if point[:3] == (corner, vdd, temp):
-            if sample is None:
+            if point[3] is None:
                 raise DatasheetError(f"{base}/{name}: a run without a sample number")
-            found[sample] = os.path.join(base, name)
+            found[point[3]] = os.path.join(base, name)
     return found
 
 
@@ -158,7 +167,7 @@ def plot_butterfly(root, run, path):
     if figure is None:
         raise DatasheetError("the report has no read_snm figure")
     where = datasheet.points_at(run["values"]["read_snm"], figure, "read_snm")[0][0]
-    corner, vdd, temp, _ = datasheet.full_point(*datasheet.parse_where(where, corners), corners)
+    corner, vdd, temp = datasheet.parse_where(where, corners)
     folders = sample_folders(root, "snm", corner, vdd, temp, corners)
     check_samples(folders, row, f"snm at {corner}, {vdd} V, {temp} C")
     sample, value, _ = worst_sample(folders)

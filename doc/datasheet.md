@@ -43,7 +43,7 @@ Every figure in this datasheet comes from the sign-off runs in the table below, 
 
 ## 4. Characteristics
 
-The table below gives every row of both configurations with its figure, the specification's limit and the point where the figure is worst. The worst point is the corner with its supply and temperature, and the figure of a mismatch row is its statistic over the samples at that point. Stretch rows gate nothing. A row marked pending is missed or not measured yet, and its reason is in section 8.
+The table below gives every row of both configurations with its figure, the specification's limit and the point where the figure is worst. The worst point is the corner with its supply and temperature, and the figure of a mismatch row is its statistic over the samples at that point. Stretch rows gate nothing. A row marked pending is missed or not measured yet, and its reason is in section 9.
 
 | Row                     | Figure                                 | Limit                | Worst at              | Status       | Source                                    | Run                                   |
 |-------------------------|----------------------------------------|----------------------|-----------------------|--------------|-------------------------------------------|---------------------------------------|
@@ -132,7 +132,26 @@ The read column slice, sram_column, is drawn by a Magic Tcl script from the kit'
 
 ![Drawn read column slice](sram_column.png)
 
-## 7. Crossings
+## 7. Area
+
+The macro's area is summed block by block in the table below, from `python3 tools/area.py` at commit 947791c. The drawn blocks (sram_column) take the bounding box of their GDS as drawn, times their instances. The blocks not drawn yet (sram_latch, sram_control, sram_replica, sram_row_decoder, sram_col_decoder, sram_array, sram_dout) take the device area of their schematic, through the hierarchy as the macro instantiates it. A device area is the sum over a block's transistors of W x (L + 2 x 0.29 um), the gate and one contacted diffusion on each side, so it leaves out wiring, wells and spacing and is a lower bound. The macro's sum of 3,205 um2 is therefore a lower bound too.
+
+| Block                    | Instances | Basis          | Each, um2 | Area, um2 | Contains                                                                               |
+|--------------------------|-----------|----------------|-----------|-----------|----------------------------------------------------------------------------------------|
+| sram_latch               | 12        | device area    | 10.7      | 127.8     | 28 transistors                                                                         |
+| sram_control             | 1         | device area    | 60.8      | 60.8      | 60 transistors                                                                         |
+| sram_replica             | 1         | device area    | 89.6      | 89.6      | 4 sram_wl_driver, 8 sram_replica_cell, 1 sram_precharge, 123 transistors               |
+| sram_row_decoder         | 1         | device area    | 180.8     | 180.8     | 2 sram_predecoder, 16 sram_wl_driver, 168 transistors                                  |
+| sram_col_decoder         | 1         | device area    | 53.2      | 53.2      | 63 transistors                                                                         |
+| sram_array               | 1         | device area    | 852.8     | 852.8     | 256 sram_cell, 1536 transistors                                                        |
+| sram_column              | 4         | drawn          | 450.2     | 1,801.0   | 4 sram_precharge, 1 sram_colmux, 1 sram_write_driver, 1 sram_sense_amp, 58 transistors |
+| sram_dout                | 4         | device area    | 9.7       | 38.8      | 10 transistors                                                                         |
+| sram_macro               | 1         | sum            | 3,204.8   | 3,204.8   | the blocks above                                                                       |
+| sky130_fd_sc_hd__dlxtp_1 | 256       | standard cells | 15.0      | 3,843.7   | 256 latches, for comparison                                                            |
+
+For comparison, the last line is a latch array of 256 of the kit's sky130_fd_sc_hd__dlxtp_1 cells, whose area is that of the cell in the kit's LEF. It takes 3,844 um2 before the muxes that select a word.
+
+## 8. Crossings
 
 The crossings hold each bench at the pairings of supply, temperature and corner that the specification's ranges allow and its rows do not name. They are run once, outside CI, by `make crossings`, and gate nothing. Their folders do not record the commit they were run at. The table below gives each crossing's command (`signoff sim signoff/sram.toml`, then the bench and its points), its figure and the verdict against each row that the bench's figure feeds.
 
@@ -156,6 +175,6 @@ The crossings hold each bench at the pairings of supply, temperature and corner 
 | offset --corner ss --at vdd=1.95 --samples 30                 | 8.618 mV, sigma of 30 samples at ss, 1.95 V, -40 C          | sense_offset met                                           | schematic with extracted slice |
 | offset --corner ff --at vdd=1.95 --samples 30                 | 8.054 mV, sigma of 30 samples at ff, 1.95 V, 85 C           | sense_offset met                                           | schematic with extracted slice |
 
-## 8. Pending
+## 9. Pending
 
 The pending list is empty: every row of both configurations is met, and every part of the project is built.
