@@ -60,20 +60,37 @@ datasheet:
 	$(PYTHON) tools/datasheet.py --crossings $(CROSSINGS)
 
 # ============================================================================
-# Layout of the read column slice
+# Layout of the read column slice, the bit cell and the array
 # ============================================================================
 
-MAGIC   ?= magic
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-SLICE   := build/layout/sram_column.gds
+MAGIC     ?= magic
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAW      := $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
+SLICE     := build/layout/sram_column.gds
+CELL      := build/layout/sram_cell.gds
+ARRAY     := build/layout/sram_array.gds
+LAYOUTS   := $(SLICE) $(CELL) $(ARRAY)
 
-layout: $(SLICE)
+layout: $(LAYOUTS)
 
 $(SLICE): layout/sram_column.tcl
 	mkdir -p build/layout
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sram_column.tcl > build/layout/draw.log 2>&1 \
+	$(DRAW) layout/sram_column.tcl > build/layout/draw.log 2>&1 \
 	  || { tail -20 build/layout/draw.log; exit 1; }
 	@grep "^SLICE" build/layout/draw.log
+
+$(CELL): layout/sram_cell.tcl
+	mkdir -p build/layout
+	$(DRAW) layout/sram_cell.tcl > build/layout/sram_cell.log 2>&1 \
+	  || { tail -20 build/layout/sram_cell.log; exit 1; }
+	@grep "^CELL" build/layout/sram_cell.log
+
+# The array places the cell's saved view, so it is redrawn with the cell.
+$(ARRAY): layout/sram_array.tcl layout/sram_cell.tcl $(CELL)
+	mkdir -p build/layout
+	$(DRAW) layout/sram_array.tcl > build/layout/sram_array.log 2>&1 \
+	  || { tail -20 build/layout/sram_array.log; exit 1; }
+	@grep "^ARRAY" build/layout/sram_array.log
 
 # The access bench at tt and ss on the extracted slice, beside the
 # schematic, each at its corner's own supply and temperature. The two runs
@@ -164,7 +181,7 @@ flow:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: generated $(SLICE)
+signoff: generated $(LAYOUTS)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  mkdir -p build/signoff && git rev-parse --short HEAD > build/signoff/$$(basename $$config .toml).commit; \

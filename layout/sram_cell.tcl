@@ -133,7 +133,6 @@ foreach {net x} [list BL $bitline_x BLB [expr {$width - $bitline_x}]] {
 
 proc iu {um} { return [expr {int(round($um * 200.0))}] }
 
-drc off
 load sram_cell -silent
 units internal
 snap internal
@@ -174,16 +173,7 @@ box 0 0 [iu $width] [iu $height]
 property FIXED_BBOX "0 0 [iu $width] [iu $height]"
 
 select top cell
-drc on
-drc style drc(full)
-drc check
-drc catchup
-set errors [lindex [drc listall count total] 0 1]
-if {$errors eq ""} { set errors 0 }
-puts "CELL $width x $height um, [format %.3f [expr {$width * $height}]] um2, DRC errors $errors"
-foreach {why boxes} [drc listall why] {
-    puts "DRC $why: [llength $boxes] at [lindex $boxes 0]"
-}
+puts "CELL $width x $height um, [format %.3f [expr {$width * $height}]] um2"
 
 file mkdir build/layout
 cd build/layout

@@ -55,6 +55,7 @@ SOURCES = {
     "write_hold":             ("schematic", "schematic with extracted slice",       True),
     "snm":                    ("schematic", "schematic of the cell",                True),
     "write":                  ("schematic", "schematic of the cell",                True),
+    "array_read":             ("extracted", "extracted array",                      True),
     "model":                  ("model",     "model",                                True),
     "model.access_error_pct": ("model",     "model against transistors",            True),
     "model.bl_diff_error_pct": ("model",    "model against transistors",            True),

@@ -8,15 +8,15 @@ import os
 ROWS = 16
 COLUMNS = 16
 
-# Estimated wire loads
-WIRE_FF_PER_UM = 0.15
-BITLINE_UM = 48
-WORDLINE_UM = 56
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ARRAY_PATH = os.path.join(ROOT, "cells", "sram_array.spice")
 IC_PATH = os.path.join(ROOT, "bench", "ic", "array_ic.inc")
 CELL_PATH = "xmacro.xarray.xcell_r{row}_c{col}"
+
+# The drawn array's extracted netlist is flat, so a storage node of the
+# array read bench is one name under the array instance.
+READ_IC_PATH = os.path.join(ROOT, "bench", "ic", "array_read_ic.inc")
+FLAT_NODE = "xarray.xcell_r{row}_c{col}_{node}"
 
 RULE = "* " + "-" * 76
 
@@ -35,25 +35,11 @@ def section(title):
 
 
 def array_lines():
-    bitline_ff = WIRE_FF_PER_UM * BITLINE_UM
-    wordline_ff = WIRE_FF_PER_UM * WORDLINE_UM
-
     bitlines = " ".join(f"BL{col}" for col in range(COLUMNS))
     complements = " ".join(f"BLB{col}" for col in range(COLUMNS))
     wordlines = " ".join(f"WL{row}" for row in range(ROWS))
     lines = banner("sram_array.spice")
     lines += [f".subckt sram_array {bitlines}", f"+ {complements}", f"+ {wordlines}", "+ VDD VSS", ""]
-
-    lines += section(f"Estimated wire loads, {WIRE_FF_PER_UM} fF/um")
-    lines.append(f"* bitlines {BITLINE_UM} um")
-    for col in range(COLUMNS):
-        lines.append(f"CBL{col:<3d} BL{col:<4d} VSS {bitline_ff:.2f}f")
-        lines.append(f"CBLB{col:<2d} BLB{col:<3d} VSS {bitline_ff:.2f}f")
-    lines.append("")
-    lines.append(f"* word lines {WORDLINE_UM} um")
-    for row in range(ROWS):
-        lines.append(f"CWL{row:<3d} WL{row:<4d} VSS {wordline_ff:.2f}f")
-    lines.append("")
 
     lines += section("Cells")
     for row in range(ROWS):
@@ -67,14 +53,23 @@ def array_lines():
     return lines
 
 
-def ic_lines():
-    lines = banner("array_ic.inc")
+def ic_lines(name, node_path):
+    lines = banner(name)
     for row in range(ROWS):
         for col in range(COLUMNS):
-            cell = CELL_PATH.format(row=row, col=col)
+            q = node_path(row, col, "q")
+            qb = node_path(row, col, "qb")
             high, low = ("{vdd}", "0") if initial_bit(row, col) else ("0", "{vdd}")
-            lines.append(f".ic v({cell}.q)={high} v({cell}.qb)={low}")
+            lines.append(f".ic v({q})={high} v({qb})={low}")
     return lines
+
+
+def macro_node(row, col, node):
+    return CELL_PATH.format(row=row, col=col) + "." + node
+
+
+def flat_node(row, col, node):
+    return FLAT_NODE.format(row=row, col=col, node=node)
 
 
 def write(path, lines):
@@ -85,7 +80,8 @@ def write(path, lines):
 
 def main():
     write(ARRAY_PATH, array_lines())
-    write(IC_PATH, ic_lines())
+    write(IC_PATH, ic_lines("array_ic.inc", macro_node))
+    write(READ_IC_PATH, ic_lines("array_read_ic.inc", flat_node))
 
 
 if __name__ == "__main__":
