@@ -56,6 +56,7 @@ SOURCES = {
     "model.bl_diff_error_pct": ("model against transistors",                  True),
     "bist":                    ("model under the March C- engine",            False),
     "flow":                    ("extracted from the engine's routed layout",  False),
+    "array_read":              ("extracted array",                            True),
 }
 
 STATISTICS = {

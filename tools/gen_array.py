@@ -4,22 +4,24 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 
 ROWS = 16
 COLUMNS = 16
 
-# Estimated wire loads
-WIRE_FF_PER_UM = 0.15
-BITLINE_UM = 48
-WORDLINE_UM = 56
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELL_PATH = os.path.join(ROOT, "cells", "sram_cell.spice")
 ARRAY_PATH = os.path.join(ROOT, "cells", "sram_array.spice")
 IC_PATH = os.path.join(ROOT, "bench", "ic", "array_ic.inc")
+READ_IC_PATH = os.path.join(ROOT, "bench", "ic", "array_read_ic.inc")
 
-# Storage node of a cell as every macro bench names it, in the form that the
-# array's simulated netlist gives it
-STORAGE_NODE = "xmacro.xarray.xcell_r{row}_c{col}.{side}"
+# A cell's inner node inside the array, named as the drawn array's extracted
+# netlist names it: the cell instance, an underscore, the cell's own label.
+# The schematic array is typed out flat with the same names, so every bench
+# probes one name whichever view it simulates.
+CELL_NODE = "xcell_r{row}_c{col}_{side}"
+STORAGE_NODE = "xmacro.xarray." + CELL_NODE
+READ_NODE = "xarray." + CELL_NODE
 
 RULE = "* " + "-" * 76
 
@@ -27,6 +29,10 @@ RULE = "* " + "-" * 76
 def storage_node(row, col, side):
     """side is q or qb."""
     return STORAGE_NODE.format(row=row, col=col, side=side)
+
+
+def read_node(row, col, side):
+    return READ_NODE.format(row=row, col=col, side=side)
 
 
 def initial_bit(row, col):
@@ -42,45 +48,52 @@ def section(title):
     return ["* " + "=" * 76, f"* {title}", "* " + "=" * 76, ""]
 
 
-def array_lines():
-    bitline_ff = WIRE_FF_PER_UM * BITLINE_UM
-    wordline_ff = WIRE_FF_PER_UM * WORDLINE_UM
+def cell_devices(path=CELL_PATH):
+    """The bit cell's ports and device lines, from its schematic."""
+    with open(path) as handle:
+        text = handle.read()
+    match = re.search(r"^\.subckt\s+sram_cell\s+(.+?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise SystemExit(f"{path}: no sram_cell subcircuit")
+    ports = match.group(1).split()
+    devices = [line.split() for line in match.group(2).splitlines()
+               if line.strip() and not line.lstrip().startswith("*")]
+    if len(devices) != 6 or any(not device[0].upper().startswith("X") for device in devices):
+        raise SystemExit(f"{path}: sram_cell must be six device lines")
+    return ports, devices
 
+
+def array_lines():
+    ports, devices = cell_devices()
     bitlines = " ".join(f"BL{col}" for col in range(COLUMNS))
     complements = " ".join(f"BLB{col}" for col in range(COLUMNS))
     wordlines = " ".join(f"WL{row}" for row in range(ROWS))
     lines = banner("sram_array.spice")
     lines += [f".subckt sram_array {bitlines}", f"+ {complements}", f"+ {wordlines}", "+ VDD VSS", ""]
 
-    lines += section(f"Estimated wire loads, {WIRE_FF_PER_UM} fF/um")
-    lines.append(f"* bitlines {BITLINE_UM} um")
-    for col in range(COLUMNS):
-        lines.append(f"CBL{col:<3d} BL{col:<4d} VSS {bitline_ff:.2f}f")
-        lines.append(f"CBLB{col:<2d} BLB{col:<3d} VSS {bitline_ff:.2f}f")
-    lines.append("")
-    lines.append(f"* word lines {WORDLINE_UM} um")
-    for row in range(ROWS):
-        lines.append(f"CWL{row:<3d} WL{row:<4d} VSS {wordline_ff:.2f}f")
-    lines.append("")
-
     lines += section("Cells")
+    lines += ["* Each cell's devices are copied from sram_cell, with its inner nodes",
+              "* renamed as the extracted array names them.", ""]
     for row in range(ROWS):
         lines.append(f"* row {row}")
         for col in range(COLUMNS):
-            name = f"xcell_r{row}_c{col}"
-            lines.append(f"{name:<14s} BL{col:<3d} BLB{col:<3d} WL{row:<3d} VDD VSS sram_cell")
+            outer = dict(zip(ports, [f"BL{col}", f"BLB{col}", f"WL{row}", "VDD", "VSS"]))
+            for device in devices:
+                nodes = [outer.get(node, CELL_NODE.format(row=row, col=col, side=node.lower()))
+                         for node in device[1:5]]
+                lines.append(" ".join([f"{device[0]}_r{row}_c{col}"] + nodes + device[5:]))
         lines.append("")
 
     lines.append(".ends sram_array")
     return lines
 
 
-def ic_lines():
-    lines = banner("array_ic.inc")
+def ic_lines(name, node):
+    lines = banner(name)
     for row in range(ROWS):
         for col in range(COLUMNS):
             high, low = ("{vdd}", "0") if initial_bit(row, col) else ("0", "{vdd}")
-            lines.append(f".ic v({storage_node(row, col, 'q')})={high} v({storage_node(row, col, 'qb')})={low}")
+            lines.append(f".ic v({node(row, col, 'q')})={high} v({node(row, col, 'qb')})={low}")
     return lines
 
 
@@ -92,7 +105,8 @@ def write(path, lines):
 
 def main():
     write(ARRAY_PATH, array_lines())
-    write(IC_PATH, ic_lines())
+    write(IC_PATH, ic_lines("array_ic.inc", storage_node))
+    write(READ_IC_PATH, ic_lines("array_read_ic.inc", read_node))
 
 
 if __name__ == "__main__":
