@@ -134,11 +134,11 @@ WIRE_OUT  ?= build/wire_energy
 
 .PHONY: wire-energy
 
-$(EXTRACTED): $(SLICE)
-	$(SIGNOFF) extract signoff/sram_column.toml sram_column
+# each drawn block extracted by its own configuration
+EXTRACTS := $(patsubst build/layout/%.gds,build/extracted/%.spice,$(LAYOUTS))
 
-build/extracted/sram_array.spice: $(ARRAY)
-	$(SIGNOFF) extract signoff/sram_array.toml sram_array
+build/extracted/%.spice: build/layout/%.gds
+	$(SIGNOFF) extract signoff/$*.toml $*
 
 wire-energy: $(EXTRACTED)
 	mkdir -p $(dir $(WIRE_OUT))
@@ -185,7 +185,7 @@ flow:
 
 # The node test reads the drawn blocks' extracted netlists, as the benches
 # simulate them.
-test: $(EXTRACTED) build/extracted/sram_array.spice
+test: $(EXTRACTS)
 	$(PYTHON) -m pytest -q tests
 
 signoff: generated $(LAYOUTS)
