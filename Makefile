@@ -149,6 +149,15 @@ wire-energy: $(EXTRACTED)
 	  cat $$table; grep -h "^ngspice_cpu_s" $$(find $(WIRE_OUT) -name command.log)
 
 # ============================================================================
+# Wire of the drawn array against its copies in the replica and the model
+# ============================================================================
+
+.PHONY: array-loads
+
+array-loads: build/extracted/sram_array.spice
+	$(PYTHON) tools/array_loads.py
+
+# ============================================================================
 # Model against transistors at the slow corners, run once outside CI
 # ============================================================================
 

@@ -65,8 +65,8 @@ XMGO11   VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  
 XMGO12   VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMGO13   VDD    RWL    VDD    VSS  sky130_fd_pr__nfet_01v8      W=0.55  L=0.18  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 
-* estimated wire load, 56 um of word line at 0.15 fF/um
-cwire_rwl RWL VSS 8.4f
+* wire of the drawn array's heaviest word line (make array-loads)
+cwire_rwl RWL VSS 19.9f
 
 * ============================================================================
 * Replica bitline
@@ -85,8 +85,8 @@ xcell5  RBL VSS VDD VSS sram_replica_cell
 xcell6  RBL VSS VDD VSS sram_replica_cell
 xcell7  RBL VSS VDD VSS sram_replica_cell
 
-* estimated wire load, 24 um of bitline at 0.15 fF/um
-cwire_rbl RBL VSS 3.6f
+* wire of half the drawn array's heaviest bitline (make array-loads)
+cwire_rbl RBL VSS 4.7f
 
 * precharge
 xprecharge RBL RBLB PCHB VDD sram_precharge

@@ -27,8 +27,9 @@ BLOCK_CELLS = [
 
 OFFSET_SEEDS = range(1, 11)
 SENSE_CURRENT_UA = 20.0
-BITLINE_WIRE_FF = 7.2
-WORDLINE_WIRE_FF = 8.4
+# wire of the drawn array's heaviest bitline and word line (make array-loads)
+BITLINE_WIRE_FF = 9.4
+WORDLINE_WIRE_FF = 19.9
 LOAD_FF = 20.0
 
 

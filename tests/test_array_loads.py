@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------------
+# test_array_loads.py  Wire loads of the drawn array and their copies
+# ----------------------------------------------------------------------------
+
+import os
+
+import pytest
+
+from tools import array_loads
+from tools.array_loads import LoadError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SMALL = os.path.join(ROOT, "tests", "cases", "array_loads_small.spice")
+
+
+def small():
+    with open(SMALL) as handle:
+        return handle.read()
+
+
+# ============================================================================
+# Known answers
+# ============================================================================
+
+def test_small_array_loads():
+    measured = array_loads.loads(small())
+    # BL0 carries 2 + 1 fF and sixteen 0.5 fF word-line couplings
+    assert measured["bitline_max_ff"] == pytest.approx(11.0)
+    # 15 x 3 fF BL, BL15 8 fF, BL0 11 fF, 16 x 4 fF BLB, over 32 lines
+    assert measured["bitline_mean_ff"] == pytest.approx((14 * 3 + 8 + 11 + 16 * 4) / 32)
+    assert measured["wordline_max_ff"] == pytest.approx(10.5)
+    assert measured["wordline_mean_ff"] == pytest.approx(10.5)
+
+
+def test_targets_take_half_a_bitline_for_the_replica():
+    goal = array_loads.targets({"bitline_max_ff": 10.0, "wordline_max_ff": 20.0})
+    assert goal == {"replica_rwl": 20.0, "replica_rbl": 5.0,
+                    "model_bitline": 10.0, "model_wordline": 20.0}
+
+
+# ============================================================================
+# Inputs that must fail
+# ============================================================================
+
+def test_a_line_without_capacitance_fails():
+    text = "\n".join(line for line in small().splitlines() if not (line.startswith("C") and " WL7 " in line))
+    with pytest.raises(LoadError, match="WL7"):
+        array_loads.loads(text)
+
+
+def test_a_garbled_capacitor_fails():
+    text = small().replace("C0 BL0 VSS 2f", "C0 BL0 VSS two")
+    with pytest.raises(Exception, match="not a number"):
+        array_loads.loads(text)
+
+
+def test_a_netlist_without_the_array_fails():
+    with pytest.raises(LoadError, match="sram_array"):
+        array_loads.loads(small().replace("sram_array", "sram_other"))
+
+
+# ============================================================================
+# The drawn array against the typed-in copies
+# ============================================================================
+
+def test_replica_and_model_follow_the_drawn_array():
+    path = os.path.join(ROOT, array_loads.EXTRACTED)
+    assert os.path.exists(path), f"no {array_loads.EXTRACTED}: make test extracts it"
+    with open(path) as handle:
+        measured = array_loads.loads(handle.read())
+    typed = array_loads.copies()
+    for name, value in array_loads.targets(measured).items():
+        assert typed[name] == pytest.approx(value, rel=0.02), f"{name}: typed {typed[name]} fF, extracted {value:.2f} fF"
