@@ -22,7 +22,7 @@ BLOCK_CELLS = [
     "sram_cell", "sram_replica_cell",
     "sram_precharge", "sram_colmux", "sram_write_driver", "sram_sense_amp", "sram_dout",
     "sram_predecoder", "sram_wl_driver", "sram_col_decoder",
-    "sram_latch", "sram_control", "sram_replica", "sram_column",
+    "sram_latch", "sram_control", "sram_replica", "sram_column", "sram_array",
 ]
 
 OFFSET_SEEDS = range(1, 11)

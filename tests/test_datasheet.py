@@ -240,7 +240,7 @@ def test_split_sums_its_blocks(demo):
 # ============================================================================
 
 @pytest.mark.parametrize("figure, source", [
-    ("access.t_access_ns", "schematic with extracted slice"),
+    ("access.t_access_ns", "schematic with extracted slice and array"),
     ("snm.read_snm_mv", "schematic of the cell"),
     ("model.access_error_pct", "model against transistors"),
     ("model.t_access_ns", "model"),
@@ -249,6 +249,11 @@ def test_split_sums_its_blocks(demo):
 ])
 def test_source_of_each_bench(figure, source):
     assert datasheet.source_of(figure)[0] == source
+
+
+def test_a_configuration_can_name_its_own_source():
+    assert datasheet.source_of("snm.read_snm_mv", "sram_cell")[0] == "extracted cell"
+    assert datasheet.source_of("snm.read_snm_mv", "sram")[0] == "schematic of the cell"
 
 
 def test_unknown_bench_fails():

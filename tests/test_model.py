@@ -243,15 +243,15 @@ def test_figures_missing_or_garbled_fail():
 def test_bench_deck_takes_cells_from_netlist(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kit")
     text = ("access: title\n.include $PDK_ROOT/lib/cells.spice\n"
-            ".include ../cells/sram_array.spice\n.include ../cells/sram_column.spice\n"
-            ".include ic/array_ic.inc\nvdd vdd 0 {vdd}\n")
+            ".include ../cells/sram_row_decoder.spice\n.include ../cells/sram_array.spice\n"
+            ".include ../cells/sram_column.spice\n.include ic/array_ic.inc\nvdd vdd 0 {vdd}\n")
     deck = blocks.rewrite_bench(text, None, "/run/header.spice", "/run/cells.spice")
     lines = deck.splitlines()
     assert lines[:3] == ["access: title", ".include /run/header.spice", ".include /run/cells.spice"]
     assert ".include /kit/lib/cells.spice" in lines
-    assert f".include {ROOT}/cells/sram_array.spice" in lines
+    assert f".include {ROOT}/cells/sram_row_decoder.spice" in lines
     assert f".include {ROOT}/bench/ic/array_ic.inc" in lines
-    assert not any("sram_column" in line for line in lines)
+    assert not any("sram_column" in line or "sram_array" in line for line in lines)
     assert lines[-1] == "vdd vdd 0 {vdd}"
 
 

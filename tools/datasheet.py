@@ -39,18 +39,21 @@ SPLIT_COMMAND = "signoff sim signoff/sram.toml split_read --corner tt --schemati
 SPLIT_BLOCKS = ["latches", "control", "replica", "row_decoder", "col_decoder",
                 "array", "sense", "precharge", "dout"]
 
-# What each bench simulates, keyed by bench or by bench.figure. Benches
+# What each bench simulates, keyed by bench or by bench.figure, either
+# under one configuration (configuration:key) or under every one. Benches
 # without corners are logic and layout runs that no analog corner bears on.
 SOURCES = {
     # key                      source                                       corners
-    "pattern":                 ("schematic with extracted slice",             True),
-    "pattern_short":           ("schematic with extracted slice",             True),
-    "access":                  ("schematic with extracted slice",             True),
+    "pattern":                 ("schematic with extracted slice and array",   True),
+    "pattern_short":           ("schematic with extracted slice and array",   True),
+    "access":                  ("schematic with extracted slice and array",   True),
     "offset":                  ("schematic with extracted slice",             True),
-    "leakage":                 ("schematic with extracted slice",             True),
-    "write_hold":              ("schematic with extracted slice",             True),
+    "leakage":                 ("schematic with extracted slice and array",   True),
+    "write_hold":              ("schematic with extracted slice and array",   True),
     "snm":                     ("schematic of the cell",                      True),
     "write":                   ("schematic of the cell",                      True),
+    "sram_cell:snm":           ("extracted cell",                             True),
+    "sram_cell:write":         ("extracted cell",                             True),
     "model":                   ("model",                                      True),
     "model.access_error_pct":  ("model against transistors",                  True),
     "model.bl_diff_error_pct": ("model against transistors",                  True),
@@ -85,10 +88,10 @@ def read_commit(path, hint=""):
     return text
 
 
-def source_of(figure):
+def source_of(figure, configuration=None):
     """(source, has_corners) of a row's figure."""
     bench = figure.split(".", 1)[0]
-    for key in (figure, bench):
+    for key in (f"{configuration}:{figure}", f"{configuration}:{bench}", figure, bench):
         if key in SOURCES:
             return SOURCES[key]
     raise DatasheetError(f"figure {figure}: bench {bench} has no source in the datasheet's table")
@@ -206,7 +209,7 @@ def row_entry(run, row, pending):
     name, corners = run["configuration"]["name"], run["configuration"]["corners"]
     check = run["report"]["checks"]["spec"]
     where = f"{SIGNOFF}/{name}/report.json: row {row['name']}"
-    source, has_corners = source_of(row["figure"])
+    source, has_corners = source_of(row["figure"], name)
     unit = row.get("unit", "")
     bound = "at least" if "min" in row else "at most"
     limit = f"{bound} {number_text(row.get('min', row.get('max')))} {unit}".strip()
