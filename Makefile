@@ -149,6 +149,27 @@ wire-energy: $(EXTRACTED)
 	  cat $$table; grep -h "^ngspice_cpu_s" $$(find $(WIRE_OUT) -name command.log)
 
 # ============================================================================
+# Read energy in the specification's views, run once outside CI
+# ============================================================================
+
+# The specification states read energy on the schematic with the extracted
+# slice. The sign-off run simulates the drawn array as well, so this run
+# takes a copy of the configuration without the array's layout.
+VIEWS := build/views
+
+.PHONY: energy-views
+
+energy-views: generated $(SLICE)
+	mkdir -p $(VIEWS)
+	$(PYTHON) -c 'import sys; text = open("signoff/sram.toml").read(); \
+	  block = "[[cell]]\nname      = \"sram_array\"\nlayout    = \"build/layout/{cell}.gds\"\n"; \
+	  sys.exit("no layout entry of sram_array in signoff/sram.toml") if block not in text else None; \
+	  open("$(VIEWS)/sram.toml", "w").write(text.replace(block, "[[cell]]\nname      = \"sram_array\"\n"))'
+	$(SIGNOFF) sim $(VIEWS)/sram.toml access --corner tt --at vdd=1.8 --at temp=27 -j 1 \
+	  --out $(VIEWS)/access > $(VIEWS)/access.log 2>&1 || { cat $(VIEWS)/access.log; exit 1; }
+	@grep -h "^row read_energy" $(VIEWS)/access.log
+
+# ============================================================================
 # Wire of the drawn array against its copies in the replica and the model
 # ============================================================================
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# plot_slice.py  Generates doc/sram_column.png from the slice's GDS
+# plot_slice.py  Generates a drawn block's PNG from its GDS
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -30,7 +30,7 @@ LAYERS = [
 PIXELS_PER_UM = 24
 
 
-def plot(gds, png):
+def plot(gds, png, pixels_per_um=PIXELS_PER_UM):
     if not os.path.isfile(gds):
         raise SystemExit(f"{gds}: no such file, run make layout first")
 
@@ -58,8 +58,8 @@ def plot(gds, png):
     view.max_hier()
     view.zoom_box(box)
 
-    width = int(box.width() * PIXELS_PER_UM)
-    height = int(box.height() * PIXELS_PER_UM)
+    width = int(box.width() * pixels_per_um)
+    height = int(box.height() * pixels_per_um)
     os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
     view.save_image_with_options(png, width, height, 1, 1, 0, box, False)
 
@@ -73,8 +73,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default=GDS)
     parser.add_argument("--png", default=PNG)
+    parser.add_argument("--pixels-per-um", type=float, default=PIXELS_PER_UM)
     args = parser.parse_args()
-    plot(args.gds, args.png)
+    plot(args.gds, args.png, args.pixels_per_um)
     return 0
 
 
