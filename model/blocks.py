@@ -27,8 +27,12 @@ BLOCK_CELLS = [
 
 OFFSET_SEEDS = range(1, 11)
 SENSE_CURRENT_UA = 20.0
-# wire of the drawn array's heaviest bitline and word line (make array-loads)
-BITLINE_WIRE_FF = 9.4
+# Wire of the drawn array (make array-loads): a bitline's coupling to its
+# pair and to the next column's line beside it, which move in a read, the
+# rest of its wire to lines that hold still, and the heaviest word line
+BITLINE_WIRE_FF = 5.75
+BITLINE_PAIR_FF = 2.66
+BITLINE_NEIGHBOUR_FF = 1.01
 WORDLINE_WIRE_FF = 19.9
 LOAD_FF = 20.0
 
@@ -194,9 +198,15 @@ def column_cells(pair, wordlines, ones):
     return "\n".join(lines) + "\n"
 
 
-def wire_loads():
-    return "".join(f"cwire_bl{pair} bl{pair} 0 {BITLINE_WIRE_FF}f\n"
-                   f"cwire_blb{pair} blb{pair} 0 {BITLINE_WIRE_FF}f\n" for pair in range(4))
+def wire_loads(pairs=4):
+    lines = []
+    for pair in range(pairs):
+        lines += [f"cwire_bl{pair} bl{pair} 0 {BITLINE_WIRE_FF}f",
+                  f"cwire_blb{pair} blb{pair} 0 {BITLINE_WIRE_FF}f",
+                  f"cpair{pair} bl{pair} blb{pair} {BITLINE_PAIR_FF}f"]
+        if pair + 1 < pairs:
+            lines.append(f"cneighbour{pair} blb{pair} bl{pair + 1} {BITLINE_NEIGHBOUR_FF}f")
+    return "\n".join(lines) + "\n"
 
 
 SLICE = ("xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3\n"
@@ -552,10 +562,8 @@ def wordline(folder, env):
         one = pair // 4 in READ_ONES if selected else pair % 2 == 1
         high, low = ("{vdd}", "0") if one else ("0", "{vdd}")
         row += (f"xcell{pair} bl{pair} blb{pair} wl15 vdd 0 sram_cell\n"
-                f".ic v(xcell{pair}.q)={high} v(xcell{pair}.qb)={low}\n"
-                f"cwire_bl{pair} bl{pair} 0 {BITLINE_WIRE_FF}f\n"
-                f"cwire_blb{pair} blb{pair} 0 {BITLINE_WIRE_FF}f\n")
-    row += f"cwire_wl15 wl15 0 {WORDLINE_WIRE_FF}f\n"
+                f".ic v(xcell{pair}.q)={high} v(xcell{pair}.qb)={low}\n")
+    row += wire_loads(16) + f"cwire_wl15 wl15 0 {WORDLINE_WIRE_FF}f\n"
 
     saved = " ".join(f"out{bit} outb{bit} q{bit}" for bit in range(4))
     bits = "let failed = 0\n" + "".join(BIT_MEASURE.replace("{bit}", str(bit)) for bit in range(4))

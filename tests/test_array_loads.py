@@ -24,18 +24,22 @@ def small():
 
 def test_small_array_loads():
     measured = array_loads.loads(small())
-    # BL0 carries 2 + 1 fF and sixteen 0.5 fF word-line couplings
+    # BL0 carries 2 fF to VSS, 1 fF to BLB0 and sixteen 0.5 fF word-line couplings
     assert measured["bitline_max_ff"] == pytest.approx(11.0)
-    # 15 x 3 fF BL, BL15 8 fF, BL0 11 fF, 16 x 4 fF BLB, over 32 lines
-    assert measured["bitline_mean_ff"] == pytest.approx((14 * 3 + 8 + 11 + 16 * 4) / 32)
+    # BL0 11, BL1 to BL14 3.25, BL15 8.25, BLB0 to BLB14 4.25, BLB15 4 fF
+    assert measured["bitline_mean_ff"] == pytest.approx((11 + 14 * 3.25 + 8.25 + 15 * 4.25 + 4) / 32)
+    assert measured["bitline_pair_ff"] == pytest.approx(1.0)
+    assert measured["bitline_neighbour_ff"] == pytest.approx(0.25)
+    assert measured["bitline_still_ff"] == pytest.approx(9.75)
     assert measured["wordline_max_ff"] == pytest.approx(10.5)
     assert measured["wordline_mean_ff"] == pytest.approx(10.5)
 
 
-def test_targets_take_half_a_bitline_for_the_replica():
-    goal = array_loads.targets({"bitline_max_ff": 10.0, "wordline_max_ff": 20.0})
-    assert goal == {"replica_rwl": 20.0, "replica_rbl": 5.0,
-                    "model_bitline": 10.0, "model_wordline": 20.0}
+def test_targets_split_the_bitline_and_halve_it_for_the_replica():
+    goal = array_loads.targets({"bitline_max_ff": 10.0, "wordline_max_ff": 20.0, "bitline_pair_ff": 3.0,
+                                "bitline_neighbour_ff": 1.0, "bitline_still_ff": 6.0})
+    assert goal == {"replica_rwl": 20.0, "replica_rbl": 5.0, "model_bitline_wire": 6.0,
+                    "model_bitline_pair": 3.0, "model_bitline_neighbour": 1.0, "model_wordline_wire": 20.0}
 
 
 # ============================================================================

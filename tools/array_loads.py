@@ -25,41 +25,51 @@ REPLICA_CELLS = 8
 REPLICA = "cells/sram_replica.spice"
 MODEL = "model/blocks.py"
 REPLICA_LINE = re.compile(r"^cwire_(rwl|rbl)\s+\S+\s+\S+\s+([0-9.]+)f\s*$", re.MULTILINE)
-MODEL_LINE = re.compile(r"^(BITLINE|WORDLINE)_WIRE_FF\s*=\s*([0-9.]+)\s*$", re.MULTILINE)
+MODEL_LINE = re.compile(r"^(BITLINE_WIRE|WORDLINE_WIRE|BITLINE_PAIR|BITLINE_NEIGHBOUR)_FF\s*=\s*([0-9.]+)\s*$",
+                        re.MULTILINE)
 
 
 class LoadError(Exception):
     pass
 
 
-def net_totals(text):
-    """Farads on each net of the extracted array, ground and coupling alike."""
+def net_caps(text):
+    """{net: {other net: farads}} of the extracted array, both ways."""
     try:
         _, caps = capacitors(text, "sram_array")
     except WireEnergyError as error:
         raise LoadError(str(error)) from None
-    totals = defaultdict(float)
+    nets = defaultdict(lambda: defaultdict(float))
     for _, first, second, farads in caps:
-        totals[first.upper()] += farads
-        totals[second.upper()] += farads
-    return totals
+        first, second = first.upper(), second.upper()
+        nets[first][second] += farads
+        nets[second][first] += farads
+    return nets
 
 
 def loads(text):
-    """Mean and largest wire of the bitlines and word lines, in fF."""
-    totals = net_totals(text)
-    groups = {
-        "bitline": [f"BL{col}" for col in range(COLUMNS)] + [f"BLB{col}" for col in range(COLUMNS)],
-        "wordline": [f"WL{row}" for row in range(ROWS)],
-    }
+    """Wire of the bitlines and word lines, in fF: the whole line, mean and
+    largest, and a bitline's coupling to its pair and to the neighbouring
+    column's line beside it, which move in a read."""
+    nets = net_caps(text)
+    bitlines = [f"BL{col}" for col in range(COLUMNS)] + [f"BLB{col}" for col in range(COLUMNS)]
+    wordlines = [f"WL{row}" for row in range(ROWS)]
+    missing = [net for net in bitlines + wordlines if net not in nets]
+    if missing:
+        raise LoadError(f"no capacitance on {', '.join(missing[:4])}")
+
     result = {}
-    for group, nets in groups.items():
-        missing = [net for net in nets if net not in totals]
-        if missing:
-            raise LoadError(f"no capacitance on {', '.join(missing[:4])}")
-        values = [totals[net] * 1e15 for net in nets]
+    for group, lines in (("bitline", bitlines), ("wordline", wordlines)):
+        values = [sum(nets[net].values()) * 1e15 for net in lines]
         result[f"{group}_mean_ff"] = sum(values) / len(values)
         result[f"{group}_max_ff"] = max(values)
+
+    pair = [nets[f"BL{col}"][f"BLB{col}"] * 1e15 for col in range(COLUMNS)]
+    neighbour = [nets[f"BLB{col}"][f"BL{col + 1}"] * 1e15 for col in range(COLUMNS - 1)]
+    result["bitline_pair_ff"] = sum(pair) / len(pair)
+    result["bitline_neighbour_ff"] = sum(neighbour) / len(neighbour)
+    result["bitline_still_ff"] = (result["bitline_max_ff"] - result["bitline_pair_ff"]
+                                  - result["bitline_neighbour_ff"])
     return result
 
 
@@ -72,20 +82,25 @@ def copies(root=ROOT):
     model = read_text(os.path.join(root, MODEL), "model's block runs")
     for line, value in MODEL_LINE.findall(model):
         found[f"model_{line.lower()}"] = float(value)
-    expected = {"replica_rwl", "replica_rbl", "model_bitline", "model_wordline"}
+    expected = {"replica_rwl", "replica_rbl", "model_bitline_wire", "model_wordline_wire",
+                "model_bitline_pair", "model_bitline_neighbour"}
     if set(found) != expected:
         raise LoadError(f"wire loads not found: {', '.join(sorted(expected - set(found)))}")
     return found
 
 
 def targets(measured):
-    """What each copy should be: the far word line, half a bitline for the
-    replica, a whole bitline and word line for the model."""
+    """What each copy should be: the heaviest word line, and half the
+    heaviest bitline, for the replica; for the model's block runs a bitline
+    split into its coupling to its pair, to its neighbour and the rest, which
+    goes to lines that hold still in a read."""
     return {
         "replica_rwl": measured["wordline_max_ff"],
         "replica_rbl": measured["bitline_max_ff"] * REPLICA_CELLS / ROWS,
-        "model_bitline": measured["bitline_max_ff"],
-        "model_wordline": measured["wordline_max_ff"],
+        "model_bitline_wire": measured["bitline_still_ff"],
+        "model_bitline_pair": measured["bitline_pair_ff"],
+        "model_bitline_neighbour": measured["bitline_neighbour_ff"],
+        "model_wordline_wire": measured["wordline_max_ff"],
     }
 
 

@@ -84,4 +84,19 @@ C77 WL14 VSS 10f
 C78 WL14 BL0 0.5f
 C79 WL15 VSS 10f
 C80 WL15 BL0 0.5f
+C200 BLB0 BL1 0.25f
+C201 BLB1 BL2 0.25f
+C202 BLB2 BL3 0.25f
+C203 BLB3 BL4 0.25f
+C204 BLB4 BL5 0.25f
+C205 BLB5 BL6 0.25f
+C206 BLB6 BL7 0.25f
+C207 BLB7 BL8 0.25f
+C208 BLB8 BL9 0.25f
+C209 BLB9 BL10 0.25f
+C210 BLB10 BL11 0.25f
+C211 BLB11 BL12 0.25f
+C212 BLB12 BL13 0.25f
+C213 BLB13 BL14 0.25f
+C214 BLB14 BL15 0.25f
 .ends

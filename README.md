@@ -66,9 +66,34 @@ A register that drives the macro, or takes its Q, can rely on the bounds in the 
 
 ## 3. Layout
 
+Three blocks are drawn: the bit cell, the array and the read column slice. Each is one Magic Tcl script under layout/, and `make layout` draws them into build/layout/. The GDS files are built, never committed.
+
+The bit cell, sram_cell, is drawn by layout/sram_cell.tcl from paint and contact commands under the kit's ordinary logic rules, with no device generator. It is 3.50 um wide, the slice's column pitch, and 2.955 um high (10.34 um2), and its devices are at the schematic's sizes. The gates run vertically, and each pass gate shares its diffusion with its pull-down and reaches the word line through a poly strip. The word line and both rails cross the cell on metal1, and the bitlines run down it on metal2, BL at 1.27 um and BLB at 2.23 um from its left edge, where the slice's bitline risers enter. Each cell carries its own substrate and nwell tap on its axis, so the array needs no tie rows. Q and QB are labelled inside the cell, so the extracted cell keeps the schematic's node names. doc/sram_cell.png shows the drawn cell.
+
+The array, sram_array, is drawn by layout/sram_array.tcl from 256 instances of the cell, with odd rows mirrored about the row boundary so that neighbouring rows share a rail and the nwell. It is 57.50 um wide and 47.28 um high (2,718.6 um2). The cells take 56.0 um of the width, and a VSS and a VDD strap on metal2 beyond the last column take the rest. The bitlines are labelled at the top edge and the word lines at the left edge. A drawn word line carries 19.9 fF of wire, most of it to the VSS rail that runs 0.14 um beside it on metal1, against the 8.4 fF once estimated, and a bitline 9.4 fF against 7.2 fF (`make array-loads` at commit 14ef15c). The replica word line and bitline take these loads, half a bitline for the replica's eight cells (Design failures, F30). doc/sram_array.png shows the drawn array.
+
+The extracted array is flat, and a storage node takes the name of its cell instance and label (xcell_r3_c5_q for Q of row 3, column 5). tools/gen_array.py therefore types the schematic array out flat with the same names, and one setting there gives the name to the initial conditions, the pattern decks and the write completion deck, so a bench probes the same node in either view. tests/test_bench_nodes.py puts each deck together as signoff hands it to ngspice, with the drawn blocks' extracted netlists, and checks that every node named in an initial condition, a save or a measure exists.
+
 The read column slice, sram_column, is drawn by layout/sram_column.tcl, one Magic Tcl script that places the kit's device generators and wires them by hand-placed segments. The slice is 14.0 um wide, four columns at the 3.5 um column pitch, and 32.16 um high (450.24 um2). From the top it holds the precharge pairs, the column mux with the data line precharge between its columns, the sense latch and its tail, and the write driver with the two output inverters. The precharge pairs and the mux sit on the column pitch, mirrored per bitline pair. The latch's NMOS and PMOS pairs are each two fingers placed ABBA about the slice's axis, with the tail's two fingers outside them. The data lines collect the mux on metal3 buses and run down the slice on a mirrored pair of metal4 risers with VSS on the axis between them, so each line that passes one data line passes the other alike. Each data line carries 17.4 fF of drawn wire (`signoff extract signoff/sram_column.toml sram_column` at commit 450e994). PCHB, WREN, SAE, SEL0 to SEL3, SELB0 to SELB3, VDD and VSS cross the slice from edge to edge at equal heights, so four slices abut under the array and carry the whole 56 um of those lines, and the parent netlists hold no estimated wire for them. The bitlines enter at the top edge, and D, OUT and OUTB leave at the bottom. doc/sram_column.png, made by tools/plot_slice.py from the GDS, shows the drawn slice.
 
-`make layout` draws build/layout/sram_column.gds. signoff/sram.toml lists the slice with its layout, so every macro bench simulates its extracted netlist (capacitance only), and signoff/sram_column.toml, of kind analog, runs DRC, LVS and extraction on it and holds it to the specification's sense offset row. The GDS is built, never committed.
+signoff/sram.toml lists the slice and the array with their layouts, so every macro bench simulates both extracted netlists (capacitance only), and the other blocks as schematics. Each drawn block has a configuration of kind analog that runs DRC, LVS and extraction on it with rows on that block alone: signoff/sram_column.toml holds the slice to the specification's sense offset row, signoff/sram_cell.toml holds the extracted cell's read SNM and write margin at the corners where the schematic's are worst, and signoff/sram_array.toml the array's bitline development.
+
+The table below gives the macro's area, from `python3 tools/area.py` at commit 14ef15c. A drawn block counts its bounding box. A block that is not drawn yet counts its device area, the sum over its transistors of W x (L + 0.58 um), the gate and a contacted diffusion on each side, which is a lower bound that leaves out wiring, wells and spacing, so the macro's sum is a lower bound too. A latch array of the kit's standard cells is given beside it.
+
+| Block | Instances | Basis | Area, um2 |
+|---|---|---|---|
+| sram_array | 1 | drawn, 57.50 x 47.28 um | 2,718.6 |
+| sram_column | 4 | drawn, 14.0 x 32.16 um each | 1,801.0 |
+| sram_row_decoder (2 predecoders, 16 word-line drivers) | 1 | device area | 180.8 |
+| sram_latch | 12 | device area | 127.8 |
+| sram_replica (4 word-line drivers, 8 replica cells, precharge) | 1 | device area | 89.6 |
+| sram_control | 1 | device area | 60.8 |
+| sram_col_decoder | 1 | device area | 53.2 |
+| sram_dout | 4 | device area | 38.8 |
+| sram_macro | | sum | 5,070.6 |
+| 256 sky130_fd_sc_hd__dlxtp_1 latches, for comparison | 256 | standard cells, 5.52 x 2.72 um each | 3,843.7 |
+
+The array stores a bit in 10.6 um2 against the latch's 15.0 um2 before its read muxes, but at 256 bits the four read column slices weigh as much as two thirds of the array, so the macro's lower bound is still above the bare latches.
 
 ## 4. Model and self-test
 
