@@ -134,6 +134,14 @@ WIRE_OUT  ?= build/wire_energy
 
 .PHONY: wire-energy
 
+# pictures of the drawn blocks for the README and the datasheet
+.PHONY: pictures
+
+pictures: $(LAYOUTS)
+	$(PYTHON) tools/plot_slice.py --gds $(CELL) --png doc/sram_cell.png --pixels-per-um 80
+	$(PYTHON) tools/plot_slice.py --gds $(ARRAY) --png doc/sram_array.png --pixels-per-um 12
+	$(PYTHON) tools/plot_slice.py --gds $(SLICE) --png doc/sram_column.png
+
 # each drawn block extracted by its own configuration
 EXTRACTS := $(patsubst build/layout/%.gds,build/extracted/%.spice,$(LAYOUTS))
 

@@ -266,8 +266,8 @@ energy, the access bench was rerun at tt, 1.80 V, 27 C and at ss, -40 C,
 capacitances were weighed against a tt read, net by net. Findings R18 to
 R23 come from those runs, and R25 from a reading of the revised plan. The
 findings, their fixes and the runs that cover them are given in the table
-below. R24 and R26 to R28 concern the drawn array and the retention mode,
-which are not built yet.
+below. R24 and R26 concern the drawn array and were closed with it. R27 and
+R28 concern the retention mode, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -354,3 +354,30 @@ which are not built yet.
        the savings from the sense core and the replica.
      - read_energy at tt with the drawn slice, beside the budget in the
        read energy document
+   * - R24
+     - Drawing the array while the replica stays a schematic unbalances the
+       replica: the drawn word line gains wire that the replica word line's
+       copy lacks, about 1 ps/fF on word_line_lag.
+     - high
+     - The replica word line takes the heaviest drawn word line's wire
+       (19.9 fF) and the replica bitline half the heaviest bitline's
+       (4.7 fF), from ``make array-loads``, and a test holds the typed
+       copies within 2 % of the extraction. The two active replica cells
+       were kept (Design failures, F30).
+     - word_line_lag +34.81 ps at ss, -40 C, 1.50 V with the old copy at
+       commit bfcfc2e, -7.11 ps with the new one at 70fb748;
+       word_line_lag and bitline_differential at every point of
+       ``make signoff`` with the extracted array
+   * - R26
+     - Extraction flattens the drawn array, so a storage node named by
+       hierarchy in the initial conditions, the pattern decks and the write
+       completion deck would not exist, and every cell would start at 0 V.
+     - medium
+     - The storage node's name comes from one setting in
+       tools/gen_array.py, in the extracted form (xcell_r3_c5_q), and the
+       schematic array is typed out flat with the same names, so either
+       view simulates the same probes.
+     - tests/test_bench_nodes.py: every node named in an initial
+       condition, a save or a measure of every sign-off deck resolves in
+       the netlist put together as signoff hands it to ngspice, with the
+       drawn blocks extracted; the pattern rows with the extracted array

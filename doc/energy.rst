@@ -9,9 +9,11 @@ geomargin-sram read energy
 1. Where a read's charge goes
 =============================
 
-A read at tt, 1.80 V, 27 C takes 3.841 pJ from the macro's supply with the
-drawn slice extracted (row read_energy, ``signoff run signoff/sram.toml`` at
-commit 7ee215e, against the specification's 4.0 pJ). Every bitline of the
+A read at tt, 1.80 V, 27 C takes 3.957 pJ from the macro's supply with the
+drawn array and slices extracted (row read_energy, ``make signoff`` at
+commit 95e3524, against the specification's 4.0 pJ), and 3.485 pJ in the
+views that the specification names, the schematic with the extracted slice
+(section 4). The split below was made before the array was drawn. Every bitline of the
 open row swings fully in a read, because a cell takes its bitline to
 ground within about 0.3 ns at tt and the word line ends about six stages
 after the replica trip, so the sixteen bitlines and their precharge are a
@@ -137,3 +139,38 @@ latch reset out of order. The latch now sits on the data lines with the
 column mux as its isolation, its tails hang on the one SAE line, its
 outputs are inverters powered from SAE, and the slice is 32.16 um high in
 place of 55.9 um. Design failures F27 gives the steps and their figures.
+
+4. The drawn array
+==================
+
+The table below gives the row's figure in each set of views. Each figure is
+one access run at tt, 1.80 V, 27 C, and the runs share the replica's wire
+copies from the drawn array (Design failures, F30).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Views
+     - Read energy, pJ
+     - Run
+   * - Array and slices extracted, the rest schematic (the sign-off row)
+     - 3.957
+     - ``make signoff`` at commit 95e3524
+   * - Schematic array with no wire, slices extracted (the specification's
+       views)
+     - 3.485
+     - ``make energy-views`` at commit 14ef15c
+   * - Schematic array with 7.2 fF per bitline and 8.4 fF per word line
+       estimated, slices extracted
+     - 3.841
+     - ``make signoff`` at commit 7ee215e
+
+The drawn array adds 0.472 pJ to a read over its bare schematic. A drawn
+bitline carries 9.3 fF of wire, where the budget's 52 fJ for each 1 fF more
+on the sixteen bitlines puts 2.1 fF above the estimate at about 0.11 pJ,
+and the selected word line and its replica copy carry 19.9 fF each. The
+0.043 pJ left under the limit is the row's margin with the drawn array.
+Most of a word line's wire is its coupling to the VSS rail that runs
+0.14 um beside it on metal1 inside the cell, so moving the word line away
+from that rail is the lever if the margin is needed.
+

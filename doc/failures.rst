@@ -806,3 +806,27 @@ Fix
    command at commit 70fb748 gave word_line_lag -7.11 ps, access time
    3.540 ns and a differential of 189.2 mV. The two active replica cells
    were kept: the lag is on the safe side at both ends of the range.
+
+F31. The model's differential with the drawn array
+==================================================
+
+Seen
+   ``make signoff`` at commit 14ef15c, with the drawn array extracted:
+   model_differential_slow 39.34 % at ss, -40 C, 1.50 V (model 263.6 mV,
+   transistors 189.2 mV), so the row missed, while the model's access time
+   stayed within 0.33 %.
+
+Cause
+   The drawn bitline couples 2.66 fF to its pair and 1.01 fF to the next
+   column's line beside it, out of 9.3 fF of wire. In a read the held line
+   follows the falling one through that coupling, which the transistor run
+   showed as a smaller differential. The model's block runs put the whole
+   bitline wire to ground, so the held line's share that the model measures
+   (dl_coupling_pct) left the bitlines' coupling out.
+
+Fix
+   ``make array-loads`` splits a bitline's wire into its coupling to its
+   pair, to its neighbour and the rest, and the block runs lay the wire out
+   that way. ``signoff sim signoff/sram.toml model --corner ss --at vdd=1.5
+   --at temp=-40 -j 1`` at the same change (committed as 95e3524) gave
+   2.77 % on the differential and 3.529 ns for the model's access time.

@@ -5,7 +5,7 @@
 # share their rails and nwell. Bitlines and word lines run on through the
 # abutted cells. The rails of all rows meet two supply straps beyond the
 # last column, which leaves the left edge to the word-line drivers and the
-# top edge to the column slices.
+# bottom edge to the column slices.
 
 # ============================================================================
 # Floorplan, um
@@ -105,8 +105,9 @@ foreach {net band strap_x} [list VSS $vss_rail $vss_x VDD $vdd_rail $vdd_x] {
 # ============================================================================
 # Port labels
 # ============================================================================
-# Bitlines at the top edge, in the slices' column order, word lines at the
-# left edge, supplies on their straps.
+# Bitlines at the bottom edge, where the four slices abut under the array,
+# in the slices' column order, word lines at the left edge, supplies on
+# their straps.
 
 proc place_label {net layer x1 y1 x2 y2} {
     box [iu $x1] [iu $y1] [iu $x2] [iu $y2]
@@ -118,7 +119,7 @@ for {set column 0} {$column < $columns} {incr column} {
     foreach {net x} [list BL$column [expr {$base + $bitline_x}] \
                          BLB$column [expr {$base + $pitch_x - $bitline_x}]] {
         set h [expr {$bitline_w / 2}]
-        place_label $net metal2 [expr {$x - $h}] [expr {$height - 0.3}] [expr {$x + $h}] $height
+        place_label $net metal2 [expr {$x - $h}] 0.0 [expr {$x + $h}] 0.3
     }
 }
 for {set row 0} {$row < $rows} {incr row} {

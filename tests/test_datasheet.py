@@ -45,7 +45,7 @@ def project(root):
         shutil.copy(case(source), path)
     (root / "build/signoff/demo.commit").write_text("abc1234\n")
     (root / "build/datasheet/split_read.commit").write_text("def5678\n")
-    for path in list(datasheet.PLOTS.values()) + [datasheet.SLICE_PNG]:
+    for path in list(datasheet.PLOTS.values()) + datasheet.LAYOUT_PNGS:
         (root / path).parent.mkdir(parents=True, exist_ok=True)
         (root / path).write_bytes(b"png")
     return root

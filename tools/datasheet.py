@@ -24,7 +24,8 @@ AREA_TABLE   = "build/datasheet/area.csv"
 PENDING      = "signoff/pending"
 README       = "README.md"
 DATASHEET    = "doc/datasheet.md"
-SLICE_PNG    = "doc/sram_column.png"
+LAYOUT_PNGS  = ["doc/sram_cell.png", "doc/sram_array.png", "doc/sram_column.png"]
+DRAWN        = ["sram_cell", "sram_array", "sram_column"]
 TEMPLATE     = os.path.join(ROOT, "tools", "datasheet.md.in")
 
 # plots of tools/plot_datasheet.py
@@ -462,7 +463,7 @@ def build(root, crossing_names):
     crossings = collect_crossings(root, crossing_names, runs)
     split = read_split(root)
     fields = {"pending": pending_section(pending)}
-    for plot in list(PLOTS.values()) + [SLICE_PNG]:
+    for plot in list(PLOTS.values()) + LAYOUT_PNGS:
         if not os.path.isfile(os.path.join(root, plot)):
             raise DatasheetError(f"{plot}: no such file, run make datasheet")
 
@@ -512,11 +513,12 @@ def build(root, crossing_names):
                   read_energy=entry_by_row(runs, "read_energy")[0]["figure"])
 
     # layout and area
-    fields["slice_area"] = ""
-    for run in runs:
-        value = run["report"]["figures"].get("sram_column.area_um2")
-        if value is not None:
-            fields["slice_area"] = f" Its area is {value:g} um2 in run {run_label(run)}."
+    for block in DRAWN:
+        fields[f"{block}_area"] = ""
+        for run in runs:
+            value = run["report"]["figures"].get(f"{block}.area_um2")
+            if value is not None:
+                fields[f"{block}_area"] = f" Its area is {value:g} um2 in run {run_label(run)}."
     path = os.path.join(root, AREA_TABLE)
     label, rows = read_table(path, ["block", "instances", "basis", "each_um2", "total_um2",
                                     "contains"], ", run tools/area.py first")

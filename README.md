@@ -70,7 +70,7 @@ Three blocks are drawn: the bit cell, the array and the read column slice. Each 
 
 The bit cell, sram_cell, is drawn by layout/sram_cell.tcl from paint and contact commands under the kit's ordinary logic rules, with no device generator. It is 3.50 um wide, the slice's column pitch, and 2.955 um high (10.34 um2), and its devices are at the schematic's sizes. The gates run vertically, and each pass gate shares its diffusion with its pull-down and reaches the word line through a poly strip. The word line and both rails cross the cell on metal1, and the bitlines run down it on metal2, BL at 1.27 um and BLB at 2.23 um from its left edge, where the slice's bitline risers enter. Each cell carries its own substrate and nwell tap on its axis, so the array needs no tie rows. Q and QB are labelled inside the cell, so the extracted cell keeps the schematic's node names. doc/sram_cell.png shows the drawn cell.
 
-The array, sram_array, is drawn by layout/sram_array.tcl from 256 instances of the cell, with odd rows mirrored about the row boundary so that neighbouring rows share a rail and the nwell. It is 57.50 um wide and 47.28 um high (2,718.6 um2). The cells take 56.0 um of the width, and a VSS and a VDD strap on metal2 beyond the last column take the rest. The bitlines are labelled at the top edge and the word lines at the left edge. A drawn word line carries 19.9 fF of wire, most of it to the VSS rail that runs 0.14 um beside it on metal1, against the 8.4 fF once estimated, and a bitline 9.4 fF against 7.2 fF (`make array-loads` at commit 14ef15c). The replica word line and bitline take these loads, half a bitline for the replica's eight cells (Design failures, F30). doc/sram_array.png shows the drawn array.
+The array, sram_array, is drawn by layout/sram_array.tcl from 256 instances of the cell, with odd rows mirrored about the row boundary so that neighbouring rows share a rail and the nwell. It is 57.50 um wide and 47.28 um high (2,718.6 um2). The cells take 56.0 um of the width, and a VSS and a VDD strap on metal2 beyond the last column take the rest. The bitlines are labelled at the bottom edge, where the four slices abut under the array, and the word lines at the left edge. A drawn word line carries 19.9 fF of wire, most of it to the VSS rail that runs 0.14 um beside it on metal1, against the 8.4 fF once estimated, and a bitline 9.4 fF against 7.2 fF (`make array-loads` at commit 14ef15c). The replica word line and bitline take these loads, half a bitline for the replica's eight cells (Design failures, F30). doc/sram_array.png shows the drawn array.
 
 The extracted array is flat, and a storage node takes the name of its cell instance and label (xcell_r3_c5_q for Q of row 3, column 5). tools/gen_array.py therefore types the schematic array out flat with the same names, and one setting there gives the name to the initial conditions, the pattern decks and the write completion deck, so a bench probes the same node in either view. tests/test_bench_nodes.py puts each deck together as signoff hands it to ngspice, with the drawn blocks' extracted netlists, and checks that every node named in an initial condition, a save or a measure exists.
 
@@ -166,22 +166,25 @@ The commands below run the macro.
 | `make cpu` | A table of each bench's runs and their time, from the logs of the last `signoff run`. |
 | `make model-corners` | The model bench at ss and fs, 1.50 V, -40 C and 85 C, once, outside CI (doc/model.rst). |
 | `make wire-energy` | The drawn slice's wire energy net by net, from one access run at tt, 1.80 V, 27 C, outside CI. |
+| `make array-loads` | The drawn array's bitline and word-line wire from its extraction, beside the copies typed into the replica and the model's block runs. |
+| `make energy-views` | One access run at tt, 1.80 V, 27 C in the specification's views for read energy (schematic array, extracted slice), outside CI. |
+| `make pictures` | The pictures of the drawn cell, array and slice (doc/sram_cell.png, doc/sram_array.png, doc/sram_column.png). |
 | `make flow` | The engine through the stock ORFS flow into build/flow, printing its slacks and route violations. |
 | `make bist-transistor` | One March C- pass of eight words on the transistor macro at tt, replayed into the engine, outside CI. |
 | `make datasheet` | doc/datasheet.md and its plots from the last `make signoff` and `make crossings`, outside CI. |
-| `make check` | The Python tests of the measurements, then `signoff run` on every configuration in signoff/ other than the limits files, then the pending list. |
+| `make check` | The drawn blocks' extraction and the Python tests, then `signoff run` on every configuration in signoff/ other than the limits files, then the pending list. |
 
 `.ci/run` installs the Python packages from requirements.txt (and make, rsync and patch from Debian where they are missing), then calls `make check` and prints its wall time and the CPU time of everything it ran. It needs the tools below, which are installed on the machine and not fetched by CI, apart from matplotlib.
 
 | Tool | Use |
 |---|---|
-| signoff | The project's sign-off. It runs the benches at every corner, checks the drawn slice and judges the rows of the specification. |
+| signoff | The project's sign-off. It runs the benches at every corner, checks the drawn blocks and judges the rows of the specification. |
 | ngspice | Every bench, through signoff. |
-| Magic, netgen and KLayout | Drawing the slice (Magic), and DRC, LVS and extraction through signoff. |
+| Magic, netgen and KLayout | Drawing the cell, the array and the slice (Magic), and DRC, LVS and extraction through signoff. |
 | SKY130 PDK under $PDK_ROOT | Device models, device generators, rule decks and the sky130_fd_sc_hd buffers that drive the benches' inputs. |
 | Icarus Verilog | The model and the March C- engine's testbenches. |
 | Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME | The engine's flow on sky130hd, and its timing at the slow and fast Liberty. |
-| Python 3 with numpy, scipy and pytest | The measurements (measure/), the model's block runs and benches (model/), the bench generators and their tests; the klayout module of $PYTHON_EXE for the slice's picture. |
+| Python 3 with numpy, scipy and pytest | The measurements (measure/), the model's block runs and benches (model/), the bench generators and their tests; the klayout module of $PYTHON_EXE for the pictures of the drawn blocks and the area table (tools/area.py). |
 | matplotlib | The datasheet's plots (tools/plot_datasheet.py), outside CI; it is installed from requirements.txt. |
 
 ## 7. Sign-off
