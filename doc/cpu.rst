@@ -33,9 +33,10 @@ the macro have the share of that total given in the table below.
    * - snm and write (10 points of 50 samples each)
      - 1,000
      - 15 min
-   * - offset (5 corners of 30 samples)
-     - 150
-     - 15 min
+   * - offset (5 corners of 30 samples, and 30 more in the slice's
+       configuration)
+     - 180
+     - 20 min
    * - model at tt and ss, and the BIST bench's block runs at tt, each with
        ten offset samples (and the model's transistor access run)
      - 3 benches, 53 ngspice runs
@@ -47,6 +48,10 @@ the macro have the share of that total given in the table below.
        on the BIST bench
      - 3
      - 10 min
+   * - the cell's and the array's configurations (DRC, LVS, extraction,
+       50 samples of snm and write, array_read at two corners)
+     - 102
+     - 3 min
 
 2. Recording run times
 ======================
@@ -71,13 +76,15 @@ table, and makes the command fail.
 ===================
 
 The table below is the output of ``make cpu`` after ``make signoff`` at
-commit 7ee215e (the slice's configuration started at 7e6dc70, which changed
-documents only), with the drawn slice extracted, on eight cores with up to
-eight runs at a time, so each run reads somewhat high. A command bench's
-ngspice runs sit in folders below its own (model/tt/blocks, with the offset
-samples in model/tt/blocks/offset), and the folder of the bench itself
-holds the model bench's transistor access run. Icarus, Yosys and OpenROAD
-are not in the table.
+commit 95e3524, with the drawn array and slices extracted, on eight cores
+with up to eight runs at a time, so each run reads somewhat high. Before
+the whole run, one access run at ss, 1.50 V, -40 C and one pattern run at
+tt were timed alone with the array extracted (79 s and 425 s, against 56 to
+73 s and 239 to 341 s with the estimated array), which put the whole run
+near 120 minutes. A command bench's ngspice runs sit in folders below its
+own (model/tt/blocks, with the offset samples in model/tt/blocks/offset),
+and the folder of the bench itself holds the model bench's transistor
+access run. Icarus, Yosys and OpenROAD are not in the table.
 
 .. list-table::
    :header-rows: 1
@@ -88,68 +95,77 @@ are not in the table.
      - Total
    * - pattern
      - 6
-     - 239 to 341 s
-     - 30.5 min
+     - 387 to 504 s
+     - 45.6 min
    * - pattern_short
      - 4
-     - 37 to 45 s
-     - 2.7 min
+     - 53 to 62 s
+     - 3.8 min
    * - access
      - 21
-     - 56 to 73 s
-     - 21.2 min
+     - 79 to 108 s
+     - 31.2 min
    * - snm
      - 500
-     - 0.3 to 0.5 s
-     - 2.7 min
+     - 0.3 to 0.6 s
+     - 2.9 min
    * - write
      - 500
-     - 0.3 to 0.5 s
-     - 2.9 min
+     - 0.3 to 0.6 s
+     - 3.3 min
    * - offset (macro configuration)
      - 150
-     - 5.4 to 7.2 s
-     - 14.8 min
+     - 5.8 to 9.2 s
+     - 16.5 min
    * - write_hold
      - 2
-     - 31 to 32 s
-     - 1.1 min
+     - 40 to 43 s
+     - 1.4 min
    * - leakage (6 us, two windows)
      - 1
-     - 11 s
+     - 14 s
      - 0.2 min
    * - model at tt (access run, four block runs, ten offset samples)
      - 15
-     - 0.2 to 57 s
-     - 2.1 min
+     - 0.3 to 71 s
+     - 2.5 min
    * - model at ss
      - 15
-     - 0.2 to 51 s
-     - 1.9 min
+     - 0.2 to 77 s
+     - 2.4 min
    * - bist (four block runs, ten offset samples at tt)
      - 14
-     - 0.2 to 9.1 s
-     - 1.1 min
+     - 0.3 to 13 s
+     - 1.3 min
    * - planted faults (replica on access at tt, Q driver on the model at
        ss, engine on the BIST bench)
      - 30
-     - 0.2 to 53 s
-     - 4.0 min
+     - 0.2 to 72 s
+     - 4.6 min
+   * - array_read (array configuration, tt and ss)
+     - 2
+     - 23 to 28 s
+     - 0.9 min
+   * - snm and write on the extracted cell (cell configuration, 50
+       samples each)
+     - 100
+     - 0.3 to 0.7 s
+     - 0.6 min
    * - offset (slice configuration)
      - 30
-     - 5.5 to 6.0 s
+     - 5.4 to 6.4 s
      - 2.9 min
    * - Total
-     - 1,288
+     - 1,390
      - 
-     - 88.1 min
+     - 120.2 min
 
 The sum is the ngspice runs alone, by their elapsed time on a loaded
-machine. Against the run at commit 4a07171 (120.1 minutes), the access and
-pattern runs are shorter, as the slice holds fewer devices and less wire,
-and the leakage run reads two late windows of a coarse-stepped 6 us
-transient in about 10 s. On a 2-core machine the run would take at least 44
-minutes of wall time, under the 100 that CI allows.
+machine. Against the run at commit 7ee215e (88.1 minutes, with the array's
+wire estimated), the pattern and access runs are 35 to 50 % longer, as the
+extracted array adds about 6,350 capacitors to every macro run. On a 2-core
+machine the run would take at least 60 minutes of wall time, under the 100
+that CI allows.
 
 4. Levers
 =========

@@ -116,36 +116,41 @@ Its testbench (bench/bist/) runs the engine in Icarus against the model, once cl
 
 ## 5. Results
 
-The table below gives each row of the specification with its figure. The figures come from `make signoff` at commit 7ee215e (sign-off 1.6c; the slice's configuration started at 7e6dc70, which changed documents only), with the drawn slice extracted and the other blocks as schematics with estimated wire loads. signoff labels every figure of the macro configuration "on the schematic", as only the slice has a layout; the Source column says which view each bench simulated. No row is open, and the pending list is empty. doc/datasheet.md, made from the same runs by `make datasheet`, gives every row with its worst point, the offset mean and sigma at every corner, the crossings and the plots.
+The table below gives each row of the specification with its figure. The figures come from `make signoff` at commit 95e3524 (sign-off 1.6c), with the drawn array and slices extracted and the other blocks as schematics, and the array's own configuration was run again at commit b67505b after its bitline labels moved, with its extracted netlist unchanged. signoff labels every figure of the macro configuration "on the schematic", as that configuration is of kind models; the Source column says which views each bench simulated. No row is open, and the pending list is empty. doc/datasheet.md, made from the same runs by `make datasheet`, gives every row with its worst point, the offset mean and sigma at every corner, the crossings and the plots.
 
 | Row | Figure | Limit | Worst at | Source |
 |---|---|---|---|---|
-| pattern_typical | 0 bit errors | at most 0 | tt, 1.80 V, 27 C | extracted slice |
-| pattern_corners | 0 bit errors at each of tt, ss, ff, sf and fs | at most 0 | every corner | extracted slice |
-| pattern_short_low (own) | 0 bit errors at all four points | at most 0 | ss and fs, 1.50 V, -40 C and 85 C | extracted slice |
-| access_time | 3.475 ns (2.133 ns to 3.475 ns over the ten 1.50 V points) | at most 4 ns | ss, 1.50 V, -40 C | extracted slice |
-| bitline_differential | 217.5 mV (217.5 mV to 427.1 mV over 20 points) | at least 100 mV | sf, 1.50 V, -40 C | extracted slice |
+| pattern_typical | 0 bit errors | at most 0 | tt, 1.80 V, 27 C | extracted array and slices |
+| pattern_corners | 0 bit errors at each of tt, ss, ff, sf and fs | at most 0 | every corner | extracted array and slices |
+| pattern_short_low (own) | 0 bit errors at all four points | at most 0 | ss and fs, 1.50 V, -40 C and 85 C | extracted array and slices |
+| access_time | 3.540 ns (2.177 ns to 3.540 ns over the ten 1.50 V points) | at most 4 ns | ss, 1.50 V, -40 C | extracted array and slices |
+| bitline_differential | 159.0 mV (159.0 mV to 367.5 mV over 20 points) | at least 100 mV | sf, 1.50 V, -40 C | extracted array and slices |
 | read_snm | 223.4 mV, mean - 3 sigma of 50 samples | at least 60 mV | sf, 1.50 V, 85 C | schematic |
+| read_snm_drawn (own, cell configuration) | 222.2 mV, mean - 3 sigma of 50 samples | at least 60 mV | sf, 1.50 V, 85 C | extracted cell |
 | write_margin | 411.2 mV, mean - 3 sigma of 50 samples | at least 200 mV | fs, 1.50 V, -40 C | schematic |
+| write_margin_drawn (own, cell configuration) | 417.6 mV, mean - 3 sigma of 50 samples | at least 200 mV | fs, 1.50 V, -40 C | extracted cell |
 | sense_offset, slice configuration | 8.74 mV sigma of 30 samples, mean +1.80 mV | at most 12 mV | tt, 1.50 V | extracted slice |
 | sense_offset, macro configuration | 9.72 mV sigma of 30 samples (ss 9.68, tt 8.74, fs 8.53, ff 8.31), means +1.6 to +2.4 mV | at most 12 mV | sf, 1.50 V | extracted slice |
-| read_energy | 3.841 pJ | at most 4 pJ | tt, 1.80 V, 27 C | schematic with extracted slice |
-| write_completion (own) | 0.851 ns at sf, 0.669 ns at fs | at most 1.0 ns | sf, 1.50 V, -40 C | extracted slice |
-| latch_reset_order (own) | 165.6 ps (165.6 ps to 311.7 ps over the ten 1.50 V points) | at least 0 ps | ff, 1.50 V, 85 C | extracted slice |
-| word_line_lag (own) | -4.15 ps | at most 0 ps | tt, 1.80 V, 27 C | extracted slice |
-| pattern_1v40 (stretch) | 0 bit errors | at most 0 | ss, 1.40 V, 0 C | extracted slice |
-| leakage (stretch) | 0.0575 uA, the mean over 5 to 6 us of a 6 us idle transient | at most 1 uA | ff, 1.95 V, 85 C | extracted slice |
-| clock_to_q_min (own) | 1.230 ns (1.230 ns to 2.225 ns over the four ff points) | at least 1.0 ns | ff, 1.95 V, -40 C | extracted slice |
-| model_agreement | 1.60 % (model 1.738 ns, transistors 1.766 ns) | at most 10 % | tt, 1.80 V, 27 C | model against the extracted slice |
-| model_access_slow (own) | 3.452 ns (transistors 3.475 ns) | at most 4.0 ns | ss, 1.50 V, -40 C | model |
-| model_differential_slow (own) | 9.21 % (model 260.5 mV, transistors 238.5 mV) | at most 20 % | ss, 1.50 V, -40 C | model against the extracted slice |
+| read_energy | 3.957 pJ; 3.485 pJ in the specification's views (`make energy-views` at commit 14ef15c) | at most 4 pJ | tt, 1.80 V, 27 C | extracted array and slices; schematic array with extracted slices |
+| bitline_development (own, array configuration) | 111.6 ps from the word line's half supply to 150 mV on the far column | at most 400 ps | ss, 1.50 V, -40 C | extracted array |
+| write_completion (own) | 0.892 ns at sf, 0.720 ns at fs | at most 1.0 ns | sf, 1.50 V, -40 C | extracted array and slices |
+| latch_reset_order (own) | 162.8 ps (162.8 ps to 312.0 ps over the ten 1.50 V points) | at least 0 ps | ff, 1.50 V, 85 C | extracted array and slices |
+| word_line_lag (own) | -4.39 ps (-7.11 ps at ss, 1.50 V, -40 C in a run of its own at commit 70fb748) | at most 0 ps | tt, 1.80 V, 27 C | extracted array and slices |
+| pattern_1v40 (stretch) | 0 bit errors | at most 0 | ss, 1.40 V, 0 C | extracted array and slices |
+| leakage (stretch) | 0.0574 uA, the mean over 5 to 6 us of a 6 us idle transient | at most 1 uA | ff, 1.95 V, 85 C | extracted array and slices |
+| clock_to_q_min (own) | 1.259 ns (1.259 ns to 2.278 ns over the four ff points) | at least 1.0 ns | ff, 1.95 V, -40 C | extracted array and slices |
+| model_agreement | 1.83 % (model 1.772 ns, transistors 1.805 ns) | at most 10 % | tt, 1.80 V, 27 C | model against the extracted array and slices |
+| model_access_slow (own) | 3.529 ns (transistors 3.540 ns) | at most 4.0 ns | ss, 1.50 V, -40 C | model |
+| model_differential_slow (own) | 2.77 % (model 194.4 mV, transistors 189.2 mV) | at most 20 % | ss, 1.50 V, -40 C | model against the extracted array and slices |
 | bist_bench | 0 failures over 12 cases (two clean, ten with a memory fault) | at most 0 | tt | engine on the model |
 | bist_reset | 0 unknown outputs | at most 0 | tt | Icarus |
 | bist_setup_slack | 0.228 ns | at least 0 ns | slow Liberty, sram_din outputs | routed engine |
 | bist_hold_slack | 0.032 ns | at least 0 ns | fast Liberty, sram_addr outputs | routed engine |
 | bist_route | 0 violations | at most 0 | | routed engine |
 
-The slice's own configuration passed DRC (the kit's KLayout deck and Magic's rules), LVS, extraction and its planted layout fault, and ended SIGNOFF PASS. Its area is 450.24 um2. The macro configuration ended SIGNOFF PASS as well. It caught its three planted faults: a replica word line with half its dummy gates on word_line_lag (9.02 ps at tt), a Q driver pull-up drawn at L = 1.80 um on the model's model_access_slow (6.112 ns at ss), and an engine whose descending elements run upward on bist_bench (2 failures, the two coupling faults that only the descending order exposes). The engine's flow placed 215 cells (43 registers) on a 4,670 um2 die. Its hold margin is thin, because an input of the macro may change only between 0.3 ns after the edge at the fast corner and 2.1 ns after it at the slow one.
+The drawn array moved the figures of the run before it (commit 7ee215e, with an estimated array): access time rose from 3.475 to 3.540 ns and read energy from 3.841 to 3.957 pJ, and the bitline differential fell from 217.5 to 159.0 mV, as each drawn bitline couples 2.66 fF to its pair (Design failures, F30 and F31).
+
+The configurations of the cell, the array and the slice passed DRC (the kit's KLayout deck and Magic's rules), LVS and extraction, the slice's caught its planted layout fault, and each ended SIGNOFF PASS. The macro configuration ended SIGNOFF PASS as well. It caught its three planted faults: a replica word line with half its dummy gates on word_line_lag (8.78 ps at tt), a Q driver pull-up drawn at L = 1.80 um on the model's model_access_slow (6.189 ns at ss), and an engine whose descending elements run upward on bist_bench (2 failures, the two coupling faults that only the descending order exposes). The engine's flow placed 215 cells (43 registers) on a 4,670 um2 die. Its hold margin is thin, because an input of the macro may change only between 0.3 ns after the edge at the fast corner and 2.1 ns after it at the slow one.
 
 Read energy, 5.415 pJ at commit 7c44a6d, is met since the sense core was rebuilt. The latch sits on the data lines with the column mux as its isolation, its tails hang on the one SAE line and its outputs are inverters powered from SAE, so no slice holds an enable chain, and the slice was redrawn 32.16 um high in place of 55.9 um. doc/energy.rst gives the split by block on the schematic slice (3.179 pJ) and the drawn slice's wire net by net (0.707 pJ for four slices) beside the budget, and Design failures F23 to F28 the steps and what each cost. The price is access time at ss, -40 C, 1.50 V: SAE now waits for the mux to close, and the access there rose from 3.373 to 3.475 ns.
 
