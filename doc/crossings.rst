@@ -35,7 +35,10 @@ Every crossing was run again after the sense core was rebuilt, by ``make
 crossing-NAME JOBS=1`` at commit 12c968e, on the extracted slice, with up
 to six crossings side by side. The snm and write crossings simulate
 sram_cell alone, which did not change, and repeated the figures of their
-earlier run to the digits shown. The table below gives each command, its
+earlier run to the digits shown. Once the array was drawn, the five pattern
+crossings were run again the same way at commit b67505b, with the drawn
+array and slices extracted, five side by side; the snm, write and offset
+crossings simulate the cell or the slice alone and were not rerun. The table below gives each command, its
 figure and the verdict against the row that the bench's figure feeds.
 Every crossing met its row, so none is listed as a miss.
 

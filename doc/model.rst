@@ -115,7 +115,8 @@ the extracted slice in the runs of section 4.
 +---------------------+--------------+-------------------------------------------------------------+
 | i_cell_ua           | cell         | read current of one sram_cell, bitline 0.1 V below supply   |
 +---------------------+--------------+-------------------------------------------------------------+
-| c_bitline_ff        | bitline      | one bitline with 16 cells, 7.2 fF of wire and the slice,    |
+| c_bitline_ff        | bitline      | one bitline with 16 cells, the drawn array's wire and the   |
+|                     |              | slice,                                                      |
 |                     |              | mux closed, from a 20 uA ramp of 200 mV                     |
 +---------------------+--------------+-------------------------------------------------------------+
 | c_dataline_ff       | bitline      | what the same ramp adds with the mux open                   |
@@ -198,25 +199,33 @@ gave the same figures to the last digit (125 s and 122 s user).
 =================================
 
 The table below gives the model against the transistor access bench at the
-typical corner and at ss and fs, 1.50 V, both temperatures. Every figure
-comes from the model bench at commit 2aaa0a4, with the extracted slice in
-the block runs and the transistor runs alike, from the commands of
-section 3.
+typical corner and at ss and fs, 1.50 V, both temperatures, with the drawn
+array and slice extracted in the transistor runs and the block runs taking
+the drawn array's wire (``make array-loads``). The tt and ss, -40 C figures
+come from ``make signoff`` at commit 95e3524, the others from ``make
+model-corners`` at commit b67505b, which changed no circuit.
 
 +-------------------+--------------+--------------+-------+--------------+--------------+-------+
 | Point             | Model access | Transistor   | Error | Model        | Transistor   | Error |
 |                   | (ns)         | access (ns)  | (%)   | bl_diff (mV) | bl_diff (mV) | (%)   |
 +===================+==============+==============+=======+==============+==============+=======+
-| tt, 1.80 V, 27 C  | 1.738        | 1.766        | 1.60  | 388.8        | 353.8        | 9.89  |
+| tt, 1.80 V, 27 C  | 1.772        | 1.805        | 1.83  | 330.2        | 289.8        | 13.94 |
 +-------------------+--------------+--------------+-------+--------------+--------------+-------+
-| ss, 1.50 V, -40 C | 3.452        | 3.475        | 0.67  | 260.5        | 238.5        | 9.21  |
+| ss, 1.50 V, -40 C | 3.529        | 3.540        | 0.30  | 194.4        | 189.2        | 2.77  |
 +-------------------+--------------+--------------+-------+--------------+--------------+-------+
-| ss, 1.50 V, 85 C  | 2.999        | 3.019        | 0.65  | 325.0        | 291.1        | 11.63 |
+| ss, 1.50 V, 85 C  | 3.060        | 3.081        | 0.68  | 266.0        | 249.4        | 6.67  |
 +-------------------+--------------+--------------+-------+--------------+--------------+-------+
-| fs, 1.50 V, -40 C | 2.623        | 2.630        | 0.27  | 325.4        | 277.2        | 17.36 |
+| fs, 1.50 V, -40 C | 2.682        | 2.693        | 0.42  | 268.8        | 234.0        | 14.90 |
 +-------------------+--------------+--------------+-------+--------------+--------------+-------+
-| fs, 1.50 V, 85 C  | 2.508        | 2.529        | 0.82  | 336.7        | 303.6        | 10.91 |
+| fs, 1.50 V, 85 C  | 2.557        | 2.576        | 0.73  | 289.4        | 265.5        | 8.97  |
 +-------------------+--------------+--------------+-------+--------------+--------------+-------+
+
+With the array's wire estimated at 7.2 fF to ground on each bitline
+(commit 2aaa0a4, extracted slice), the same points gave access errors of
+0.27 to 1.60 % and differential errors of 9.21 to 17.36 %. The drawn
+bitline's coupling to its pair and neighbour, which the block runs now
+carry, brought the model's differential at ss, -40 C from 39.34 % to
+2.77 % over the transistors (Design failures, F31).
 
 4.1 Access time
 ---------------
