@@ -446,7 +446,7 @@ def area_fields(label, rows):
 
 def pending_section(pending):
     if not pending:
-        return ("The pending list is empty: every row of both configurations is met, and every "
+        return ("The pending list is empty: every row of every configuration is met, and every "
                 "part of the project is built.")
     return ("The items below are on the pending list, each with its reason. Keys of the form "
             "NAME:spec:ROW are rows of a configuration that are missed or not measured yet, and "

@@ -331,7 +331,8 @@ def main(argv=None):
         plot_butterfly(root, run, plots["butterfly"])
         plot_offset(root, run, plots["offset"])
         plot_energy(root, plots["energy"])
-        check_size(os.path.join(root, datasheet.SLICE_PNG))
+        for picture in datasheet.LAYOUT_PNGS:
+            check_size(os.path.join(root, picture))
     except (DatasheetError, MeasureError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1

@@ -5,7 +5,7 @@
 
 ## 1. Description
 
-geomargin-sram is a 64-word by 4-bit single-port SRAM hard macro on SKY130, built from 6T cells in a 16 by 16 array with one read column slice for each output bit. It is specified to read in 4 ns at 1.50 V at every corner. A replica bitline fires the sense amplifier once the data lines behind the column mux have split by a budgeted differential, so a read never waits for a full swing. In the sign-off run below, the slowest access is 3.475 ns at ss, 1.50 V, -40 C, and the row is met. The supply range is 1.50 V to 1.95 V and the temperature range -40 C to 85 C.
+geomargin-sram is a 64-word by 4-bit single-port SRAM hard macro on SKY130, built from 6T cells in a 16 by 16 array with one read column slice for each output bit. It is specified to read in 4 ns at 1.50 V at every corner. A replica bitline fires the sense amplifier once the data lines behind the column mux have split by a budgeted differential, so a read never waits for a full swing. In the sign-off run below, the slowest access is 3.54 ns at ss, 1.50 V, -40 C, and the row is met. The supply range is 1.50 V to 1.95 V and the temperature range -40 C to 85 C.
 
 ## 2. Ports and timing
 
@@ -38,63 +38,68 @@ Every figure in this datasheet comes from the sign-off runs in the table below, 
 
 | Configuration | File                     | signoff | Commit  | Verdict |
 |---------------|--------------------------|---------|---------|---------|
-| sram          | signoff/sram.toml        | 1.6c    | 7ee215e | PASS    |
-| sram_column   | signoff/sram_column.toml | 1.6c    | 7e6dc70 | PASS    |
+| sram          | signoff/sram.toml        | 1.6c    | 95e3524 | PASS    |
+| sram_array    | signoff/sram_array.toml  | 1.6c    | b67505b | PASS    |
+| sram_cell     | signoff/sram_cell.toml   | 1.6c    | 95e3524 | PASS    |
+| sram_column   | signoff/sram_column.toml | 1.6c    | 95e3524 | PASS    |
 
 ## 4. Characteristics
 
-The table below gives every row of both configurations with its figure, the specification's limit and the point where the figure is worst. The worst point is the corner with its supply and temperature, and the figure of a mismatch row is its statistic over the samples at that point. Stretch rows gate nothing. A row marked pending is missed or not measured yet, and its reason is in section 9.
+The table below gives every row of the four configurations with its figure, the specification's limit and the point where the figure is worst. The worst point is the corner with its supply and temperature, and the figure of a mismatch row is its statistic over the samples at that point. Stretch rows gate nothing. A row marked pending is missed or not measured yet, and its reason is in section 9.
 
 | Row                     | Figure                                 | Limit                | Worst at              | Status       | Source                                    | Run                                   |
 |-------------------------|----------------------------------------|----------------------|-----------------------|--------------|-------------------------------------------|---------------------------------------|
-| pattern_typical         | 0 bits                                 | at most 0 bits       | tt, 1.80 V, 27 C      | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
-| pattern_corners         | 0 bits                                 | at most 0 bits       | equal at all 5 points | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
-| access_time             | 3.475 ns                               | at most 4 ns         | ss, 1.50 V, -40 C     | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
-| read_snm                | 223.4 mV, mean - 3 sigma of 50 samples | at least 60 mV       | sf, 1.50 V, 85 C      | met          | schematic of the cell                     | sram at 7ee215e (signoff 1.6c)        |
-| write_margin            | 411.2 mV, mean - 3 sigma of 50 samples | at least 200 mV      | fs, 1.50 V, -40 C     | met          | schematic of the cell                     | sram at 7ee215e (signoff 1.6c)        |
-| sense_offset            | 9.719 mV, sigma of 30 samples          | at most 12 mV        | sf, 1.50 V, -40 C     | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
-| bitline_differential    | 217.5 mV                               | at least 100 mV      | sf, 1.50 V, -40 C     | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
-| read_energy             | 3.841 pJ                               | at most 4 pJ         | tt, 1.80 V, 27 C      | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
-| pattern_1v40            | 0 bits                                 | at most 0 bits       | ss, 1.40 V, 0 C       | met, stretch | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
-| leakage                 | 0.05751 uA                             | at most 1 uA         | ff, 1.95 V, 85 C      | met, stretch | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
-| model_agreement         | 1.6 %                                  | at most 10 %         | tt, 1.80 V, 27 C      | met          | model against transistors                 | sram at 7ee215e (signoff 1.6c)        |
-| bist_bench              | 0 checks                               | at most 0 checks     | no analog corner      | met          | model under the March C- engine           | sram at 7ee215e (signoff 1.6c)        |
-| bist_reset              | 0 outputs                              | at most 0 outputs    | no analog corner      | met          | model under the March C- engine           | sram at 7ee215e (signoff 1.6c)        |
-| bist_setup_slack        | 0.2276 ns                              | at least 0 ns        | no analog corner      | met          | extracted from the engine's routed layout | sram at 7ee215e (signoff 1.6c)        |
-| bist_hold_slack         | 0.0322 ns                              | at least 0 ns        | no analog corner      | met          | extracted from the engine's routed layout | sram at 7ee215e (signoff 1.6c)        |
-| bist_route              | 0 violations                           | at most 0 violations | no analog corner      | met          | extracted from the engine's routed layout | sram at 7ee215e (signoff 1.6c)        |
-| pattern_short_low       | 0 bits                                 | at most 0 bits       | equal at all 4 points | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
-| write_completion        | 0.8514 ns                              | at most 1 ns         | sf, 1.50 V, -40 C     | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
-| clock_to_q_min          | 1.23 ns                                | at least 1 ns        | ff, 1.95 V, -40 C     | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
-| latch_reset_order       | 165.6 ps                               | at least 0 ps        | ff, 1.50 V, 85 C      | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
-| model_access_slow       | 3.452 ns                               | at most 4 ns         | ss, 1.50 V, -40 C     | met          | model                                     | sram at 7ee215e (signoff 1.6c)        |
-| model_differential_slow | 9.21 %                                 | at most 20 %         | ss, 1.50 V, -40 C     | met          | model against transistors                 | sram at 7ee215e (signoff 1.6c)        |
-| word_line_lag           | -4.15 ps                               | at most 0 ps         | tt, 1.80 V, 27 C      | met          | schematic with extracted slice            | sram at 7ee215e (signoff 1.6c)        |
-| sense_offset            | 8.742 mV, sigma of 30 samples          | at most 12 mV        | tt, 1.50 V, 27 C      | met          | schematic with extracted slice            | sram_column at 7e6dc70 (signoff 1.6c) |
+| pattern_typical         | 0 bits                                 | at most 0 bits       | tt, 1.80 V, 27 C      | met          | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
+| pattern_corners         | 0 bits                                 | at most 0 bits       | equal at all 5 points | met          | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
+| access_time             | 3.54 ns                                | at most 4 ns         | ss, 1.50 V, -40 C     | met          | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
+| read_snm                | 223.4 mV, mean - 3 sigma of 50 samples | at least 60 mV       | sf, 1.50 V, 85 C      | met          | schematic of the cell                     | sram at 95e3524 (signoff 1.6c)        |
+| write_margin            | 411.2 mV, mean - 3 sigma of 50 samples | at least 200 mV      | fs, 1.50 V, -40 C     | met          | schematic of the cell                     | sram at 95e3524 (signoff 1.6c)        |
+| sense_offset            | 9.719 mV, sigma of 30 samples          | at most 12 mV        | sf, 1.50 V, -40 C     | met          | schematic with extracted slice            | sram at 95e3524 (signoff 1.6c)        |
+| bitline_differential    | 159 mV                                 | at least 100 mV      | sf, 1.50 V, -40 C     | met          | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
+| read_energy             | 3.957 pJ                               | at most 4 pJ         | tt, 1.80 V, 27 C      | met          | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
+| pattern_1v40            | 0 bits                                 | at most 0 bits       | ss, 1.40 V, 0 C       | met, stretch | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
+| leakage                 | 0.05739 uA                             | at most 1 uA         | ff, 1.95 V, 85 C      | met, stretch | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
+| model_agreement         | 1.83 %                                 | at most 10 %         | tt, 1.80 V, 27 C      | met          | model against transistors                 | sram at 95e3524 (signoff 1.6c)        |
+| bist_bench              | 0 checks                               | at most 0 checks     | no analog corner      | met          | model under the March C- engine           | sram at 95e3524 (signoff 1.6c)        |
+| bist_reset              | 0 outputs                              | at most 0 outputs    | no analog corner      | met          | model under the March C- engine           | sram at 95e3524 (signoff 1.6c)        |
+| bist_setup_slack        | 0.2276 ns                              | at least 0 ns        | no analog corner      | met          | extracted from the engine's routed layout | sram at 95e3524 (signoff 1.6c)        |
+| bist_hold_slack         | 0.0322 ns                              | at least 0 ns        | no analog corner      | met          | extracted from the engine's routed layout | sram at 95e3524 (signoff 1.6c)        |
+| bist_route              | 0 violations                           | at most 0 violations | no analog corner      | met          | extracted from the engine's routed layout | sram at 95e3524 (signoff 1.6c)        |
+| pattern_short_low       | 0 bits                                 | at most 0 bits       | equal at all 4 points | met          | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
+| write_completion        | 0.8922 ns                              | at most 1 ns         | sf, 1.50 V, -40 C     | met          | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
+| clock_to_q_min          | 1.259 ns                               | at least 1 ns        | ff, 1.95 V, -40 C     | met          | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
+| latch_reset_order       | 162.8 ps                               | at least 0 ps        | ff, 1.50 V, 85 C      | met          | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
+| model_access_slow       | 3.529 ns                               | at most 4 ns         | ss, 1.50 V, -40 C     | met          | model                                     | sram at 95e3524 (signoff 1.6c)        |
+| model_differential_slow | 2.77 %                                 | at most 20 %         | ss, 1.50 V, -40 C     | met          | model against transistors                 | sram at 95e3524 (signoff 1.6c)        |
+| word_line_lag           | -4.39 ps                               | at most 0 ps         | tt, 1.80 V, 27 C      | met          | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
+| bitline_development     | 111.6 ps                               | at most 400 ps       | ss, 1.50 V, -40 C     | met          | extracted array                           | sram_array at b67505b (signoff 1.6c)  |
+| read_snm_drawn          | 222.2 mV, mean - 3 sigma of 50 samples | at least 60 mV       | sf, 1.50 V, 85 C      | met          | extracted cell                            | sram_cell at 95e3524 (signoff 1.6c)   |
+| write_margin_drawn      | 417.6 mV, mean - 3 sigma of 50 samples | at least 200 mV      | fs, 1.50 V, -40 C     | met          | extracted cell                            | sram_cell at 95e3524 (signoff 1.6c)   |
+| sense_offset            | 8.742 mV, sigma of 30 samples          | at most 12 mV        | tt, 1.50 V, 27 C      | met          | schematic with extracted slice            | sram_column at 95e3524 (signoff 1.6c) |
 
-The source says what was simulated. The macro benches and the slice's offset bench simulate the drawn read column slice as extracted (capacitance only), with every other block as its schematic. Read SNM and write margin simulate the schematic of the cell alone. signoff labels every such figure as met or missed on the schematic, because only the slice has a layout. Rows of the real-number model and of the March C- engine, which runs on the model, are tagged model, and rows of the engine's routed layout are tagged extracted.
+The source says what was simulated. The macro benches simulate the drawn array and read column slices as extracted (capacitance only), with every other block as its schematic, and the offset bench the extracted slice alone. In the macro configuration, read SNM and write margin simulate the schematic of the cell alone, as the specification states them, and the cell's own configuration repeats them on the extracted cell. signoff labels every figure of the macro configuration as met or missed on the schematic, whatever views its benches simulate. Rows of the real-number model and of the March C- engine, which runs on the model, are tagged model, and rows of the engine's routed layout are tagged extracted.
 
 ### 4.1 Access time and bitline differential
 
-The plot below gives the access time at 1.50 V and the bitline differential at sense enable over every corner and point of their rows, from run sram at 7ee215e (signoff 1.6c), on the schematic with extracted slice. The dashed lines are the specification's limits.
+The plot below gives the access time at 1.50 V and the bitline differential at sense enable over every corner and point of their rows, from run sram at 95e3524 (signoff 1.6c), on the schematic with the extracted slice and array. The dashed lines are the specification's limits.
 
 ![Access time and bitline differential](datasheet_access.png)
 
 ### 4.2 Read butterfly
 
-The butterfly below is that of the sample with the least read SNM at the worst point of the read SNM row (sf, 1.50 V, 85 C), from run sram at 7ee215e (signoff 1.6c), on the schematic of the cell. The other samples of that point are drawn in grey.
+The butterfly below is that of the sample with the least read SNM at the worst point of the read SNM row (sf, 1.50 V, 85 C), from run sram at 95e3524 (signoff 1.6c), on the schematic of the cell. The other samples of that point are drawn in grey.
 
 ![Read butterfly](datasheet_butterfly.png)
 
 ### 4.3 Sense offset against the bitline differential
 
-The plot below gives each sample's sense offset at each corner at 1.50 V, against the least bitline differential that the access bench delivers at that corner and 1.50 V, both from run sram at 7ee215e (signoff 1.6c), on the schematic with extracted slice.
+The plot below gives each sample's sense offset at each corner at 1.50 V, against the least bitline differential that the access bench delivers at that corner and 1.50 V, both from run sram at 95e3524 (signoff 1.6c), on the schematic with the extracted slice, and for the differential the extracted array too.
 
 ![Sense offset against the bitline differential](datasheet_offset.png)
 
 ### 4.4 Sense offset by corner
 
-The table below gives the mean and sigma of the sense offset over the samples at each corner, from run sram at 7ee215e, on the schematic with extracted slice. The row judges the sigma. The mean estimates the offset that the layout and the circuit add to every sample, within about sigma / sqrt(samples) of it. A sample with a positive offset reads a 1 only when BL is more than its offset above BLB.
+The table below gives the mean and sigma of the sense offset over the samples at each corner, from run sram at 95e3524, on the schematic with extracted slice. The row judges the sigma. The mean estimates the offset that the layout and the circuit add to every sample, within about sigma / sqrt(samples) of it. A sample with a positive offset reads a 1 only when BL is more than its offset above BLB.
 
 | Corner | Supply, V | Samples | Mean, mV | Sigma, mV |
 |--------|-----------|---------|----------|-----------|
@@ -106,35 +111,45 @@ The table below gives the mean and sigma of the sense offset over the samples at
 
 ## 5. Read energy by block
 
-The read energy is split by block in a run of its own, `signoff sim signoff/sram.toml split_read --corner tt --schematic` at commit 7e6dc70, made by `make datasheet`. It simulates the schematic slice, whose precharge pairs take a supply meter of their own, at tt, 1.80 V, 27 C, and meters the last read of the bench, one full cycle after a write. The table and the plot below give each block's share.
+The read energy is split by block in a run of its own, `signoff sim signoff/sram.toml split_read --corner tt --schematic` at commit b0c296a, made by `make datasheet`. It simulates the schematic slice, whose precharge pairs take a supply meter of their own, and the schematic array, which carries no wire, at tt, 1.80 V, 27 C, and meters the last read of the bench, one full cycle after a write. The table and the plot below give each block's share.
 
 | Block             | Energy, pJ | Share, % |
 |-------------------|------------|----------|
-| precharge         | 0.852      | 26.8     |
-| control           | 0.624      | 19.6     |
-| replica           | 0.585      | 18.4     |
-| sense             | 0.375      | 11.8     |
-| latches           | 0.291      | 9.2      |
-| row_decoder       | 0.232      | 7.3      |
-| dout              | 0.137      | 4.3      |
-| col_decoder       | 0.082      | 2.6      |
-| array             | 0.000      | 0.0      |
-| sum of the blocks | 3.179      | 100.0    |
-| whole supply      | 3.179      | 100.0    |
+| control           | 0.637      | 22.5     |
+| replica           | 0.624      | 22.0     |
+| precharge         | 0.482      | 17.0     |
+| sense             | 0.383      | 13.5     |
+| latches           | 0.291      | 10.3     |
+| row_decoder       | 0.209      | 7.4      |
+| dout              | 0.133      | 4.7      |
+| col_decoder       | 0.075      | 2.6      |
+| array             | 0.002      | 0.1      |
+| sum of the blocks | 2.835      | 100.0    |
+| whole supply      | 2.835      | 100.0    |
 
 ![Read energy by block](datasheet_energy.png)
 
-The read energy row is judged on the extracted slice, which switches more wiring than the schematic slice, and gave 3.841 pJ in its sign-off run.
+The read energy row is judged with the array and the slices extracted, which switch more wiring than their schematics, and gave 3.957 pJ in its sign-off run. In the views that the specification names, the schematic with the extracted slice, `make energy-views` gave 3.485 pJ at commit 14ef15c.
 
 ## 6. Layout
 
-The read column slice, sram_column, is drawn by a Magic Tcl script from the kit's device generators. The picture below is made by tools/plot_slice.py from the GDS of the slice as drawn. Its area is 450.24 um2 in run sram_column at 7e6dc70 (signoff 1.6c).
+Three blocks are drawn, each by a Magic Tcl script, and the pictures below are made by tools/plot_slice.py from their GDS as drawn.
+
+The bit cell, sram_cell, is drawn from paint and contacts under the kit's ordinary logic rules, 3.50 um wide at the column pitch and 2.955 um high. Its area is 10.3425 um2 in run sram_cell at 95e3524 (signoff 1.6c).
+
+![Drawn bit cell](sram_cell.png)
+
+The array, sram_array, tiles the cell 16 by 16, with odd rows mirrored. Its area is 2718.6 um2 in run sram_array at b67505b (signoff 1.6c).
+
+![Drawn array](sram_array.png)
+
+The read column slice, sram_column, is drawn from the kit's device generators. Its area is 450.24 um2 in run sram_column at 95e3524 (signoff 1.6c).
 
 ![Drawn read column slice](sram_column.png)
 
 ## 7. Area
 
-The macro's area is summed block by block in the table below, from `python3 tools/area.py` at commit 947791c. The drawn blocks (sram_column) take the bounding box of their GDS as drawn, times their instances. The blocks not drawn yet (sram_latch, sram_control, sram_replica, sram_row_decoder, sram_col_decoder, sram_array, sram_dout) take the device area of their schematic, through the hierarchy as the macro instantiates it. A device area is the sum over a block's transistors of W x (L + 2 x 0.29 um), the gate and one contacted diffusion on each side, so it leaves out wiring, wells and spacing and is a lower bound. The macro's sum of 3,205 um2 is therefore a lower bound too.
+The macro's area is summed block by block in the table below, from `python3 tools/area.py` at commit b0c296a. The drawn blocks (sram_array, sram_column) take the bounding box of their GDS as drawn, times their instances. The blocks not drawn yet (sram_latch, sram_control, sram_replica, sram_row_decoder, sram_col_decoder, sram_dout) take the device area of their schematic, through the hierarchy as the macro instantiates it. A device area is the sum over a block's transistors of W x (L + 2 x 0.29 um), the gate and one contacted diffusion on each side, so it leaves out wiring, wells and spacing and is a lower bound. The macro's sum of 5,071 um2 is therefore a lower bound too.
 
 | Block                    | Instances | Basis          | Each, um2 | Area, um2 | Contains                                                                               |
 |--------------------------|-----------|----------------|-----------|-----------|----------------------------------------------------------------------------------------|
@@ -143,10 +158,10 @@ The macro's area is summed block by block in the table below, from `python3 tool
 | sram_replica             | 1         | device area    | 89.6      | 89.6      | 4 sram_wl_driver, 8 sram_replica_cell, 1 sram_precharge, 123 transistors               |
 | sram_row_decoder         | 1         | device area    | 180.8     | 180.8     | 2 sram_predecoder, 16 sram_wl_driver, 168 transistors                                  |
 | sram_col_decoder         | 1         | device area    | 53.2      | 53.2      | 63 transistors                                                                         |
-| sram_array               | 1         | device area    | 852.8     | 852.8     | 256 sram_cell, 1536 transistors                                                        |
+| sram_array               | 1         | drawn          | 2,718.6   | 2,718.6   | 1536 transistors                                                                       |
 | sram_column              | 4         | drawn          | 450.2     | 1,801.0   | 4 sram_precharge, 1 sram_colmux, 1 sram_write_driver, 1 sram_sense_amp, 58 transistors |
 | sram_dout                | 4         | device area    | 9.7       | 38.8      | 10 transistors                                                                         |
-| sram_macro               | 1         | sum            | 3,204.8   | 3,204.8   | the blocks above                                                                       |
+| sram_macro               | 1         | sum            | 5,070.6   | 5,070.6   | the blocks above                                                                       |
 | sky130_fd_sc_hd__dlxtp_1 | 256       | standard cells | 15.0      | 3,843.7   | 256 latches, for comparison                                                            |
 
 For comparison, the last line is a latch array of 256 of the kit's sky130_fd_sc_hd__dlxtp_1 cells, whose area is that of the cell in the kit's LEF. It takes 3,844 um2 before the muxes that select a word.
@@ -155,26 +170,26 @@ For comparison, the last line is a latch array of 256 of the kit's sky130_fd_sc_
 
 The crossings hold each bench at the pairings of supply, temperature and corner that the specification's ranges allow and its rows do not name. They are run once, outside CI, by `make crossings`, and gate nothing. Their folders do not record the commit they were run at. The table below gives each crossing's command (`signoff sim signoff/sram.toml`, then the bench and its points), its figure and the verdict against each row that the bench's figure feeds.
 
-| Command                                                       | Figure                                                      | Verdict                                                    | Source                         |
-|---------------------------------------------------------------|-------------------------------------------------------------|------------------------------------------------------------|--------------------------------|
-| pattern --corner ff --at vdd=1.5 --at temp=-40                | 0 bits at ff, 1.50 V, -40 C                                 | pattern_typical met, pattern_corners met, pattern_1v40 met | schematic with extracted slice |
-| pattern --corner ss --at vdd=1.95 --at temp=85                | 0 bits at ss, 1.95 V, 85 C                                  | pattern_typical met, pattern_corners met, pattern_1v40 met | schematic with extracted slice |
-| pattern --corner sf --at vdd=1.95 --at temp=85                | 0 bits at sf, 1.95 V, 85 C                                  | pattern_typical met, pattern_corners met, pattern_1v40 met | schematic with extracted slice |
-| pattern --corner fs --at vdd=1.95 --at temp=-40               | 0 bits at fs, 1.95 V, -40 C                                 | pattern_typical met, pattern_corners met, pattern_1v40 met | schematic with extracted slice |
-| pattern_short --corner ff --at vdd=1.95 --at temp=-40         | 0 bits at ff, 1.95 V, -40 C                                 | pattern_short_low met                                      | schematic with extracted slice |
-| snm --corner tt --at vdd=1.95 --at temp=-40,85 --samples 50   | 315 mV, mean - 3 sigma of 50 samples at tt, 1.95 V, 85 C    | read_snm met                                               | schematic of the cell          |
-| write --corner tt --at vdd=1.95 --at temp=-40,85 --samples 50 | 797.8 mV, mean - 3 sigma of 50 samples at tt, 1.95 V, -40 C | write_margin met                                           | schematic of the cell          |
-| snm --corner ss --at vdd=1.95 --at temp=-40,85 --samples 50   | 338.1 mV, mean - 3 sigma of 50 samples at ss, 1.95 V, 85 C  | read_snm met                                               | schematic of the cell          |
-| write --corner ss --at vdd=1.95 --at temp=-40,85 --samples 50 | 769.8 mV, mean - 3 sigma of 50 samples at ss, 1.95 V, -40 C | write_margin met                                           | schematic of the cell          |
-| snm --corner ff --at vdd=1.95 --at temp=-40,85 --samples 50   | 285.4 mV, mean - 3 sigma of 50 samples at ff, 1.95 V, 85 C  | read_snm met                                               | schematic of the cell          |
-| write --corner ff --at vdd=1.95 --at temp=-40,85 --samples 50 | 830.1 mV, mean - 3 sigma of 50 samples at ff, 1.95 V, -40 C | write_margin met                                           | schematic of the cell          |
-| snm --corner sf --at vdd=1.95 --at temp=-40,85 --samples 50   | 263.1 mV, mean - 3 sigma of 50 samples at sf, 1.95 V, 85 C  | read_snm met                                               | schematic of the cell          |
-| write --corner sf --at vdd=1.95 --at temp=-40,85 --samples 50 | 885.2 mV, mean - 3 sigma of 50 samples at sf, 1.95 V, -40 C | write_margin met                                           | schematic of the cell          |
-| snm --corner fs --at vdd=1.95 --at temp=-40,85 --samples 50   | 364 mV, mean - 3 sigma of 50 samples at fs, 1.95 V, 85 C    | read_snm met                                               | schematic of the cell          |
-| write --corner fs --at vdd=1.95 --at temp=-40,85 --samples 50 | 707.5 mV, mean - 3 sigma of 50 samples at fs, 1.95 V, -40 C | write_margin met                                           | schematic of the cell          |
-| offset --corner ss --at vdd=1.95 --samples 30                 | 8.618 mV, sigma of 30 samples at ss, 1.95 V, -40 C          | sense_offset met                                           | schematic with extracted slice |
-| offset --corner ff --at vdd=1.95 --samples 30                 | 8.054 mV, sigma of 30 samples at ff, 1.95 V, 85 C           | sense_offset met                                           | schematic with extracted slice |
+| Command                                                       | Figure                                                      | Verdict                                                    | Source                                   |
+|---------------------------------------------------------------|-------------------------------------------------------------|------------------------------------------------------------|------------------------------------------|
+| pattern --corner ff --at vdd=1.5 --at temp=-40                | 0 bits at ff, 1.50 V, -40 C                                 | pattern_typical met, pattern_corners met, pattern_1v40 met | schematic with extracted slice and array |
+| pattern --corner ss --at vdd=1.95 --at temp=85                | 0 bits at ss, 1.95 V, 85 C                                  | pattern_typical met, pattern_corners met, pattern_1v40 met | schematic with extracted slice and array |
+| pattern --corner sf --at vdd=1.95 --at temp=85                | 0 bits at sf, 1.95 V, 85 C                                  | pattern_typical met, pattern_corners met, pattern_1v40 met | schematic with extracted slice and array |
+| pattern --corner fs --at vdd=1.95 --at temp=-40               | 0 bits at fs, 1.95 V, -40 C                                 | pattern_typical met, pattern_corners met, pattern_1v40 met | schematic with extracted slice and array |
+| pattern_short --corner ff --at vdd=1.95 --at temp=-40         | 0 bits at ff, 1.95 V, -40 C                                 | pattern_short_low met                                      | schematic with extracted slice and array |
+| snm --corner tt --at vdd=1.95 --at temp=-40,85 --samples 50   | 315 mV, mean - 3 sigma of 50 samples at tt, 1.95 V, 85 C    | read_snm met                                               | schematic of the cell                    |
+| write --corner tt --at vdd=1.95 --at temp=-40,85 --samples 50 | 797.8 mV, mean - 3 sigma of 50 samples at tt, 1.95 V, -40 C | write_margin met                                           | schematic of the cell                    |
+| snm --corner ss --at vdd=1.95 --at temp=-40,85 --samples 50   | 338.1 mV, mean - 3 sigma of 50 samples at ss, 1.95 V, 85 C  | read_snm met                                               | schematic of the cell                    |
+| write --corner ss --at vdd=1.95 --at temp=-40,85 --samples 50 | 769.8 mV, mean - 3 sigma of 50 samples at ss, 1.95 V, -40 C | write_margin met                                           | schematic of the cell                    |
+| snm --corner ff --at vdd=1.95 --at temp=-40,85 --samples 50   | 285.4 mV, mean - 3 sigma of 50 samples at ff, 1.95 V, 85 C  | read_snm met                                               | schematic of the cell                    |
+| write --corner ff --at vdd=1.95 --at temp=-40,85 --samples 50 | 830.1 mV, mean - 3 sigma of 50 samples at ff, 1.95 V, -40 C | write_margin met                                           | schematic of the cell                    |
+| snm --corner sf --at vdd=1.95 --at temp=-40,85 --samples 50   | 263.1 mV, mean - 3 sigma of 50 samples at sf, 1.95 V, 85 C  | read_snm met                                               | schematic of the cell                    |
+| write --corner sf --at vdd=1.95 --at temp=-40,85 --samples 50 | 885.2 mV, mean - 3 sigma of 50 samples at sf, 1.95 V, -40 C | write_margin met                                           | schematic of the cell                    |
+| snm --corner fs --at vdd=1.95 --at temp=-40,85 --samples 50   | 364 mV, mean - 3 sigma of 50 samples at fs, 1.95 V, 85 C    | read_snm met                                               | schematic of the cell                    |
+| write --corner fs --at vdd=1.95 --at temp=-40,85 --samples 50 | 707.5 mV, mean - 3 sigma of 50 samples at fs, 1.95 V, -40 C | write_margin met                                           | schematic of the cell                    |
+| offset --corner ss --at vdd=1.95 --samples 30                 | 8.618 mV, sigma of 30 samples at ss, 1.95 V, -40 C          | sense_offset met                                           | schematic with extracted slice           |
+| offset --corner ff --at vdd=1.95 --samples 30                 | 8.054 mV, sigma of 30 samples at ff, 1.95 V, 85 C           | sense_offset met                                           | schematic with extracted slice           |
 
 ## 9. Pending
 
-The pending list is empty: every row of both configurations is met, and every part of the project is built.
+The pending list is empty: every row of every configuration is met, and every part of the project is built.
