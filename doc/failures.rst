@@ -786,17 +786,16 @@ Seen
    ``signoff sim signoff/sram.toml access --corner ss --at vdd=1.5 --at
    temp=-40 -j 1`` at commit bfcfc2e, with the drawn array extracted:
    word_line_lag +34.81 ps, so the far word line rose after the replica
-   word line and the row missed (it was -4.15 ps with the estimated array).
-   Access time was 3.477 ns and the differential 169.2 mV.
+   word line, which the row does not allow (its figure at tt was -4.15 ps
+   with the estimated array). Access time was 3.477 ns and the
+   differential 169.2 mV.
 
 Cause
    The drawn word line carries 19.9 fF of wire, most of it to the VSS rail
    that runs 0.14 um beside it on metal1 inside the cell, where the array's
    schematic had 8.4 fF. The replica word line kept its 8.4 fF copy, so it
    rose sooner than the word line it stands for, and SAE fired earlier
-   than the array's cells had been read for. The lag moved by about
-   3.4 ps/fF here, three times the 1 ps/fF that the dummy-gate fault had
-   shown at tt.
+   than the array's cells had been read for.
 
 Fix
    The replica word line takes the heaviest drawn word line's wire
@@ -804,8 +803,12 @@ Fix
    for its eight cells), from ``make array-loads``, and a test fails when
    the typed copies drift more than 2 % from the extraction. The same
    command at commit 70fb748 gave word_line_lag -7.11 ps, access time
-   3.540 ns and a differential of 189.2 mV. The two active replica cells
-   were kept: the lag is on the safe side at both ends of the range.
+   3.540 ns and a differential of 189.2 mV, so the 11.5 fF added to the
+   replica word line moved the lag by about 3.6 ps/fF at this corner, three
+   times the 1 ps/fF that the dummy-gate fault had shown at tt. The two
+   active replica cells were kept: ``make signoff`` at commit 95e3524 gave
+   -4.39 ps at tt, and the differential held at least 159.0 mV at every
+   point.
 
 F31. The model's differential with the drawn array
 ==================================================

@@ -13,7 +13,6 @@ import tomllib
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases")
 EXTRACTED = os.path.join(ROOT, "build", "extracted")
 CONFIGS = ["sram", "sram_column", "sram_cell", "sram_array"]
 

@@ -72,6 +72,8 @@ The bit cell, sram_cell, is drawn by layout/sram_cell.tcl from paint and contact
 
 The array, sram_array, is drawn by layout/sram_array.tcl from 256 instances of the cell, with odd rows mirrored about the row boundary so that neighbouring rows share a rail and the nwell. It is 57.50 um wide and 47.28 um high (2,718.6 um2). The cells take 56.0 um of the width, and a VSS and a VDD strap on metal2 beyond the last column take the rest. The bitlines are labelled at the bottom edge, where the four slices abut under the array, and the word lines at the left edge. A drawn word line carries 19.9 fF of wire, most of it to the VSS rail that runs 0.14 um beside it on metal1, against the 8.4 fF once estimated, and a bitline 9.4 fF against 7.2 fF (`make array-loads` at commit 14ef15c). The replica word line and bitline take these loads, half a bitline for the replica's eight cells (Design failures, F30). doc/sram_array.png shows the drawn array.
 
+![Drawn 16 by 16 array, metal1 blue, metal2 magenta, poly red, diffusion green](doc/sram_array.png)
+
 The extracted array is flat, and a storage node takes the name of its cell instance and label (xcell_r3_c5_q for Q of row 3, column 5). tools/gen_array.py therefore types the schematic array out flat with the same names, and one setting there gives the name to the initial conditions, the pattern decks and the write completion deck, so a bench probes the same node in either view. tests/test_bench_nodes.py puts each deck together as signoff hands it to ngspice, with the drawn blocks' extracted netlists, and checks that every node named in an initial condition, a save or a measure exists.
 
 The read column slice, sram_column, is drawn by layout/sram_column.tcl, one Magic Tcl script that places the kit's device generators and wires them by hand-placed segments. The slice is 14.0 um wide, four columns at the 3.5 um column pitch, and 32.16 um high (450.24 um2). From the top it holds the precharge pairs, the column mux with the data line precharge between its columns, the sense latch and its tail, and the write driver with the two output inverters. The precharge pairs and the mux sit on the column pitch, mirrored per bitline pair. The latch's NMOS and PMOS pairs are each two fingers placed ABBA about the slice's axis, with the tail's two fingers outside them. The data lines collect the mux on metal3 buses and run down the slice on a mirrored pair of metal4 risers with VSS on the axis between them, so each line that passes one data line passes the other alike. Each data line carries 17.4 fF of drawn wire (`signoff extract signoff/sram_column.toml sram_column` at commit 450e994). PCHB, WREN, SAE, SEL0 to SEL3, SELB0 to SELB3, VDD and VSS cross the slice from edge to edge at equal heights, so four slices abut under the array and carry the whole 56 um of those lines, and the parent netlists hold no estimated wire for them. The bitlines enter at the top edge, and D, OUT and OUTB leave at the bottom. doc/sram_column.png, made by tools/plot_slice.py from the GDS, shows the drawn slice.
