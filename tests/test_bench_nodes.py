@@ -6,15 +6,17 @@
 # or, where the cell has a layout, from its extracted netlist. Every node
 # named in an initial condition, a save or a measure must then resolve.
 
+import glob
 import os
 import re
 import tomllib
 
 import pytest
 
+from tools.wire_energy import statements as logical_lines
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 EXTRACTED = os.path.join(ROOT, "build", "extracted")
-CONFIGS = ["sram", "sram_column", "sram_cell", "sram_array"]
 
 PROBE = re.compile(r"(?<![\w.@])v\(\s*([^,()\s]+)\s*(?:,\s*([^,()\s]+)\s*)?\)", re.IGNORECASE)
 PROBING = re.compile(r"^\s*(\.ic|\.save|save|\.meas\w*|meas\w*)\b", re.IGNORECASE)
@@ -28,18 +30,6 @@ class NetlistError(Exception):
 # ============================================================================
 # Netlist
 # ============================================================================
-
-def logical_lines(text):
-    """Lines with continuations joined, comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip() if not raw.lstrip().startswith("*") else ""
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip():
-            lines.append(line.strip())
-    return lines
-
 
 def element_nodes(line):
     tokens = line.split()
@@ -180,10 +170,10 @@ def missing_nodes(config, deck, extracted=EXTRACTED):
 
 def decks():
     found = []
-    for name in CONFIGS:
-        path = os.path.join(ROOT, "signoff", f"{name}.toml")
-        if not os.path.exists(path):
+    for path in sorted(glob.glob(os.path.join(ROOT, "signoff", "*.toml"))):
+        if path.endswith(".limits.toml"):
             continue
+        name = os.path.splitext(os.path.basename(path))[0]
         for bench in configuration(name).get("bench", []):
             if "deck" in bench:
                 found.append(pytest.param(name, bench["deck"], id=f"{name}-{bench['name']}"))
