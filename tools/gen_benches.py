@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# gen_benches.py  Types out the pattern and access decks
+# gen_benches.py  Types out the pattern, access and retention decks
 # ----------------------------------------------------------------------------
 
 import os
@@ -77,13 +77,14 @@ def cell_column(bit, group):
 class Stimulus:
     """A list of cycles, each ('read', address), ('write', address, data) or ('idle',)."""
 
-    def __init__(self, cycles, high_phase, input_delay=INPUT_DELAY):
+    def __init__(self, cycles, high_phase, input_delay=INPUT_DELAY, first_edge=FIRST_EDGE):
         self.cycles = cycles
         self.high_phase = high_phase
         self.input_delay = input_delay
+        self.first_edge = first_edge
 
     def edge(self, k):
-        return FIRST_EDGE + k * PERIOD
+        return self.first_edge + k * PERIOD
 
     def stop_time(self):
         return self.edge(len(self.cycles)) + 1.0
@@ -185,6 +186,38 @@ def expected_q(cycles):
     return result, contents
 
 
+def strobe(names, nodes, time, expected):
+    """Preset, measure and check one group of nodes at one time."""
+    block = [f"let {n} = 1e30" for n in names]
+    block += [f"meas tran {n} find {node} at={time:.3f}n" for n, node in zip(names, nodes)]
+    block.append("let failed = failed + " + " + ".join(f"({n} gt 1e29)" for n in names))
+    block.append("let errors = errors + "
+                 + " + ".join(f"({n} {'lt' if e else 'gt'} half)" for n, e in zip(names, expected)))
+    return block
+
+
+def array_strobes(contents, time):
+    """Every storage node against its expected bit, a row at a time."""
+    lines = []
+    for row in range(ROWS):
+        names, nodes, expected = [], [], []
+        for column in range(16):
+            bit = contents[(row, column)]
+            names += [f"r{row}c{column}q", f"r{row}c{column}qb"]
+            nodes += [f"v({storage_node(row, column, 'q')})", f"v({storage_node(row, column, 'qb')})"]
+            expected += [bit, 1 - bit]
+        lines += strobe(names, nodes, time, expected)
+    return lines
+
+
+def storage_saves():
+    lines = []
+    for row in range(ROWS):
+        nodes = [f"v({storage_node(row, c, 'q')}) v({storage_node(row, c, 'qb')})" for c in range(16)]
+        lines.append(".save " + " ".join(nodes))
+    return lines
+
+
 def pattern_deck(title, name, cycles, high_phase, tmax=PATTERN_TMAX, input_delay=INPUT_DELAY):
     """A deck that runs the cycles, strobes Q before every edge after the
     first read and compares every storage node with its expected value."""
@@ -197,9 +230,7 @@ def pattern_deck(title, name, cycles, high_phase, tmax=PATTERN_TMAX, input_delay
     lines += ["",
               "* outputs and storage nodes only",
               ".save v(vdd) " + " ".join(f"v(Q{b})" for b in range(BITS))]
-    for row in range(ROWS):
-        nodes = [f"v({storage_node(row, c, 'q')}) v({storage_node(row, c, 'qb')})" for c in range(16)]
-        lines.append(".save " + " ".join(nodes))
+    lines += storage_saves()
     lines += ["",
               f"* The largest step, {tmax:g} ns, is set apart from the {PATTERN_TSTEP:g} ns output step.",
               "* Every accepted time point is kept, with no interp: with interp and",
@@ -212,15 +243,6 @@ def pattern_deck(title, name, cycles, high_phase, tmax=PATTERN_TMAX, input_delay
               "let failed = 0",
               "let errors = 0"]
 
-    def strobe(names, nodes, time, expected):
-        """Preset, measure and check one group of nodes at one time."""
-        block = [f"let {n} = 1e30" for n in names]
-        block += [f"meas tran {n} find {node} at={time:.3f}n" for n, node in zip(names, nodes)]
-        block.append("let failed = failed + " + " + ".join(f"({n} gt 1e29)" for n in names))
-        block.append("let errors = errors + "
-                     + " + ".join(f"({n} {'lt' if e else 'gt'} half)" for n, e in zip(names, expected)))
-        return block
-
     lines += ["", "* Q before each next rising edge"]
     strobes = 0
     for k, q in enumerate(q_after):
@@ -232,14 +254,7 @@ def pattern_deck(title, name, cycles, high_phase, tmax=PATTERN_TMAX, input_delay
 
     settled = stop - STROBE_AHEAD
     lines += ["", f"* every storage node at {settled:.1f} ns"]
-    for row in range(ROWS):
-        names, nodes, expected = [], [], []
-        for column in range(16):
-            bit = contents[(row, column)]
-            names += [f"r{row}c{column}q", f"r{row}c{column}qb"]
-            nodes += [f"v({storage_node(row, column, 'q')})", f"v({storage_node(row, column, 'qb')})"]
-            expected += [bit, 1 - bit]
-        lines += strobe(names, nodes, settled, expected)
+    lines += array_strobes(contents, settled)
 
     lines += ["",
               "if failed eq 0",
@@ -397,6 +412,127 @@ def access_deck(tstep=ACCESS_TSTEP):
     return "\n".join(lines) + "\n"
 
 
+# ============================================================================
+# Retention deck
+# ============================================================================
+
+# Supply dip, in ns: the full supply settles, falls to {vret} over the
+# slowest ramp the mode allows, dwells, returns, and the first access
+# follows the wake time after it.
+DIP_START = 50.0
+DIP_RAMP = 1000.0
+DIP_DWELL = 1000.0
+WAKE = 100.0
+
+# The dip has no edge but the supply's, so the step may grow to 20 ns;
+# the reads after it still take their steps from the clock's breakpoints.
+RETENTION_TMAX = 20.0
+
+# one word of each value the checkerboard holds, the far row first
+RETENTION_READS = [word_address(ROWS - 1, 0), word_address(0, 0)]
+
+
+def dip_points():
+    """Supply PWL points (ns, level) through the dip."""
+    low = DIP_START + DIP_RAMP
+    back = low + DIP_DWELL
+    full = back + DIP_RAMP
+    return [(0.0, "{vdd}"), (DIP_START, "{vdd}"), (low, "{vret}"), (back, "{vret}"), (full, "{vdd}")]
+
+
+def retention_deck():
+    """An idle cycle holds the inputs through the dip and sets up the first
+    read, whose edge comes WAKE after the supply is back. The idle cycle's
+    clock pulse is left out, so CLK stays low until that edge."""
+    full = dip_points()[-1][0]
+    cycles = [("idle",)] + [("read", address) for address in RETENTION_READS]
+    stimulus = Stimulus(cycles, high_phase=5.0, first_edge=full + WAKE - PERIOD)
+    q_after, contents = expected_q(cycles)
+    dip = " ".join(f"{t:.3f}n {level}" for t, level in dip_points())
+    waves = stimulus.pin_waves()
+    waves["CLK"] = [(0.0, 0)]
+    for k in range(1, len(cycles)):
+        rise = stimulus.edge(k)
+        waves["CLK"] += [(rise, 0), (rise + EDGE, 1), (rise + stimulus.high_phase, 1),
+                          (rise + stimulus.high_phase + EDGE, 0)]
+    compare = stimulus.edge(0)
+    stop = stimulus.stop_time()
+
+    lines = ["retention: checkerboard kept through a supply dip to the retention voltage",
+             HEADER.format(name="retention.sp")]
+    lines += ["* Both supplies follow the dip. An input high before the first access",
+              "* follows it too, as the gates that drive the macro share the supply.",
+              f"vdd  vdd 0 pwl({dip})",
+              f"vio  vio 0 pwl({dip})",
+              "",
+              "* inputs through standard-cell buffers with 100 ps edges"]
+    for name, points in waves.items():
+        if points[0][1]:
+            wave = dip_points() + [(t, "{vdd}" if v else "0") for t, v in points[1:]]
+        else:
+            wave = [(t, "{vdd}" if v else "0") for t, v in points]
+        text = " ".join(f"{t:.3f}n {level}" for t, level in wave)
+        lines.append(f"vsrc_{name.lower()} src_{name.lower()} 0 pwl({text})")
+        cell = "sky130_fd_sc_hd__buf_4" if name == "CLK" else "sky130_fd_sc_hd__buf_2"
+        lines.append(f"xbuf_{name.lower()} src_{name.lower()} 0 0 vio vio {name} {cell}")
+    lines += ["",
+              "* macro and its output load",
+              "xmacro CLK CSB WEB A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 vdd 0 sram_macro"]
+    lines += [f"cload{b} Q{b} 0 20f" for b in range(BITS)]
+
+    word_lines = [f"v(xmacro.wl{row})" for row in range(ROWS)] + ["v(xmacro.rwl)"]
+    lines += ["",
+              "* word lines, WREN, outputs and storage nodes only",
+              ".save v(vdd) v(xmacro.wren) " + " ".join(word_lines),
+              ".save " + " ".join(f"v(Q{b})" for b in range(BITS))]
+    lines += storage_saves()
+    lines += ["",
+              f".tran 1n {stop:.1f}n 0 {RETENTION_TMAX:g}n uic",
+              "", ".control", "run", "",
+              "let half = v(vdd)[0] / 2",
+              "let failed = 0",
+              "let errors = 0"]
+
+    lines += ["", f"* highest word line and WREN from the dip's start to {compare:.1f} ns"]
+    peaks = []
+    for n, node in enumerate(word_lines + ["v(xmacro.wren)"]):
+        name = f"peak{n}"
+        peaks.append(name)
+        lines += [f"let {name} = 1e30",
+                  f"meas tran {name} max {node} from={DIP_START:.3f}n to={compare:.3f}n"]
+    # Folded a pair at a time: ngspice took over a minute to parse the same
+    # seventeen names nested in one expression.
+    lines += ["let failed = failed + " + " + ".join(f"({p} gt 1e29)" for p in peaks),
+              f"let wl_peak = {peaks[0]}"]
+    lines += [f"let wl_peak = max(wl_peak, {p})" for p in peaks[1:-1]]
+    lines.append(f"let wren_peak = {peaks[-1]}")
+
+    lines += ["", f"* every storage node at {compare:.1f} ns, back at the full supply"]
+    lines += array_strobes(contents, compare)
+
+    lines += ["", "* Q of each read before the next rising edge"]
+    for k, q in enumerate(q_after):
+        if q is None:
+            continue
+        t = stimulus.edge(k + 1) - STROBE_AHEAD
+        lines += strobe([f"q{k}_{b}" for b in range(BITS)], [f"v(Q{b})" for b in range(BITS)], t, q)
+
+    lines += ["",
+              "if failed eq 0",
+              "  let wl_mv = wl_peak * 1e3",
+              "  let wren_mv = wren_peak * 1e3",
+              "  echo \"bit_errors = $&errors\"",
+              "  echo \"wl_max_mv = $&wl_mv\"",
+              "  echo \"wren_max_mv = $&wren_mv\"",
+              "else",
+              "  echo \"retention: $&failed measurements failed, no figures\"",
+              "end",
+              "rusage totalcputime",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def measured(lines):
     """Names of the meas results in a list of deck lines."""
     return [line.split()[2] for line in lines if line.startswith("meas tran ")]
@@ -415,9 +551,12 @@ def main():
         handle.write(short)
     with open(os.path.join(ROOT, "bench", "access.sp"), "w") as handle:
         handle.write(access_deck())
+    with open(os.path.join(ROOT, "bench", "retention.sp"), "w") as handle:
+        handle.write(retention_deck())
     print(f"bench/pattern.sp: {len(pattern_cycles())} cycles, {strobes} strobes")
     print(f"bench/pattern_short.sp: {len(short_low_cycles())} cycles, {short_strobes} strobes")
     print("bench/access.sp")
+    print("bench/retention.sp")
 
 
 if __name__ == "__main__":
