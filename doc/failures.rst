@@ -833,3 +833,28 @@ Fix
    that way. ``signoff sim signoff/sram.toml model --corner ss --at vdd=1.5
    --at temp=-40 -j 1`` at the same change (committed as 95e3524) gave
    2.77 % on the differential and 3.529 ns for the model's access time.
+
+F32. The retention bench spent most of its time in one expression
+=================================================================
+
+Seen
+   ``signoff sim signoff/sram.toml retention --corner ss --at vdd=1.5
+   --at vret=0.7 --at temp=-40 -j 1`` on the first cut of the deck, with
+   the drawn array extracted, took 125 s of CPU for a transient that ngspice
+   itself timed at 27 to 31 s (``rusage all``, 391 accepted points). The
+   deck's control section alone, on 530 sources in place of the macro,
+   took 76 s.
+
+Cause
+   The highest word line was taken as seventeen measured names nested in
+   one ``max`` expression, as the access deck nests its terms. ngspice's
+   expression parser takes time that grows about exponentially with the
+   nesting of bare names: 0.3 s for twelve and 72 s for seventeen. The
+   access deck's nested terms are parenthesised differences, and its whole
+   control section takes about 1 s.
+
+Fix
+   The deck folds the peaks a pair at a time (``let wl_peak = max(wl_peak,
+   peakN)``). The same command on the deck of commit de34bce took 48 s of
+   CPU with the same figures (bit_errors 0, wl_max_mv 0.605, wren_max_mv
+   1.147).

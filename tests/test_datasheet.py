@@ -185,8 +185,11 @@ def test_point_takes_the_corner_supply_and_temperature(demo):
     corners = demo_configurations(demo)["signoff/demo.toml"]["corners"]
     assert datasheet.parse_where("ss vdd=1.95, sigma of 30 samples", corners) == ("ss", 1.95, -40.0)
     assert plot_datasheet.parse_folder("ff_temp_-40_vdd_1.5_sample_12", corners) == ("ff", 1.5, -40.0, 12)
+    assert datasheet.parse_where("ff temp=85 vdd=1.5 vret=0.7", corners) == ("ff", 1.5, 85.0)
     with pytest.raises(DatasheetError, match="unreadable 'vdd=high'"):
         datasheet.parse_where("ss vdd=high", corners)
+    with pytest.raises(DatasheetError, match="unreadable 'vret=low'"):
+        datasheet.parse_where("ss vret=low", corners)
 
 
 def test_crossing_is_read(demo):

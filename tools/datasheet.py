@@ -61,6 +61,8 @@ SOURCES = {
     "bist":                    ("model under the March C- engine",            False),
     "flow":                    ("extracted from the engine's routed layout",  False),
     "array_read":              ("extracted array",                            True),
+    "retention":               ("schematic with extracted slice and array",   True),
+    "hold_snm":                ("schematic of the cell",                      True),
 }
 
 STATISTICS = {
@@ -168,13 +170,14 @@ def read_run(root, path):
 # ============================================================================
 
 def parse_where(where, corners):
-    """(corner, vdd, temp) of a point such as 'ss temp=-40 vdd=1.5, sigma of 30 samples'."""
+    """(corner, vdd, temp) of a point such as 'ss temp=-40 vdd=1.5, sigma of 30 samples'.
+    The retention rows' vret is read and left out, as their rows state it."""
     words = where.split(",", 1)[0].split()
     if not words or words[0] not in corners:
         raise DatasheetError(f"point '{where}': unknown corner")
     point = {"vdd": corners[words[0]]["vdd"], "temp": corners[words[0]]["temp"]}
     for word in words[1:]:
-        found = re.fullmatch(r"(vdd|temp)=([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)", word)
+        found = re.fullmatch(r"(vdd|temp|vret)=([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)", word)
         if not found:
             raise DatasheetError(f"point '{where}': unreadable '{word}'")
         point[found.group(1)] = float(found.group(2))
