@@ -31,10 +31,12 @@ def lobes(q_first, qb_first, q_second, qb_second):
 
     Both curves are plotted in the (Q, QB) plane. In the frame turned by 45
     degrees each one is a single-valued function, and the largest square in a
-    lobe has its diagonal along the gap between the two curves. A lobe that
-    has closed comes out negative, as minus the narrowest gap.
+    lobe has its diagonal along the gap between the two curves. The lobes
+    meet at the metastable point. A cell without one holds a single state,
+    its lobes have closed, and both read zero.
     """
-    along_1, across_1 = _rotate(np.asarray(q_first, float), np.asarray(qb_first, float))
+    q_first, qb_first = np.asarray(q_first, float), np.asarray(qb_first, float)
+    along_1, across_1 = _rotate(q_first, qb_first)
     along_2, across_2 = _rotate(np.asarray(q_second, float), np.asarray(qb_second, float))
 
     low = max(along_1[0], along_2[0])
@@ -47,12 +49,30 @@ def lobes(q_first, qb_first, q_second, qb_second):
     gap = np.interp(grid, along_1, across_1) - np.interp(grid, along_2, across_2)
     gap = gap / np.sqrt(2.0)
 
-    # One lobe is where the gap is positive and the other where it is
-    # negative, whichever file came first.
-    wide = int(np.argmax(gap))
-    narrow = int(np.argmin(gap))
-    positive, negative = float(gap[wide]), float(-gap[narrow])
-    return (positive, negative) if grid[wide] < grid[narrow] else (negative, positive)
+    if np.all(gap > 0) or np.all(gap < 0):
+        raise MeasureError("the two half-curves never meet")
+
+    # Runs of one sign, in order along the diagonal. The gap is positive in
+    # the Q-low lobe and negative in the Q-high one when the curve of QB
+    # against forced Q comes first.
+    if q_first[-1] - q_first[0] < qb_first[-1] - qb_first[0]:
+        gap = -gap
+    nonzero = gap[gap != 0]
+    if not len(nonzero):
+        return 0.0, 0.0
+    starts = np.flatnonzero(np.diff(np.sign(nonzero))) + 1
+    runs = np.split(nonzero, starts)
+
+    # Only a positive run followed by a negative one meets at a metastable
+    # point. Beyond each stable point the curves part again with the other
+    # sign out to the end of the range, and at low supply such a tail is
+    # tens of mV wide even when its lobe has closed, so a tail is never read
+    # as a lobe.
+    pairs = [(float(runs[index].max()), float(-runs[index + 1].min()))
+             for index in range(len(runs) - 1) if runs[index][0] > 0]
+    if not pairs:
+        return 0.0, 0.0
+    return max(pairs, key=min)
 
 
 def read_snm(q_first, qb_first, q_second, qb_second):
@@ -73,8 +93,16 @@ def measure(folder):
     return read_snm(*first, *second)
 
 
-def main():
-    return report("read_snm_mv", lambda: measure(run_dir()))
+FIGURES = {"read": "read_snm_mv", "hold": "hold_snm_mv"}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    mode = argv[0] if argv else "read"
+    if len(argv) > 1 or mode not in FIGURES:
+        print(f"usage: python3 -m measure.snm [{'|'.join(FIGURES)}]", file=sys.stderr)
+        return 2
+    return report(FIGURES[mode], lambda: measure(run_dir()))
 
 
 if __name__ == "__main__":

@@ -85,6 +85,51 @@ def test_closed_lobe_is_not_positive():
     assert snm.read_snm(sweep, weak, strong, sweep) <= 0.0
 
 
+# Tails beyond the stable points
+
+def clipped_inverter(sweep, low, high):
+    """Gain of 2 about 0.5 V on a 1 V supply, held between low and high."""
+    return np.clip(1.0 - 2.0 * (sweep - 0.25), low, high)
+
+
+def test_lobes_with_tails_by_hand():
+    # Levels of 0.1 and 0.9 V cut each square to 0.2 V and leave 0.1 V tails
+    sweep = np.linspace(0.0, 1.0, 1001)
+    inverter = clipped_inverter(sweep, 0.1, 0.9)
+    low, high = snm.lobes(sweep, inverter, inverter, sweep)
+    assert low == pytest.approx(0.2, abs=1e-3)
+    assert high == pytest.approx(0.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_tail_of_a_closed_lobe_reads_zero(swap):
+    # QB rises only to 0.4 V, where the other inverter already puts Q at
+    # 0.7 V, so Q low is lost; the Q-high tail beyond (0.9, 0.1) is 0.1 V wide
+    sweep = np.linspace(0.0, 1.0, 1001)
+    weak = clipped_inverter(sweep, 0.1, 0.4)
+    strong = clipped_inverter(sweep, 0.1, 0.9)
+    curves = (strong, sweep, sweep, weak) if swap else (sweep, weak, strong, sweep)
+    assert snm.lobes(*curves) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_single_equilibrium_reads_zero(swap):
+    # Gain of 0.5 in both inverters: one stable point in the middle, with
+    # the curves apart on either side of it
+    sweep = np.linspace(0.0, 1.0, 1001)
+    weak = 0.5 - 0.5 * sweep
+    curves = (weak, sweep, sweep, weak) if swap else (sweep, weak, weak, sweep)
+    assert snm.read_snm(*curves) == 0.0
+
+
+def test_curves_that_never_meet_fail():
+    # Two curves against forced Q, 50 mV apart, as from one file given twice
+    sweep = np.linspace(0.0, 1.0, 101)
+    inverter = clipped_inverter(sweep, 0.1, 0.9)
+    with pytest.raises(MeasureError, match="never meet"):
+        snm.lobes(sweep, inverter, sweep, inverter + 0.05)
+
+
 # Files through the post script
 
 def test_post_prints_millivolts(tmp_path):
