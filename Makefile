@@ -286,6 +286,30 @@ crossing-%:
 	  exit $$status
 
 # ============================================================================
+# Data retention voltage, run once outside CI
+# ============================================================================
+
+# The hold bench over the retention steps, one signoff call per corner into
+# its own folder. Rows below V_RET miss, so signoff's exit is not taken as
+# the verdict: tools/drv.py reads every sample's figure, fails on any run or
+# point that is missing, and chooses V_RET.
+DRV_RUN      := build/drv
+DRV_SUPPLIES := 1.00,0.95,0.90,0.85,0.80,0.75,0.70,0.65,0.60,0.55,0.50,0.45,0.40
+
+.PHONY: drv
+
+drv:
+	rm -rf $(DRV_RUN)
+	mkdir -p $(DRV_RUN)
+	for corner in $(CORNERS); do \
+	  /usr/bin/time -f "$$corner %U s user %S s system %e s wall" -o $(DRV_RUN)/$$corner.time \
+	    $(SIGNOFF) sim signoff/sram.toml hold_snm --corner $$corner --at vdd=$(DRV_SUPPLIES) \
+	      --at temp=-40,85 --samples 50 -j $(JOBS) --out $(DRV_RUN)/$$corner > $(DRV_RUN)/$$corner.log 2>&1; \
+	  cat $(DRV_RUN)/$$corner.time; \
+	done
+	$(PYTHON) tools/drv.py --table $(DRV_RUN)/drv_table.rst --csv $(DRV_RUN)/drv.csv $(addprefix $(DRV_RUN)/,$(CORNERS))
+
+# ============================================================================
 # March C- pass on the transistor macro, run once outside CI
 # ============================================================================
 
