@@ -80,11 +80,13 @@ def test_known_sweep(tmp_path):
 def test_known_sweep_worst_column(tmp_path):
     out = lay_out(tmp_path, "drv_known.txt")
     text = run_tool(out, *KNOWN).stdout
-    margins = text.split(".. list-table:: Hold SNM, mean / sigma")[0]
-    rows = margins.split("   * - ")[1:]
-    assert [row.split()[0] for row in rows] == ["VDD,", "0.70", "0.65"]
-    assert rows[1].split("- ")[-1].strip() == "76"
-    assert rows[2].split("- ")[-1].strip() == "26"
+    margins = text.split(".. table:: Hold SNM, mean / sigma")[0]
+    rows = [line.split() for line in margins.splitlines() if line.strip().startswith("0.")]
+    assert rows == [["0.70", "76", "83", "76"], ["0.65", "26", "88", "26"]]
+
+    spread = text.split(".. table:: Hold SNM, mean / sigma")[1]
+    rows = [line.split() for line in spread.splitlines() if line.strip().startswith("0.")]
+    assert rows[0] == ["0.70", "115", "/", "12.9", "90", "/", "2.3"]
 
 
 # ============================================================================

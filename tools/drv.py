@@ -149,25 +149,29 @@ def choose_retention(figures, supplies, limit):
 # Tables
 # ============================================================================
 
-def list_table(title, header, rows):
-    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return "\n".join(lines)
+def simple_table(title, header, rows):
+    """A reStructuredText simple table, every column as wide as its widest cell."""
+    widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return "  ".join(cell.rjust(width) for cell, width in zip(row, widths)).rstrip()
+
+    body = [rule, line(header), rule] + [line(row) for row in rows] + [rule]
+    return "\n".join([f".. table:: {title}", ""] + ["   " + text for text in body])
 
 
 def tables(stats, corners, temps, supplies):
     columns = [(corner, temp) for corner in corners for temp in temps]
-    header = ["VDD, V"] + [f"{corner} {temp} C" for corner, temp in columns]
+    header = ["VDD, V"] + [f"{corner} {temp}" for corner, temp in columns]
     margin_rows, spread_rows = [], []
     for supply in sorted(supplies, reverse=True):
         cells = [stats[(corner, temp, supply)] for corner, temp in columns]
         worst = min(cell[2] for cell in cells)
         margin_rows.append([f"{supply / 1000:.2f}"] + [f"{cell[2]:.0f}" for cell in cells] + [f"{worst:.0f}"])
         spread_rows.append([f"{supply / 1000:.2f}"] + [f"{cell[0]:.0f} / {cell[1]:.1f}" for cell in cells])
-    return (list_table("Hold SNM, mean - 3 sigma, mV", header + ["Worst"], margin_rows) + "\n\n"
-            + list_table("Hold SNM, mean / sigma, mV", header, spread_rows))
+    return (simple_table("Hold SNM, mean - 3 sigma, mV", header + ["Worst"], margin_rows) + "\n\n"
+            + simple_table("Hold SNM, mean / sigma, mV", header, spread_rows))
 
 
 def csv_text(stats):
