@@ -6,7 +6,7 @@ Hold static noise margin of one bit cell
 .csparam vmax = {vdd}
 
 * ngspice puts gmin, 1e-12 S by default, across every junction, and a held
-* cell draws only 1e-17 to 1e-15 A below 0.6 V at -40 C. At the default each
+* cell draws only 1e-17 to 3e-16 A below 0.6 V at -40 C. At the default each
 * storage node is pulled towards a quarter of the supply, and its transfer
 * curve bends into two steps. The curves stop moving from 1e-17 S down.
 .options gmin=1e-18
