@@ -31,9 +31,9 @@ def lobes(q_first, qb_first, q_second, qb_second):
 
     Both curves are plotted in the (Q, QB) plane. In the frame turned by 45
     degrees each one is a single-valued function, and the largest square in a
-    lobe has its diagonal along the gap between the two curves. The lobes
-    meet at the metastable point. A cell without one holds a single state,
-    its lobes have closed, and both read zero.
+    lobe has its diagonal along the gap between the two curves. A cell that
+    holds a single state has no lobe of either sign between two crossings,
+    and both read zero.
     """
     q_first, qb_first = np.asarray(q_first, float), np.asarray(qb_first, float)
     along_1, across_1 = _rotate(q_first, qb_first)
@@ -58,21 +58,21 @@ def lobes(q_first, qb_first, q_second, qb_second):
     if q_first[-1] - q_first[0] < qb_first[-1] - qb_first[0]:
         gap = -gap
     nonzero = gap[gap != 0]
-    if not len(nonzero):
-        return 0.0, 0.0
-    starts = np.flatnonzero(np.diff(np.sign(nonzero))) + 1
-    runs = np.split(nonzero, starts)
+    runs = np.split(nonzero, np.flatnonzero(np.diff(np.sign(nonzero))) + 1) if len(nonzero) else []
 
-    # Only a positive run followed by a negative one meets at a metastable
-    # point. Beyond each stable point the curves part again with the other
-    # sign out to the end of the range, and at low supply such a tail is
-    # tens of mV wide even when its lobe has closed, so a tail is never read
-    # as a lobe.
-    pairs = [(float(runs[index].max()), float(-runs[index + 1].min()))
-             for index in range(len(runs) - 1) if runs[index][0] > 0]
-    if not pairs:
-        return 0.0, 0.0
-    return max(pairs, key=min)
+    # Beyond each stable point the curves part again with the other sign,
+    # out to the end of the range. Such a tail is no lobe, as a cell that has
+    # lost a state still shows one there, tens of mV wide at low supply.
+    if runs and runs[0][0] < 0:
+        runs = runs[1:]
+    if runs and runs[-1][0] > 0:
+        runs = runs[:-1]
+
+    # Where the curves run together near the metastable point they can
+    # cross a few times more, and the lobes are the widest runs of each sign
+    q_low = [float(run.max()) for run in runs if run[0] > 0]
+    q_high = [float(-run.min()) for run in runs if run[0] < 0]
+    return max(q_low, default=0.0), max(q_high, default=0.0)
 
 
 def read_snm(q_first, qb_first, q_second, qb_second):

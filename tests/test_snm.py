@@ -122,6 +122,20 @@ def test_single_equilibrium_reads_zero(swap):
     assert snm.read_snm(*curves) == 0.0
 
 
+def test_curves_that_run_together_keep_their_lobes():
+    # Both curves share the segment from (0.4, 0.6) to (0.6, 0.4), and a
+    # 4 mV ripple on the first makes them cross five times along it. Each
+    # lobe is bounded by (0, 1), (0.2, 1), (0.4, 0.6) and (0, 0.8), so its
+    # square is 0.2 V.
+    sweep = np.linspace(0.0, 1.0, 2001)
+    inverter = np.interp(sweep, [0.0, 0.2, 0.4, 0.6, 0.8, 1.0], [1.0, 1.0, 0.6, 0.4, 0.0, 0.0])
+    shared = (sweep > 0.4) & (sweep < 0.6)
+    rippled = inverter + np.where(shared, 0.004 * np.sin(2 * np.pi * (sweep - 0.4) / 0.08), 0.0)
+    low, high = snm.lobes(sweep, rippled, inverter, sweep)
+    assert low == pytest.approx(0.2, abs=2e-3)
+    assert high == pytest.approx(0.2, abs=2e-3)
+
+
 def test_curves_that_never_meet_fail():
     # Two curves against forced Q, 50 mV apart, as from one file given twice
     sweep = np.linspace(0.0, 1.0, 101)
