@@ -290,9 +290,9 @@ crossing-%:
 # ============================================================================
 
 # The hold bench over the retention steps, one signoff call per corner into
-# its own folder. Rows below V_RET miss, so signoff's exit is not taken as
-# the verdict: tools/drv.py reads every sample's figure, fails on any run or
-# point that is missing, and chooses V_RET.
+# its own folder. Rows below V_RET miss, so signoff's exit status is ignored.
+# tools/drv.py then reads every sample's figure, fails on any run or point
+# that is missing, and chooses V_RET.
 DRV_RUN      := build/drv
 DRV_SUPPLIES := 1.00,0.95,0.90,0.85,0.80,0.75,0.70,0.65,0.60,0.55,0.50,0.45,0.40
 

@@ -117,7 +117,7 @@ def point_text(key):
 # ============================================================================
 
 def statistics(values):
-    """(mean, sigma, mean - 3 sigma), sigma with n - 1 as signoff's 3sigma takes it."""
+    """(mean, sigma, mean - 3 sigma), sigma over n - 1 as in the row's 3sigma statistic."""
     count = len(values)
     if count < 2:
         raise SweepError(f"{count} values give no sigma")
