@@ -31,10 +31,12 @@ def lobes(q_first, qb_first, q_second, qb_second):
 
     Both curves are plotted in the (Q, QB) plane. In the frame turned by 45
     degrees each one is a single-valued function, and the largest square in a
-    lobe has its diagonal along the gap between the two curves. A lobe that
-    has closed comes out negative, as minus the narrowest gap.
+    lobe has its diagonal along the gap between the two curves. A cell that
+    holds a single state has no lobe of either sign between two crossings,
+    and both read zero.
     """
-    along_1, across_1 = _rotate(np.asarray(q_first, float), np.asarray(qb_first, float))
+    q_first, qb_first = np.asarray(q_first, float), np.asarray(qb_first, float)
+    along_1, across_1 = _rotate(q_first, qb_first)
     along_2, across_2 = _rotate(np.asarray(q_second, float), np.asarray(qb_second, float))
 
     low = max(along_1[0], along_2[0])
@@ -47,12 +49,30 @@ def lobes(q_first, qb_first, q_second, qb_second):
     gap = np.interp(grid, along_1, across_1) - np.interp(grid, along_2, across_2)
     gap = gap / np.sqrt(2.0)
 
-    # One lobe is where the gap is positive and the other where it is
-    # negative, whichever file came first.
-    wide = int(np.argmax(gap))
-    narrow = int(np.argmin(gap))
-    positive, negative = float(gap[wide]), float(-gap[narrow])
-    return (positive, negative) if grid[wide] < grid[narrow] else (negative, positive)
+    if np.all(gap > 0) or np.all(gap < 0):
+        raise MeasureError("the two half-curves never meet")
+
+    # Runs of one sign, in order along the diagonal. The gap is positive in
+    # the Q-low lobe and negative in the Q-high one when the curve of QB
+    # against forced Q comes first.
+    if q_first[-1] - q_first[0] < qb_first[-1] - qb_first[0]:
+        gap = -gap
+    nonzero = gap[gap != 0]
+    runs = np.split(nonzero, np.flatnonzero(np.diff(np.sign(nonzero))) + 1) if len(nonzero) else []
+
+    # Beyond each stable point the curves part again with the other sign,
+    # out to the end of the range. Such a tail is no lobe, as a cell that has
+    # lost a state still shows one there, tens of mV wide at low supply.
+    if runs and runs[0][0] < 0:
+        runs = runs[1:]
+    if runs and runs[-1][0] > 0:
+        runs = runs[:-1]
+
+    # Where the curves run together near the metastable point they can
+    # cross a few times more, and the lobes are the widest runs of each sign
+    q_low = [float(run.max()) for run in runs if run[0] > 0]
+    q_high = [float(-run.min()) for run in runs if run[0] < 0]
+    return max(q_low, default=0.0), max(q_high, default=0.0)
 
 
 def read_snm(q_first, qb_first, q_second, qb_second):
@@ -73,8 +93,16 @@ def measure(folder):
     return read_snm(*first, *second)
 
 
-def main():
-    return report("read_snm_mv", lambda: measure(run_dir()))
+FIGURES = {"read": "read_snm_mv", "hold": "hold_snm_mv"}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    mode = argv[0] if argv else "read"
+    if len(argv) > 1 or mode not in FIGURES:
+        print(f"usage: python3 -m measure.snm [{'|'.join(FIGURES)}]", file=sys.stderr)
+        return 2
+    return report(FIGURES[mode], lambda: measure(run_dir()))
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ import gen_array  # noqa: E402
 import gen_benches  # noqa: E402
 
 SUPPLY = 1.5
-RETENTION = 0.7
+RETENTION = 0.45
 ROWS = gen_array.ROWS
 COLUMNS = gen_array.COLUMNS
 

@@ -428,6 +428,11 @@ WAKE = 100.0
 # the reads after it still take their steps from the clock's breakpoints.
 RETENTION_TMAX = 20.0
 
+# The deck keeps ngspice's default gmin, which the hold butterfly lowers.
+# Across a storage node's junctions it has a time constant of about 1 ms
+# (2 pS on 2 fF), so over the 3 us of the dip it moves no node by more
+# than a few millivolts.
+
 # one word of each value the checkerboard holds, the far row first
 RETENTION_READS = [word_address(ROWS - 1, 0), word_address(0, 0)]
 
