@@ -45,9 +45,13 @@ the macro have the share of that total given in the table below.
      - 1
      - 5 min
    * - faults: replica on access at tt, Q driver on the model at ss, engine
-       on the BIST bench
-     - 3
-     - 10 min
+       on the BIST bench, predecoder enable on retention at ten points
+     - 4 benches, 40 ngspice runs
+     - 15 min
+   * - retention (ten points), hold_snm (ten points of 50 samples) and the
+       idle current at V_RET
+     - 511
+     - 15 min
    * - the cell's and the array's configurations (DRC, LVS, extraction,
        50 samples of snm and write, array_read at two corners)
      - 102
@@ -76,15 +80,16 @@ table, and makes the command fail.
 ===================
 
 The table below is the output of ``make cpu`` after ``make signoff`` at
-commit 95e3524, with the drawn array and slices extracted, on eight cores
+commit 687213c, with the drawn array and slices extracted, on eight cores
 with up to eight runs at a time, so each run reads somewhat high. Before
-the whole run, one access run at ss, 1.50 V, -40 C and one pattern run at
-tt were timed alone with the array extracted (79 s and 425 s, against 56 to
-73 s and 239 to 341 s with the estimated array), which put the whole run
-near 120 minutes. A command bench's ngspice runs sit in folders below its
-own (model/tt/blocks, with the offset samples in model/tt/blocks/offset),
-and the folder of the bench itself holds the model bench's transistor
-access run. Icarus, Yosys and OpenROAD are not in the table.
+the retention rows were added, one retention run at ss, -40 C, V_RET
+0.45 V and one at ff, 85 C were timed alone (48 and 49 s of CPU by
+/usr/bin/time around ``signoff sim``), and the hold SNM row's sf corner
+(100 samples) took 70 s of CPU. A command bench's ngspice runs sit in
+folders below its own (model/tt/blocks, with the offset samples in
+model/tt/blocks/offset), and the folder of the bench itself holds the model
+bench's transistor access run. Icarus, Yosys and OpenROAD are not in the
+table.
 
 .. list-table::
    :header-rows: 1
@@ -95,77 +100,90 @@ access run. Icarus, Yosys and OpenROAD are not in the table.
      - Total
    * - pattern
      - 6
-     - 387 to 504 s
-     - 45.6 min
+     - 527 to 703 s
+     - 64.3 min
    * - pattern_short
      - 4
-     - 53 to 62 s
-     - 3.8 min
+     - 85 to 89 s
+     - 5.8 min
    * - access
      - 21
-     - 79 to 108 s
-     - 31.2 min
+     - 113 to 165 s
+     - 43.9 min
    * - snm
      - 500
-     - 0.3 to 0.6 s
-     - 2.9 min
+     - 0.4 to 1.0 s
+     - 3.9 min
    * - write
      - 500
-     - 0.3 to 0.6 s
-     - 3.3 min
+     - 0.5 to 0.6 s
+     - 4.1 min
    * - offset (macro configuration)
      - 150
-     - 5.8 to 9.2 s
-     - 16.5 min
+     - 9.2 to 11 s
+     - 24.5 min
    * - write_hold
      - 2
-     - 40 to 43 s
-     - 1.4 min
-   * - leakage (6 us, two windows)
-     - 1
-     - 14 s
-     - 0.2 min
+     - 65 to 66 s
+     - 2.2 min
+   * - leakage (1.95 V and V_RET, 6 us each)
+     - 2
+     - 18 to 20 s
+     - 0.6 min
+   * - retention (ten points)
+     - 10
+     - 45 to 51 s
+     - 7.9 min
+   * - hold_snm (ten points of 50 samples)
+     - 500
+     - 0.3 to 0.6 s
+     - 3.6 min
    * - model at tt (access run, four block runs, ten offset samples)
      - 15
-     - 0.3 to 71 s
-     - 2.5 min
+     - 0.5 to 112 s
+     - 4.0 min
    * - model at ss
      - 15
-     - 0.2 to 77 s
-     - 2.4 min
+     - 0.5 to 112 s
+     - 4.0 min
    * - bist (four block runs, ten offset samples at tt)
      - 14
-     - 0.3 to 13 s
-     - 1.3 min
+     - 0.5 to 19 s
+     - 2.2 min
    * - planted faults (replica on access at tt, Q driver on the model at
-       ss, engine on the BIST bench)
-     - 30
-     - 0.2 to 72 s
-     - 4.6 min
+       ss, engine on the BIST bench, predecoder enable on retention at ten
+       points)
+     - 40
+     - 0.3 to 101 s
+     - 13.5 min
    * - array_read (array configuration, tt and ss)
      - 2
-     - 23 to 28 s
-     - 0.9 min
+     - 33 s
+     - 1.1 min
    * - snm and write on the extracted cell (cell configuration, 50
        samples each)
      - 100
-     - 0.3 to 0.7 s
-     - 0.6 min
+     - 0.4 to 0.7 s
+     - 0.8 min
    * - offset (slice configuration)
      - 30
-     - 5.4 to 6.4 s
-     - 2.9 min
+     - 9.6 to 15 s
+     - 5.4 min
    * - Total
-     - 1,390
+     - 1,911
      - 
-     - 120.2 min
+     - 191.6 min
 
 The sum is the ngspice runs alone, by their elapsed time on a loaded
-machine. Against the run at commit 7ee215e (88.1 minutes, with the array's
-wire estimated), the pattern and access runs are 35 to 50 % longer, as the
-extracted array adds about 6,350 capacitors to every macro run. On a 2-core
-machine the run would take at least 60 minutes of wall time, under the 100
-that CI allows.
+machine. Against the run at commit 95e3524 (120.2 minutes), the new
+retention rows and their planted fault add 18.3 minutes. The rest of the
+rise is not in the decks: every bench that both runs left unchanged read
+25 to 50 % longer a run on this machine (access 113 to 165 s against 79 to
+108 s, pattern 527 to 703 s against 387 to 504 s, snm 0.4 to 1.0 s against
+0.3 to 0.6 s), while the two retention runs timed alone matched their runs
+in the sign-off. At these run times pattern, access and offset are over
+their budgets in section 1, and on a 2-core machine the run would take at
+least 96 minutes of wall time, near the 100 that CI allows.
 
 4. Levers
 =========

@@ -266,8 +266,8 @@ energy, the access bench was rerun at tt, 1.80 V, 27 C and at ss, -40 C,
 capacitances were weighed against a tt read, net by net. Findings R18 to
 R23 come from those runs, and R25 from a reading of the revised plan. The
 findings, their fixes and the runs that cover them are given in the table
-below. R24 and R26 concern the drawn array and were closed with it. R27 and
-R28 concern the retention mode, which is not built yet.
+below. R24 and R26 concern the drawn array and were closed with it, and
+R27 and R28 the retention mode.
 
 .. list-table::
    :header-rows: 1
@@ -381,3 +381,40 @@ R28 concern the retention mode, which is not built yet.
        condition, a save or a measure of every sign-off deck resolves in
        the netlist put together as signoff hands it to ngspice, with the
        drawn blocks extracted; the pattern rows with the extracted array
+   * - R27
+     - The cell's pull-up, pfet_01v8 0.42/0.40 um, has a threshold near
+       1.0 V that rises when cold, so a retention supply could leave both
+       inverters subthreshold with little hold margin. The review's sweep
+       of the hold butterfly put V_RET near 0.70 V, with 16 mV at 0.60 V
+       at sf, -40 C, and a figure that was not monotonic in the supply
+       between 0.40 and 0.60 V at -40 C.
+     - medium
+     - V_RET is set from the project's own sweep of the hold SNM, mean - 3
+       sigma of 50 samples at the five corners and both temperatures. The
+       hold bench lowers gmin to 1e-18 S and sets its open forcing
+       resistor to 1e18 ohm, because a cold cell near V_RET draws only
+       1e-17 to 3e-16 A, which the default fixture's picoamperes swamped.
+       measure/snm.py drops the open tails beyond the stable points, which
+       it had read as lobes once the cell held one state. With both, every
+       point falls monotonically with the supply, and V_RET is 0.45 V
+       (data retention voltage, sections 2 and 5).
+     - ``make drv`` at commit 42fbbf9: 61.0 mV at sf, -40 C, 0.45 V, the
+       worst of the ten points, and 37.7 mV there at 0.40 V; the
+       project's row hold_snm at 0.45 V, 61.0 mV at sf, -40 C in ``make
+       signoff`` at commit 687213c
+   * - R28
+     - A retention bench that writes a checkerboard and reads every word
+       back costs 570 to 610 s a point, so ten points would add 95 to
+       102 CPU-minutes.
+     - low
+     - bench/retention.sp starts from the array's generated checkerboard
+       as initial conditions, steps through the 1 us ramps and dwell with
+       a largest step of 20 ns, compares all 512 storage nodes when VDD is
+       back, and reads back one word of each data value. Its highest word
+       line is folded a pair at a time, as one nested expression had
+       taken 76 s to parse (Design failures, F32).
+     - the project's rows retention_bit_errors, retention_word_lines and
+       retention_wren at the five corners, -40 C and 85 C, in ``make
+       signoff`` at commit 687213c: no bit error, highest word line
+       17.4 mV and WREN 45.0 mV, 45 to 51 s a run and 7.9 minutes for the
+       ten, given with every other bench's in the CPU document

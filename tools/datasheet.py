@@ -483,6 +483,14 @@ def build(root, crossing_names):
         raise DatasheetError(f"{path}: no section 2, Ports and timing, with the port table")
     fields["ports"] = found.group(1).strip()
 
+    # retention voltage, from the hold SNM row
+    held = [row["at"]["vdd"] for run in runs for row in run["configuration"]["rows"]
+            if row["name"] == "hold_snm"]
+    fields["retention"] = ""
+    if held:
+        fields["retention"] = (f" With CLK low and CSB high the supply may fall to the retention "
+                               f"voltage, {held[0]:.2f} V, and return with the data kept (section 2.1).")
+
     # runs and rows
     fields["runs_table"] = table(
         ["Configuration", "File", "signoff", "Commit", "Verdict"],

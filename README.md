@@ -51,7 +51,7 @@ The ports are listed in the table below.
 | A[5:0] | input | Word address. A[5:2] selects the row and A[1:0] the column group. |
 | D[3:0] | input | Write data. |
 | Q[3:0] | output | Read data, held from a read until the next read. |
-| VDD, VSS | supply | 1.50 V to 1.95 V. |
+| VDD, VSS | supply | 1.50 V to 1.95 V in operation. In retention VDD may fall to V_RET, 0.45 V (section 2.1). |
 
 The input latches close on the rising edge of CLK and open again once CLK is low and the word lines and WREN are off. Inputs must be stable from the latches' opening to the rising edge. The low phase covers the fall of a write's word line, the restore of the bitlines and data lines and the opening of the latches, which take about 2.5 ns at the slow corner and 1.50 V, so 3.0 ns is the minimum. The benches change the inputs 0.3 ns after each rising edge, except the short pattern bench, which changes them 2.0 ns after it.
 
@@ -63,6 +63,33 @@ A register that drives the macro, or takes its Q, can rely on the bounds in the 
 | Latest input change after the rising edge, 0.1 ns edges | 2.0 ns | pattern_short_low (ss and fs, 1.50 V, -40 C and 85 C) |
 | Latest Q after the rising edge | 4.0 ns | access_time (every corner, 1.50 V) |
 | Earliest change of Q after the rising edge | 1.0 ns | clock_to_q_min (ff, 1.50 V and 1.95 V, -40 C and 85 C) |
+
+### 2.1 Retention
+
+The macro keeps its data while VDD is lowered in sleep, with no pin of its own for the mode. Every cell then holds its state with its word line low and its bitlines at the precharged supply, and every word line and WREN stay low because the periphery is static CMOS on the same supply. The steps of the mode are given in the table below.
+
+| Step | Condition |
+|---|---|
+| Entry | CLK low and CSB high, after the last access has ended (CLK low for 3.0 ns or more). The logic that drives the inputs shares the supply, so CSB and WEB follow VDD down. |
+| Dip | VDD falls to any level from 1.50 V down to V_RET, 0.45 V, with a ramp of 1 us or longer, and may dwell there. |
+| Exit | VDD returns to 1.50 V or more with a ramp of 1 us or longer. |
+| First access | A rising edge of CLK with CSB low no sooner than 100 ns after VDD is back at 1.50 V. |
+
+Q holds no guaranteed value through the dip. The first read after it sets Q again.
+
+V_RET is set from the hold static noise margin of the bit cell (word line low, bitlines precharged), as mean - 3 sigma of 50 mismatch samples, swept in 50 mV steps from 1.00 V down to 0.40 V at the five corners, -40 C and 85 C. It is the lowest step at which that figure is 60 mV or more at every point and at every step above it. The table below gives the lowest passing step of each point, from `make drv` at commit 42fbbf9 on the schematic cell. doc/drv.rst gives the whole sweep and why the hold bench lowers ngspice's gmin.
+
+| Corner | -40 C | 85 C |
+|---|---|---|
+| tt | 0.40 V or below (107 mV at 0.40 V) | 0.40 V or below (132 mV) |
+| ss | 0.40 V or below (111 mV) | 0.40 V or below (135 mV) |
+| ff | 0.40 V or below (104 mV) | 0.40 V or below (129 mV) |
+| sf | 0.45 V (61.0 mV; 37.7 mV at 0.40 V) | 0.40 V or below (68 mV) |
+| fs | 0.40 V or below (145 mV) | 0.40 V or below (112 mV) |
+
+Fast NMOS with slow PMOS (sf) pulls the inverters' switching points down and binds at -40 C. At V_RET a held cell draws only 1e-17 to 3e-16 A when cold, so the margin there rests on the models' subthreshold currents at those levels.
+
+The mode is held by rows of the project's own in signoff/sram.toml, which `make signoff` at commit 687213c met at every point. The hold SNM at V_RET is 61.0 mV at its worst point (sf, -40 C), mean - 3 sigma of 50 samples on the schematic cell. The retention bench starts from the array's generated checkerboard, lowers both supplies from 1.50 V to V_RET with the inputs held, dwells 1 us, raises them, compares all 512 storage nodes and then reads back one word of each value (0000 and 1111), on the extracted array and slices. It found no bit error at the five corners at -40 C and 85 C. The highest word line during the dip and the wake time was 17.4 mV (ss, -40 C) and the highest WREN 45.0 mV (fs, -40 C), against a bound of 100 mV, as the NMOS that hold them low are themselves near threshold at 0.45 V when cold. The idle current at V_RET is 0.00873 uA at ff, 85 C, against 0.0574 uA at 1.95 V.
 
 ## 3. Layout
 
@@ -118,7 +145,7 @@ Its testbench (bench/bist/) runs the engine in Icarus against the model, once cl
 
 ## 5. Results
 
-The table below gives each row of the specification with its figure. The figures come from `make signoff` at commit 95e3524 (sign-off 1.6c), with the drawn array and slices extracted and the other blocks as schematics, and the array's own configuration was run again at commit b67505b after its bitline labels moved, with its extracted netlist unchanged. signoff labels every figure of the macro configuration "on the schematic", as that configuration is of kind models; the Source column says which views each bench simulated. No row is open, and the pending list is empty. doc/datasheet.md, made from the same runs by `make datasheet`, gives every row with its worst point, the offset mean and sigma at every corner, the crossings and the plots.
+The table below gives each row of the specification with its figure. The figures come from `make signoff` at commit 687213c (sign-off 1.6c) on all four configurations, with the drawn array and slices extracted and the other blocks as schematics. Every figure of the rows that the run at commit 95e3524 also held came out the same. signoff labels every figure of the macro configuration "on the schematic", as that configuration is of kind models; the Source column says which views each bench simulated. No row is open, and the pending list is empty. doc/datasheet.md, made from the same runs by `make datasheet`, gives every row with its worst point, the offset mean and sigma at every corner, the crossings and the plots.
 
 | Row | Figure | Limit | Worst at | Source |
 |---|---|---|---|---|
@@ -144,6 +171,11 @@ The table below gives each row of the specification with its figure. The figures
 | model_agreement | 1.83 % (model 1.772 ns, transistors 1.805 ns) | at most 10 % | tt, 1.80 V, 27 C | model against the extracted array and slices |
 | model_access_slow (own) | 3.529 ns (transistors 3.540 ns) | at most 4.0 ns | ss, 1.50 V, -40 C | model |
 | model_differential_slow (own) | 2.77 % (model 194.4 mV, transistors 189.2 mV) | at most 20 % | ss, 1.50 V, -40 C | model against the extracted array and slices |
+| hold_snm (own) | 61.0 mV, mean - 3 sigma of 50 samples (91.3 mV at sf, 85 C; 127.1 mV or more at the other corners) | at least 60 mV | sf, 0.45 V, -40 C | schematic |
+| retention_bit_errors (own) | 0 bit errors at all ten points | at most 0 | every corner, -40 C and 85 C, dip from 1.50 V to 0.45 V | extracted array and slices |
+| retention_word_lines (own) | 17.4 mV (2.4 mV to 17.4 mV over the ten points) | at most 100 mV | ss, -40 C | extracted array and slices |
+| retention_wren (own) | 45.0 mV (4.9 mV to 45.0 mV over the ten points) | at most 100 mV | fs, -40 C | extracted array and slices |
+| retention_idle (stretch) | 0.00873 uA, as the leakage row takes it | at most 1 uA | ff, 0.45 V, 85 C | extracted array and slices |
 | bist_bench | 0 failures over 12 cases (two clean, ten with a memory fault) | at most 0 | tt | engine on the model |
 | bist_reset | 0 unknown outputs | at most 0 | tt | Icarus |
 | bist_setup_slack | 0.228 ns | at least 0 ns | slow Liberty, sram_din outputs | routed engine |
@@ -152,7 +184,7 @@ The table below gives each row of the specification with its figure. The figures
 
 The drawn array moved the figures of the run before it (commit 7ee215e, with an estimated array): access time rose from 3.475 to 3.540 ns and read energy from 3.841 to 3.957 pJ, and the bitline differential fell from 217.5 to 159.0 mV, as each drawn bitline couples 2.66 fF to its pair (Design failures, F30 and F31).
 
-The configurations of the cell, the array and the slice passed DRC (the kit's KLayout deck and Magic's rules), LVS and extraction, the slice's caught its planted layout fault, and each ended SIGNOFF PASS. The macro configuration ended SIGNOFF PASS as well. It caught its three planted faults: a replica word line with half its dummy gates on word_line_lag (8.78 ps at tt), a Q driver pull-up drawn at L = 1.80 um on the model's model_access_slow (6.189 ns at ss), and an engine whose descending elements run upward on bist_bench (2 failures, the two coupling faults that only the descending order exposes). The engine's flow placed 215 cells (43 registers) on a 4,670 um2 die. Its hold margin is thin, because an input of the macro may change only between 0.3 ns after the edge at the fast corner and 2.1 ns after it at the slow one.
+The configurations of the cell, the array and the slice passed DRC (the kit's KLayout deck and Magic's rules), LVS and extraction, the slice's caught its planted layout fault, and each ended SIGNOFF PASS. The macro configuration ended SIGNOFF PASS as well. It caught its four planted faults: a replica word line with half its dummy gates on word_line_lag (8.78 ps at tt), a Q driver pull-up drawn at L = 1.80 um on the model's model_access_slow (6.189 ns at ss), an engine whose descending elements run upward on bist_bench (2 failures, the two coupling faults that only the descending order exposes), and a low predecoder whose enable is tied to VDD like the high one's on retention_word_lines (1,500 mV at all ten points, as the held address's word line stays on). The engine's flow placed 215 cells (43 registers) on a 4,670 um2 die. Its hold margin is thin, because an input of the macro may change only between 0.3 ns after the edge at the fast corner and 2.1 ns after it at the slow one.
 
 Read energy, 5.415 pJ at commit 7c44a6d, is met since the sense core was rebuilt. The latch sits on the data lines with the column mux as its isolation, its tails hang on the one SAE line and its outputs are inverters powered from SAE, so no slice holds an enable chain, and the slice was redrawn 32.16 um high in place of 55.9 um. doc/energy.rst gives the split by block on the schematic slice (3.179 pJ) and the drawn slice's wire net by net (0.707 pJ for four slices) beside the budget, and Design failures F23 to F28 the steps and what each cost. The price is access time at ss, -40 C, 1.50 V: SAE now waits for the mux to close, and the access there rose from 3.373 to 3.475 ns.
 
@@ -174,6 +206,7 @@ The commands below run the macro.
 | `make model-corners` | The model bench at ss and fs, 1.50 V, -40 C and 85 C, once, outside CI (doc/model.rst). |
 | `make wire-energy` | The drawn slice's wire energy net by net, from one access run at tt, 1.80 V, 27 C, outside CI. |
 | `make array-loads` | The drawn array's bitline and word-line wire from its extraction, beside the copies typed into the replica and the model's block runs. |
+| `make drv` | The hold SNM sweep that sets V_RET, 1.00 V down to 0.40 V at every corner and both temperatures over 50 samples, once, outside CI (doc/drv.rst). |
 | `make energy-views` | One access run at tt, 1.80 V, 27 C in the specification's views for read energy (schematic array, extracted slice), outside CI. |
 | `make pictures` | The pictures of the drawn cell, array and slice (doc/sram_cell.png, doc/sram_array.png, doc/sram_column.png). |
 | `make flow` | The engine through the stock ORFS flow into build/flow, printing its slacks and route violations. |
