@@ -858,3 +858,52 @@ Fix
    peakN)``). The same command on the deck of commit de34bce took 48 s of
    CPU with the same figures (bit_errors 0, wl_max_mv 0.605, wren_max_mv
    1.147).
+
+F33. The hold bench's own leakage at low supply
+================================================
+
+Seen
+   ``make drv`` with the hold bench forced as the read bench is (ngspice's
+   default gmin, 1e12 ohm on the open forcing resistor): at tt and ss,
+   -40 C, the hold SNM was not monotonic in the supply below 0.60 V, and
+   at 0.40 V the held high node reached only 0.136 V at tt and 0.120 V at
+   ss.
+
+Cause
+   Below 0.6 V at -40 C a held cell draws only 1e-17 to 3e-16 A. The
+   default gmin, 1 pS on every junction, and the 1e12 ohm resistor draw
+   picoamperes from each storage node and pulled it towards a quarter of
+   the supply, so each transfer curve took a plateau that ate into both
+   lobes.
+
+Fix
+   bench/hold_snm.sp sets gmin to 1e-18 S and the open forcing resistor to
+   1e18 ohm. The figures stop moving from 1e-17 S down (ss, -40 C, 0.50 V:
+   mean 182.7 mV of ten samples, against 39.9 mV at the default), and at
+   commit 42fbbf9 every point of the sweep falls monotonically with the
+   supply (data retention voltage, sections 2 and 5).
+
+F34. Open tails read as lobes
+=============================
+
+Seen
+   In the same sweep, a cell whose two curves crossed once, and so held no
+   data, read 76 mV at tt and 92 mV at ss at 0.40 V, -40 C. The first
+   mend, which paired each positive run of the gap with the negative run
+   after it, then read a 6 mV sliver for a lobe in the read butterfly at
+   sf, -40 C, 1.50 V, where the curves run together and cross three
+   times, and the read_snm row fell to -182 mV in that trial.
+
+Cause
+   measure/snm.py took the widest gap of each sign anywhere along the
+   diagonal. Beyond each stable point the two curves part again with the
+   other sign out to the end of the sweep, and at low supply these open
+   tails were tens of millivolts wide.
+
+Fix
+   The measurement drops the tail at each end of the diagonal and reads
+   each lobe as the widest remaining run of its sign, with tests for a
+   single crossing, the tails and the triple crossing (commit 42fbbf9).
+   All 500 read runs at 1.50 V give the same figures as before, and
+   ``make signoff`` at commit 687213c gave read_snm 223.4 mV as at commit
+   95e3524.
