@@ -5,7 +5,7 @@
 
 ## 1. Description
 
-geomargin-sram is a 64-word by 4-bit single-port SRAM hard macro on SKY130, built from 6T cells in a 16 by 16 array with one read column slice for each output bit. It is specified to read in 4 ns at 1.50 V at every corner. A replica bitline fires the sense amplifier once the data lines behind the column mux have split by a budgeted differential, so a read never waits for a full swing. In the sign-off run below, the slowest access is 3.54 ns at ss, 1.50 V, -40 C, and the row is met. The supply range is 1.50 V to 1.95 V and the temperature range -40 C to 85 C.
+geomargin-sram is a 64-word by 4-bit single-port SRAM hard macro on SKY130, built from 6T cells in a 16 by 16 array with one read column slice for each output bit. It is specified to read in 4 ns at 1.50 V at every corner. A replica bitline fires the sense amplifier once the data lines behind the column mux have split by a budgeted differential, so a read never waits for a full swing. In the sign-off run below, the slowest access is 3.54 ns at ss, 1.50 V, -40 C, and the row is met. The supply range is 1.50 V to 1.95 V and the temperature range -40 C to 85 C. With CLK low and CSB high the supply may fall to the retention voltage, 0.45 V, and return with the data kept (section 2.1).
 
 ## 2. Ports and timing
 
@@ -19,7 +19,7 @@ The ports are listed in the table below.
 | A[5:0] | input | Word address. A[5:2] selects the row and A[1:0] the column group. |
 | D[3:0] | input | Write data. |
 | Q[3:0] | output | Read data, held from a read until the next read. |
-| VDD, VSS | supply | 1.50 V to 1.95 V. |
+| VDD, VSS | supply | 1.50 V to 1.95 V in operation. In retention VDD may fall to V_RET, 0.45 V (section 2.1). |
 
 The input latches close on the rising edge of CLK and open again once CLK is low and the word lines and WREN are off. Inputs must be stable from the latches' opening to the rising edge. The low phase covers the fall of a write's word line, the restore of the bitlines and data lines and the opening of the latches, which take about 2.5 ns at the slow corner and 1.50 V, so 3.0 ns is the minimum. The benches change the inputs 0.3 ns after each rising edge, except the short pattern bench, which changes them 2.0 ns after it.
 
@@ -32,74 +32,106 @@ A register that drives the macro, or takes its Q, can rely on the bounds in the 
 | Latest Q after the rising edge | 4.0 ns | access_time (every corner, 1.50 V) |
 | Earliest change of Q after the rising edge | 1.0 ns | clock_to_q_min (ff, 1.50 V and 1.95 V, -40 C and 85 C) |
 
+### 2.1 Retention
+
+The macro keeps its data while VDD is lowered in sleep, with no pin of its own for the mode. Every cell then holds its state with its word line low and its bitlines at the precharged supply, and every word line and WREN stay low because the periphery is static CMOS on the same supply. The steps of the mode are given in the table below.
+
+| Step | Condition |
+|---|---|
+| Entry | CLK low and CSB high, after the last access has ended (CLK low for 3.0 ns or more). The logic that drives the inputs shares the supply, so CSB and WEB follow VDD down. |
+| Dip | VDD falls to any level from 1.50 V down to V_RET, 0.45 V, with a ramp of 1 us or longer, and may dwell there. |
+| Exit | VDD returns to 1.50 V or more with a ramp of 1 us or longer. |
+| First access | A rising edge of CLK with CSB low no sooner than 100 ns after VDD is back at 1.50 V. |
+
+Q holds no guaranteed value through the dip. The first read after it sets Q again.
+
+V_RET is set from the hold static noise margin of the bit cell (word line low, bitlines precharged), as mean - 3 sigma of 50 mismatch samples, swept in 50 mV steps from 1.00 V down to 0.40 V at the five corners, -40 C and 85 C. It is the lowest step at which that figure is 60 mV or more at every point and at every step above it. The table below gives the lowest passing step of each point, from `make drv` at commit 42fbbf9 on the schematic cell. doc/drv.rst gives the whole sweep and why the hold bench lowers ngspice's gmin.
+
+| Corner | -40 C | 85 C |
+|---|---|---|
+| tt | 0.40 V or below (107 mV at 0.40 V) | 0.40 V or below (132 mV) |
+| ss | 0.40 V or below (111 mV) | 0.40 V or below (135 mV) |
+| ff | 0.40 V or below (104 mV) | 0.40 V or below (129 mV) |
+| sf | 0.45 V (61.0 mV; 37.7 mV at 0.40 V) | 0.40 V or below (68 mV) |
+| fs | 0.40 V or below (145 mV) | 0.40 V or below (112 mV) |
+
+Fast NMOS with slow PMOS (sf) pulls the inverters' switching points down and binds at -40 C. At V_RET a held cell draws only 1e-17 to 3e-16 A when cold, so the margin there rests on the models' subthreshold currents at those levels.
+
+The mode is held by rows of the project's own in signoff/sram.toml, which `make signoff` at commit 687213c met at every point. The hold SNM at V_RET is 61.0 mV at its worst point (sf, -40 C), mean - 3 sigma of 50 samples on the schematic cell. The retention bench starts from the array's generated checkerboard, lowers both supplies from 1.50 V to V_RET with the inputs held, dwells 1 us, raises them, compares all 512 storage nodes and then reads back one word of each value (0000 and 1111), on the extracted array and slices. It found no bit error at the five corners at -40 C and 85 C. The highest word line during the dip and the wake time was 17.4 mV (ss, -40 C) and the highest WREN 45.0 mV (fs, -40 C), against a bound of 100 mV, as the NMOS that hold them low are themselves near threshold at 0.45 V when cold. The idle current at V_RET is 0.00873 uA at ff, 85 C, against 0.0574 uA at 1.95 V.
+
 ## 3. Sign-off runs
 
 Every figure in this datasheet comes from the sign-off runs in the table below, each `signoff run signoff/NAME.toml` with the commit it was run at. Only a run that ends SIGNOFF PASS is signed off.
 
 | Configuration | File                     | signoff | Commit  | Verdict |
 |---------------|--------------------------|---------|---------|---------|
-| sram          | signoff/sram.toml        | 1.6c    | 95e3524 | PASS    |
-| sram_array    | signoff/sram_array.toml  | 1.6c    | b67505b | PASS    |
-| sram_cell     | signoff/sram_cell.toml   | 1.6c    | 95e3524 | PASS    |
-| sram_column   | signoff/sram_column.toml | 1.6c    | 95e3524 | PASS    |
+| sram          | signoff/sram.toml        | 1.6c    | 687213c | PASS    |
+| sram_array    | signoff/sram_array.toml  | 1.6c    | 687213c | PASS    |
+| sram_cell     | signoff/sram_cell.toml   | 1.6c    | 687213c | PASS    |
+| sram_column   | signoff/sram_column.toml | 1.6c    | 687213c | PASS    |
 
 ## 4. Characteristics
 
 The table below gives every row of the four configurations with its figure, the specification's limit and the point where the figure is worst. The worst point is the corner with its supply and temperature, and the figure of a mismatch row is its statistic over the samples at that point. Stretch rows gate nothing. A row marked pending is missed or not measured yet, and its reason is in section 9.
 
-| Row                     | Figure                                 | Limit                | Worst at              | Status       | Source                                    | Run                                   |
-|-------------------------|----------------------------------------|----------------------|-----------------------|--------------|-------------------------------------------|---------------------------------------|
-| pattern_typical         | 0 bits                                 | at most 0 bits       | tt, 1.80 V, 27 C      | met          | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
-| pattern_corners         | 0 bits                                 | at most 0 bits       | equal at all 5 points | met          | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
-| access_time             | 3.54 ns                                | at most 4 ns         | ss, 1.50 V, -40 C     | met          | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
-| read_snm                | 223.4 mV, mean - 3 sigma of 50 samples | at least 60 mV       | sf, 1.50 V, 85 C      | met          | schematic of the cell                     | sram at 95e3524 (signoff 1.6c)        |
-| write_margin            | 411.2 mV, mean - 3 sigma of 50 samples | at least 200 mV      | fs, 1.50 V, -40 C     | met          | schematic of the cell                     | sram at 95e3524 (signoff 1.6c)        |
-| sense_offset            | 9.719 mV, sigma of 30 samples          | at most 12 mV        | sf, 1.50 V, -40 C     | met          | schematic with extracted slice            | sram at 95e3524 (signoff 1.6c)        |
-| bitline_differential    | 159 mV                                 | at least 100 mV      | sf, 1.50 V, -40 C     | met          | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
-| read_energy             | 3.957 pJ                               | at most 4 pJ         | tt, 1.80 V, 27 C      | met          | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
-| pattern_1v40            | 0 bits                                 | at most 0 bits       | ss, 1.40 V, 0 C       | met, stretch | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
-| leakage                 | 0.05739 uA                             | at most 1 uA         | ff, 1.95 V, 85 C      | met, stretch | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
-| model_agreement         | 1.83 %                                 | at most 10 %         | tt, 1.80 V, 27 C      | met          | model against transistors                 | sram at 95e3524 (signoff 1.6c)        |
-| bist_bench              | 0 checks                               | at most 0 checks     | no analog corner      | met          | model under the March C- engine           | sram at 95e3524 (signoff 1.6c)        |
-| bist_reset              | 0 outputs                              | at most 0 outputs    | no analog corner      | met          | model under the March C- engine           | sram at 95e3524 (signoff 1.6c)        |
-| bist_setup_slack        | 0.2276 ns                              | at least 0 ns        | no analog corner      | met          | extracted from the engine's routed layout | sram at 95e3524 (signoff 1.6c)        |
-| bist_hold_slack         | 0.0322 ns                              | at least 0 ns        | no analog corner      | met          | extracted from the engine's routed layout | sram at 95e3524 (signoff 1.6c)        |
-| bist_route              | 0 violations                           | at most 0 violations | no analog corner      | met          | extracted from the engine's routed layout | sram at 95e3524 (signoff 1.6c)        |
-| pattern_short_low       | 0 bits                                 | at most 0 bits       | equal at all 4 points | met          | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
-| write_completion        | 0.8922 ns                              | at most 1 ns         | sf, 1.50 V, -40 C     | met          | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
-| clock_to_q_min          | 1.259 ns                               | at least 1 ns        | ff, 1.95 V, -40 C     | met          | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
-| latch_reset_order       | 162.8 ps                               | at least 0 ps        | ff, 1.50 V, 85 C      | met          | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
-| model_access_slow       | 3.529 ns                               | at most 4 ns         | ss, 1.50 V, -40 C     | met          | model                                     | sram at 95e3524 (signoff 1.6c)        |
-| model_differential_slow | 2.77 %                                 | at most 20 %         | ss, 1.50 V, -40 C     | met          | model against transistors                 | sram at 95e3524 (signoff 1.6c)        |
-| word_line_lag           | -4.39 ps                               | at most 0 ps         | tt, 1.80 V, 27 C      | met          | schematic with extracted slice and array  | sram at 95e3524 (signoff 1.6c)        |
-| bitline_development     | 111.6 ps                               | at most 400 ps       | ss, 1.50 V, -40 C     | met          | extracted array                           | sram_array at b67505b (signoff 1.6c)  |
-| read_snm_drawn          | 222.2 mV, mean - 3 sigma of 50 samples | at least 60 mV       | sf, 1.50 V, 85 C      | met          | extracted cell                            | sram_cell at 95e3524 (signoff 1.6c)   |
-| write_margin_drawn      | 417.6 mV, mean - 3 sigma of 50 samples | at least 200 mV      | fs, 1.50 V, -40 C     | met          | extracted cell                            | sram_cell at 95e3524 (signoff 1.6c)   |
-| sense_offset            | 8.742 mV, sigma of 30 samples          | at most 12 mV        | tt, 1.50 V, 27 C      | met          | schematic with extracted slice            | sram_column at 95e3524 (signoff 1.6c) |
+| Row                     | Figure                                 | Limit                | Worst at               | Status       | Source                                    | Run                                   |
+|-------------------------|----------------------------------------|----------------------|------------------------|--------------|-------------------------------------------|---------------------------------------|
+| pattern_typical         | 0 bits                                 | at most 0 bits       | tt, 1.80 V, 27 C       | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
+| pattern_corners         | 0 bits                                 | at most 0 bits       | equal at all 5 points  | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
+| access_time             | 3.54 ns                                | at most 4 ns         | ss, 1.50 V, -40 C      | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
+| read_snm                | 223.4 mV, mean - 3 sigma of 50 samples | at least 60 mV       | sf, 1.50 V, 85 C       | met          | schematic of the cell                     | sram at 687213c (signoff 1.6c)        |
+| write_margin            | 411.2 mV, mean - 3 sigma of 50 samples | at least 200 mV      | fs, 1.50 V, -40 C      | met          | schematic of the cell                     | sram at 687213c (signoff 1.6c)        |
+| sense_offset            | 9.719 mV, sigma of 30 samples          | at most 12 mV        | sf, 1.50 V, -40 C      | met          | schematic with extracted slice            | sram at 687213c (signoff 1.6c)        |
+| bitline_differential    | 159 mV                                 | at least 100 mV      | sf, 1.50 V, -40 C      | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
+| read_energy             | 3.957 pJ                               | at most 4 pJ         | tt, 1.80 V, 27 C       | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
+| pattern_1v40            | 0 bits                                 | at most 0 bits       | ss, 1.40 V, 0 C        | met, stretch | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
+| leakage                 | 0.05739 uA                             | at most 1 uA         | ff, 1.95 V, 85 C       | met, stretch | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
+| model_agreement         | 1.83 %                                 | at most 10 %         | tt, 1.80 V, 27 C       | met          | model against transistors                 | sram at 687213c (signoff 1.6c)        |
+| bist_bench              | 0 checks                               | at most 0 checks     | no analog corner       | met          | model under the March C- engine           | sram at 687213c (signoff 1.6c)        |
+| bist_reset              | 0 outputs                              | at most 0 outputs    | no analog corner       | met          | model under the March C- engine           | sram at 687213c (signoff 1.6c)        |
+| bist_setup_slack        | 0.2276 ns                              | at least 0 ns        | no analog corner       | met          | extracted from the engine's routed layout | sram at 687213c (signoff 1.6c)        |
+| bist_hold_slack         | 0.0322 ns                              | at least 0 ns        | no analog corner       | met          | extracted from the engine's routed layout | sram at 687213c (signoff 1.6c)        |
+| bist_route              | 0 violations                           | at most 0 violations | no analog corner       | met          | extracted from the engine's routed layout | sram at 687213c (signoff 1.6c)        |
+| pattern_short_low       | 0 bits                                 | at most 0 bits       | equal at all 4 points  | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
+| write_completion        | 0.8922 ns                              | at most 1 ns         | sf, 1.50 V, -40 C      | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
+| clock_to_q_min          | 1.259 ns                               | at least 1 ns        | ff, 1.95 V, -40 C      | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
+| latch_reset_order       | 162.8 ps                               | at least 0 ps        | ff, 1.50 V, 85 C       | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
+| model_access_slow       | 3.529 ns                               | at most 4 ns         | ss, 1.50 V, -40 C      | met          | model                                     | sram at 687213c (signoff 1.6c)        |
+| model_differential_slow | 2.77 %                                 | at most 20 %         | ss, 1.50 V, -40 C      | met          | model against transistors                 | sram at 687213c (signoff 1.6c)        |
+| word_line_lag           | -4.39 ps                               | at most 0 ps         | tt, 1.80 V, 27 C       | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
+| hold_snm                | 61 mV, mean - 3 sigma of 50 samples    | at least 60 mV       | sf, 0.45 V, -40 C      | met          | schematic of the cell                     | sram at 687213c (signoff 1.6c)        |
+| retention_bit_errors    | 0 bits                                 | at most 0 bits       | equal at all 10 points | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
+| retention_word_lines    | 17.35 mV                               | at most 100 mV       | ss, 1.50 V, -40 C      | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
+| retention_wren          | 44.97 mV                               | at most 100 mV       | fs, 1.50 V, -40 C      | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
+| retention_idle          | 0.008731 uA                            | at most 1 uA         | ff, 0.45 V, 85 C       | met, stretch | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
+| bitline_development     | 111.6 ps                               | at most 400 ps       | ss, 1.50 V, -40 C      | met          | extracted array                           | sram_array at 687213c (signoff 1.6c)  |
+| read_snm_drawn          | 222.2 mV, mean - 3 sigma of 50 samples | at least 60 mV       | sf, 1.50 V, 85 C       | met          | extracted cell                            | sram_cell at 687213c (signoff 1.6c)   |
+| write_margin_drawn      | 417.6 mV, mean - 3 sigma of 50 samples | at least 200 mV      | fs, 1.50 V, -40 C      | met          | extracted cell                            | sram_cell at 687213c (signoff 1.6c)   |
+| sense_offset            | 8.742 mV, sigma of 30 samples          | at most 12 mV        | tt, 1.50 V, 27 C       | met          | schematic with extracted slice            | sram_column at 687213c (signoff 1.6c) |
 
 The source says what was simulated. The macro benches simulate the drawn array and read column slices as extracted (capacitance only), with every other block as its schematic, and the offset bench the extracted slice alone. In the macro configuration, read SNM and write margin simulate the schematic of the cell alone, as the specification states them, and the cell's own configuration repeats them on the extracted cell. signoff labels every figure of the macro configuration as met or missed on the schematic, whatever views its benches simulate. Rows of the real-number model and of the March C- engine, which runs on the model, are tagged model, and rows of the engine's routed layout are tagged extracted.
 
 ### 4.1 Access time and bitline differential
 
-The plot below gives the access time at 1.50 V and the bitline differential at sense enable over every corner and point of their rows, from run sram at 95e3524 (signoff 1.6c), on the schematic with the extracted slice and array. The dashed lines are the specification's limits.
+The plot below gives the access time at 1.50 V and the bitline differential at sense enable over every corner and point of their rows, from run sram at 687213c (signoff 1.6c), on the schematic with the extracted slice and array. The dashed lines are the specification's limits.
 
 ![Access time and bitline differential](datasheet_access.png)
 
 ### 4.2 Read butterfly
 
-The butterfly below is that of the sample with the least read SNM at the worst point of the read SNM row (sf, 1.50 V, 85 C), from run sram at 95e3524 (signoff 1.6c), on the schematic of the cell. The other samples of that point are drawn in grey.
+The butterfly below is that of the sample with the least read SNM at the worst point of the read SNM row (sf, 1.50 V, 85 C), from run sram at 687213c (signoff 1.6c), on the schematic of the cell. The other samples of that point are drawn in grey.
 
 ![Read butterfly](datasheet_butterfly.png)
 
 ### 4.3 Sense offset against the bitline differential
 
-The plot below gives each sample's sense offset at each corner at 1.50 V, against the least bitline differential that the access bench delivers at that corner and 1.50 V, both from run sram at 95e3524 (signoff 1.6c), on the schematic with the extracted slice, and for the differential the extracted array too.
+The plot below gives each sample's sense offset at each corner at 1.50 V, against the least bitline differential that the access bench delivers at that corner and 1.50 V, both from run sram at 687213c (signoff 1.6c), on the schematic with the extracted slice, and for the differential the extracted array too.
 
 ![Sense offset against the bitline differential](datasheet_offset.png)
 
 ### 4.4 Sense offset by corner
 
-The table below gives the mean and sigma of the sense offset over the samples at each corner, from run sram at 95e3524, on the schematic with extracted slice. The row judges the sigma. The mean estimates the offset that the layout and the circuit add to every sample, within about sigma / sqrt(samples) of it. A sample with a positive offset reads a 1 only when BL is more than its offset above BLB.
+The table below gives the mean and sigma of the sense offset over the samples at each corner, from run sram at 687213c, on the schematic with extracted slice. The row judges the sigma. The mean estimates the offset that the layout and the circuit add to every sample, within about sigma / sqrt(samples) of it. A sample with a positive offset reads a 1 only when BL is more than its offset above BLB.
 
 | Corner | Supply, V | Samples | Mean, mV | Sigma, mV |
 |--------|-----------|---------|----------|-----------|
@@ -111,7 +143,7 @@ The table below gives the mean and sigma of the sense offset over the samples at
 
 ## 5. Read energy by block
 
-The read energy is split by block in a run of its own, `signoff sim signoff/sram.toml split_read --corner tt --schematic` at commit b0c296a, made by `make datasheet`. It simulates the schematic slice, whose precharge pairs take a supply meter of their own, and the schematic array, which carries no wire, at tt, 1.80 V, 27 C, and meters the last read of the bench, one full cycle after a write. The table and the plot below give each block's share.
+The read energy is split by block in a run of its own, `signoff sim signoff/sram.toml split_read --corner tt --schematic` at commit 3dbd518, made by `make datasheet`. It simulates the schematic slice, whose precharge pairs take a supply meter of their own, and the schematic array, which carries no wire, at tt, 1.80 V, 27 C, and meters the last read of the bench, one full cycle after a write. The table and the plot below give each block's share.
 
 | Block             | Energy, pJ | Share, % |
 |-------------------|------------|----------|
@@ -135,21 +167,21 @@ The read energy row is judged with the array and the slices extracted, which swi
 
 Three blocks are drawn, each by a Magic Tcl script, and the pictures below are made by tools/plot_slice.py from their GDS as drawn.
 
-The bit cell, sram_cell, is drawn from paint and contacts under the kit's ordinary logic rules, 3.50 um wide at the column pitch and 2.955 um high. Its area is 10.3425 um2 in run sram_cell at 95e3524 (signoff 1.6c).
+The bit cell, sram_cell, is drawn from paint and contacts under the kit's ordinary logic rules, 3.50 um wide at the column pitch and 2.955 um high. Its area is 10.3425 um2 in run sram_cell at 687213c (signoff 1.6c).
 
 ![Drawn bit cell](sram_cell.png)
 
-The array, sram_array, tiles the cell 16 by 16, with odd rows mirrored. Its area is 2718.6 um2 in run sram_array at b67505b (signoff 1.6c).
+The array, sram_array, tiles the cell 16 by 16, with odd rows mirrored. Its area is 2718.6 um2 in run sram_array at 687213c (signoff 1.6c).
 
 ![Drawn array](sram_array.png)
 
-The read column slice, sram_column, is drawn from the kit's device generators. Its area is 450.24 um2 in run sram_column at 95e3524 (signoff 1.6c).
+The read column slice, sram_column, is drawn from the kit's device generators. Its area is 450.24 um2 in run sram_column at 687213c (signoff 1.6c).
 
 ![Drawn read column slice](sram_column.png)
 
 ## 7. Area
 
-The macro's area is summed block by block in the table below, from `python3 tools/area.py` at commit b0c296a. The drawn blocks (sram_array, sram_column) take the bounding box of their GDS as drawn, times their instances. The blocks not drawn yet (sram_latch, sram_control, sram_replica, sram_row_decoder, sram_col_decoder, sram_dout) take the device area of their schematic, through the hierarchy as the macro instantiates it. A device area is the sum over a block's transistors of W x (L + 2 x 0.29 um), the gate and one contacted diffusion on each side, so it leaves out wiring, wells and spacing and is a lower bound. The macro's sum of 5,071 um2 is therefore a lower bound too.
+The macro's area is summed block by block in the table below, from `python3 tools/area.py` at commit 3dbd518. The drawn blocks (sram_array, sram_column) take the bounding box of their GDS as drawn, times their instances. The blocks not drawn yet (sram_latch, sram_control, sram_replica, sram_row_decoder, sram_col_decoder, sram_dout) take the device area of their schematic, through the hierarchy as the macro instantiates it. A device area is the sum over a block's transistors of W x (L + 2 x 0.29 um), the gate and one contacted diffusion on each side, so it leaves out wiring, wells and spacing and is a lower bound. The macro's sum of 5,071 um2 is therefore a lower bound too.
 
 | Block                    | Instances | Basis          | Each, um2 | Area, um2 | Contains                                                                               |
 |--------------------------|-----------|----------------|-----------|-----------|----------------------------------------------------------------------------------------|
