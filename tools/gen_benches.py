@@ -136,16 +136,27 @@ class Stimulus:
                  "vio  vio 0 {vdd}",
                  "",
                  "* inputs through standard-cell buffers with 100 ps edges"]
-        for name, points in self.pin_waves().items():
-            text = " ".join(f"{t:.3f}n {'{vdd}' if v else '0'}" for t, v in points)
-            lines.append(f"vsrc_{name.lower()} src_{name.lower()} 0 pwl({text})")
-            cell = "sky130_fd_sc_hd__buf_4" if name == "CLK" else "sky130_fd_sc_hd__buf_2"
-            lines.append(f"xbuf_{name.lower()} src_{name.lower()} 0 0 vio vio {name} {cell}")
-        lines += ["",
-                  "* macro and its output load",
-                  "xmacro CLK CSB WEB A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 vdd 0 sram_macro"]
-        lines += [f"cload{b} Q{b} 0 20f" for b in range(BITS)]
-        return lines
+        return lines + input_lines(self.pin_waves())
+
+
+def input_lines(waves, supply=None):
+    """Input sources and buffers, the macro and its load. A pin that starts
+    high follows the supply's PWL points, where they are given, until its
+    first change."""
+    lines = []
+    for name, points in waves.items():
+        wave = [(t, "{vdd}" if v else "0") for t, v in points]
+        if supply and points[0][1]:
+            wave = supply + wave[1:]
+        text = " ".join(f"{t:.3f}n {level}" for t, level in wave)
+        lines.append(f"vsrc_{name.lower()} src_{name.lower()} 0 pwl({text})")
+        cell = "sky130_fd_sc_hd__buf_4" if name == "CLK" else "sky130_fd_sc_hd__buf_2"
+        lines.append(f"xbuf_{name.lower()} src_{name.lower()} 0 0 vio vio {name} {cell}")
+    lines += ["",
+              "* macro and its output load",
+              "xmacro CLK CSB WEB A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 vdd 0 sram_macro"]
+    lines += [f"cload{b} Q{b} 0 20f" for b in range(BITS)]
+    return lines
 
 
 # ============================================================================
@@ -471,19 +482,7 @@ def retention_deck():
               f"vio  vio 0 pwl({dip})",
               "",
               "* inputs through standard-cell buffers with 100 ps edges"]
-    for name, points in waves.items():
-        if points[0][1]:
-            wave = dip_points() + [(t, "{vdd}" if v else "0") for t, v in points[1:]]
-        else:
-            wave = [(t, "{vdd}" if v else "0") for t, v in points]
-        text = " ".join(f"{t:.3f}n {level}" for t, level in wave)
-        lines.append(f"vsrc_{name.lower()} src_{name.lower()} 0 pwl({text})")
-        cell = "sky130_fd_sc_hd__buf_4" if name == "CLK" else "sky130_fd_sc_hd__buf_2"
-        lines.append(f"xbuf_{name.lower()} src_{name.lower()} 0 0 vio vio {name} {cell}")
-    lines += ["",
-              "* macro and its output load",
-              "xmacro CLK CSB WEB A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 vdd 0 sram_macro"]
-    lines += [f"cload{b} Q{b} 0 20f" for b in range(BITS)]
+    lines += input_lines(waves, supply=dip_points())
 
     word_lines = [f"v(xmacro.wl{row})" for row in range(ROWS)] + ["v(xmacro.rwl)"]
     lines += ["",
