@@ -45,9 +45,9 @@ the macro have the share of that total given in the table below.
      - 1
      - 5 min
    * - faults: replica on access at tt, Q driver on the model at ss, engine
-       on the BIST bench, predecoder enable on retention at ten points
-     - 4 benches, 40 ngspice runs
-     - 15 min
+       on the BIST bench, predecoder enable on retention at tt
+     - 4 benches, 31 ngspice runs
+     - 10 min
    * - retention (ten points), hold_snm (ten points of 50 samples) and the
        idle current at V_RET
      - 511

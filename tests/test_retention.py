@@ -179,6 +179,7 @@ def test_rows_name_one_retention_voltage():
     with open(os.path.join(ROOT, "signoff", "sram.toml"), "rb") as handle:
         rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
     voltages = {rows[name]["at"]["vret"] for name in
-                ("retention_bit_errors", "retention_word_lines", "retention_wren")}
+                ("retention_bit_errors", "retention_word_lines", "retention_word_lines_tt",
+                 "retention_wren")}
     voltages |= {rows[name]["at"]["vdd"] for name in ("retention_idle", "hold_snm")}
     assert len(voltages) == 1

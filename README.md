@@ -174,6 +174,7 @@ The table below gives each row of the specification with its figure. The figures
 | hold_snm (own) | 61.0 mV, mean - 3 sigma of 50 samples (91.3 mV at sf, 85 C; 127.1 mV or more at the other corners) | at least 60 mV | sf, 0.45 V, -40 C | schematic |
 | retention_bit_errors (own) | 0 bit errors at all ten points | at most 0 | every corner, -40 C and 85 C, dip from 1.50 V to 0.45 V | extracted array and slices |
 | retention_word_lines (own) | 17.4 mV (2.4 mV to 17.4 mV over the ten points) | at most 100 mV | ss, -40 C | extracted array and slices |
+| retention_word_lines_tt (own) | 16.7 mV, the same figure at one point, the run that the planted fault reruns | at most 100 mV | tt, -40 C | extracted array and slices |
 | retention_wren (own) | 45.0 mV (4.9 mV to 45.0 mV over the ten points) | at most 100 mV | fs, -40 C | extracted array and slices |
 | retention_idle (stretch) | 0.00873 uA, as the leakage row takes it | at most 1 uA | ff, 0.45 V, 85 C | extracted array and slices |
 | bist_bench | 0 failures over 12 cases (two clean, ten with a memory fault) | at most 0 | tt | engine on the model |
