@@ -226,11 +226,15 @@ flow:
 test: $(EXTRACTS)
 	$(PYTHON) -m pytest -q tests
 
+# Four runs at a time: with eight on eight cores a macro run took up to
+# twice its CPU alone, as the runs contend for memory.
+SIGNOFF_JOBS ?= 4
+
 signoff: generated $(LAYOUTS)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  mkdir -p build/signoff && git rev-parse --short HEAD > build/signoff/$$(basename $$config .toml).commit; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 pending:

@@ -12,8 +12,11 @@ geomargin-sram bench CPU
 Every ngspice run of a sign-off takes one thread. On the 2 cores of CI the
 wall time of ``signoff run`` is at least the larger of the longest run and
 half of the total CPU time, and it must stay under 100 minutes of the 120
-that CI allows, so the total is held under 200 CPU-minutes. The benches of
-the macro have the share of that total given in the table below.
+that CI allows, so the total is held under 200 CPU-minutes. ``make
+signoff`` runs signoff four runs at a time (``-j 4``), because with eight
+runs on eight cores a macro run took up to twice its CPU alone (Design
+failures, F35). The benches of the macro have the share of that total
+given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -184,6 +187,13 @@ rise is not in the decks: every bench that both runs left unchanged read
 in the sign-off. At these run times pattern, access and offset are over
 their budgets in section 1, and on a 2-core machine the run would take at
 least 96 minutes of wall time, near the 100 that CI allows.
+
+``.ci/run`` from a clean clone, which runs the tests and all four
+configurations, took 218.0 CPU-minutes at commit 5f2276a and 237.5 at
+commit 7fb0e62, both with eight runs at a time. The second had the post
+scripts on one BLAS thread and the planted predecoder fault on one run
+(Design failures, F35), and its ngspice runs still read longer than in the
+table above (213.3 minutes for the macro configuration against 184.3).
 
 4. Levers
 =========

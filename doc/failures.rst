@@ -907,3 +907,33 @@ Fix
    All 500 read runs at 1.50 V give the same figures as before, and
    ``make signoff`` at commit 687213c gave read_snm 223.4 mV as at commit
    95e3524.
+
+F35. CI over its CPU budget
+===========================
+
+Seen
+   ``.ci/run`` from a clean clone at commit 5f2276a, with an empty HOME,
+   was green in 2,012 s of wall time but took 218.0 CPU-minutes, over the
+   200 that a 2-core machine allows.
+
+Cause
+   Three things added up. Every post script (snm, write, hold_snm and
+   offset, about 1,780 runs a sign-off) imports numpy, whose OpenBLAS
+   started a thread per core and spent 1.7 s of CPU a run on eight cores,
+   against 0.4 s with one thread, about 38 CPU-minutes in all. The planted
+   predecoder fault reran retention_word_lines at all ten points (6.5
+   minutes). Every bench that ran in both this run and the one at commit
+   95e3524 read 25 to 50 % longer a run on this machine (the CPU document,
+   section 3).
+
+Fix
+   measure/__init__.py sets OPENBLAS_NUM_THREADS to 1 unless it is set,
+   and the fault reruns retention_word_lines_tt, the same bound at tt,
+   -40 C alone, which shares its run with the ten-point rows.
+   ``.ci/run`` at commit 7fb0e62, with both, was green but took 237.5
+   CPU-minutes (2,188 s wall), as every macro run read longer again
+   (access 121 to 183 s, pattern 588 to 807 s). With eight runs on eight
+   cores the runs contend for memory: a retention run took 48 s alone and
+   up to 72 s in that run, and an access run at ss 79 s alone at commit
+   95e3524 and up to 183 s there. ``make signoff`` therefore runs four at a
+   time (SIGNOFF_JOBS in the Makefile).

@@ -185,7 +185,7 @@ The table below gives each row of the specification with its figure. The figures
 
 The drawn array moved the figures of the run before it (commit 7ee215e, with an estimated array): access time rose from 3.475 to 3.540 ns and read energy from 3.841 to 3.957 pJ, and the bitline differential fell from 217.5 to 159.0 mV, as each drawn bitline couples 2.66 fF to its pair (Design failures, F30 and F31).
 
-The configurations of the cell, the array and the slice passed DRC (the kit's KLayout deck and Magic's rules), LVS and extraction, the slice's caught its planted layout fault, and each ended SIGNOFF PASS. The macro configuration ended SIGNOFF PASS as well. It caught its four planted faults: a replica word line with half its dummy gates on word_line_lag (8.78 ps at tt), a Q driver pull-up drawn at L = 1.80 um on the model's model_access_slow (6.189 ns at ss), an engine whose descending elements run upward on bist_bench (2 failures, the two coupling faults that only the descending order exposes), and a low predecoder whose enable is tied to VDD like the high one's on retention_word_lines (1,500 mV at all ten points, as the held address's word line stays on). The engine's flow placed 215 cells (43 registers) on a 4,670 um2 die. Its hold margin is thin, because an input of the macro may change only between 0.3 ns after the edge at the fast corner and 2.1 ns after it at the slow one.
+The configurations of the cell, the array and the slice passed DRC (the kit's KLayout deck and Magic's rules), LVS and extraction, the slice's caught its planted layout fault, and each ended SIGNOFF PASS. The macro configuration ended SIGNOFF PASS as well. It caught its four planted faults: a replica word line with half its dummy gates on word_line_lag (8.78 ps at tt), a Q driver pull-up drawn at L = 1.80 um on the model's model_access_slow (6.189 ns at ss), an engine whose descending elements run upward on bist_bench (2 failures, the two coupling faults that only the descending order exposes), and a low predecoder whose enable is tied to VDD like the high one's on retention_word_lines_tt (1,500 mV at tt, -40 C in the run of `.ci/run` at commit 7fb0e62, and at all ten points of retention_word_lines at commit 687213c, as the held address's word line stays on). The engine's flow placed 215 cells (43 registers) on a 4,670 um2 die. Its hold margin is thin, because an input of the macro may change only between 0.3 ns after the edge at the fast corner and 2.1 ns after it at the slow one.
 
 Read energy, 5.415 pJ at commit 7c44a6d, is met since the sense core was rebuilt. The latch sits on the data lines with the column mux as its isolation, its tails hang on the one SAE line and its outputs are inverters powered from SAE, so no slice holds an enable chain, and the slice was redrawn 32.16 um high in place of 55.9 um. doc/energy.rst gives the split by block on the schematic slice (3.179 pJ) and the drawn slice's wire net by net (0.707 pJ for four slices) beside the budget, and Design failures F23 to F28 the steps and what each cost. The price is access time at ss, -40 C, 1.50 V: SAE now waits for the mux to close, and the access there rose from 3.373 to 3.475 ns.
 

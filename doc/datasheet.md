@@ -65,10 +65,10 @@ Every figure in this datasheet comes from the sign-off runs in the table below, 
 
 | Configuration | File                     | signoff | Commit  | Verdict |
 |---------------|--------------------------|---------|---------|---------|
-| sram          | signoff/sram.toml        | 1.6c    | 687213c | PASS    |
-| sram_array    | signoff/sram_array.toml  | 1.6c    | 687213c | PASS    |
-| sram_cell     | signoff/sram_cell.toml   | 1.6c    | 687213c | PASS    |
-| sram_column   | signoff/sram_column.toml | 1.6c    | 687213c | PASS    |
+| sram          | signoff/sram.toml        | 1.6c    | 7fb0e62 | PASS    |
+| sram_array    | signoff/sram_array.toml  | 1.6c    | 7fb0e62 | PASS    |
+| sram_cell     | signoff/sram_cell.toml   | 1.6c    | 7fb0e62 | PASS    |
+| sram_column   | signoff/sram_column.toml | 1.6c    | 7fb0e62 | PASS    |
 
 ## 4. Characteristics
 
@@ -76,62 +76,63 @@ The table below gives every row of the four configurations with its figure, the 
 
 | Row                     | Figure                                 | Limit                | Worst at               | Status       | Source                                    | Run                                   |
 |-------------------------|----------------------------------------|----------------------|------------------------|--------------|-------------------------------------------|---------------------------------------|
-| pattern_typical         | 0 bits                                 | at most 0 bits       | tt, 1.80 V, 27 C       | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
-| pattern_corners         | 0 bits                                 | at most 0 bits       | equal at all 5 points  | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
-| access_time             | 3.54 ns                                | at most 4 ns         | ss, 1.50 V, -40 C      | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
-| read_snm                | 223.4 mV, mean - 3 sigma of 50 samples | at least 60 mV       | sf, 1.50 V, 85 C       | met          | schematic of the cell                     | sram at 687213c (signoff 1.6c)        |
-| write_margin            | 411.2 mV, mean - 3 sigma of 50 samples | at least 200 mV      | fs, 1.50 V, -40 C      | met          | schematic of the cell                     | sram at 687213c (signoff 1.6c)        |
-| sense_offset            | 9.719 mV, sigma of 30 samples          | at most 12 mV        | sf, 1.50 V, -40 C      | met          | schematic with extracted slice            | sram at 687213c (signoff 1.6c)        |
-| bitline_differential    | 159 mV                                 | at least 100 mV      | sf, 1.50 V, -40 C      | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
-| read_energy             | 3.957 pJ                               | at most 4 pJ         | tt, 1.80 V, 27 C       | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
-| pattern_1v40            | 0 bits                                 | at most 0 bits       | ss, 1.40 V, 0 C        | met, stretch | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
-| leakage                 | 0.05739 uA                             | at most 1 uA         | ff, 1.95 V, 85 C       | met, stretch | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
-| model_agreement         | 1.83 %                                 | at most 10 %         | tt, 1.80 V, 27 C       | met          | model against transistors                 | sram at 687213c (signoff 1.6c)        |
-| bist_bench              | 0 checks                               | at most 0 checks     | no analog corner       | met          | model under the March C- engine           | sram at 687213c (signoff 1.6c)        |
-| bist_reset              | 0 outputs                              | at most 0 outputs    | no analog corner       | met          | model under the March C- engine           | sram at 687213c (signoff 1.6c)        |
-| bist_setup_slack        | 0.2276 ns                              | at least 0 ns        | no analog corner       | met          | extracted from the engine's routed layout | sram at 687213c (signoff 1.6c)        |
-| bist_hold_slack         | 0.0322 ns                              | at least 0 ns        | no analog corner       | met          | extracted from the engine's routed layout | sram at 687213c (signoff 1.6c)        |
-| bist_route              | 0 violations                           | at most 0 violations | no analog corner       | met          | extracted from the engine's routed layout | sram at 687213c (signoff 1.6c)        |
-| pattern_short_low       | 0 bits                                 | at most 0 bits       | equal at all 4 points  | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
-| write_completion        | 0.8922 ns                              | at most 1 ns         | sf, 1.50 V, -40 C      | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
-| clock_to_q_min          | 1.259 ns                               | at least 1 ns        | ff, 1.95 V, -40 C      | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
-| latch_reset_order       | 162.8 ps                               | at least 0 ps        | ff, 1.50 V, 85 C       | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
-| model_access_slow       | 3.529 ns                               | at most 4 ns         | ss, 1.50 V, -40 C      | met          | model                                     | sram at 687213c (signoff 1.6c)        |
-| model_differential_slow | 2.77 %                                 | at most 20 %         | ss, 1.50 V, -40 C      | met          | model against transistors                 | sram at 687213c (signoff 1.6c)        |
-| word_line_lag           | -4.39 ps                               | at most 0 ps         | tt, 1.80 V, 27 C       | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
-| hold_snm                | 61 mV, mean - 3 sigma of 50 samples    | at least 60 mV       | sf, 0.45 V, -40 C      | met          | schematic of the cell                     | sram at 687213c (signoff 1.6c)        |
-| retention_bit_errors    | 0 bits                                 | at most 0 bits       | equal at all 10 points | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
-| retention_word_lines    | 17.35 mV                               | at most 100 mV       | ss, 1.50 V, -40 C      | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
-| retention_wren          | 44.97 mV                               | at most 100 mV       | fs, 1.50 V, -40 C      | met          | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
-| retention_idle          | 0.008731 uA                            | at most 1 uA         | ff, 0.45 V, 85 C       | met, stretch | schematic with extracted slice and array  | sram at 687213c (signoff 1.6c)        |
-| bitline_development     | 111.6 ps                               | at most 400 ps       | ss, 1.50 V, -40 C      | met          | extracted array                           | sram_array at 687213c (signoff 1.6c)  |
-| read_snm_drawn          | 222.2 mV, mean - 3 sigma of 50 samples | at least 60 mV       | sf, 1.50 V, 85 C       | met          | extracted cell                            | sram_cell at 687213c (signoff 1.6c)   |
-| write_margin_drawn      | 417.6 mV, mean - 3 sigma of 50 samples | at least 200 mV      | fs, 1.50 V, -40 C      | met          | extracted cell                            | sram_cell at 687213c (signoff 1.6c)   |
-| sense_offset            | 8.742 mV, sigma of 30 samples          | at most 12 mV        | tt, 1.50 V, 27 C       | met          | schematic with extracted slice            | sram_column at 687213c (signoff 1.6c) |
+| pattern_typical         | 0 bits                                 | at most 0 bits       | tt, 1.80 V, 27 C       | met          | schematic with extracted slice and array  | sram at 7fb0e62 (signoff 1.6c)        |
+| pattern_corners         | 0 bits                                 | at most 0 bits       | equal at all 5 points  | met          | schematic with extracted slice and array  | sram at 7fb0e62 (signoff 1.6c)        |
+| access_time             | 3.54 ns                                | at most 4 ns         | ss, 1.50 V, -40 C      | met          | schematic with extracted slice and array  | sram at 7fb0e62 (signoff 1.6c)        |
+| read_snm                | 223.4 mV, mean - 3 sigma of 50 samples | at least 60 mV       | sf, 1.50 V, 85 C       | met          | schematic of the cell                     | sram at 7fb0e62 (signoff 1.6c)        |
+| write_margin            | 411.2 mV, mean - 3 sigma of 50 samples | at least 200 mV      | fs, 1.50 V, -40 C      | met          | schematic of the cell                     | sram at 7fb0e62 (signoff 1.6c)        |
+| sense_offset            | 9.719 mV, sigma of 30 samples          | at most 12 mV        | sf, 1.50 V, -40 C      | met          | schematic with extracted slice            | sram at 7fb0e62 (signoff 1.6c)        |
+| bitline_differential    | 159 mV                                 | at least 100 mV      | sf, 1.50 V, -40 C      | met          | schematic with extracted slice and array  | sram at 7fb0e62 (signoff 1.6c)        |
+| read_energy             | 3.957 pJ                               | at most 4 pJ         | tt, 1.80 V, 27 C       | met          | schematic with extracted slice and array  | sram at 7fb0e62 (signoff 1.6c)        |
+| pattern_1v40            | 0 bits                                 | at most 0 bits       | ss, 1.40 V, 0 C        | met, stretch | schematic with extracted slice and array  | sram at 7fb0e62 (signoff 1.6c)        |
+| leakage                 | 0.05739 uA                             | at most 1 uA         | ff, 1.95 V, 85 C       | met, stretch | schematic with extracted slice and array  | sram at 7fb0e62 (signoff 1.6c)        |
+| model_agreement         | 1.83 %                                 | at most 10 %         | tt, 1.80 V, 27 C       | met          | model against transistors                 | sram at 7fb0e62 (signoff 1.6c)        |
+| bist_bench              | 0 checks                               | at most 0 checks     | no analog corner       | met          | model under the March C- engine           | sram at 7fb0e62 (signoff 1.6c)        |
+| bist_reset              | 0 outputs                              | at most 0 outputs    | no analog corner       | met          | model under the March C- engine           | sram at 7fb0e62 (signoff 1.6c)        |
+| bist_setup_slack        | 0.2276 ns                              | at least 0 ns        | no analog corner       | met          | extracted from the engine's routed layout | sram at 7fb0e62 (signoff 1.6c)        |
+| bist_hold_slack         | 0.0322 ns                              | at least 0 ns        | no analog corner       | met          | extracted from the engine's routed layout | sram at 7fb0e62 (signoff 1.6c)        |
+| bist_route              | 0 violations                           | at most 0 violations | no analog corner       | met          | extracted from the engine's routed layout | sram at 7fb0e62 (signoff 1.6c)        |
+| pattern_short_low       | 0 bits                                 | at most 0 bits       | equal at all 4 points  | met          | schematic with extracted slice and array  | sram at 7fb0e62 (signoff 1.6c)        |
+| write_completion        | 0.8922 ns                              | at most 1 ns         | sf, 1.50 V, -40 C      | met          | schematic with extracted slice and array  | sram at 7fb0e62 (signoff 1.6c)        |
+| clock_to_q_min          | 1.259 ns                               | at least 1 ns        | ff, 1.95 V, -40 C      | met          | schematic with extracted slice and array  | sram at 7fb0e62 (signoff 1.6c)        |
+| latch_reset_order       | 162.8 ps                               | at least 0 ps        | ff, 1.50 V, 85 C       | met          | schematic with extracted slice and array  | sram at 7fb0e62 (signoff 1.6c)        |
+| model_access_slow       | 3.529 ns                               | at most 4 ns         | ss, 1.50 V, -40 C      | met          | model                                     | sram at 7fb0e62 (signoff 1.6c)        |
+| model_differential_slow | 2.77 %                                 | at most 20 %         | ss, 1.50 V, -40 C      | met          | model against transistors                 | sram at 7fb0e62 (signoff 1.6c)        |
+| word_line_lag           | -4.39 ps                               | at most 0 ps         | tt, 1.80 V, 27 C       | met          | schematic with extracted slice and array  | sram at 7fb0e62 (signoff 1.6c)        |
+| hold_snm                | 61 mV, mean - 3 sigma of 50 samples    | at least 60 mV       | sf, 0.45 V, -40 C      | met          | schematic of the cell                     | sram at 7fb0e62 (signoff 1.6c)        |
+| retention_bit_errors    | 0 bits                                 | at most 0 bits       | equal at all 10 points | met          | schematic with extracted slice and array  | sram at 7fb0e62 (signoff 1.6c)        |
+| retention_word_lines    | 17.35 mV                               | at most 100 mV       | ss, 1.50 V, -40 C      | met          | schematic with extracted slice and array  | sram at 7fb0e62 (signoff 1.6c)        |
+| retention_word_lines_tt | 16.69 mV                               | at most 100 mV       | tt, 1.50 V, -40 C      | met          | schematic with extracted slice and array  | sram at 7fb0e62 (signoff 1.6c)        |
+| retention_wren          | 44.97 mV                               | at most 100 mV       | fs, 1.50 V, -40 C      | met          | schematic with extracted slice and array  | sram at 7fb0e62 (signoff 1.6c)        |
+| retention_idle          | 0.008731 uA                            | at most 1 uA         | ff, 0.45 V, 85 C       | met, stretch | schematic with extracted slice and array  | sram at 7fb0e62 (signoff 1.6c)        |
+| bitline_development     | 111.6 ps                               | at most 400 ps       | ss, 1.50 V, -40 C      | met          | extracted array                           | sram_array at 7fb0e62 (signoff 1.6c)  |
+| read_snm_drawn          | 222.2 mV, mean - 3 sigma of 50 samples | at least 60 mV       | sf, 1.50 V, 85 C       | met          | extracted cell                            | sram_cell at 7fb0e62 (signoff 1.6c)   |
+| write_margin_drawn      | 417.6 mV, mean - 3 sigma of 50 samples | at least 200 mV      | fs, 1.50 V, -40 C      | met          | extracted cell                            | sram_cell at 7fb0e62 (signoff 1.6c)   |
+| sense_offset            | 8.742 mV, sigma of 30 samples          | at most 12 mV        | tt, 1.50 V, 27 C       | met          | schematic with extracted slice            | sram_column at 7fb0e62 (signoff 1.6c) |
 
 The source says what was simulated. The macro benches simulate the drawn array and read column slices as extracted (capacitance only), with every other block as its schematic, and the offset bench the extracted slice alone. In the macro configuration, read SNM and write margin simulate the schematic of the cell alone, as the specification states them, and the cell's own configuration repeats them on the extracted cell. signoff labels every figure of the macro configuration as met or missed on the schematic, whatever views its benches simulate. Rows of the real-number model and of the March C- engine, which runs on the model, are tagged model, and rows of the engine's routed layout are tagged extracted.
 
 ### 4.1 Access time and bitline differential
 
-The plot below gives the access time at 1.50 V and the bitline differential at sense enable over every corner and point of their rows, from run sram at 687213c (signoff 1.6c), on the schematic with the extracted slice and array. The dashed lines are the specification's limits.
+The plot below gives the access time at 1.50 V and the bitline differential at sense enable over every corner and point of their rows, from run sram at 7fb0e62 (signoff 1.6c), on the schematic with the extracted slice and array. The dashed lines are the specification's limits.
 
 ![Access time and bitline differential](datasheet_access.png)
 
 ### 4.2 Read butterfly
 
-The butterfly below is that of the sample with the least read SNM at the worst point of the read SNM row (sf, 1.50 V, 85 C), from run sram at 687213c (signoff 1.6c), on the schematic of the cell. The other samples of that point are drawn in grey.
+The butterfly below is that of the sample with the least read SNM at the worst point of the read SNM row (sf, 1.50 V, 85 C), from run sram at 7fb0e62 (signoff 1.6c), on the schematic of the cell. The other samples of that point are drawn in grey.
 
 ![Read butterfly](datasheet_butterfly.png)
 
 ### 4.3 Sense offset against the bitline differential
 
-The plot below gives each sample's sense offset at each corner at 1.50 V, against the least bitline differential that the access bench delivers at that corner and 1.50 V, both from run sram at 687213c (signoff 1.6c), on the schematic with the extracted slice, and for the differential the extracted array too.
+The plot below gives each sample's sense offset at each corner at 1.50 V, against the least bitline differential that the access bench delivers at that corner and 1.50 V, both from run sram at 7fb0e62 (signoff 1.6c), on the schematic with the extracted slice, and for the differential the extracted array too.
 
 ![Sense offset against the bitline differential](datasheet_offset.png)
 
 ### 4.4 Sense offset by corner
 
-The table below gives the mean and sigma of the sense offset over the samples at each corner, from run sram at 687213c, on the schematic with extracted slice. The row judges the sigma. The mean estimates the offset that the layout and the circuit add to every sample, within about sigma / sqrt(samples) of it. A sample with a positive offset reads a 1 only when BL is more than its offset above BLB.
+The table below gives the mean and sigma of the sense offset over the samples at each corner, from run sram at 7fb0e62, on the schematic with extracted slice. The row judges the sigma. The mean estimates the offset that the layout and the circuit add to every sample, within about sigma / sqrt(samples) of it. A sample with a positive offset reads a 1 only when BL is more than its offset above BLB.
 
 | Corner | Supply, V | Samples | Mean, mV | Sigma, mV |
 |--------|-----------|---------|----------|-----------|
@@ -143,7 +144,7 @@ The table below gives the mean and sigma of the sense offset over the samples at
 
 ## 5. Read energy by block
 
-The read energy is split by block in a run of its own, `signoff sim signoff/sram.toml split_read --corner tt --schematic` at commit 3dbd518, made by `make datasheet`. It simulates the schematic slice, whose precharge pairs take a supply meter of their own, and the schematic array, which carries no wire, at tt, 1.80 V, 27 C, and meters the last read of the bench, one full cycle after a write. The table and the plot below give each block's share.
+The read energy is split by block in a run of its own, `signoff sim signoff/sram.toml split_read --corner tt --schematic` at commit 7fb0e62, made by `make datasheet`. It simulates the schematic slice, whose precharge pairs take a supply meter of their own, and the schematic array, which carries no wire, at tt, 1.80 V, 27 C, and meters the last read of the bench, one full cycle after a write. The table and the plot below give each block's share.
 
 | Block             | Energy, pJ | Share, % |
 |-------------------|------------|----------|
@@ -167,21 +168,21 @@ The read energy row is judged with the array and the slices extracted, which swi
 
 Three blocks are drawn, each by a Magic Tcl script, and the pictures below are made by tools/plot_slice.py from their GDS as drawn.
 
-The bit cell, sram_cell, is drawn from paint and contacts under the kit's ordinary logic rules, 3.50 um wide at the column pitch and 2.955 um high. Its area is 10.3425 um2 in run sram_cell at 687213c (signoff 1.6c).
+The bit cell, sram_cell, is drawn from paint and contacts under the kit's ordinary logic rules, 3.50 um wide at the column pitch and 2.955 um high. Its area is 10.3425 um2 in run sram_cell at 7fb0e62 (signoff 1.6c).
 
 ![Drawn bit cell](sram_cell.png)
 
-The array, sram_array, tiles the cell 16 by 16, with odd rows mirrored. Its area is 2718.6 um2 in run sram_array at 687213c (signoff 1.6c).
+The array, sram_array, tiles the cell 16 by 16, with odd rows mirrored. Its area is 2718.6 um2 in run sram_array at 7fb0e62 (signoff 1.6c).
 
 ![Drawn array](sram_array.png)
 
-The read column slice, sram_column, is drawn from the kit's device generators. Its area is 450.24 um2 in run sram_column at 687213c (signoff 1.6c).
+The read column slice, sram_column, is drawn from the kit's device generators. Its area is 450.24 um2 in run sram_column at 7fb0e62 (signoff 1.6c).
 
 ![Drawn read column slice](sram_column.png)
 
 ## 7. Area
 
-The macro's area is summed block by block in the table below, from `python3 tools/area.py` at commit 3dbd518. The drawn blocks (sram_array, sram_column) take the bounding box of their GDS as drawn, times their instances. The blocks not drawn yet (sram_latch, sram_control, sram_replica, sram_row_decoder, sram_col_decoder, sram_dout) take the device area of their schematic, through the hierarchy as the macro instantiates it. A device area is the sum over a block's transistors of W x (L + 2 x 0.29 um), the gate and one contacted diffusion on each side, so it leaves out wiring, wells and spacing and is a lower bound. The macro's sum of 5,071 um2 is therefore a lower bound too.
+The macro's area is summed block by block in the table below, from `python3 tools/area.py` at commit 7fb0e62. The drawn blocks (sram_array, sram_column) take the bounding box of their GDS as drawn, times their instances. The blocks not drawn yet (sram_latch, sram_control, sram_replica, sram_row_decoder, sram_col_decoder, sram_dout) take the device area of their schematic, through the hierarchy as the macro instantiates it. A device area is the sum over a block's transistors of W x (L + 2 x 0.29 um), the gate and one contacted diffusion on each side, so it leaves out wiring, wells and spacing and is a lower bound. The macro's sum of 5,071 um2 is therefore a lower bound too.
 
 | Block                    | Instances | Basis          | Each, um2 | Area, um2 | Contains                                                                               |
 |--------------------------|-----------|----------------|-----------|-----------|----------------------------------------------------------------------------------------|
