@@ -157,12 +157,12 @@ wire-energy: $(EXTRACTED)
 	  cat $$table; grep -h "^ngspice_cpu_s" $$(find $(WIRE_OUT) -name command.log)
 
 # ============================================================================
-# Read energy in the specification's views, run once outside CI
+# Read energy with the schematic array, run once outside CI
 # ============================================================================
 
-# The specification states read energy on the schematic with the extracted
-# slice. The sign-off run simulates the drawn array as well, so this run
-# takes a copy of the configuration without the array's layout.
+# The sign-off run simulates the drawn array, so this run takes a copy of
+# the configuration without the array's layout. The schematic array carries
+# no wire, where the specification's schematics carry estimated wire loads.
 VIEWS := build/views
 
 .PHONY: energy-views

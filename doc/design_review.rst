@@ -420,14 +420,10 @@ R27 and R28 the retention mode.
        ten, given with every other bench's in the CPU document
 
 
-5. Findings on read energy under random traffic
-===============================================
+5. Finding on read energy under random traffic
+==============================================
 
-The read energy row had been met on one read of the access bench, the
-read of the word just written. The bench was extended with a stream of
-random reads, and the change that followed (a shared latch enable and a
-half-scale replica word line) was worked through against the rows it
-touches. The findings are given in the table below.
+The finding is given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -439,43 +435,9 @@ touches. The findings are given in the table below.
      - Fix
      - Test or run
    * - R29
-     - The access bench metered a read of the word just written, with no
-       address change and Q falling, the cheapest read the macro makes.
-       Reads of random words from random contents cost 4.202 pJ on
-       average at tt, 1.80 V, 27 C, over the specification's 4.0 pJ.
+     - The bench metered the cheapest read. Reads with a new address and
+       random data took 4.202 pJ.
      - high
-     - At 1.80 V the access bench goes on with 24 reads of random words
-       from random contents, each at a word other than the access before
-       it, checks Q after each, and prints their mean as the row's
-       figure. The input latches take one LE and LEB pair from the
-       control, and the replica's copy of the word line's path runs at
-       half scale (Design failures, F36).
-     - read_energy and the project's rows read_energy_stream,
-       read_stream_errors and read_energy_worst (stretch), tt, 1.80 V,
-       27 C; tests/test_read_stream.py for the stream's measurement
-   * - R30
-     - A latch enable shared by twelve latches is a heavy line. Its
-       opening edge must fit the 3.0 ns low phase after precharge is back,
-       and its closing edge must come before an input that changes 0.3 ns
-       after the clock edge.
-     - high
-     - LE is a NOR2 of the raw CLK and OPB with a 1.5 um CLK pull-down,
-       and its series pull-ups are 3 um, as 1.26 um lost the address at
-       ss, -40 C, 1.50 V (Design failures, F37). The latch closes its
-       loop through its own feedback inverter (F38).
-     - pattern_short_low at ss and fs; pattern_typical and
-       pattern_corners; bench/block/ctl_latch.sp at five corners, run
-       outside CI
-   * - R31
-     - A half-scale copy of the word line's path tracks the far word line
-       only if every node keeps its delay. Narrow devices and the active
-       replica cells' whole gates do not scale, and the planted light-load
-       fault on word_line_lag must still be caught.
-     - medium
-     - 12 dummy pass gates with the active cells' 4 make half a word
-       line's 16, and the stacked pull-downs of the predecoder copy are
-       0.65 um. tools/array_loads.py holds the replica word line's wire at
-       half the drawn word line's (Design failures, F39).
-     - word_line_lag at tt, -7.07 ps, and the fault caught at +3.75 ps;
-       bitline_differential and access_time at every point of ``signoff
-       run`` at commit 13611fa
+     - 24 random reads, one shared latch enable, a half-scale replica
+       word line (Design failures, F36 to F39).
+     - read_energy, read_stream_errors

@@ -996,8 +996,9 @@ Fix
    command gave 0 bit errors, on that first cut and again on the latch of
    F38. A copy of the first cut's run with LE and the latched address
    saved had LE up 0.52 ns before the edge and the address latched 0.1 ns
-   after it, where a copy of the old latches' run took it 0.2 ns after it. The wider gate cost 0.024 pJ a read (4.013 against 3.989 pJ at
-   tt on the same working copy). The block bench
+   after it, where a copy of the old latches' run took it 0.2 ns after it.
+   The wider gate cost 0.024 pJ a read (4.013 against 3.989 pJ at tt on the
+   same working copy). The block bench
    bench/block/ctl_latch.sp, which moves D at offsets from the bench's
    clock edge, found the latches keeping their data for every change from
    250 ps before the edge on at ss, -40 C, 1.50 V (100 ps before it with

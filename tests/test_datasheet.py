@@ -112,6 +112,13 @@ def test_empty_pending_list_is_said_plainly():
     assert "| `widget` | not built |" in datasheet.pending_section([("widget", "not built")])
 
 
+@pytest.mark.parametrize("value, text", [
+    (3.8775, "3.878"), (3.8765, "3.877"), (-7.0715, "-7.072"), (148.8, "148.8"),
+    (0.06125, "0.06125"), (0.061245, "0.06125"), (12345.0, "1.235e+04"), (0, "0")])
+def test_figures_round_half_up_to_four_digits(value, text):
+    assert datasheet.number_text(value) == text
+
+
 def test_offset_table_gives_mean_beside_sigma(demo):
     assert run_generator(demo).returncode == 0
     text = (demo / "doc/datasheet.md").read_text()

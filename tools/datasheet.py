@@ -5,6 +5,7 @@
 
 import argparse
 import csv
+import decimal
 import fnmatch
 import glob
 import json
@@ -201,7 +202,13 @@ def points_at(points, figure, name):
 
 
 def number_text(value):
-    return "0" if value == 0 else f"{value:.4g}"
+    # Round the report's decimal text half up to four digits, as the README
+    # does, since 3.8775 is stored just below itself and .4g alone gives 3.877.
+    if value == 0:
+        return "0"
+    exact = decimal.Decimal(repr(value))
+    step = decimal.Decimal(1).scaleb(exact.adjusted() - 3)
+    return f"{float(exact.quantize(step, rounding=decimal.ROUND_HALF_UP)):.4g}"
 
 
 # ============================================================================

@@ -160,7 +160,7 @@ The table below gives each row of the specification with its figure. The figures
 | write_margin_drawn (own, cell configuration) | 417.6 mV, mean - 3 sigma of 50 samples | at least 200 mV | fs, 1.50 V, -40 C | extracted cell |
 | sense_offset, slice configuration | 8.74 mV sigma of 30 samples, mean +1.80 mV | at most 12 mV | tt, 1.50 V | extracted slice |
 | sense_offset, macro configuration | 9.72 mV sigma of 30 samples (ss 9.68, tt 8.74, fs 8.53, ff 8.31), means +1.6 to +2.4 mV | at most 12 mV | sf, 1.50 V | extracted slice |
-| read_energy | 3.878 pJ, the mean of 24 reads of random words and data; 3.385 pJ in the specification's views (`make energy-views` at commit b0b9090) | at most 4 pJ | tt, 1.80 V, 27 C | extracted array and slices; schematic array with extracted slices |
+| read_energy | 3.878 pJ, mean of reads with a new address and random data, 20 fF on each Q (24 reads); 3.385 pJ with the schematic array with no wire (`make energy-views` at commit b0b9090) | at most 4 pJ | tt, 1.80 V, 27 C | extracted array and slices; schematic array with no wire and extracted slices |
 | read_energy_stream (own) | 3.878 pJ, the same figure | at most 4 pJ | tt, 1.80 V, 27 C | extracted array and slices |
 | read_stream_errors (own) | 0 Q bits wrong over the 24 reads | at most 0 | tt, 1.80 V, 27 C | extracted array and slices |
 | read_energy_worst (stretch) | 4.105 pJ, the costliest read of the stream (least 3.600 pJ), missed | at most 4 pJ | tt, 1.80 V, 27 C | extracted array and slices |
@@ -186,13 +186,13 @@ The table below gives each row of the specification with its figure. The figures
 | bist_hold_slack | 0.032 ns | at least 0 ns | fast Liberty, sram_addr outputs | routed engine |
 | bist_route | 0 violations | at most 0 | | routed engine |
 
-The drawn array moved the figures of the run before it (commit 7ee215e, with an estimated array): access time rose from 3.475 to 3.540 ns and read energy from 3.841 to 3.957 pJ, and the bitline differential fell from 217.5 to 159.0 mV, as each drawn bitline couples 2.66 fF to its pair (Design failures, F30 and F31). The access bench then took random array contents in place of the checkerboard, for its read stream, and with the circuits of that time the differential at sf, 1.50 V, -40 C fell from 159.0 to 147.2 mV (`signoff sim` at commit 91c11b8), as the data on the neighbouring columns now differ from read to read.
+The drawn array moved the figures of the run before it (commit 7ee215e, with an estimated array): access time rose from 3.475 to 3.540 ns and the bitline differential fell from 217.5 to 159.0 mV, as each drawn bitline couples 2.66 fF to its pair (Design failures, F30 and F31). The access bench then took random array contents in place of the checkerboard, for its read stream, and with the circuits of that time the differential at sf, 1.50 V, -40 C fell from 159.0 to 147.2 mV (`signoff sim` at commit 91c11b8), as the data on the neighbouring columns now differ from read to read.
 
 The configurations of the cell, the array and the slice passed DRC (the kit's KLayout deck and Magic's rules), LVS and extraction, the slice's caught its planted layout fault, and each ended SIGNOFF PASS. The macro configuration ended SIGNOFF PASS as well. It caught its four planted faults: a replica word line with half its dummy gates on word_line_lag (+3.75 ps at tt), a Q driver pull-up drawn at L = 1.80 um on the model's model_access_slow (6.159 ns at ss), an engine whose descending elements run upward on bist_bench (2 failures, the two coupling faults that only the descending order exposes), and a low predecoder whose enable is tied to VDD like the high one's on retention_word_lines_tt (1,500 mV at tt, -40 C, and at all ten points of retention_word_lines at commit 687213c, as the held address's word line stays on), each in the run at commit 13611fa. The engine's flow placed 215 cells (43 registers) on a 4,670 um2 die. Its hold margin is thin, because an input of the macro may change only between 0.3 ns after the edge at the fast corner and 2.1 ns after it at the slow one.
 
-Read energy is metered as the mean of 24 reads of random words from random contents, each at a word other than the access before it, which the access bench runs at 1.80 V after its access cycles. Until commit 91c11b8 the row took one read, of the word just written with Q falling, the cheapest the macro makes (3.957 pJ), while the stream's mean on the same circuits was 4.202 pJ (Design failures, F36). Two changes brought it to 3.878 pJ. The twelve input latches take one LE and LEB pair from the control, where each used to make its own enable from CLK and OPEN, so a latch whose data stays moves no node of its own, and the latches' share fell from 0.404 to 0.095 pJ a read. The replica's copy of the word line's path runs at half scale, every node keeping its delay at half the charge, which took its share from 0.627 to 0.490 pJ. The bitlines are still a floor of about 0.9 pJ, as a cell takes its bitline to ground within about 0.3 ns at tt. doc/energy.rst gives the split by block and the drawn slice's wire net by net.
+Read energy is metered as the mean of 24 reads of random words from random contents, each at a word other than the access before it, with 20 fF on each Q, which the access bench runs at 1.80 V after its access cycles. The twelve input latches take one LE and LEB pair from the control, so a latch whose data stays moves no node of its own, and the replica's copy of the word line's path runs at half scale, every node keeping its delay at half the charge. The bitlines are a floor of about 0.9 pJ, as a cell takes its bitline to ground within about 0.3 ns at tt. doc/energy.rst gives the split by block and the drawn slice's wire net by net.
 
-Before that, read energy was 5.415 pJ at commit 7c44a6d and was met once the sense core was rebuilt. The latch sits on the data lines with the column mux as its isolation, its tails hang on the one SAE line and its outputs are inverters powered from SAE, so no slice holds an enable chain, and the slice was redrawn 32.16 um high in place of 55.9 um (Design failures, F23 to F28). The price is access time at ss, -40 C, 1.50 V: SAE now waits for the mux to close, and the access there rose from 3.373 to 3.475 ns.
+The sense latch sits on the data lines with the column mux as its isolation, its tails hang on the one SAE line and its outputs are inverters powered from SAE, so no slice holds an enable chain, and the slice is 32.16 um high (Design failures, F23 to F28). The cost is access time at ss, -40 C, 1.50 V, where SAE waits for the mux to close.
 
 The idle current is read from a settled transient. `signoff sim signoff/sram.toml split_idle --corner ff --at vdd=1.95 --at temp=85` runs 6 us and reads two 1 us windows, and at commit 9b42d23 on the schematic slice it gave 0.0574 uA in all, within 0.2 % of the earlier window, with every block above zero: row decoder 17.8 nA, Q drivers 12.0, replica 7.9, control 5.8, precharge 4.6, input latches 3.4, array 3.1, sense amplifiers 2.2 and column decoder 0.7 nA. At commit b0b9090 the same run gave 0.0612 uA: row decoder 17.9 nA, replica 12.6, Q drivers 12.0, control 7.1, precharge 4.6, array 2.9, input latches 1.9, sense amplifiers 1.4 and column decoder 0.7 nA. One sram_cell leaks 57 pA at ff, 1.95 V, 85 C, about 15 nA for all 256. The first cut's 6.18 uA came from regular-Vt, minimum-length periphery PMOS that idle off over a low node, which now take pfet_01v8_hvt or L = 0.18 um.
 
@@ -213,7 +213,7 @@ The commands below run the macro.
 | `make wire-energy` | The drawn slice's wire energy net by net, from one access run at tt, 1.80 V, 27 C, outside CI. |
 | `make array-loads` | The drawn array's bitline and word-line wire from its extraction, beside the copies typed into the replica and the model's block runs. |
 | `make drv` | The hold SNM sweep that sets V_RET, 1.00 V down to 0.40 V at every corner and both temperatures over 50 samples, once, outside CI (doc/drv.rst). |
-| `make energy-views` | One access run at tt, 1.80 V, 27 C in the specification's views for read energy (schematic array, extracted slice), outside CI. |
+| `make energy-views` | One access run at tt, 1.80 V, 27 C with the schematic array, which carries no wire, and the extracted slices, for read energy, outside CI. |
 | `make pictures` | The pictures of the drawn cell, array and slice (doc/sram_cell.png, doc/sram_array.png, doc/sram_column.png). |
 | `make flow` | The engine through the stock ORFS flow into build/flow, printing its slacks and route violations. |
 | `make bist-transistor` | One March C- pass of eight words on the transistor macro at tt, replayed into the engine, outside CI. |
