@@ -83,7 +83,7 @@ The table below gives every row of the four configurations with its figure, the 
 | write_margin            | 411.2 mV, mean - 3 sigma of 50 samples | at least 200 mV      | fs, 1.50 V, -40 C      | met             | schematic of the cell                     | sram at b0b9090 (signoff 1.6c)        |
 | sense_offset            | 9.719 mV, sigma of 30 samples          | at most 12 mV        | sf, 1.50 V, -40 C      | met             | schematic with extracted slice            | sram at b0b9090 (signoff 1.6c)        |
 | bitline_differential    | 148.8 mV                               | at least 100 mV      | sf, 1.50 V, -40 C      | met             | schematic with extracted slice and array  | sram at b0b9090 (signoff 1.6c)        |
-| read_energy             | 3.877 pJ                               | at most 4 pJ         | tt, 1.80 V, 27 C       | met             | schematic with extracted slice and array  | sram at b0b9090 (signoff 1.6c)        |
+| read_energy             | 3.878 pJ                               | at most 4 pJ         | tt, 1.80 V, 27 C       | met             | schematic with extracted slice and array  | sram at b0b9090 (signoff 1.6c)        |
 | pattern_1v40            | 0 bits                                 | at most 0 bits       | ss, 1.40 V, 0 C        | met, stretch    | schematic with extracted slice and array  | sram at b0b9090 (signoff 1.6c)        |
 | leakage                 | 0.06121 uA                             | at most 1 uA         | ff, 1.95 V, 85 C       | met, stretch    | schematic with extracted slice and array  | sram at b0b9090 (signoff 1.6c)        |
 | model_agreement         | 1.57 %                                 | at most 10 %         | tt, 1.80 V, 27 C       | met             | model against transistors                 | sram at b0b9090 (signoff 1.6c)        |
@@ -99,7 +99,7 @@ The table below gives every row of the four configurations with its figure, the 
 | model_access_slow       | 3.499 ns                               | at most 4 ns         | ss, 1.50 V, -40 C      | met             | model                                     | sram at b0b9090 (signoff 1.6c)        |
 | model_differential_slow | 10.11 %                                | at most 20 %         | ss, 1.50 V, -40 C      | met             | model against transistors                 | sram at b0b9090 (signoff 1.6c)        |
 | word_line_lag           | -7.07 ps                               | at most 0 ps         | tt, 1.80 V, 27 C       | met             | schematic with extracted slice and array  | sram at b0b9090 (signoff 1.6c)        |
-| read_energy_stream      | 3.877 pJ                               | at most 4 pJ         | tt, 1.80 V, 27 C       | met             | schematic with extracted slice and array  | sram at b0b9090 (signoff 1.6c)        |
+| read_energy_stream      | 3.878 pJ                               | at most 4 pJ         | tt, 1.80 V, 27 C       | met             | schematic with extracted slice and array  | sram at b0b9090 (signoff 1.6c)        |
 | read_stream_errors      | 0 bits                                 | at most 0 bits       | tt, 1.80 V, 27 C       | met             | schematic with extracted slice and array  | sram at b0b9090 (signoff 1.6c)        |
 | read_energy_worst       | 4.105 pJ                               | at most 4 pJ         | tt, 1.80 V, 27 C       | missed, stretch | schematic with extracted slice and array  | sram at b0b9090 (signoff 1.6c)        |
 | hold_snm                | 61 mV, mean - 3 sigma of 50 samples    | at least 60 mV       | sf, 0.45 V, -40 C      | met             | schematic of the cell                     | sram at b0b9090 (signoff 1.6c)        |
@@ -147,7 +147,7 @@ The table below gives the mean and sigma of the sense offset over the samples at
 
 ## 5. Read energy by block
 
-The read energy is split by block in a run of its own, `signoff sim signoff/sram.toml split_read --corner tt --schematic` at commit b0b9090, made by `make datasheet`. It simulates the schematic slice, whose precharge pairs take a supply meter of their own, and the schematic array, which carries no wire, at tt, 1.80 V, 27 C, and meters the mean of the 24 reads of random words from random contents that the access bench runs at 1.80 V. The table and the plot below give each block's share.
+The read energy is split by block in a run of its own, `signoff sim signoff/sram.toml split_read --corner tt --schematic` at commit 7c32d9c, made by `make datasheet`. It simulates the schematic slice, whose precharge pairs take a supply meter of their own, and the schematic array, which carries no wire, at tt, 1.80 V, 27 C, and meters the mean of the 24 reads of random words from random contents that the access bench runs at 1.80 V. The table and the plot below give each block's share.
 
 | Block             | Energy, pJ | Share, % |
 |-------------------|------------|----------|
@@ -165,7 +165,7 @@ The read energy is split by block in a run of its own, `signoff sim signoff/sram
 
 ![Read energy by block](datasheet_energy.png)
 
-The read energy row is judged with the array and the slices extracted, which switch more wiring than their schematics, and gave 3.877 pJ in its sign-off run, the mean of the same 24 reads. In the views that the specification names, the schematic with the extracted slice, `make energy-views` gave 3.385 pJ at commit b0b9090.
+The read energy row is judged with the array and the slices extracted, which switch more wiring than their schematics, and gave 3.878 pJ in its sign-off run, the mean of reads with a new address and random data, 20 fF on each Q, over the same 24 reads. With the schematic array, which carries no wire, and the extracted slices, `make energy-views` gave 3.385 pJ at commit b0b9090.
 
 ## 6. Layout
 
@@ -185,7 +185,7 @@ The read column slice, sram_column, is drawn from the kit's device generators. I
 
 ## 7. Area
 
-The macro's area is summed block by block in the table below, from `python3 tools/area.py` at commit b0b9090. The drawn blocks (sram_array, sram_column) take the bounding box of their GDS as drawn, times their instances. The blocks not drawn yet (sram_latch, sram_control, sram_replica, sram_row_decoder, sram_col_decoder, sram_dout) take the device area of their schematic, through the hierarchy as the macro instantiates it. A device area is the sum over a block's transistors of W x (L + 2 x 0.29 um), the gate and one contacted diffusion on each side, so it leaves out wiring, wells and spacing and is a lower bound. The macro's sum of 4,989 um2 is therefore a lower bound too.
+The macro's area is summed block by block in the table below, from `python3 tools/area.py` at commit 7c32d9c. The drawn blocks (sram_array, sram_column) take the bounding box of their GDS as drawn, times their instances. The blocks not drawn yet (sram_latch, sram_control, sram_replica, sram_row_decoder, sram_col_decoder, sram_dout) take the device area of their schematic, through the hierarchy as the macro instantiates it. A device area is the sum over a block's transistors of W x (L + 2 x 0.29 um), the gate and one contacted diffusion on each side, so it leaves out wiring, wells and spacing and is a lower bound. The macro's sum of 4,989 um2 is therefore a lower bound too.
 
 | Block                    | Instances | Basis          | Each, um2 | Area, um2 | Contains                                                                               |
 |--------------------------|-----------|----------------|-----------|-----------|----------------------------------------------------------------------------------------|
