@@ -26,9 +26,9 @@ read_stream_errors).
 ``signoff run -j 7 signoff/sram.toml`` at commit 13611fa gave 3.878 pJ
 with the drawn array and slices extracted, against the specification's
 4.0 pJ. The least read took 3.600 pJ and the costliest 4.105 pJ, which the
-stretch row read_energy_worst prints. With the schematic array, which
-carries no wire, and the extracted slices, the mean is 3.385 pJ and the
-costliest read 3.618 pJ (``make energy-views`` at commit b0b9090).
+stretch row read_energy_worst prints. With the schematic array with no
+wire and the extracted slices, the mean is 3.385 pJ and the costliest read
+3.618 pJ (``make energy-views`` at commit b0b9090).
 
 Every bitline of the open row swings fully in a read, because a cell takes
 its bitline to ground within about 0.3 ns at tt and the word line ends

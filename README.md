@@ -213,7 +213,7 @@ The commands below run the macro.
 | `make wire-energy` | The drawn slice's wire energy net by net, from one access run at tt, 1.80 V, 27 C, outside CI. |
 | `make array-loads` | The drawn array's bitline and word-line wire from its extraction, beside the copies typed into the replica and the model's block runs. |
 | `make drv` | The hold SNM sweep that sets V_RET, 1.00 V down to 0.40 V at every corner and both temperatures over 50 samples, once, outside CI (doc/drv.rst). |
-| `make energy-views` | One access run at tt, 1.80 V, 27 C with the schematic array, which carries no wire, and the extracted slices, for read energy, outside CI. |
+| `make energy-views` | One access run at tt, 1.80 V, 27 C with the schematic array with no wire and the extracted slices, for read energy, outside CI. |
 | `make pictures` | The pictures of the drawn cell, array and slice (doc/sram_cell.png, doc/sram_array.png, doc/sram_column.png). |
 | `make flow` | The engine through the stock ORFS flow into build/flow, printing its slacks and route violations. |
 | `make bist-transistor` | One March C- pass of eight words on the transistor macro at tt, replayed into the engine, outside CI. |
