@@ -147,7 +147,7 @@ The table below gives the mean and sigma of the sense offset over the samples at
 
 ## 5. Read energy by block
 
-The read energy is split by block in a run of its own, `signoff sim signoff/sram.toml split_read --corner tt --schematic` at commit 7c32d9c, made by `make datasheet`. It simulates the schematic slice, whose precharge pairs take a supply meter of their own, and the schematic array, which carries no wire, at tt, 1.80 V, 27 C, and meters the mean of the 24 reads of random words from random contents that the access bench runs at 1.80 V. The table and the plot below give each block's share.
+The read energy is split by block in a run of its own, `signoff sim signoff/sram.toml split_read --corner tt --schematic` at commit e53561b, made by `make datasheet`. It simulates the schematic slice, whose precharge pairs take a supply meter of their own, and the schematic array, which carries no wire, at tt, 1.80 V, 27 C, and meters the mean of the 24 reads of random words from random contents that the access bench runs at 1.80 V. The table and the plot below give each block's share.
 
 | Block             | Energy, pJ | Share, % |
 |-------------------|------------|----------|
@@ -165,7 +165,7 @@ The read energy is split by block in a run of its own, `signoff sim signoff/sram
 
 ![Read energy by block](datasheet_energy.png)
 
-The read energy row is judged with the array and the slices extracted, which switch more wiring than their schematics, and gave 3.878 pJ in its sign-off run, the mean of reads with a new address and random data, 20 fF on each Q, over the same 24 reads. With the schematic array, which carries no wire, and the extracted slices, `make energy-views` gave 3.385 pJ at commit b0b9090.
+The read energy row is judged with the array and the slices extracted, which switch more wiring than their schematics, and gave 3.878 pJ in its sign-off run, the mean of reads with a new address and random data, 20 fF on each Q, over the same 24 reads. With the schematic array with no wire and the extracted slices, `make energy-views` gave 3.385 pJ at commit b0b9090.
 
 ## 6. Layout
 
@@ -185,7 +185,7 @@ The read column slice, sram_column, is drawn from the kit's device generators. I
 
 ## 7. Area
 
-The macro's area is summed block by block in the table below, from `python3 tools/area.py` at commit 7c32d9c. The drawn blocks (sram_array, sram_column) take the bounding box of their GDS as drawn, times their instances. The blocks not drawn yet (sram_latch, sram_control, sram_replica, sram_row_decoder, sram_col_decoder, sram_dout) take the device area of their schematic, through the hierarchy as the macro instantiates it. A device area is the sum over a block's transistors of W x (L + 2 x 0.29 um), the gate and one contacted diffusion on each side, so it leaves out wiring, wells and spacing and is a lower bound. The macro's sum of 4,989 um2 is therefore a lower bound too.
+The macro's area is summed block by block in the table below, from `python3 tools/area.py` at commit e53561b. The drawn blocks (sram_array, sram_column) take the bounding box of their GDS as drawn, times their instances. The blocks not drawn yet (sram_latch, sram_control, sram_replica, sram_row_decoder, sram_col_decoder, sram_dout) take the device area of their schematic, through the hierarchy as the macro instantiates it. A device area is the sum over a block's transistors of W x (L + 2 x 0.29 um), the gate and one contacted diffusion on each side, so it leaves out wiring, wells and spacing and is a lower bound. The macro's sum of 4,989 um2 is therefore a lower bound too.
 
 | Block                    | Instances | Basis          | Each, um2 | Area, um2 | Contains                                                                               |
 |--------------------------|-----------|----------------|-----------|-----------|----------------------------------------------------------------------------------------|
