@@ -31,9 +31,6 @@ XMPY     Q      SB     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=1.26  L=0.15  
 XMNY     Q      SB     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.64  L=0.15  ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 
 * feedback inverter and hold gate, which close the loop while LE is low
-* The loop takes its own inverter rather than Q: with the hold gate from Q
-* to S, the supply split run at tt stopped 1.8 ns in, its time step too
-* small under KLU, with every node settled.
 XMPF     FB     SB     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNF     FB     SB     VSS    VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNH     S      LEB    FB     VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42

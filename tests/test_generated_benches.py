@@ -132,6 +132,14 @@ def test_slice_precharge_on_its_own_supply():
     assert all("VDDPRE" not in line.split() for line in others)
 
 
+@pytest.mark.parametrize("deck", [supply_split.read_deck, supply_split.idle_deck])
+def test_split_decks_solve_with_sparse(deck):
+    text = deck()
+    assert ".options klu" not in text.lower()
+    assert "Sparse 1.3 as the solver" in text
+    assert ".options klu" in supply_split.HEADER
+
+
 def test_unknown_instance_fails():
     with pytest.raises(ValueError):
         supply_split.block_of("xmystery")

@@ -57,6 +57,15 @@ def test_known_answer():
     assert result["window"] == pytest.approx((10e-9, 20e-9))
 
 
+def test_window_is_the_repeat_read_not_a_stream_read():
+    deck = ("meas tran e0 integ i(vdd) from=1.000n to=2.000n\n"
+            "meas tran charge integ i(vdd) from=10.000n to=20.000n\n"
+            "meas tran e1 integ i(vdd) from=30.000n to=40.000n\n")
+    assert wire_energy.read_window(deck) == pytest.approx((10e-9, 20e-9))
+    with open(os.path.join(ROOT, "bench", "access.sp")) as handle:
+        assert wire_energy.read_window(handle.read()) == pytest.approx((53e-9, 63e-9))
+
+
 def test_table_gives_one_and_four_slices():
     completed = run_cli("--netlist", case("wire_energy_slice.spice"),
                         "--waves", case("wire_energy_waves.dat"))

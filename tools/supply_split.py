@@ -7,21 +7,14 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from gen_benches import HEADER, Stimulus, access_cycles, stream_addresses  # noqa: E402
+from gen_benches import HEADER, SOLVER, Stimulus, access_cycles, stream_addresses  # noqa: E402
 
 # The split decks solve with Sparse 1.3. With KLU the read split of the
 # macro with the schematic slice stopped on a time step too small, each time
 # at another node with every node settled, where the macro decks with the
 # extracted slice ran through.
-KLU = """\
-* KLU in place of Sparse 1.3, about 40% less CPU on the macro at the same
-* figures; it breaks only .noise, which no macro bench uses
-.options klu
-"""
-if KLU not in HEADER:
-    raise SystemExit("gen_benches.HEADER no longer holds the KLU option")
 SPLIT_HEADER = HEADER.replace("tools/gen_benches.py", "tools/supply_split.py").replace(
-    KLU, "* Sparse 1.3 as the solver\n")
+    SOLVER, "* Sparse 1.3 as the solver\n")
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

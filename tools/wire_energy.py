@@ -24,10 +24,9 @@ GROUND      = {"0", "gnd"}
 WAVES       = "waves.dat"
 TABLE       = "wire_energy.md"
 
-# The window is the access bench's first supply integral, its read of the
-# word just written, so both figures cover the same read. The read stream's
-# integrals sit inside an if block, indented, and do not match.
-WINDOW = re.compile(r"^meas tran \w+ integ i\(vdd\) from=(\S+)n to=(\S+)n", re.MULTILINE)
+# The window is the access bench's repeat read, of the word just written,
+# so both figures cover the same read.
+WINDOW = re.compile(r"^meas tran charge integ i\(vdd\) from=(\S+)n to=(\S+)n", re.MULTILINE)
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
             "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
